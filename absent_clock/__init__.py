@@ -1,0 +1,1 @@
+"""absent-clock: self-timed pipeline cells for IHP SG13G2."""

@@ -1,0 +1,135 @@
+"""Synthesise cells: circuit -> placement -> routing -> Magic -> build/{magic,mag,gds,lef}.
+
+    python3 -m absent_clock.build CELL [CELL ...] [--root .] [--rules tech/sg13g2_rules.json]
+                                                 [--template tech/template.toml] [--report FILE]
+
+Architecture, section 3. Each step reads only what the step before wrote, and a missing input stops the run
+naming the path. A placement that the channel cannot route is refused and the placer asked for the next
+best, up to MAX_TRIES placements (a count).
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from absent_clock import circuit as circuit_mod
+from absent_clock import magic, place, route, rules as rules_mod, template as template_mod
+from absent_clock.errors import FlowError
+
+MAX_TRIES = 20
+USE = {"VDD": "power", "VSS": "ground"}
+CLASS = {"input": "input", "output": "output", "inout": "inout"}
+
+
+def directions(root: Path, cell: str, ports: list[str]) -> dict[str, tuple[str, str]]:
+    path = root / "cells" / "cells.toml"
+    if not path.is_file():
+        raise FlowError(f"{path}: missing (each cell's port directions)")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise FlowError(f"{path}: {exc}") from None
+    if cell not in table or "ports" not in table[cell]:
+        raise FlowError(f"{path}: no [{cell}] with ports")
+    given = table[cell]["ports"]
+    out = {}
+    for p in ports:
+        if p not in given:
+            raise FlowError(f"{path}: [{cell}] has no direction for port {p}")
+        if given[p] not in CLASS:
+            raise FlowError(f"{path}: [{cell}] port {p}: unknown direction {given[p]!r}")
+        out[p] = (CLASS[given[p]], USE.get(p, "signal"))
+    extra = set(given) - set(ports)
+    if extra:
+        raise FlowError(f"{path}: [{cell}] names ports the circuit lacks: {sorted(extra)}")
+    return out
+
+
+def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path):
+    """Place and route one cell; returns (placement, layout, tries, seconds per step)."""
+    t0 = time.perf_counter()
+    circ = circuit_mod.read(root / "cells" / f"{cell}.sp")
+    if circ.name != cell:
+        raise FlowError(f"cells/{cell}.sp: its .subckt is {circ.name}, not {cell}")
+    table = rules_mod.load(rules_path)
+    areas = rules_mod.areas(rules_path)
+    tmpl = template_mod.load(template_path)
+    t_read = time.perf_counter() - t0
+    refused = []
+    t_place = t_route = 0.0
+    for tries in range(1, MAX_TRIES + 1):
+        a = time.perf_counter()
+        pl = place.place(circ, table, exclude=[p.columns for p in refused])
+        b = time.perf_counter()
+        t_place += b - a
+        try:
+            lay = route.route(pl, circ, table, tmpl, areas)
+        except route.RouteError:
+            t_route += time.perf_counter() - b
+            refused.append(pl)
+            continue
+        t_route += time.perf_counter() - b
+        return circ, pl, lay, tries, {"read": t_read, "place": t_place, "route": t_route}
+    raise FlowError(f"{cell}: none of {MAX_TRIES} placements routes in the channel")
+
+
+def draw(cell: str, root: Path, circ, lay) -> dict:
+    build = root / "build"
+    folders = {k: build / k for k in ("magic", "mag", "gds", "lef")}
+    for f in folders.values():
+        f.mkdir(parents=True, exist_ok=True)
+    raw_gds = folders["magic"] / f"{cell}.gds"
+    out = {"mag": folders["mag"].resolve(), "gds": raw_gds.resolve(),
+           "lef": (folders["lef"] / f"{cell}.lef").resolve()}
+    script = folders["magic"] / f"{cell}.tcl"
+    script.write_text(magic.tcl(lay, out, directions(root, cell, list(circ.ports))))
+    t = time.perf_counter()
+    magic.run_magic(script.resolve(), folders["mag"].resolve(),
+                    [folders["mag"].resolve() / f"{cell}.mag", out["gds"], out["lef"]])
+    fr = lay.frame
+    bands = [(-fr.psd_over, fr.psd_tie[0], lay.width + fr.psd_over, fr.psd_tie[1]),
+             (-fr.psd_over, fr.psd_pmos[0], lay.width + fr.psd_over, fr.psd_pmos[1])]
+    magic.add_psd_bands(raw_gds, folders["gds"] / f"{cell}.gds", cell, bands)
+    return {"magic": time.perf_counter() - t}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m absent_clock.build", description=__doc__.split("\n\n")[0])
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--root", default=".")
+    ap.add_argument("--rules", default="tech/sg13g2_rules.json")
+    ap.add_argument("--template", default="tech/template.toml")
+    ap.add_argument("--report", help="write a JSON line per cell: sizes, solver status and seconds")
+    args = ap.parse_args(argv)
+    root = Path(args.root)
+    rows = []
+    try:
+        for cell in args.cells:
+            circ, pl, lay, tries, secs = synthesise(cell, root, root / args.rules, root / args.template)
+            secs.update(draw(cell, root, circ, lay))
+            row = {"cell": cell, "width_um": lay.width / 1000, "height_um": lay.height / 1000,
+                   "area_um2": round(lay.width * lay.height / 1e6, 4), "placements_tried": tries,
+                   "cp_sat_status": pl.status, "objective": pl.objective, "bound": pl.bound,
+                   "euler_trails": pl.euler_trails, "diffusion_breaks": pl.breaks, "tracks": lay.tracks,
+                   "seconds": {k: round(v, 3) for k, v in secs.items()}}
+            rows.append(row)
+            print(f"{cell}: {row['width_um']:.2f} x {row['height_um']:.2f} um, CP-SAT {pl.status} "
+                  f"(objective {pl.objective}, bound {pl.bound}), {tries} placement(s), "
+                  f"place {secs['place']:.2f} s, route {secs['route']:.2f} s, magic {secs['magic']:.2f} s, "
+                  f"total {sum(secs.values()):.2f} s")
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text("".join(json.dumps(r, sort_keys=True) + "\n" for r in rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Views written from a cell's circuit or layout: CDL, LEF, Verilog, datasheets."""

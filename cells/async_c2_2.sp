@@ -1,0 +1,15 @@
+* async_c2_2: Muller C-element Q = C(A, B), weak feedback, long-L keeper, twice the output drive of
+* async_c2_1. The output inverter X -> Q is the kit's inv_2 size (two fingers); the stack and the keeper are
+* async_c2_1's, so each input's gate load is async_c2_1's. The doubled stack (two fingers a device, as the
+* kit's nand2_2 and nor2_2) needs a third wiring track between the diffusion rows, which the synthesiser's
+* router does not give yet. Sizes and the runs behind them: docs/circuits.md, section 1.
+.subckt async_c2_2 A B Q VDD VSS
+XMP1 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 $ role=stack
+XMP2 X B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 $ role=stack
+XMN2 X B n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ role=stack
+XMN1 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ role=stack
+XMP3 Q X VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 $ role=inverter
+XMN3 Q X VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 $ role=inverter
+XMP4 X Q VDD VDD sg13_lv_pmos w=0.15u l=0.78u ng=1 $ role=keeper
+XMN4 X Q VSS VSS sg13_lv_nmos w=0.15u l=0.78u ng=1 $ role=keeper
+.ends async_c2_2

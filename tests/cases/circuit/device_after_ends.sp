@@ -1,0 +1,5 @@
+* tests/cases/circuit: a device after .ends
+.subckt device_after_ends A Y VDD VSS
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ role=inverter
+.ends device_after_ends
+XMP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 $ role=inverter

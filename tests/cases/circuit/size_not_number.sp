@@ -1,0 +1,5 @@
+* tests/cases/circuit: XMP1's w is written with a decimal comma
+.subckt size_not_number A Y VDD VSS
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ role=inverter
+XMP1 Y A VDD VDD sg13_lv_pmos w=1,12u l=0.13u ng=1 $ role=inverter
+.ends size_not_number

@@ -1,0 +1,72 @@
+# absent-clock
+
+An open library of self-timed pipeline cells for the IHP SG13G2 process (`ihp-sg13g2` under `$PDK_ROOT`):
+Muller C-elements, dual-rail DCVSL N-blocks with completion, TSPC P-latches and a FIFO stage. The layouts
+are drawn by the project's own Python layout synthesiser (networkx and OR-Tools CP-SAT placement, poly and
+Metal1 routing, Magic for GDS and LEF), the views are written from the circuits, and the library is signed
+off by the machine's `signoff` command. The plan is the project's architecture; the stage study is
+docs/circuits.md and the review table docs/review.md.
+
+The headline the project works towards: a self-timed FIFO and adder pipeline whose throughput, after
+extraction, beats a clocked pipeline of the kit's flip-flops. It is not met yet (see the misses below).
+
+## The two commands
+
+    make          # build the cells and their views, then `signoff run signoff/absent_clock.toml`
+    make test     # unit tests, the rule and template tables against a fresh reading of the kit, the cells,
+                  # the views, `signoff run` whole, and the list of open items (signoff/pending)
+
+Before the first run: `python3 -m pip install -e '.[test]'` (.ci/run does this). `make bench-synth` prints
+the seconds per cell for place, route and Magic and the CP-SAT status and bound, on two cores.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in signoff/pending with its reason; `make test` and CI accept it and fail on
+`SIGNOFF FAIL` and `SIGNOFF ERROR`. No release is cut while signoff/pending holds a row.
+
+## Tools needed
+
+- `signoff`, the machine's sign-off command (it runs the kit's KLayout DRC, Magic extraction, netgen LVS,
+  the LEF, originality and abutment checks, and re-simulates models); the project needs it and does not
+  copy or wrap its checks.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (KLayout DRC deck, Magic tech and `.magicrc`, stdcell GDS,
+  LEF and CDL, ngspice models). The Makefile sets `PDK=ihp-sg13g2` for the kit's `.spiceinit`.
+- Magic 8.3, netgen, ngspice 45 (with the kit's OSDI models), KLayout, Icarus Verilog (iverilog, vvp).
+- Python 3.11 with networkx 3.6.1, ortools 9.15.6755, klayout 0.30.12 and, for the tests, pytest 9.2.0
+  (pyproject.toml pins them; each is served by PyPI as named, so no substitute is used).
+- GNU make.
+
+## Cells
+
+| cell | function | size (um) | area (um2) | state |
+|---|---|---|---|---|
+| async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.84 x 3.78 | 14.515 | drc, lvs, pex, lef, original, abutment pass |
+| async_c2_2 | the same, output inverter at 2x | 4.32 x 3.78 | 16.33 | drc, lvs, pex, lef, original, abutment pass |
+
+Areas: `signoff run signoff/absent_clock.toml` (figures `async_c2_1.area_um2`, `async_c2_2.area_um2`).
+For scale, from the kit's LEF: sg13g2_inv_1 5.44 um2, sg13g2_nand2_1 7.26, sg13g2_o21ai_1 9.07,
+sg13g2_a21oi_1 9.07, sg13g2_xnor2_1 14.52; a C-element from kit gates (nand2_1, o21ai_1 and nand2_1:
+Q = NAND(NAND(A, B), O21AI(A, B, Q))) takes 23.59 um2. Sizes and the keeper study: docs/circuits.md,
+section 1. Liberty, Verilog and datasheets come next (signoff/pending).
+
+## Targets
+
+- The specification's floor (signoff spec `fifo_over_dff_chain`): the 8-stage FIFO, extracted, moves at
+  least one token per clock period of a chain of eight sg13g2_dfrbp_1, at typ_1p20V_25C and
+  slow_1p08V_125C.
+- The keeper fight: the last input flips the C-element's inner node before it has travelled 0.7 of its
+  swing, at tt, sf and fs (25 C and 125 C) (`python3 -m absent_clock.fight`; docs/circuits.md section 1).
+- The synthesiser: under 30 s a cell on 2 cores (`make bench-synth`: 0.7 s and 0.8 s a cell, on cores 0
+  and 1 of this machine).
+
+## Listed misses
+
+- `fifo_over_dff_chain`: the plan's handshake, CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), moves a token every
+  1078 ps at tt and 1676 ps at ss before layout, 0.30 and 0.32 of the DFF chain's rate (326.76 ps and
+  529.57 ps); `python3 -m absent_clock.loop`, docs/circuits.md section 2. A new handshake is to be chosen
+  before a stage is drawn.
+- The plan's FIFO keeps its last four tokens when the source stops (`tb/run_plan_drain.sh`, docs/circuits.md
+  section 3); the drain row is pending.
+- async_c2_2 keeps async_c2_1's stack: the doubled stack needs a third Metal1 track between the diffusion
+  rows, which the router does not give yet (docs/circuits.md section 1).
+- Everything else on signoff/pending: Liberty, arcs and logic (step 1b), the routed block (step 1c), and a
+  `brief:` row for each cell, block, bench and fault of the plan not built yet.

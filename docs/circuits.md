@@ -1,0 +1,352 @@
+# The stage study
+
+The circuits of absent-clock, the choices behind their sizes, and the runs that give each figure.
+Plan: the project's architecture, sections 1 and 7a; the stage of *Dynamic CMOS cells for asynchronous
+micropipelines* (CCECE'97), "Basic cell structure" and "Micropipeline integration".
+
+## 1. The C-element: async_c2_1 and async_c2_2
+
+Circuits: cells/async_c2_1.sp and cells/async_c2_2.sp (pins `A B Q VDD VSS`); functions and statetables in
+cells/cells.toml. Bench: benches/fight_c2.sp, a signoff bench deck; pre-layout runner `python3 -m
+absent_clock.fight`, which adds the kit's MOS models of the corner, `.temp`, `.param vdd=1.2` and the circuit
+to the deck, as signoff adds them after extraction. All figures below are pre-layout, at 1.2 V.
+
+### The circuit
+
+The weak-feedback C-element. A series stack drives the inner node X: PMOS A then B from VDD to X, NMOS B then
+A from X to VSS, so X is pulled only when A and B agree (X = !A when A = B). An inverter turns X into Q. A
+weak inverter from Q back to X, the keeper, holds X while A and B disagree; without it X floats. The keeper
+must lose every fight: when the last input arrives, the stack has to pull X through the keeper's full
+on-current, since the keeper lets go only after Q has switched.
+
+### Sizes
+
+| device | role | async_c2_1 | async_c2_2 | why |
+|---|---|---|---|---|
+| XMN1, XMN2 (A, B) | stack | 0.74u / 0.13u, ng=1 | 1.48u / 0.13u, ng=2 | the widest NMOS finger the row takes (0.74u), minimum L; the kit's nand2_1 stack |
+| XMP1, XMP2 (A, B) | stack | 1.12u / 0.13u, ng=1 | 2.24u / 0.13u, ng=2 | the widest PMOS finger (1.12u); the kit's nor2_1 stack. The series PMOS pair is the weak side: X rises (Q falls) slower than it falls |
+| XMP3, XMN3 | inverter | 1.12u, 0.74u / 0.13u, ng=1 | 2.24u, 1.48u / 0.13u, ng=2 | the kit's inv_1 and inv_2 |
+| XMP4, XMN4 | keeper | 0.15u / 0.78u, ng=1 | the same | minimum W; L six times the minimum (below) |
+
+In async_c2_1 each input drives one NMOS and one PMOS of the stack, the gate width of one inv_1 input, so
+at the kit's lightest load (one inv_1 on Q, the bench's load) the cell works at an electrical effort of 1.
+That is the size for speed in the stage loop, where every C-element input is another gate's load: a
+two-finger PMOS stack would speed the Q fall but add 60% to each input's gate width ((0.74 + 2.24) / (0.74 +
+1.12)), which slows the completion gate that drives the input. The output inverter is the kit's inv_1, the
+drive that CTRL gets from the cell.
+
+async_c2_2 doubles the stack with the inverter, as the kit's nand2_2 and nor2_2 double every device. A 2x
+inverter on the 1x stack doubles the gate load on X and gains almost nothing: at four inv_1 loads on Q it
+gives 95.9 / 133.5 ps (Q rise / fall, tt 25 C) against async_c2_1's 103.0 / 130.4 ps, and at one load it is
+slower than async_c2_1; the doubled stack gives 71.6 / 89.0 ps at four loads and 57.9 / 74.8 ps at one, at
+twice the input gate width. Runs (the inverter-only variant is a copy of the circuit in build/):
+
+    mkdir -p build/variants/c2_invonly build/variants/L052 build/variants/L104
+    sed '/role=stack/ s/w=2.24u l=0.13u ng=2/w=1.12u l=0.13u ng=1/; /role=stack/ s/w=1.48u l=0.13u ng=2/w=0.74u l=0.13u ng=1/' \
+        cells/async_c2_2.sp > build/variants/c2_invonly/async_c2_2.sp
+    python3 -m absent_clock.fight --cell async_c2_2 --circuit build/variants/c2_invonly/async_c2_2.sp --load 4 --corners tt:25 --out build/fight/variant-c2_invonly
+    python3 -m absent_clock.fight --load 4 --corners tt:25 --out build/fight/c1-load
+    python3 -m absent_clock.fight --cell async_c2_2 --load 4 --corners tt:25 --out build/fight/c2-load
+    (and the same three with --load 1)
+
+Both cells keep the same keeper: with the doubled stack the fight is easier (tables below).
+
+### The keeper fight
+
+The bench first sets the state (both inputs low for 2 ns: the cell powers up anywhere), then holds each
+state that only the keeper holds (A != B) for 3 ns, and ramps the last input over 10 ns, slow against X's
+time constant, so the crossing is the DC balance of stack against keeper. The figure is the share of its
+swing the last input has travelled when X crosses vdd/2: `fight_xf` for X falling (the NMOS stack against
+the keeper's PMOS, inputs rising), `fight_xr` for X rising (the PMOS stack against the keeper's NMOS, inputs
+falling), each with A and with B as the last input. Only the last input ramps: with both inputs ramping the
+other half of the stack holds X too, and the crossing is the gate's switching threshold, not the keeper's
+fight. The delays take the last input's 50% (steep, 20 ps edges) to Q's 50%, and beside them the same bench
+on a copy of the circuit with the keeper cut (the runner writes it into its run folder; the product has no
+such switch).
+
+`python3 -m absent_clock.fight` (async_c2_1):
+
+| corner | T (C) | fight xf A / B | fight xr A / B | worst | hold | tpd Q rise / fall (ps) | keeper cut (ps) | keeper cost (ps) | tpd X fall / rise (ps) | keeper cut (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 25 | 0.505 / 0.503 | 0.579 / 0.603 | 0.603 | 0.999 | 76.4 / 103.8 | 67.1 / 82.5 | +9.3 / +21.3 | 34.7 / 50.5 | 35.9 / 47.1 |
+| sf | 25 | 0.535 / 0.533 | 0.539 / 0.558 | 0.558 | 0.999 | 77.5 / 96.7 | 69.0 / 78.0 | +8.5 / +18.7 | 38.5 / 43.4 | 39.7 / 41.6 |
+| fs | 25 | 0.475 / 0.473 | 0.620 / 0.646 | 0.646 | 0.999 | 76.2 / 110.9 | 65.8 / 86.7 | +10.4 / +24.2 | 31.9 / 57.9 | 32.9 / 52.7 |
+| sf | 125 | 0.476 / 0.478 | 0.462 / 0.478 | 0.478 | 0.999 | 82.3 / 96.8 | 72.3 / 79.3 | +10.0 / +17.5 | 42.1 / 43.5 | 42.6 / 42.0 |
+| fs | 125 | 0.412 / 0.415 | 0.541 / 0.563 | 0.563 | 0.998 | 81.7 / 108.4 | 70.3 / 87.7 | +11.4 / +20.7 | 34.7 / 57.6 | 35.6 / 53.6 |
+
+| corner | T (C) | one stack device N / P (uA) | stack N / P (uA) | keeper N / P (uA) | keeper over stack, X falling / rising |
+|---|---|---|---|---|---|
+| tt | 25 | 253.3 / 193.6 | 139.8 / 96.7 | 22.30 / 6.65 | 0.048 / 0.231 |
+| sf | 25 | 227.4 / 218.8 | 128.1 / 109.6 | 20.06 / 7.12 | 0.056 / 0.183 |
+| fs | 25 | 278.1 / 174.7 | 151.2 / 86.9 | 24.35 / 6.18 | 0.041 / 0.280 |
+| sf | 125 | 205.6 / 210.2 | 115.9 / 106.5 | 15.11 / 5.53 | 0.048 / 0.142 |
+| fs | 125 | 248.0 / 167.5 | 135.2 / 84.5 | 17.74 / 4.78 | 0.035 / 0.210 |
+
+(Second table: a DC deck of the cell's own devices, gates at the rails, into X held at vdd/2.)
+
+`python3 -m absent_clock.fight --cell async_c2_2`: worst fight 0.526 (tt), 0.505 (sf), 0.565 (fs) at 25 C,
+0.449 (sf) and 0.492 (fs) at 125 C; keeper cost +3.6 / +7.2 ps on Q rise / fall at tt.
+
+The hard fight is X rising: the series PMOS pair against the keeper's NMOS, worst at fs (fast NMOS keeper,
+slow PMOS stack), where the keeper carries 28% of the stack's current and the last input must travel 0.646
+of its swing. X falling is easy at every corner (the keeper's PMOS carries 3.5 to 5.6% of the NMOS stack's).
+Before each fight the keeper held X within 0.2% of its rail (hold 0.998 to 0.999); the long hold against
+leakage at fs 125 C is the hold bench's, not this one's.
+
+**Bound.** The runner (every corner) and tests/test_fight.py (tt) hold every fight figure at most 0.7
+(`FIGHT_MAX` in absent_clock/fight.py): the stack must win before the last 30% of the input's swing, the
+tail of a slow input edge, at every corner.
+The worst pre-layout figure is 0.646 (fs 25 C), 0.054 inside. Extraction adds capacitance, which does not
+move a quasi-static crossing; mismatch does, and has not been run yet (architecture section 7: 30 samples at
+the fight rows, with the layout).
+
+**Keeper length.** L = 0.78u (six times the minimum) was chosen from the same runner on copies of the
+circuit with the keeper's L changed:
+
+| keeper L | worst fight (corner) | tpd Q rise / fall at tt (ps) | command |
+|---|---|---|---|
+| 0.52u (4x) | 0.698 (fs 25 C) | 73.7 / 104.8 | `sed 's/l=0.78u/l=0.52u/' cells/async_c2_1.sp > build/variants/L052/async_c2_1.sp`; `python3 -m absent_clock.fight --circuit build/variants/L052/async_c2_1.sp --out build/fight/variant-L052` |
+| 0.78u (6x) | 0.646 (fs 25 C) | 76.4 / 103.8 | `python3 -m absent_clock.fight` |
+| 1.04u (8x) | 0.615 (fs 25 C) | 79.3 / 105.1 | as 0.52u with 1.04u and L104 |
+
+A longer keeper carries less current but puts more gate and Miller capacitance on Q and X, so the Q-fall
+delay hardly moves while the Q rise slows by about 3 ps a step; 4x leaves the fs fight 0.002 inside the
+bound, 8x buys 0.03 of fight for another 3 ps. Equal L for the keeper's two devices keeps them in one
+poly column.
+
+**Delay cost.** At tt the keeper costs +9.3 ps on Q rise and +21.3 ps on Q fall (76.4 / 103.8 ps against
+67.1 / 82.5 ps without it). Most of the Q-fall cost is not in X's first half (X's 50% moves only from 47.1 to
+50.5 ps): the keeper's NMOS stays on until Q has fallen, and pulls against X's upper half, where the PMOS
+pair's current shrinks as X nears VDD; the inverter, waiting for X to rise further, falls late.
+For the loop budget (section 2): at one inv_1 load the C-element's two gate levels take 76 ps (Q rise) and
+104 ps (Q fall) at tt, far more than the 20 to 30 ps a level of the plan's first count (architecture
+section 1, "Loop budget").
+
+**Hand calculation: the stack's current against the keeper's.** At the end of an input edge (inputs at the
+rails) with X at vdd/2, the DC deck's operating point (second table). Two equal devices in series, both on,
+carry about half the current of one alone at the same voltage (each takes about half the drain-source
+voltage, and the upper one also loses some gate drive to its source). From the one-device currents at tt:
+NMOS pair 253.3 / 2 = 127 uA against 139.8 uA simulated (hand 9% low); PMOS pair 193.6 / 2 = 96.8 uA against
+96.7 uA. So at the fight point the PMOS stack beats the keeper's NMOS by 96.7 / 22.3 = 4.3 times at tt
+(3.6 at fs). The same hand method fails for the keeper: scaling the stack device's current by W/L gives
+253.3 x (0.15 / 0.74) x (0.13 / 0.78) = 8.6 uA, 2.6 times under the simulated 22.3 uA, because the
+minimum-length device is velocity-saturated and the 0.78u one far less. A long-L keeper is stronger than its
+W/L says, so its margin is read from the simulation, never from W/L.
+
+The bench probes X as v(xdut.X): after extraction that net must keep its name (a label on X in the layout).
+
+## 2. The loop budget
+
+Second review of the plan, case 4: "By the plan's own figures the 18-level loop cannot meet the locked
+throughput floor" (architecture, section 1 "Loop budget", section 7a). **The case holds.** Pre-layout, the
+plan's loop moves one token every 1078 ps at tt and 1676 ps at ss, against a DFF-chain period of 327 ps and
+530 ps: 0.30 and 0.32 of the floor. A loop of 18 gate levels each as fast as an inverter driving one inverter
+would still take 475 ps and 752 ps (0.69 and 0.70 of the floor).
+
+All figures in this section come from one run, `python3 -m absent_clock.loop --limits
+../shared/lock/signoff/absent_clock.limits.toml` (the lock's two corners; without `--limits` the runner reads
+the project's copy, signoff/absent_clock.limits.toml). It writes build/loop/report.txt and exits 1 because the
+"fold" variant gives no token period (below). Every run is one ngspice-45 process with one thread, in its own
+folder, and at most 4 run at once. The run was made twice and gave the same figures.
+
+### The clocked baseline: benches/prelayout/dff_chain.sp
+
+The bench chains 8 sg13g2_dfrbp_1 from the kit's transistor netlist. One sg13g2_buf_4 drives the clock
+(20 ps source edges) and sg13g2_buf_1 drives the data in. A ninth flop's D pin loads the chain's end. The
+pattern is 16 bits from `random.Random(1)`. Each bit enters at mid-cycle and is read at the chain's end (Q8)
+just before clock edge J+8. A period works when every bit is on its side of vdd/2. The search is a 12-step
+bisection between 100 ps and 1000 ps, at a largest time step of 10 ps. The two last periods were then run
+again at a 2 ps step.
+
+| corner | shortest working | longest failing | at a 2 ps step | the plan (measured outside the project) |
+|---|---|---|---|---|
+| tt 1.20 V 25 C | 326.76 ps | 326.54 ps | both work | 325.8 ps |
+| ss 1.08 V 125 C | 529.57 ps | 529.35 ps | both work | 528.7 ps |
+
+The plan's figures stand to within 1 ps (0.3% and 0.2%). The bisection resolves 0.22 ps, but the time step
+moves the boundary by more than that: at a 2 ps step the longest "failing" period also works. The boundary
+is therefore known to about 1 ps, not 0.2 ps. The ratios below use the 10 ps figures.
+
+### The loop: benches/prelayout/loop_stage.sp, loop_fifo8.sp
+
+The loop bench follows the plan's section 1 "Polarity": CTRL_i = C(!DONE_{i-1}, DONE_{i+1}).
+- The C-element is async_c2_1 from cells/async_c2_1.sp, read at run time.
+- The N-block is a footed dual-rail DCVSL buffer with a 0.84 um precharge PMOS on each node, 0.74 um
+  pulldowns on D_T and D_F, and a 1.0 um foot.
+- Each precharge node has a long-L keeper (PMOS 0.15/0.78 um) gated by a 0.30/0.15 um inverter of the node.
+- Completion is DONE = the kit's sg13g2_nand2_1 of the two precharge nodes.
+- The P-latch appears only as its gate load: a 0.42 um PMOS and a 0.42 um NMOS per rail on CTRL (a TSPC
+  stage's clocked pair) and the same pair on each precharge node (the latch's input pair).
+
+The data inputs are tied to one valid code, so a stage evaluates as soon as CTRL rises. This is the plan's
+"the input data is guaranteed to be ready"; the buffer's two trees are alike, so the code does not matter.
+This bench therefore times the handshake only. It exercises neither the data path nor the capture race.
+
+The environments never limit. The source is an ideal behavioural copy DONE_0 = DONE_1 (an always-ready
+predecessor) and the sink is DONE_9 = !DONE_8 (an always-ready successor); both respond with no delay. The
+run starts from `.ic` on every CTRL and C-element stack node, with stages 1, 3, 5 and 7 evaluating. The token
+period is the mean of CTRL-rise intervals 6 to 15 of each stage. The runner reports the longest over the 8
+stages and fails when one stage's intervals differ by more than 1%. The sizes are a first cut and were not
+tuned.
+
+Two ways of taking the inverted input were run:
+- "inv": an sg13g2_inv_1 on DONE_{i-1}, then async_c2_1. This is 18 levels, as the plan counts them.
+- "fold": async_c2_1 with its two A devices swapped (the NMOS A device at VDD, the PMOS A device at VSS).
+  This is 16 levels.
+
+| figure | tt 1.20 V 25 C | ss 1.08 V 125 C |
+|---|---|---|
+| token period, "inv" (all 8 stages agree to 0.01 ps) | 1078.26 ps | 1676.31 ps |
+| second reading: the 18 level delays of one token through stages 4 and 5, summed | 1078.28 ps | 1676.32 ps |
+| the same 18 levels, each C-element level timed from its last-arriving input | 997.04 ps | 1556.12 ps |
+| mean level (the line above / 18) | 55.4 ps | 86.5 ps |
+| the plan's hand figure: 18 levels at 20 to 30 ps | 360 to 540 ps (the plan writes 400 to 600) | |
+| FO1 level: a ring of 11 sg13g2_inv_1, period / 22 (benches/prelayout/inv_ring.sp) | 26.38 ps | 41.77 ps |
+| 18 levels at the FO1 delay / 16 levels | 474.90 / 422.13 ps | 751.83 / 668.29 ps |
+| **DFF period / token period ("inv")** | **0.303** | **0.316** |
+| DFF period / (18 FO1 levels) / (16 FO1 levels) | 0.688 / 0.774 | 0.704 / 0.792 |
+| token period, "fold" | none: deadlock | none: deadlock |
+
+The two sums are not independent readings. Summed around one token, the level delays telescope to that
+token's DONE_4-to-DONE_4 interval. What the second reading adds is the split by level, and the check that
+the same token's interval equals the 8-stage mean. The split comes from the same run, with 50% crossings of
+DONE, CTRL, the inverter output (an), the stack node (x) and the falling precharge node (nt):
+
+| level | tt (ps) | loop input later than the C-element's other input by (ps) | ss (ps) | later by (ps) |
+|---|---|---|---|---|
+| DONE_4 up -> an_5 down (inverter) | 31.76 | | 50.76 | |
+| an_5 down -> x_5 up (stack) | 66.49 | +16.6 | 101.26 | +26.0 |
+| x_5 up -> CTRL_5 down (output) | 68.46 | | 104.90 | |
+| CTRL_5 down -> nt_5 up (precharge) | 61.62 | | 95.30 | |
+| nt_5 up -> DONE_5 down (NAND) | 62.90 | | 99.30 | |
+| DONE_5 down -> x_4 up | 81.28 | -12.3 | 124.50 | -19.9 |
+| x_4 up -> CTRL_4 down | 68.55 | | 105.00 | |
+| CTRL_4 down -> nt_4 up | 61.62 | | 95.40 | |
+| nt_4 up -> DONE_4 down | 61.42 | | 96.90 | |
+| DONE_4 down -> an_5 up | 39.39 | | 63.50 | |
+| an_5 up -> x_5 down | 44.16 | +71.9 | 70.40 | +105.2 |
+| x_5 down -> CTRL_5 up | 54.78 | | 84.80 | |
+| CTRL_5 up -> nt_5 down (evaluate, foot and pulldown) | 56.74 | | 90.00 | |
+| nt_5 down -> DONE_5 up | 47.23 | | 74.40 | |
+| DONE_5 up -> x_4 down | 113.12 | -69.0 | 170.60 | -100.3 |
+| x_4 down -> CTRL_4 up | 54.78 | | 84.80 | |
+| CTRL_4 up -> nt_4 down | 56.76 | | 90.10 | |
+| nt_4 down -> DONE_4 up | 47.22 | | 74.40 | |
+
+In two of the four C-element levels, CTRL_4 falling and CTRL_4 rising, the other input came last:
+!DONE_3 (an_4) arrived 12.3 ps and 69.0 ps after the loop's DONE_5 at tt. So the 8-stage FIFO is not limited
+by the two-stage loop alone. Those levels' own delays sum to 997 ps, and the other 81 ps (120 ps at ss) are
+waits on the loop through stages 3 and 4. Every level costs two to three FO1 delays, because each node drives
+several gates:
+- CTRL drives two precharge PMOS, the foot and the latch's clocked pair, from async_c2_1's inv_1-sized
+  output.
+- DONE drives two C-element inputs.
+- Each precharge node drives the NAND, the keeper inverter and the latch's input pair.
+
+**Why the floor is out of reach for this loop, at any sizing.** The floor asks for a token period of at
+most 326.8 ps at tt. Over 18 levels that is 18.2 ps a level, and over 16 levels 20.4 ps a level. Both are
+below the FO1 inverter delay of the kit measured here (26.4 ps). The argument that follows is from the
+logical-effort model, not from a run. Around a closed loop the gates' sizes cancel, so the product of the
+electrical efforts is at least 1 (branching only adds). Every gate of the loop (stack, NAND, footed N-block)
+has a logical effort and a parasitic delay no smaller than an inverter's. The mean level delay is therefore
+at least the FO1 inverter's, and wires and side loads only add. The same holds at ss (29.4 ps a level asked,
+41.8 ps measured). At the FO1 delay, 326.8 ps allows about 12 levels. Meeting the floor needs a token cycle
+of about 12 inverter-equivalent levels: a different protocol or structure, not a sizing of this loop. The
+pre-layout first cut reaches 0.30 of the floor, and extraction will lower it. These numbers allow at most
+about 0.69 (tt) and 0.70 (ss) with 18 levels, or 0.77 and 0.79 with 16.
+
+**The folded input does not work.** With the A devices swapped, the C-element of stage 1 never switches.
+The diagnosis run holds the state for 8 ns, and no CTRL crosses vdd/2 at either corner. Stage 1's stack
+node, which must rise (A = DONE_0 high, B = DONE_2 low), stays at 0.097 V at tt and 0.076 V at ss. The NMOS
+A device passes at most a threshold below VDD to the PMOS B device's source, so the pull-up is weak and does
+not win against the keeper's NMOS. Folding without an extra level needs the inverted signal from the
+previous stage, for instance a DONE_N output (the plan names that option). Such a gate was not drawn or run.
+The budget sum less its two inverter levels is 1007.13 ps at tt and 1562.06 ps at ss (an estimate, not a
+run): still 0.32 and 0.34 of the floor.
+
+Not covered by this bench: wires and extraction; the latch's function and its capture race (load only);
+data-dependent evaluation; mismatch; and sizes other than the first cut. tests/test_loop.py tests the period
+and budget arithmetic on hand-made event lists, the deck assembly, and one tt run of a 3-stage ring of the
+same stage (loop_ring3.sp, about 10 s).
+
+## 3. Draining the FIFO
+
+Second review of the plan, case 1: "The FIFO never delivers its last four tokens once the source stops"
+(architecture, section 1 "Polarity"; section 7). **The case holds**, from every reset state tried and with
+both unit and random delays. Once the source stops, the plan's 8-stage FIFO holds its last four tokens. The
+CTRLs settle at 1,0,1,0,1,0,1,0. Tokens T, T-1, T-2 and T-3 sit evaluated in stages 1, 3, 5 and 7, and the
+FIFO output shows T-4.
+
+### The model: tb/plan_drain.v
+
+tb/plan_drain.v is an Icarus Verilog model (`iverilog -g2012`) of the FIFO exactly as section 1 states it:
+- Stage i has CTRL_i = C(!DONE_{i-1}, DONE_{i+1}).
+- On CTRL high, the dual-rail N-block evaluates its input latch and DONE rises.
+- On CTRL low, it precharges and DONE falls. The evaluated rails reach the P-latch output at the fall of
+  CTRL and are held until the next fall.
+- The source is the plan's stage with an always-ready predecessor, for N tokens. For token k, DONE_0 rises
+  once DONE_1 is high; then Q_0 becomes token k and DONE_0 falls once DONE_1 is low. After token N the source
+  stops with DONE_0 low.
+- The sink is a plan stage with an always-ready successor. A token is delivered when the sink evaluates Q_8.
+
+Tokens carry the bits of a fixed 32-bit pattern and a tag that records which token they are; the tag is for
+the report only. The model assumes that a latch output settles before its stage's DONE falls. It stops on
+$fatal in four cases:
+- a stage's input changes while its CTRL is high;
+- a wire is X;
+- a latch holds both rails;
+- the model is still switching at the report, which comes after 100000 time units.
+
+The plan leaves the reset state to the circuits study. Every latch resets to the valid code F (reset
+content, tag R), and a block reset into evaluate holds its input's code. Three reset states were run:
+- "odd": stages 1, 3, 5, 7 and the sink evaluate, and the source idles with DONE_0 low. This is what the
+  plan's text suggests ("an idle pipeline alternates evaluate and precharge stage by stage") with the
+  reference paper's initial condition (*Dynamic CMOS cells for asynchronous micropipelines*, "Micropipeline
+  integration": the first cell evaluates, the second precharges).
+- "even": the other parity. The source (already evaluating token 1) and stages 2, 4, 6, 8 evaluate.
+- "zero": every C-element at 0 (all stages precharge), which is what async_c2r_1's RESET_B gives.
+
+### Runs
+
+`tb/run_plan_drain.sh` (Icarus Verilog 13.0) runs each reset state with unit delays and with random delays
+of 1 to 4 units (xorshift seeds 1, 2 and 3), with N = 12:
+
+| reset | delays | tokens sent | real tokens delivered | reset-content tokens delivered first | final CTRL 1..8 | evaluated in stages 1, 3, 5, 7 | FIFO output (latch 8) |
+|---|---|---|---|---|---|---|---|
+| odd | unit; random 1, 2, 3 | 12 | 1 to 8, in order, bits as sent | 4 | 10101010 | 12, 11, 10, 9 | 8 |
+| even | unit; random 1, 2, 3 | 12 | 1 to 8, in order, bits as sent | 4 | 10101010 | 12, 11, 10, 9 | 8 |
+| zero | unit; random 1, 2, 3 | 12 | 1 to 8, in order, bits as sent | 9 | 10101010 | 12, 11, 10, 9 | 8 |
+
+The limit is four tokens. `tb/run_plan_drain.sh -- +reset=odd +n=4` delivers none of the 4 tokens sent, and
+`+n=5` delivers token 1 only. `+n=0` and `+n=3` deliver none.
+
+The second reading, by hand from the plan's rule, agrees with the runs:
+- A latch output changes only at the fall of its stage's CTRL. CTRL_i falls only when DONE_{i-1} is high,
+  that is, when stage i-1 evaluates its next token.
+- Once the source stops, stage 1 stays in evaluate with T, and stage 2 precharges with T-1 in its latch.
+- Stage 3 evaluates T-1 and then waits for stage 2 to evaluate again. That never happens, because stage 2
+  needs DONE_1 low.
+- The same step repeats down the pipe, so every odd stage ends holding one token in evaluate: four tokens
+  in eight stages.
+
+Two more findings:
+- From the "odd" and "even" reset states the sink sees 12 deliveries for the 12 tokens sent: 4 of reset
+  content, then tokens 1 to 8. A test that counts deliveries would pass this FIFO. The test of the first
+  design review (finding DR3, "the FIFO delivers exactly the tokens sent") must compare token identity and
+  refuse reset content.
+- The plan's only reset cell (async_c2r_1) gives the "zero" state. From it, 9 tokens of reset content come
+  out before token 1.
+
+### The rule a built FIFO must meet
+
+This section states the rule only; choosing a protocol is the circuits study's step (the case suggests a
+token that advances without a later input event, for example NULL between tokens). Once the source stops,
+every token sent reaches the sink in order, with no later input event, and no token of reset content comes
+out. The row: from the defined reset state, send N tokens for N from 1 up to past the FIFO's capacity (at
+least 1, 4, 5 and 12), stop the source, and require exactly those N tokens, by identity and value, at the
+output.
+
+tests/test_plan_drain.py records what the plan's protocol does: 8 of the 12 tokens delivered, from each
+reset state. That is a record of the plan, not a pass of a FIFO. The file also tests the four-token limit
+(N = 4 and 5) and one random-delay run (seed 3). It checks that a garbled report, a missing iverilog and an
+unknown reset state each fail with absent_clock.errors.FlowError.
