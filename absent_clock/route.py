@@ -417,6 +417,13 @@ def route(pl: Placement, circuit, rules: dict, template: dict, areas: set[str] =
         raise FlowError(f"{pl.cell}: a PMOS finger of {wp} nm does not fit in the NWell band "
                         f"(at most {p_top - fr.p_bot_min} nm): split it into more fingers (ng)")
     cut = r["Cnt_a"]
+    # a contacted region as tall as its narrower gate; the router does not widen Activ around a contact, so
+    # a placement that puts a contact beside a narrow finger only (a row end, a break) is refused
+    for reg in regions:
+        if reg.contact and reg.height < cut + 2 * r["Cnt_c"]:
+            raise RouteError(f"{pl.cell}: the {reg.row.upper()}MOS region of net {reg.net} at junction "
+                             f"{reg.junction} is {reg.height} nm tall and holds no contact (needs "
+                             f"{cut + 2 * r['Cnt_c']}); the router does not widen Activ for a contact")
     # tracks: poly-contact cuts keep Cnt_e from Activ; pads of two tracks clear each other by Gat_b; a pad
     # or wire on a track keeps M1_b from the contact strips of the rows
     ppad, pin_pad = pad_sizes(r)

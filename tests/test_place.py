@@ -1,0 +1,89 @@
+"""absent_clock.place: Euler trails against hand counts, a deterministic placement, `exclude`, and a model
+that cannot be met failing with its reason (the project's architecture, section 4, "Placement")."""
+
+from pathlib import Path
+
+import pytest
+
+from absent_clock import circuit, place, rules
+from absent_clock.errors import FlowError
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "place"
+TABLE = rules.load(REPO / "tech" / "sg13g2_rules.json")
+
+
+def key(pl):
+    """A placement as plain data: per column the P and N finger and their orientations."""
+    return tuple((c.p and c.p.name, c.p_flip, c.n and c.n.name, c.n_flip) for c in pl.columns)
+
+
+# Hand counts. A row's diffusion graph has the nets as nodes and the fingers as edges; the fewest trails of a
+# connected row are half its odd-degree nets (at least one), and the breaks are trails - 1.
+#
+# async_c2_1, PMOS row: XMP1 VDD-p1 and XMP2 p1-X (the stack VDD-A-p1-B-X, one trail), XMP4 X-VDD (the keeper
+# brings X back to VDD), XMP3 VDD-Q (the inverter). Degrees: VDD 3, p1 2, X 2, Q 1. Two odd nets (VDD, Q):
+# one trail, Q-VDD-p1-X-VDD, so no break. NMOS row, the same with VSS and n1: XMN1 VSS-n1, XMN2 n1-X,
+# XMN4 X-VSS, XMN3 VSS-Q; one trail, no break.
+# async_c2_2: the inverter has two fingers, VDD-Q and Q-VDD (VSS-Q and Q-VSS). Degrees: VDD 4, p1 2, X 2,
+# Q 2, all even: one closed trail VDD-p1-X-VDD-Q-VDD, no break; the NMOS row likewise.
+# tests/cases/place/inv3.sp: a star of three fingers on VDD (VSS): four odd nets, two trails, one break.
+HAND = [
+    (REPO / "cells" / "async_c2_1.sp", {"p": 4, "n": 4}, 1),
+    (REPO / "cells" / "async_c2_2.sp", {"p": 5, "n": 5}, 1),
+    (CASES / "inv3.sp", {"p": 3, "n": 3}, 2),
+]
+
+
+@pytest.mark.parametrize("path,fingers,trails", HAND, ids=[h[0].stem for h in HAND])
+def test_euler_trails_and_breaks_equal_the_hand_count(path, fingers, trails):
+    c = circuit.read(path)
+    units = place.units_of(c)
+    for row in ("p", "n"):
+        g = place.diffusion_graph(units, row)
+        assert g.number_of_edges() == fingers[row]
+        assert place.euler_trails(g) == trails
+        hint = place.trail_hint(g)
+        assert len(hint) == trails
+        assert sorted(k for t in hint for _, _, k in t) == sorted(u.name for u in units if u.kind == row)
+    pl = place.place(c, TABLE)
+    assert pl.status == "OPTIMAL"
+    assert pl.euler_trails == {"p": trails, "n": trails}
+    assert pl.breaks == {"p": trails - 1, "n": trails - 1}
+
+
+def test_placement_is_the_same_twice():
+    c = circuit.read(REPO / "cells" / "async_c2_1.sp")
+    first, second = place.place(c, TABLE), place.place(c, TABLE)
+    assert key(first) == key(second)
+    assert (first.objective, first.bound, first.cost) == (second.objective, second.bound, second.cost)
+
+
+def test_exclude_gives_a_different_placement_each_time():
+    c = circuit.read(REPO / "cells" / "async_c2_1.sp")
+    first = place.place(c, TABLE)
+    second = place.place(c, TABLE, exclude=[first.columns])
+    third = place.place(c, TABLE, exclude=[first.columns, second.columns])
+    assert len({key(first), key(second), key(third)}) == 3
+    assert first.status == "OPTIMAL"
+    assert first.objective <= second.objective <= third.objective
+
+
+def test_every_placement_excluded_fails_with_the_reason():
+    c = circuit.read(CASES / "inv.sp")
+    seen = []
+    for _ in range(12):  # the hand count in tests/cases/place/inv.sp
+        seen.append(place.place(c, TABLE, exclude=[p.columns for p in seen]))
+    assert len({key(p) for p in seen}) == 12
+    with pytest.raises(FlowError, match=r"^inv: placement infeasible: no column order meets the pairing"):
+        place.place(c, TABLE, exclude=[p.columns for p in seen])
+
+
+def test_width_that_does_not_split_into_its_fingers_fails(tmp_path):
+    text = (CASES / "inv.sp").read_text()
+    old = "w=1.12u l=0.13u ng=1"
+    assert text.count(old) == 1
+    path = tmp_path / "inv.sp"
+    path.write_text(text.replace(old, "w=1.12u l=0.13u ng=3"))
+    with pytest.raises(FlowError, match=r"^inv: XMP1: w=1120 nm does not split into 3 fingers on the grid"):
+        place.place(circuit.read(path), TABLE)
