@@ -66,7 +66,8 @@ section 1. Liberty, Verilog and datasheets come next (signoff/pending).
   before a stage is drawn.
 - The plan's FIFO keeps its last four tokens when the source stops (`tb/run_plan_drain.sh`, docs/circuits.md
   section 3); the drain row is pending.
-- async_c2_2 keeps async_c2_1's stack: the doubled stack needs a third Metal1 track between the diffusion
-  rows, which the router does not give yet (docs/circuits.md section 1).
+- async_c2_2 keeps async_c2_1's stack, so it is faster than async_c2_1 on both edges only at heavy loads
+  (eight inv_1 loads, pre-layout); the doubled stack, faster at every load, does not route in the
+  synthesiser yet (docs/circuits.md section 1; signoff/pending, synth:channel_tracks).
 - Everything else on signoff/pending: Liberty, arcs and logic (step 1b), the routed block (step 1c), and a
   `brief:` row for each cell, block, bench and fault of the plan not built yet.
