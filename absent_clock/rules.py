@@ -138,18 +138,23 @@ def deck_dir(decks: str | os.PathLike | None = None) -> Path:
     return path
 
 
-def read_values(path: Path) -> dict:
-    """`drc_rules` of the deck's JSON, floats as exact Decimals; raises on a missing or garbled file."""
+def read_json(path: Path, missing: str, **options):
+    """The JSON document at `path`; FlowError naming the path on a missing, unreadable or garbled file."""
     try:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
-        raise FlowError(f"{path}: rule value file missing") from None
+        raise FlowError(f"{path}: {missing}") from None
     except (OSError, UnicodeDecodeError) as exc:
         raise FlowError(f"{path}: cannot read: {exc}") from None
     try:
-        data = json.loads(text, parse_float=Decimal)
+        return json.loads(text, **options)
     except json.JSONDecodeError as exc:
         raise FlowError(f"{path}: not valid JSON: line {exc.lineno} column {exc.colno}: {exc.msg}") from None
+
+
+def read_values(path: Path) -> dict:
+    """`drc_rules` of the deck's JSON, floats as exact Decimals; raises on a missing or garbled file."""
+    data = read_json(path, "rule value file missing", parse_float=Decimal)
     if not isinstance(data, dict) or "drc_rules" not in data:
         raise FlowError(f"{path}: no drc_rules object")
     rules = data["drc_rules"]
@@ -315,16 +320,7 @@ def dumps(document: dict) -> str:
 def load(path: str | os.PathLike = DEFAULT_OUT, needed: tuple[str, ...] | None = None) -> dict[str, float]:
     """key -> value in um from the generated table, `grid` included; raises on any fault."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise FlowError(f"{path}: rule table missing (run `{GENERATOR}`)") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise FlowError(f"{path}: cannot read: {exc}") from None
-    try:
-        document = json.loads(text)
-    except json.JSONDecodeError as exc:
-        raise FlowError(f"{path}: not valid JSON: line {exc.lineno} column {exc.colno}: {exc.msg}") from None
+    document = read_json(path, f"rule table missing (run `{GENERATOR}`)")
     if not isinstance(document, dict) or not isinstance(document.get("rules"), dict):
         raise FlowError(f"{path}: no rules object")
     if GRID_KEY not in document:
