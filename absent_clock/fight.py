@@ -41,7 +41,8 @@ CORNERS = (("tt", 25), ("sf", 25), ("fs", 25), ("sf", 125), ("fs", 125))
 
 #: The last input may travel at most this share of its swing before the stack flips X against the keeper.
 #: The pre-layout runs (docs/circuits.md, section 1) give at most 0.646 (async_c2_1) and 0.656 (async_c2_2),
-#: both at fs 25 C, X rising against the keeper's NMOS; the rest keeps the flip out of the last 30% of the swing, where an input edge's tail is.
+#: both at fs 25 C, X rising against the keeper's NMOS; the rest keeps the flip out of the last 30% of the
+#: swing, where an input edge's tail is.
 FIGHT_MAX = 0.7
 #: Before each fight the keeper alone must hold X within 10% of its rail (share of vdd from the other rail).
 HOLD_MIN = 0.9

@@ -417,8 +417,8 @@ def route(pl: Placement, circuit, rules: dict, template: dict, areas: set[str] =
         raise FlowError(f"{pl.cell}: a PMOS finger of {wp} nm does not fit in the NWell band "
                         f"(at most {p_top - fr.p_bot_min} nm): split it into more fingers (ng)")
     cut = r["Cnt_a"]
-    # a contacted region as tall as its narrower gate; the router does not widen Activ around a contact, so
-    # a placement that puts a contact beside a narrow finger only (a row end, a break) is refused
+    # a contacted region is as tall as the wider finger beside it (a row end or a break has one finger); the
+    # router does not widen Activ around a contact, so a contact beside narrow fingers only is refused
     for reg in regions:
         if reg.contact and reg.height < cut + 2 * r["Cnt_c"]:
             raise RouteError(f"{pl.cell}: the {reg.row.upper()}MOS region of net {reg.net} at junction "
