@@ -1,5 +1,20 @@
-"""Pre-layout keeper fight of the C-elements (architecture section 1, "Keepers are long-L devices").
+"""Keeper fight of the C-elements, pre-layout"""
 
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from absent_clock import circuit as circuit_mod
+from absent_clock import spice
+from absent_clock.errors import FlowError
+
+USAGE = """\
     python3 -m absent_clock.fight [--cell async_c2_1] [--circuit FILE] [--load 1] [--jobs N]
                                   [--corners tt:25,sf:25,fs:25,sf:125,fs:125] [--out build/fight]
 
@@ -18,20 +33,6 @@ Exit status: 0 when every fight figure is within FIGHT_MAX and the keeper holds 
 is not, 2 when a run fails (absent_clock.errors.FlowError, which names the deck and the line).
 """
 
-from __future__ import annotations
-
-import argparse
-import os
-import re
-import shutil
-import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
-from absent_clock import circuit as circuit_mod
-from absent_clock import spice
-from absent_clock.errors import FlowError
-
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "fight_c2.sp"
 CELLS = ROOT / "cells"
@@ -40,7 +41,7 @@ VDD = 1.2
 CORNERS = (("tt", 25), ("sf", 25), ("fs", 25), ("sf", 125), ("fs", 125))
 
 #: The last input may travel at most this share of its swing before the stack flips X against the keeper.
-#: The pre-layout runs (docs/circuits.md, section 1) give at most 0.646 (async_c2_1) and 0.656 (async_c2_2),
+#: The pre-layout runs (doc/circuits.md, section 1) give at most 0.646 (async_c2_1) and 0.656 (async_c2_2),
 #: both at fs 25 C, X rising against the keeper's NMOS; the rest keeps the flip out of the last 30% of the
 #: swing, where an input edge's tail is.
 FIGHT_MAX = 0.7
@@ -305,7 +306,8 @@ def parse_corners(text: str) -> list[tuple[str, float]]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m absent_clock.fight", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m absent_clock.fight", description=__doc__,
+                                     epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--cell", default=BENCH_CELL)
     parser.add_argument("--corners", default=",".join(f"{c}:{t}" for c, t in CORNERS))
     parser.add_argument("--circuit", help="circuit file to run (default cells/CELL.sp), e.g. a variant in build/")

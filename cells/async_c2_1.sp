@@ -1,9 +1,4 @@
-* async_c2_1: Muller C-element Q = C(A, B), weak feedback, long-L keeper.
-* Stack: PMOS A, B in series from VDD to X; NMOS B, A in series from X to VSS (X = !Q once A and B agree),
-* at the widest single finger the row takes (the kit's nand2_1 and nor2_1 stacks). Output inverter X -> Q
-* at the kit's inv_1 size. Keeper: a weak inverter Q -> X, W minimum and L six times the minimum, that holds
-* X while A != B and loses every fight with the stack. Sizes and the runs behind them: docs/circuits.md,
-* section 1.
+* async_c2_1: C-element, weak feedback, long-L keeper
 .subckt async_c2_1 A B Q VDD VSS
 XMP1 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 $ role=stack
 XMP2 X B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 $ role=stack

@@ -1,9 +1,4 @@
-* async_c2_2: Muller C-element Q = C(A, B), weak feedback, long-L keeper, twice the output drive of
-* async_c2_1. The output inverter X -> Q is the kit's inv_2 size (two fingers); the stack and the keeper are
-* async_c2_1's, so each input's gate load is async_c2_1's, as the kit's and2_2 keeps and2_1's first stage
-* and doubles only its output inverter. The doubled stack (two fingers a device, as the kit's nand2_2 and
-* nor2_2) is faster but the synthesiser cannot route it yet (signoff/pending, synth:channel_tracks).
-* Sizes and the runs behind them: docs/circuits.md, section 1.
+* async_c2_2: C-element, 2x output
 .subckt async_c2_2 A B Q VDD VSS
 XMP1 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 $ role=stack
 XMP2 X B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 $ role=stack

@@ -1,10 +1,4 @@
-"""Second review of the plan, case 1: the plan's 8-stage FIFO (architecture section 1, Polarity) in Icarus.
-
-tb/plan_drain.v models the FIFO exactly as the plan states it; tb/run_plan_drain.sh compiles and runs it.
-These tests assert what the plan's protocol does: after the source stops, the last four tokens stay in
-stages 1, 3, 5 and 7 and never reach the sink. That is a record of the plan, not a pass of a FIFO: a
-built FIFO must deliver every token it was sent (docs/circuits.md, section 3).
-"""
+"""The plan's 8-stage FIFO in Icarus: four tokens stay behind"""
 
 import os
 import re
@@ -69,6 +63,8 @@ def run_model(*plusargs: str, env: dict | None = None) -> dict:
 def real_tokens(report: dict) -> list[int]:
     return [tag for tag, _ in report["deliver"] if tag is not None]
 
+
+# These tests record the plan's protocol, not a pass of a FIFO. A built FIFO must deliver every token.
 
 # reset state -> tokens of reset content the sink receives before token 1
 RESETS = {"odd": 4, "even": 4, "zero": 9}

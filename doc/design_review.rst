@@ -1,0 +1,215 @@
+Design review record
+====================
+
+This table follows each review finding from its failing case to the test or run that covers it.
+A state is one of three words:
+
+* **covered**: the test or run exists and passes.
+* **open**: the test or run exists, or part of it does, and the finding is not met yet.
+* **not yet applicable**: the part it is about is not built yet, and its row is on signoff/pending.
+
+"CI" means ``bash .ci/run`` on a clean clone, which runs ``make test``.
+
+Review of the architecture (first round)
+----------------------------------------
+
+The review graded all eleven findings serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - DR1
+     - A token crosses about 18 gate levels of the plan's loop, far more than the DFF chain's 326.8 ps allows
+       at tt.
+     - serious
+     - The loop is budgeted level by level before any stage is drawn. The throughput floor stays in the lock.
+     - ``python3 -m absent_clock.loop`` (doc/circuits.md, section 2): the plan's loop moves a token every
+       1078 ps at tt and 1676 ps at ss, 0.30 and 0.32 of the DFF chain's rate. Spec row
+       ``fifo_over_dff_chain``.
+     - open: the floor is unmet (``absent_clock:spec:fifo_over_dff_chain``, ``brief:study:handshake``)
+   * - DR2
+     - A hold row at ss with NULL inputs passes a precharge node without its keeper, because the off
+       precharge PMOS leaks up as much as the stack leaks down.
+     - serious
+     - Hold is checked in evaluate with every valid code at fs 125 C. The keeper-cut fault is planted on a
+       node that droops without its keeper.
+     - A hold bench with a keeperless run that fails, and the keeper-cut fault.
+     - not yet applicable (``brief:bench:hold``, ``brief:fault:keeper_drain_cut``)
+   * - DR3
+     - Nothing defines the power-up state. Icarus C-elements stay at X, and an all-zero reset makes each
+       stage evaluate its neighbour's latch garbage.
+     - serious
+     - The stage study defines the reset state. async_fifo_1 gets RESET_B, and every bench starts in reset.
+     - FIFO benches from reset, and a test that the FIFO delivers exactly the tokens sent. tb/plan_drain.v
+       starts from reset and checks token identity (tests/test_plan_drain.py).
+     - not yet applicable (``brief:bench:reset``, ``brief:study:reset_state``)
+   * - DR4
+     - The routed block was built before the cells it needs.
+     - serious
+     - CI builds every cell (central first), then characterisation, then the block, then runs signoff.
+     - CI: ``make test`` runs the unit tests, the tables against a fresh reading of the kit, the central
+       cell, the other cells and ``signoff run``.
+     - covered for the parts built so far (no characterisation or routed block yet)
+   * - DR5
+     - views/cdl was written in place, so ``[[rebuilt]]`` compared it with itself.
+     - serious
+     - build/cdl is written first and compared with the committed views/cdl.
+     - signoff's ``rebuilt`` item for views/cdl;
+       tests/test_cdl.py::test_dr5_changed_circuit_changes_build_cdl
+     - covered
+   * - DR6
+     - AND2's true tree (series) and false tree (parallel) differ in shape, so a mirror constraint is
+       infeasible.
+     - serious
+     - Only devices the circuit pairs are mirrored. Otherwise the two precharge nodes are balanced.
+     - tests/test_circuit.py::test_dr6_and2_series_against_parallel_is_refused_with_the_reason and
+       ::test_dr6_and2_with_unnamed_precharge_nodes_is_refused_after_both_orientations; dcvsl_and2_1 placed;
+       the symmetry row.
+     - open: the refusal is tested; dcvsl_and2_1 and its symmetry row are not built
+       (``brief:cell:dcvsl_and2_1``, ``brief:bench:symmetry``)
+   * - DR7
+     - In a new folder with an empty HOME, ngspice loads no model ("Unknown model type psp103va").
+     - serious
+     - Every deck loads the kit's OSDI models by absolute path from a .spiceinit in its own run folder.
+     - tests/test_spice.py::test_device_current_with_empty_home
+     - covered
+   * - DR8
+     - A slow CTRL edge at ss lets the precharge and the foot conduct together while the latch captures.
+     - serious
+     - CTRL gets a max_transition at what its drivers deliver, and its grid ends there.
+     - A capture bench at the largest slew, and a Liberty check that CTRL's grid ends at its max_transition.
+     - not yet applicable: no cell has a CTRL pin (``brief:bench:capture``)
+   * - DR9
+     - Kit-sized characterisation grids take 30 to 140 minutes on 2 cores against a 15 minute budget.
+     - serious
+     - 5x5 delay grids over the blocks' range, 3x3 or scalar constraints, bisection of at most 8 steps.
+     - A characterisation benchmark that prints transients, the cost of each and the total on 2 workers.
+     - not yet applicable (``brief:bench:char_budget``)
+   * - DR10
+     - CI had no margin once installs, replay and fault rebuilds were counted.
+     - serious
+     - Budget rows for each stage, 50 minutes planned, and rows that name their own corners.
+     - CI prints each stage's wall time; ``make bench-synth``.
+     - open: the other budget benchmarks do not exist yet (``brief:bench:ci_budget``)
+   * - DR11
+     - The energy target had no basis: a four-phase stage may spend about 55 fJ a token against the chain's
+       46 to 51 fJ a bit shift.
+     - serious
+     - Energy per token is measured first, and the target is stated afterwards.
+     - The throughput bench prints energy per token beside the DFF chain's.
+     - not yet applicable (``brief:bench:energy``)
+
+Second review of the plan
+-------------------------
+
+Four cases, each found by reading the plan and the specification, and each given the shortest run that
+shows it. The review gave them no grade. They are graded here by their effect on the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - R2-1
+     - With CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), an 8-stage FIFO keeps its last four tokens once the source
+       stops.
+     - serious
+     - The paper's coupling is replaced by a protocol that drains (the handshake study).
+     - ``tb/run_plan_drain.sh`` and tests/test_plan_drain.py (doc/circuits.md, section 3): of 12 tokens
+       sent, tokens 1 to 8 arrive and 9 to 12 stay in stages 1, 3, 5 and 7.
+     - open: the case holds for the plan's protocol (``brief:bench:drain``, ``brief:study:handshake``)
+   * - R2-2
+     - DONE senses only the precharge nodes, so the next stage can evaluate a latch output that has not
+       settled.
+     - serious
+     - A row checks that each latch output is a valid code before its consumer evaluates (q_settled), or
+       the latch is brought into completion.
+     - none yet: no latch is built
+     - not yet applicable (``brief:bench:q_settled``)
+   * - R2-3
+     - A keeperless latch node passes a timed hold row and then drifts in a long idle.
+     - serious
+     - A static keeper on every latch storage node, and a hold row on the settled DC state with CTRL low and
+       high.
+     - none yet: no latch is built
+     - not yet applicable (``brief:cell:tspc_platdr_1``, ``brief:bench:hold``)
+   * - R2-4
+     - The plan's 18-level loop cannot meet the throughput floor at any sizing.
+     - serious
+     - The handshake is redesigned with the completion merged into the stage's C-element.
+     - ``python3 -m absent_clock.loop`` (doc/circuits.md, section 2): 0.30 (tt) and 0.32 (ss) of the floor;
+       18 levels at the FO1 inverter's delay would give 0.69 and 0.70.
+     - open (``absent_clock:spec:fifo_over_dff_chain``, ``brief:study:handshake``)
+
+Review of the handshake change
+------------------------------
+
+The review graded HR1 to HR4 serious, HR5 minor, and kept HR6 as a suspicion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - HR1
+     - The study's target (0.85 of the DFF period, 277.7 ps at tt) lay below the fastest loop measured
+       (282.2 ps with no neighbour condition).
+     - serious
+     - The target is the DFF period over (1 + p), with p the extraction penalty (0.15 until measured:
+       284.1 ps at tt, 460.5 ps at ss). The study also works the levers beyond the protocol.
+     - The handshake study's candidate table at tt and ss, beside the DFF chain in the same run.
+     - not yet applicable (``brief:study:handshake``)
+   * - HR2
+     - In the full-buffer candidate the latch output returns to NULL while its consumer is still in
+       evaluate, which the old wording of H1 forbade.
+     - serious
+     - H1 and H4 are restated for monotonic dual-rail signals.
+     - The study's FIFO bench checks every consumer input for valid-to-valid changes, (1, 1) codes and
+       NULL-to-valid changes that meet an evaluated consumer.
+     - not yet applicable (``brief:study:handshake``)
+   * - HR3
+     - The latch and the generalized C-element had no reset, so at power-up a latch can settle at (1, 1) or
+       at a phantom valid code.
+     - serious
+     - Reset variants of the latch and of the generalized C-element join the reset carriers.
+     - FIFO benches from reset with the latches powered up at (1, 1) and at each valid code, with no X after
+       the release.
+     - not yet applicable (``brief:study:reset_state``, ``brief:bench:reset``)
+   * - HR4
+     - A stage with several outputs needs both pairs of precharge nodes in its stack, and a C-element outside
+       the cell puts dynamic nodes on routed wires.
+     - serious
+     - A stage with several outputs is drawn as one stage cell.
+     - The adder stage's own loop before layout; hold and symmetry rows on the stage cell.
+     - not yet applicable (``brief:cell:dcvsl_fa_1``)
+   * - HR5
+     - The symmetry row measured DONE, which is no longer in the loop.
+     - minor
+     - Symmetry is measured where the loop senses it, and at DONE.
+     - The symmetry row of each dual-rail cell, extracted, at both points.
+     - not yet applicable (``brief:bench:symmetry``)
+   * - HR6
+     - A half-precharged node can pass for precharged at the series NMOS and then for evaluated at the
+       parallel PMOS.
+     - suspicion, kept
+     - The precharge level when CTRL rises is a measured margin at every corner.
+     - A margin row: the lower precharge node's voltage at CTRL's rise against the completion PMOS's off
+       level.
+     - not yet applicable (``brief:study:handshake``)

@@ -4,8 +4,10 @@ An open library of self-timed pipeline cells for the IHP SG13G2 process (`ihp-sg
 Muller C-elements, dual-rail DCVSL N-blocks with completion, TSPC P-latches and a FIFO stage. The layouts
 are drawn by the project's own Python layout synthesiser (networkx and OR-Tools CP-SAT placement, poly and
 Metal1 routing, Magic for GDS and LEF), the views are written from the circuits, and the library is signed
-off by the machine's `signoff` command. The plan is the project's architecture; the stage study is
-docs/circuits.md and the review table docs/review.md.
+off by the machine's `signoff` command. The stage study is doc/circuits.md, and the design review record
+is doc/design_review.rst.
+
+The library is licensed under the Apache License 2.0 (LICENSE), the licence of the IHP SG13G2 kit.
 
 The headline the project works towards: a self-timed FIFO and adder pipeline whose throughput, after
 extraction, beats a clocked pipeline of the kit's flip-flops. It is not met yet (see the misses below).
@@ -45,7 +47,7 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 Areas: `signoff run signoff/absent_clock.toml` (figures `async_c2_1.area_um2`, `async_c2_2.area_um2`).
 For scale, from the kit's LEF: sg13g2_inv_1 5.44 um2, sg13g2_nand2_1 7.26, sg13g2_o21ai_1 9.07,
 sg13g2_a21oi_1 9.07, sg13g2_xnor2_1 14.52; a C-element from kit gates (nand2_1, o21ai_1 and nand2_1:
-Q = NAND(NAND(A, B), O21AI(A, B, Q))) takes 23.59 um2. Sizes and the keeper study: docs/circuits.md,
+Q = NAND(NAND(A, B), O21AI(A, B, Q))) takes 23.59 um2. Sizes and the keeper study: doc/circuits.md,
 section 1. Liberty, Verilog and datasheets come next (signoff/pending).
 
 ## Targets
@@ -54,7 +56,7 @@ section 1. Liberty, Verilog and datasheets come next (signoff/pending).
   least one token per clock period of a chain of eight sg13g2_dfrbp_1, at typ_1p20V_25C and
   slow_1p08V_125C.
 - The keeper fight: the last input flips the C-element's inner node before it has travelled 0.7 of its
-  swing, at tt, sf and fs (25 C and 125 C) (`python3 -m absent_clock.fight`; docs/circuits.md section 1).
+  swing, at tt, sf and fs (25 C and 125 C) (`python3 -m absent_clock.fight`; doc/circuits.md section 1).
 - The synthesiser: under 30 s a cell on 2 cores (`make bench-synth`: 0.7 s and 0.8 s a cell, on cores 0
   and 1 of this machine).
 
@@ -62,12 +64,12 @@ section 1. Liberty, Verilog and datasheets come next (signoff/pending).
 
 - `fifo_over_dff_chain`: the plan's handshake, CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), moves a token every
   1078 ps at tt and 1676 ps at ss before layout, 0.30 and 0.32 of the DFF chain's rate (326.76 ps and
-  529.57 ps); `python3 -m absent_clock.loop`, docs/circuits.md section 2. A new handshake is to be chosen
+  529.57 ps); `python3 -m absent_clock.loop`, doc/circuits.md section 2. A new handshake is to be chosen
   before a stage is drawn.
-- The plan's FIFO keeps its last four tokens when the source stops (`tb/run_plan_drain.sh`, docs/circuits.md
+- The plan's FIFO keeps its last four tokens when the source stops (`tb/run_plan_drain.sh`, doc/circuits.md
   section 3); the drain row is pending.
 - async_c2_2 keeps async_c2_1's stack, so it is faster than async_c2_1 on both edges only at heavy loads
   (eight inv_1 loads, pre-layout); the doubled stack, faster at every load, does not route in the
-  synthesiser yet (docs/circuits.md section 1; signoff/pending, synth:channel_tracks).
+  synthesiser yet (doc/circuits.md section 1; signoff/pending, synth:channel_tracks).
 - Everything else on signoff/pending: Liberty, arcs and logic (step 1b), the routed block (step 1c), and a
   `brief:` row for each cell, block, bench and fault of the plan not built yet.
