@@ -158,8 +158,9 @@ def check_output(stdout: str, stderr: str, deck: str) -> None:
                             f"{line.strip()}")
 
 
-def run(deck_text: str, folder: Path | str, kit: str = KIT, guard_s: float = GUARD_S) -> dict[str, float]:
-    """Run DECK_TEXT in the new folder FOLDER; return its figures by name."""
+def run(deck_text: str, folder: Path | str, kit: str = KIT, guard_s: float = GUARD_S,
+        files: dict[str, str] | None = None) -> dict[str, float]:
+    """Run DECK_TEXT in the new folder FOLDER, with FILES (name: text) beside it; return its figures."""
     folder = Path(folder)
     exe = shutil.which(NGSPICE)
     if exe is None:
@@ -169,6 +170,10 @@ def run(deck_text: str, folder: Path | str, kit: str = KIT, guard_s: float = GUA
     folder.mkdir(parents=True)
     deck = folder / "deck.sp"
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
+    for name, text in (files or {}).items():
+        if "/" in name or name in (deck.name, ".spiceinit", "ngspice.log"):
+            raise FlowError(f"run folder {folder}: file name {name!r} is not a plain new name")
+        (folder / name).write_text(text)
     title = deck_text.splitlines()[0].strip() if deck_text.strip() else ""
     name = f"deck {deck} ({title!r})"
     write_spiceinit(folder, kit)

@@ -33,7 +33,9 @@ The review graded all eleven findings serious.
      - ``python3 -m absent_clock.loop`` (doc/circuits.md, section 2): the plan's loop moves a token every
        1078 ps at tt and 1676 ps at ss, 0.30 and 0.32 of the DFF chain's rate. Spec row
        ``fifo_over_dff_chain``.
-     - open: the floor is unmet (``absent_clock:spec:fifo_over_dff_chain``, ``brief:study:handshake``)
+     - open: the floor is unmet. The chosen handshake reaches 0.652 (tt) and 0.668 (ss) of it before layout
+       (``python3 -m absent_clock.handshake``, doc/circuits.md, section 4;
+       ``absent_clock:spec:fifo_over_dff_chain``)
    * - DR2
      - A hold row at ss with NULL inputs passes a precharge node without its keeper, because the off
        precharge PMOS leaks up as much as the stack leaks down.
@@ -47,9 +49,11 @@ The review graded all eleven findings serious.
        stage evaluate its neighbour's latch garbage.
      - serious
      - The stage study defines the reset state. async_fifo_1 gets RESET_B, and every bench starts in reset.
-     - FIFO benches from reset, and a test that the FIFO delivers exactly the tokens sent. tb/plan_drain.v
-       starts from reset and checks token identity (tests/test_plan_drain.py).
-     - not yet applicable (``brief:bench:reset``, ``brief:study:reset_state``)
+     - FIFO benches from reset, and a test that the FIFO delivers exactly the tokens sent. The handshake
+       study's runs and tb/fifo_handshake.v start in reset with the latches powered up at (1, 1) and at
+       valid codes, and check every token's identity (doc/circuits.md, section 4;
+       tests/test_handshake.py, tests/test_fifo_handshake.py).
+     - open: covered before layout; the extracted FIFO bench does not exist (``brief:bench:reset``)
    * - DR4
      - The routed block was built before the cells it needs.
      - serious
@@ -126,10 +130,11 @@ shows it. The review gave them no grade. They are graded here by their effect on
      - With CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), an 8-stage FIFO keeps its last four tokens once the source
        stops.
      - serious
-     - The paper's coupling is replaced by a protocol that drains (the handshake study).
+     - The paper's coupling is replaced by fb_look, a full buffer whose latch returns to NULL.
      - ``tb/run_plan_drain.sh`` and tests/test_plan_drain.py (doc/circuits.md, section 3): of 12 tokens
        sent, tokens 1 to 8 arrive and 9 to 12 stay in stages 1, 3, 5 and 7.
-     - open: the case holds for the plan's protocol (``brief:bench:drain``, ``brief:study:handshake``)
+     - open: fb_look drains in every pre-layout run (``python3 -m absent_clock.handshake``, 200 seeds of
+       tb/fifo_handshake.v); the extracted drain row is ``brief:bench:drain``
    * - R2-2
      - DONE senses only the precharge nodes, so the next stage can evaluate a latch output that has not
        settled.
@@ -150,8 +155,9 @@ shows it. The review gave them no grade. They are graded here by their effect on
      - serious
      - The handshake is redesigned with the completion merged into the stage's C-element.
      - ``python3 -m absent_clock.loop`` (doc/circuits.md, section 2): 0.30 (tt) and 0.32 (ss) of the floor;
-       18 levels at the FO1 inverter's delay would give 0.69 and 0.70.
-     - open (``absent_clock:spec:fifo_over_dff_chain``, ``brief:study:handshake``)
+       18 levels at the FO1 inverter's delay would give 0.69 and 0.70. ``python3 -m absent_clock.handshake``
+       (section 4): fb_look, 8 levels, gives 0.652 and 0.668.
+     - open: the floor is still unmet (``absent_clock:spec:fifo_over_dff_chain``)
 
 Review of the handshake change
 ------------------------------
@@ -174,24 +180,27 @@ The review graded HR1 to HR4 serious, HR5 minor, and kept HR6 as a suspicion.
      - serious
      - The target is the DFF period over (1 + p), with p the extraction penalty (0.15 until measured:
        284.1 ps at tt, 460.5 ps at ss). The study also works the levers beyond the protocol.
-     - The handshake study's candidate table at tt and ss, beside the DFF chain in the same run.
-     - not yet applicable (``brief:study:handshake``)
+     - ``python3 -m absent_clock.handshake``: the candidate table at tt and ss beside the DFF chain in the
+       same run (doc/circuits.md, section 4). No candidate meets the target; the best passing one gives
+       501.4 ps and 792.3 ps. p is still 0.15.
+     - open: the target is unmet (``absent_clock:spec:fifo_over_dff_chain``)
    * - HR2
      - In the full-buffer candidate the latch output returns to NULL while its consumer is still in
        evaluate, which the old wording of H1 forbade.
      - serious
      - H1 and H4 are restated for monotonic dual-rail signals.
-     - The study's FIFO bench checks every consumer input for valid-to-valid changes, (1, 1) codes and
-       NULL-to-valid changes that meet an evaluated consumer.
-     - not yet applicable (``brief:study:handshake``)
+     - absent_clock.handshake.check_boundary on every latch of every run, and the same checks in
+       tb/fifo_handshake.v; tests/test_handshake.py tests each check just past its limit.
+     - covered before layout
    * - HR3
      - The latch and the generalized C-element had no reset, so at power-up a latch can settle at (1, 1) or
        at a phantom valid code.
      - serious
      - Reset variants of the latch and of the generalized C-element join the reset carriers.
-     - FIFO benches from reset with the latches powered up at (1, 1) and at each valid code, with no X after
-       the release.
-     - not yet applicable (``brief:study:reset_state``, ``brief:bench:reset``)
+     - The handshake study's runs and tb/fifo_handshake.v from reset with the latches powered up at (1, 1)
+       and at each valid code; every latch reads NULL after the release, and the model fails on any X.
+     - open: covered before layout; the reset variants are not drawn (``brief:cell:tspc_platdr_r1``,
+       ``brief:cell:async_ctrl_1``)
    * - HR4
      - A stage with several outputs needs both pairs of precharge nodes in its stack, and a C-element outside
        the cell puts dynamic nodes on routed wires.
@@ -211,5 +220,6 @@ The review graded HR1 to HR4 serious, HR5 minor, and kept HR6 as a suspicion.
      - suspicion, kept
      - The precharge level when CTRL rises is a measured margin at every corner.
      - A margin row: the lower precharge node's voltage at CTRL's rise against the completion PMOS's off
-       level.
-     - not yet applicable (``brief:study:handshake``)
+       level. Before layout it is 1.105 V against 0.817 V at tt and 1.004 V against 0.704 V at ss
+       (``python3 -m absent_clock.handshake``).
+     - open: measured before layout; the extracted row is ``brief:margin:precharge_level``

@@ -55,6 +55,9 @@ section 1. Liberty, Verilog and datasheets come next (signoff/pending).
 - The specification's floor (signoff spec `fifo_over_dff_chain`): the 8-stage FIFO, extracted, moves at
   least one token per clock period of a chain of eight sg13g2_dfrbp_1, at typ_1p20V_25C and
   slow_1p08V_125C.
+- The handshake study: a pre-layout token period of at most the DFF period over 1.15 (284.1 ps at tt,
+  460.5 ps at ss), with a FIFO that drains and passes every check (`python3 -m absent_clock.handshake`;
+  doc/circuits.md section 4).
 - The keeper fight: the last input flips the C-element's inner node before it has travelled 0.7 of its
   swing, at tt, sf and fs (25 C and 125 C) (`python3 -m absent_clock.fight`; doc/circuits.md section 1).
 - The synthesiser: under 30 s a cell on 2 cores (`make bench-synth`: 0.7 s and 0.8 s a cell, on cores 0
@@ -62,12 +65,13 @@ section 1. Liberty, Verilog and datasheets come next (signoff/pending).
 
 ## Listed misses
 
-- `fifo_over_dff_chain`: the plan's handshake, CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), moves a token every
-  1078 ps at tt and 1676 ps at ss before layout, 0.30 and 0.32 of the DFF chain's rate (326.76 ps and
-  529.57 ps); `python3 -m absent_clock.loop`, doc/circuits.md section 2. A new handshake is to be chosen
-  before a stage is drawn.
-- The plan's FIFO keeps its last four tokens when the source stops (`tb/run_plan_drain.sh`, doc/circuits.md
-  section 3); the drain row is pending.
+- `fifo_over_dff_chain`: the chosen handshake, fb_look, moves a token every 501.4 ps at tt and 792.3 ps at ss
+  before layout, 0.652 and 0.668 of the DFF chain's rate (326.8 ps and 529.6 ps in the same run). The study's
+  pre-layout target, the DFF period over 1.15, is 284.1 ps and 460.5 ps. The fastest sizing tried reaches
+  0.773 and 0.808 but fails a timing margin at ss. `python3 -m absent_clock.handshake`, doc/circuits.md
+  section 4.
+- fb_look relies on four relative-timing margins, measured only before layout so far. Two of them bound the
+  delay of the precharge node's keeper inverter from both sides (doc/circuits.md section 4).
 - async_c2_2 keeps async_c2_1's stack, so it is faster than async_c2_1 on both edges only at heavy loads
   (eight inv_1 loads, pre-layout); the doubled stack, faster at every load, does not route in the
   synthesiser yet (doc/circuits.md section 1; signoff/pending, synth:channel_tracks).

@@ -416,3 +416,210 @@ tests/test_plan_drain.py records what the plan's protocol does: 8 of the 12 toke
 reset state. That is a record of the plan, not a pass of a FIFO. The file also tests the four-token limit
 (N = 4 and 5) and one random-delay run (seed 3). It checks that a garbled report, a missing iverilog and an
 unknown reset state each fail with absent_clock.errors.FlowError.
+
+## 4. The handshake
+
+The FIFO stage keeps the paper's parts: a footed dual-rail DCVSL N-block whose precharge nodes give
+completion, a latch, and the stage's own control signal CTRL. This section chooses what CTRL listens to.
+Each candidate was simulated as a whole 8-stage FIFO before layout, beside the DFF chain, at tt and ss.
+The chosen protocol is **fb_look**. It drains, passes every check, and moves a token every 501.4 ps at tt
+and 792.3 ps at ss, which is 0.652 and 0.668 of the DFF chain's rate. That misses the study's target
+(284.1 ps and 460.5 ps) and the floor. The misses are listed in the README.
+
+Every figure in this section comes from one run of `python3 -m absent_clock.handshake` (report in
+build/handshake/report.txt), 92 ngspice runs of one thread each, 8 at a time, with a largest step of 2 ps.
+The circuits are in benches/prelayout/handshake/.
+
+### The runs
+
+Each candidate is an 8-stage FIFO (fifo8.sp) between an ideal source and an ideal sink. The source and
+sink are XSPICE state machines that answer at once, so they never limit the FIFO, and they draw nothing
+from VDD. Three runs are made at each corner:
+
+| run | tokens | sink | what it gives |
+|---|---|---|---|
+| stream | 24, codes from `random.Random(1)` | always ready | token period, identity and order, H1 and H4 at every latch, drain, margins, level split, energy |
+| short | 3 | always ready | drain of a few tokens |
+| stall | 24 | never takes a token | capacity: the tokens the source could hand in |
+
+Every run starts in reset with the latches powered up at (1, 1) in stages 3 and 6 and at a valid code in
+the others (`.ic`). Events are compared only after the release at 520 ps.
+
+The token period is the mean interval between output tokens 6 and 18. A second reading, the mean
+interval of stage 4's CTRL rises over the same span, must agree within 5%. For fb_look it gives 494.0 ps
+at tt against 501.4 ps. The supply energy is integrated over the same span, and the runner checks its
+integral against ngspice's own `.meas integ` over the whole run (within 1%).
+
+### Candidates
+
+| candidate | protocol | tt period (ps) | tt DFF / period | ss period (ps) | ss DFF / period | gate levels in the neighbour loop | capacity | drain | checks |
+|---|---|---|---|---|---|---|---|---|---|
+| ref | the paper's coupling, CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), producer nodes in the stack | none | | none | | not counted | 0 | no | fail: the latch as drawn never completes a change from F to T, and 8 reset tokens come out first |
+| fb_arch | full buffer as the architecture words it: one stack node with every condition in series | none | | none | | 6 | 16 | no | fail: the 3-deep latch set loses every capture |
+| fb_clear_ctrl | full buffer, DONE = NAND of the nodes, consumer clears while its CTRL and DONE are high | 468.4 | 0.698 | 731.1 | 0.724 | 6 | 3 | no | fail: the clear loses its one-level race, tokens repeat and are lost |
+| fb_clear_done | as above, the clear held while the consumer's DONE is high | 633.3 | 0.516 | 1024.1 | 0.517 | 8 | 9 | yes | pass |
+| fb_nodes | active-low latch set by NMOS, cleared by the consumer's precharge nodes | 568.4 | 0.575 | 889.2 | 0.596 | 10 | 9 | yes | pass |
+| **fb_look** | as fb_nodes, the clear stopped by the consumer's CTRL, lookahead on it | **501.4** | **0.652** | **792.3** | **0.668** | 8 | 9 | yes | pass |
+| fb_hold | as fb_look, each node precharged only once its rail is stored | 645.8 | 0.506 | 1006.5 | 0.526 | 8 | 2 | yes | fail: the hold opens before the latch has flipped, and a half-set latch corrupts token 3 |
+
+The DFF chain in the same run gives 326.8 ps at tt and 529.6 ps at ss, as in section 2. The lowest
+precharge node at a CTRL rise, against the completion PMOS's off level (vdd - |Vtp|, |Vtp| = 383 mV at
+tt and 376 mV at ss), is 1.105 V against 0.817 V at tt and 1.004 V against 0.704 V at ss for fb_look
+(H2 and HR6).
+
+Two circuits in the table fail for reasons of their first cut, not of their protocol. The reference's
+latch needs its cross-coupled pull-downs sized against the set, and the run did not size them. Its
+protocol's failure to drain is shown independently by the Icarus model of section 3. fb_arch's protocol
+is the same as fb_look's in its conditions, but its stack node rises through four PMOS in series
+(about 250 ps in the prototype) and its latch set through three.
+
+### Levers beyond the protocol
+
+Each lever is fb_look with some widths changed, each aimed at a level of the split below.
+
+| lever | change | tt period (ps) | tt DFF / period | ss period (ps) | ss DFF / period | least margin (ps) |
+|---|---|---|---|---|---|---|
+| fb_look | first cut | 501.4 | 0.652 | 792.3 | 0.668 | capture 32.7 (tt) |
+| fb_look_eval | evaluate level: pulldowns 1.04u, foot 1.96u | 482.0 | 0.678 | 754.6 | 0.702 | set before clear 30.1 (tt) |
+| fb_look_g | G level: PMOS 1.65u, NMOS 0.2u | 472.9 | 0.691 | 742.6 | 0.713 | capture 31.3 (tt) |
+| fb_look_sized | both, capture clock 1.57u, clear 1.18u, completion NMOS 1.04u | 422.7 | 0.773 | 655.5 | 0.808 | set after clear -60.0 (ss): fails |
+
+The widths came from a coordinate search over the stage's widths outside the runner. The runs above are
+their record. fb_look_sized is the fastest, but its producer sets the next token before the consumer's
+clear is off at ss, so it is not a usable sizing. The loads (the latch output's inverter, the keeper
+inverters and the precharge PMOS) were in the same search and moved the period by less than 2%. The
+relative-timing shortcut is fb_look itself: its clear stops when the consumer's CTRL falls, without
+sensing the end of the clear, and four margins below measure what that relies on.
+
+### The chosen protocol: fb_look
+
+Circuit: benches/prelayout/handshake/stage_fb_look.sp and nblock.sp.
+
+| signal | function |
+|---|---|
+| NT, NF | precharge nodes: precharged while CTRL is low, a node falls when CTRL is high and its input rail is high; keepers hold high and low |
+| KT, KF | the nodes' keeper inverters, the inverse of the nodes |
+| DONE | NAND(NT, NF), held high in reset |
+| CTRL | rises when DONE is low; falls when DONE and G are high; low in reset |
+| CB | the inverse of CTRL: the latch's capture clock |
+| G | NOR(QT, QF, CTRL_{i+1} AND DONE_{i+1}): the stage's latch is empty and its consumer is free |
+| sT, sF | latch storage, low when the rail is held; set through NMOS on CB and K; cleared through PMOS while CB_{i+1} is low and a precharge node of stage i+1 is low; reset high |
+| QT, QF | latch outputs, the inverse of sT and sF; the consumer's input rails |
+
+The latch captures on the rise of CB, one inverter after CTRL falls. The set stays open until the
+evaluated node has precharged and its keeper output has fallen. The consumer clears the latch when it
+has evaluated the token, and stops clearing when its own CTRL falls. The stage therefore never waits for
+its consumer to precharge. An idle stage rests in evaluate with its inputs NULL.
+
+Timeline at tt and ss of one token through stage 4 (stage i) into stage 5, from the run's stream run:
+
+| event | tt (ps) | ss (ps) |
+|---|---|---|
+| CTRL_i falls: stage i captures and starts its precharge | 0 | 0 |
+| CB_i rises: the set of latch i opens | 44.5 | 69.0 |
+| stage i's evaluated node precharged | 57.7 | 85.6 |
+| latch i stores the rail (s low) | 92.3 | 144.0 |
+| DONE_i falls | 130.1 | 198.9 |
+| the keeper output falls: the set of latch i closes | 130.5 | 202.2 |
+| latch i output valid at stage i+1's input | 143.1 | 229.1 |
+| CTRL_i rises: stage i waits in evaluate for its next token | 183.8 | 283.1 |
+| stage i+1 evaluates the token | 207.1 | 335.9 |
+| stage i+1 clears latch i (s high) | 282.6 | 445.1 |
+| DONE_i+1 rises | 283.1 | 455.8 |
+| CTRL_i+1 falls: stage i+1 captures | 338.7 | 546.7 |
+| latch i output NULL | 348.2 | 545.9 |
+| CB_i+1 rises: the clear of latch i is off | 383.1 | 615.5 |
+| G_i rises: latch i empty and stage i+1 free | 429.7 | 676.4 |
+| CTRL_i falls for the next token | 485.4 | 765.2 |
+
+The critical loop is this neighbour loop of 8 levels. Its split at tt (ss): capture clock 44.5 (69.0),
+latch set 47.8 (75.0), latch output 50.8 (85.0), consumer evaluate 64.0 (106.9), consumer completion 76.0
+(119.9), consumer CTRL 55.6 (90.9), G 91.1 (129.8), CTRL 55.7 (88.8); 485.4 ps (765.2 ps). The stage's
+own loop (precharge, DONE, CTRL, evaluate, DONE, CTRL) has 6 levels and is not critical. G, a 3-deep PMOS
+series driving CTRL's pull-down, is the slowest level.
+
+**Relative-timing margins.** The protocol relies on four orders of events. Each is measured in every
+stream run, from the event that opens its window; a negative or unmeasured margin fails the run.
+
+| margin | order | tt (ps) | ss (ps) |
+|---|---|---|---|
+| capture | after CB rises, the latch stores the evaluated rail before that node's keeper output falls | 32.7 | 47.9 |
+| set before clear | the keeper output falls (the set closes) before the consumer evaluates the token | 47.7 | 89.1 |
+| clear | after the consumer evaluates, the latch is empty before the consumer's CB rises | 68.7 | 120.0 |
+| set after clear | the consumer's CB rises before the producer's next capture clock | 131.0 | 198.5 |
+
+The first two bound the delay of the node's keeper inverter from both sides. The set wins the capture
+only because that inverter (0.3u / 0.15u) is slow, and it must close before the consumer starts to clear.
+The Icarus model (below) finds both bounds. With all gates at 2 to 3 units, the capture holds for every
+draw only when the keeper output takes at least 5 units, and the set-clear order holds only when it
+takes at most 5. Each margin is a row to measure after extraction, at both corners and over mismatch.
+
+**Capacity.** An 8-stage fb_look FIFO holds 9 tokens with the sink stopped: one evaluated in each
+N-block and one in the last latch. G keeps stage i from capturing while stage i+1 holds an evaluated
+token, so the latches of stages 1 to 7 stay empty.
+
+**Energy.** fb_look takes 948.4 fJ a token for all 8 stages at tt (118.6 fJ a stage) and 730.4 fJ at ss.
+The plan's figure for the DFF chain, measured outside the project, is 46 to 51 fJ a bit shift; this run
+did not measure it.
+
+Sizes (L = 0.13 um unless given; keepers 0.15 um wide and 0.78 um long):
+
+| device | width (um) | device | width (um) |
+|---|---|---|---|
+| precharge PMOS, a node | 0.84 | DONE PMOS, each | 1.12 |
+| pulldown NMOS, a rail | 0.74 | DONE NMOS, each of 3 in series | 1.48 |
+| foot NMOS | 1.0 | CTRL pull-up PMOS (2 fingers) | 2.24 |
+| keeper inverter of a node, P / N | 0.3 / 0.15 | CTRL pull-down NMOS, each of 2 in series (2 fingers) | 2.96 |
+| CB inverter, P / N | 1.12 / 0.74 | G PMOS / NMOS | 0.84 / 0.42 |
+| latch set NMOS, each of 2 in series | 0.74 | latch clear PMOS, each | 0.84 |
+| latch output inverter, P / N | 1.12 / 0.74 | reset devices | 0.3 |
+
+The gate levels in the table above are counted from the protocol; for the candidates that pass, the run's
+level split gives the same count.
+
+### Reset state
+
+RESET_B low (RST high) holds every CTRL low and every DONE high, and pulls both storage nodes of every
+latch high (NULL). The N-blocks precharge. On release each DONE falls and each CTRL rises, so every stage
+waits in evaluate with NULL inputs. The runs power the latches up at (1, 1) and at each valid code, and
+every latch reads NULL after the release (the H5 check). The cells that carry reset:
+
+| cell | reset |
+|---|---|
+| async_fifo_1 | RESET_B: CTRL low, DONE high, its latch cleared to NULL |
+| the dual-rail latch (tspc_platdr_1) | reset variant: both storage nodes pulled high (NULL) |
+| the stage's CTRL driver (asymmetric C-element on DONE and G) | reset variant: CTRL low; a row cell only where a stage needs it outside the stage cell |
+
+The latch sits best in its consumer's cell. Its clear is driven by the consumer's precharge nodes, so a
+latch inside its consumer's cell keeps every dynamic node off routed wires. The wires between cells are
+then the producer's K and CB and the consumer's CTRL, DONE, QT and QF, all driven by static gates.
+
+### The Icarus model: tb/fifo_handshake.v
+
+tb/fifo_handshake.v models fb_look at the gate level with a fixed-seed random delay for each change of
+each gate. Ordinary gates take 2 to 3 units and the keeper outputs 5. It starts from reset with the
+latches powered up at (1, 1) and at valid codes. It checks H1 at every latch, token identity and order at
+every stage and at the sink, the drain, set-clear conflicts and the two windows. tests/test_fifo_handshake.py
+runs it:
+
+| run | result |
+|---|---|
+| 200 seeds, 24 tokens each | every token once, in order, with its code; drained |
+| 1, 5 and 12 tokens | drained |
+| sink stopped, seeds 1 to 5 | capacity 9 |
+| keeper outputs at 2 to 3 units | the capture window fails on every seed |
+| keeper outputs at 6 units | set-clear conflicts on 18 of 20 seeds |
+| G without its consumer term (a planted bug in a copy) | caught by seeds 1 to 5 with the sink stopped |
+
+A single ngspice timing hid both keeper bounds: the circuit's 32.7 ps capture margin at tt came from
+sizes, not from the protocol.
+
+### Not covered
+
+Wires and extraction, mismatch, the sf and fs corners, the hold of idle nodes, the consumer's input
+loads beyond one N-block, and data functions other than the buffer (AND2, XOR2, the adder) were not run.
+The own loop of the reference bench (benches/prelayout/handshake/own_loop.sp: one stage oscillating on
+its own completion, stack at twice async_c2_1's, CTRL from an inv_2-sized driver, the loop bench's
+loads) takes 320.2 ps at tt and 504.9 ps at ss with the DONE NAND on the nodes. Without the NAND it takes
+295.6 ps and 465.2 ps. The probe outside the project gave 282.2 ps and 442.5 ps; its netlist is not in
+the project, so the rest of the difference is not explained.
