@@ -1,12 +1,4 @@
-"""Synthesise cells: circuit -> placement -> routing -> Magic -> build/{magic,mag,gds,lef}.
-
-    python3 -m absent_clock.build CELL [CELL ...] [--root .] [--rules tech/sg13g2_rules.json]
-                                                 [--template tech/template.toml] [--report FILE]
-
-Architecture, section 3. Each step reads only what the step before wrote, and a missing input stops the run
-naming the path. A placement that the channel cannot route is refused and the placer asked for the next
-best, up to MAX_TRIES placements (a count).
-"""
+"""Cell synthesis"""
 
 from __future__ import annotations
 
@@ -21,13 +13,15 @@ from absent_clock import circuit as circuit_mod
 from absent_clock import magic, place, route, rules as rules_mod, template as template_mod
 from absent_clock.errors import FlowError
 
+# A placement that the router refuses is excluded by its column order and the placer asked for the next,
+# up to MAX_TRIES placements (a count).
+
 MAX_TRIES = 20
 USE = {"VDD": "power", "VSS": "ground"}
 CLASS = {"input": "input", "output": "output", "inout": "inout"}
 
 
-def directions(root: Path, cell: str, ports: list[str]) -> dict[str, tuple[str, str]]:
-    path = root / "cells" / "cells.toml"
+def directions(path: Path, cell: str, ports: list[str]) -> dict[str, tuple[str, str]]:
     if not path.is_file():
         raise FlowError(f"{path}: missing (each cell's port directions)")
     try:
@@ -50,12 +44,14 @@ def directions(root: Path, cell: str, ports: list[str]) -> dict[str, tuple[str, 
     return out
 
 
-def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path):
-    """Place and route one cell; returns (placement, layout, tries, seconds per step)."""
+def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cells: Path | None = None):
+    """Place and route one cell of the folder CELLS (default ROOT/cells); returns (circuit, placement,
+    layout, tries, seconds per step)."""
     t0 = time.perf_counter()
-    circ = circuit_mod.read(root / "cells" / f"{cell}.sp")
+    cells = root / "cells" if cells is None else cells
+    circ = circuit_mod.read(cells / f"{cell}.sp")
     if circ.name != cell:
-        raise FlowError(f"cells/{cell}.sp: its .subckt is {circ.name}, not {cell}")
+        raise FlowError(f"{cells / cell}.sp: its .subckt is {circ.name}, not {cell}")
     table = rules_mod.load(rules_path)
     areas = rules_mod.areas(rules_path)
     tmpl = template_mod.load(template_path)
@@ -67,27 +63,32 @@ def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path):
         pl = place.place(circ, table, exclude=[p.columns for p in refused])
         b = time.perf_counter()
         t_place += b - a
+        attempt = (f"{cell}: placement {tries}: CP-SAT {pl.status}, objective {pl.objective}, bound {pl.bound}, "
+                   f"channel density {pl.cost.get('tracks', '?')} tracks")
         try:
             lay = route.route(pl, circ, table, tmpl, areas)
-        except route.RouteError:
+        except route.RouteError as error:
             t_route += time.perf_counter() - b
+            print(f"{attempt}: refused: {error}", flush=True)
             refused.append(pl)
             continue
         t_route += time.perf_counter() - b
+        print(f"{attempt}: routed, tracks {lay.tracks}", flush=True)
         return circ, pl, lay, tries, {"read": t_read, "place": t_place, "route": t_route}
     raise FlowError(f"{cell}: none of {MAX_TRIES} placements routes in the channel")
 
 
-def draw(cell: str, root: Path, circ, lay) -> dict:
-    build = root / "build"
+def draw(cell: str, root: Path, circ, lay, build: Path | None = None, table: Path | None = None) -> dict:
+    build = root / "build" if build is None else build
+    table = root / "cells" / "cells.toml" if table is None else table
     folders = {k: build / k for k in ("magic", "mag", "gds", "lef")}
     for f in folders.values():
         f.mkdir(parents=True, exist_ok=True)
     raw_gds = folders["magic"] / f"{cell}.gds"
-    out = {"mag": folders["mag"].resolve(), "gds": raw_gds.resolve(),
-           "lef": (folders["lef"] / f"{cell}.lef").resolve()}
+    raw_lef = folders["magic"] / f"{cell}.lef"
+    out = {"mag": folders["mag"].resolve(), "gds": raw_gds.resolve(), "lef": raw_lef.resolve()}
     script = folders["magic"] / f"{cell}.tcl"
-    script.write_text(magic.tcl(lay, out, directions(root, cell, list(circ.ports))))
+    script.write_text(magic.tcl(lay, out, directions(table, cell, list(circ.ports))))
     t = time.perf_counter()
     magic.run_magic(script.resolve(), folders["mag"].resolve(),
                     [folders["mag"].resolve() / f"{cell}.mag", out["gds"], out["lef"]])
@@ -95,6 +96,7 @@ def draw(cell: str, root: Path, circ, lay) -> dict:
     bands = [(-fr.psd_over, fr.psd_tie[0], lay.width + fr.psd_over, fr.psd_tie[1]),
              (-fr.psd_over, fr.psd_pmos[0], lay.width + fr.psd_over, fr.psd_pmos[1])]
     magic.add_psd_bands(raw_gds, folders["gds"] / f"{cell}.gds", cell, bands)
+    magic.obstruct(raw_lef, folders["lef"] / f"{cell}.lef")
     return {"magic": time.perf_counter() - t}
 
 
@@ -105,13 +107,17 @@ def main(argv=None) -> int:
     ap.add_argument("--rules", default="tech/sg13g2_rules.json")
     ap.add_argument("--template", default="tech/template.toml")
     ap.add_argument("--report", help="write a JSON line per cell: sizes, solver status and seconds")
+    ap.add_argument("--circuits", help="folder of the circuits and their cells.toml (default ROOT/cells)")
+    ap.add_argument("--build", help="build folder (default ROOT/build)")
     args = ap.parse_args(argv)
     root = Path(args.root)
     rows = []
     try:
         for cell in args.cells:
-            circ, pl, lay, tries, secs = synthesise(cell, root, root / args.rules, root / args.template)
-            secs.update(draw(cell, root, circ, lay))
+            cells = Path(args.circuits) if args.circuits else root / "cells"
+            circ, pl, lay, tries, secs = synthesise(cell, root, root / args.rules, root / args.template, cells)
+            secs.update(draw(cell, root, circ, lay, Path(args.build) if args.build else None,
+                             cells / "cells.toml"))
             row = {"cell": cell, "width_um": lay.width / 1000, "height_um": lay.height / 1000,
                    "area_um2": round(lay.width * lay.height / 1e6, 4), "placements_tried": tries,
                    "cp_sat_status": pl.status, "objective": pl.objective, "bound": pl.bound,

@@ -41,7 +41,7 @@ VDD = 1.2
 CORNERS = (("tt", 25), ("sf", 25), ("fs", 25), ("sf", 125), ("fs", 125))
 
 #: The last input may travel at most this share of its swing before the stack flips X against the keeper.
-#: The pre-layout runs (doc/circuits.md, section 1) give at most 0.646 (async_c2_1) and 0.656 (async_c2_2),
+#: The pre-layout runs (doc/circuits.md, section 1) give at most 0.646 (async_c2_1) and 0.565 (async_c2_2),
 #: both at fs 25 C, X rising against the keeper's NMOS; the rest keeps the flip out of the last 30% of the
 #: swing, where an input edge's tail is.
 FIGHT_MAX = 0.7

@@ -1,16 +1,4 @@
-"""Draw a routed cell in Magic, in batch, with the kit's ihp-sg13g2.magicrc.
-
-Architecture, sections 3 and 4 ("Output"): build/magic/CELL.tcl paints every shape in the kit's Magic layer
-names, labels the ports in the circuit's pin order, sets the abutment box and the LEF properties, and writes
-build/mag/CELL.mag, the GDS and build/lef/CELL.lef. Magic derives pSD from the drawn diffusion and gates
-(grown by pSD.c and pSD.i), which leaves tabs and notches at the row ends (architecture, section 4, traps);
-so the synthesiser adds the template's two pSD bands (psd.tie and psd.pmos) to Magic's GDS with KLayout, and
-each cell's pSD is one rectangle per band, as in the kit's cells, abutting any neighbour cleanly. The rows are
-drawn so that every derived tab lies inside a band. build/gds/CELL.gds is that GDS.
-
-Fails loudly on a missing PDK_ROOT, rcfile or magic binary, a non-zero exit, and any output that is missing or
-older than the script.
-"""
+"""Magic layout writer"""
 
 from __future__ import annotations
 
@@ -22,9 +10,12 @@ from pathlib import Path
 from absent_clock.errors import FlowError
 from absent_clock.route import Layout
 
+# Magic derives pSD from the drawn diffusion and gates, which leaves tabs and notches at the row ends, so
+# the template's two pSD bands are added to Magic's GDS afterwards (add_psd_bands).
+
 KIT = "ihp-sg13g2"
 PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "nmos", "pmos", "poly",
-               "ndc", "pdc", "pc", "psc", "nsc", "m1")
+               "ndc", "pdc", "pc", "psc", "nsc", "m1", "m2", "via1")
 PSD_GDS = (14, 0)      # the kit's pSD layer, as the template names it
 
 
@@ -108,6 +99,49 @@ def run_magic(script: Path, cwd: Path, outputs: list[Path], magic: str = "magic"
         if p.stat().st_mtime_ns < t0:
             raise FlowError(f"{script}: {p} is older than the script")
     return log
+
+
+OBSTRUCTION_LAYERS = ("Metal2", "Via1")
+
+
+def obstruct(src: Path, dst: Path, layers: tuple[str, ...] = OBSTRUCTION_LAYERS) -> None:
+    """Copy Magic's LEF to dst with each pin port's shapes on LAYERS moved to the cell's OBS, so that the pins
+    stay on Metal1 and the in-cell Metal2 wiring is an obstruction."""
+    if not src.is_file():
+        raise FlowError(f"{src}: Magic's LEF is missing")
+    out, moved = [], []
+    state, keep = "top", True
+    for number, line in enumerate(src.read_text().splitlines(), 1):
+        words = line.split()
+        word = words[0] if words else ""
+        if state == "port":
+            if word == "LAYER":
+                keep = words[1] not in layers
+            if word in ("LAYER", "RECT", "POLYGON"):
+                (out if keep else moved).append(line)
+                continue
+            if word != "END":
+                raise FlowError(f"{src}:{number}: unexpected line in a pin port: {line.strip()!r}")
+            state, keep = "top", True
+        elif state == "obs":
+            if line.strip() == "END":
+                state = "top"
+        elif word == "PORT":
+            state = "port"
+        elif word == "OBS":
+            state = "obs"
+            out.append(line)
+            out.extend(moved)
+            moved = []
+            continue
+        elif word == "END" and len(words) == 2 and not line.startswith(" ") and moved:
+            # the macro's end and no OBS yet: write one for the moved shapes
+            out += ["  OBS"] + moved + ["  END"]
+            moved = []
+        out.append(line)
+    if state != "top" or moved:
+        raise FlowError(f"{src}: the LEF ends inside a port or an OBS, or moved shapes found no place")
+    dst.write_text("\n".join(out) + "\n")
 
 
 def add_psd_bands(src: Path, dst: Path, cell: str, bands: list[tuple[int, int, int, int]]) -> None:

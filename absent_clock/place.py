@@ -1,12 +1,4 @@
-"""Placement of a cell's transistors in one PMOS row and one NMOS row of gate columns.
-
-Architecture, section 4 ("Placement"): per row, networkx builds the diffusion multigraph (nets as nodes,
-transistor fingers as edges) and counts the fewest Euler trails, which bounds the diffusion breaks from
-below; ortools CP-SAT then orders the gate columns of both rows, chooses each finger's orientation and which
-columns share a poly line (an N and a P finger on the same gate net), and minimises the cell width first,
-then the channel's track count, then the wire length. One worker, a fixed seed and a limit on conflicts (a
-count, never seconds), so a rerun gives the same placement.
-"""
+"""Transistor placement"""
 
 from __future__ import annotations
 
@@ -17,6 +9,9 @@ import networkx as nx
 from ortools.sat.python import cp_model
 
 from absent_clock.errors import FlowError
+
+# One CP-SAT worker, a fixed seed and a limit on conflicts (a count, never seconds): a rerun gives the same
+# placement. The objective is the cell width, then the channel's track count, then the wire length.
 
 SUPPLIES = ("VDD", "VSS")
 SEED = 1
@@ -319,14 +314,20 @@ def place(circuit, rules: dict, max_conflicts: int = MAX_CONFLICTS, exclude: lis
             m.Add(density >= sum(covers))
     wirelength = sum(span_hi[n] - span_lo[n] for n in routed)
 
+    # a refused placement's column order is excluded whatever the flips, and whichever finger of a device
+    # takes a column, so that the next try is another order of devices
     for prev in exclude or []:
         lits = []
         for j, col in enumerate(prev):
             for r in ("p", "n"):
                 u = col.unit(r)
-                if u is not None:
-                    lits.append(x[u.name, j])
-                    lits.append(flip[u.name] if col.flip(r) else flip[u.name].Not())
+                if u is None:
+                    continue
+                here = m.NewBoolVar("")
+                fingers = sum(x[v.name, j] for v in rows[r] if v.device == u.device)
+                m.Add(fingers == 1).OnlyEnforceIf(here)
+                m.Add(fingers == 0).OnlyEnforceIf(here.Not())
+                lits.append(here)
         m.AddBoolOr([lit.Not() for lit in lits])
 
     # hint: the Euler trails, laid left to right

@@ -1,15 +1,4 @@
-"""In-cell routing on poly and Metal1, and the cell's geometry.
-
-Architecture, section 4 ("Routing"): poly gates run vertically; Metal1 carries the diffusion contacts, the
-wires of the channel between the PMOS and NMOS rows, the pins and the rails. Every spacing, width, enclosure
-and extension is read from the rule table (tech/sg13g2_rules.json) and every row value from the template
-(tech/template.toml); nothing here is a drawn number of its own.
-
-The channel holds horizontal Metal1 tracks. Each net that must join terminals takes one track; a diffusion
-contact joins its track by a vertical Metal1 strip, a gate by a poly contact on the track. A strip occupies
-the tracks it passes, so a wire of another net may not cross it there; the track assignment is a small
-deterministic search, and a placement that cannot be routed is refused (the placer then tries another).
-"""
+"""In-cell routing"""
 
 from __future__ import annotations
 
@@ -18,6 +7,11 @@ from collections import defaultdict
 
 from absent_clock.errors import FlowError
 from absent_clock.place import Placement, SUPPLIES
+
+# Poly gates run vertically, and Metal1 carries the contacts, the channel's wires, the pins and the rails.
+# Every spacing, width, enclosure and extension comes from the rule table, and every row value from the
+# template. Where the channel's Metal1 tracks cannot hold the nets without a crossing, a net may run on
+# Metal2 (over its row, or over the channel) and land on Via1s; the LEF then lists that Metal2 as OBS.
 
 
 class RouteError(FlowError):
@@ -241,6 +235,7 @@ def topology(pl: Placement, ports):
 
 
 MAX_ASSIGNMENTS = 64
+MAX_NODES = 200_000
 
 
 def gate_groups(pl: Placement) -> list[list[int]]:
@@ -277,12 +272,21 @@ def pc_columns(pl: Placement, regions) -> dict[str, tuple[list[int], list[list[i
     return out
 
 
-def assign_tracks(pl: Placement, regions, ports, ntracks: int, limit: int = MAX_ASSIGNMENTS):
-    """Give each channel net a track (0 lowest) so that no wire crosses another net's strip or contact.
+@dataclasses.dataclass
+class Routing:
+    """One way to wire the channel: each channel net's track and layer, and the nets on a row's Metal2."""
 
-    Yields up to `limit` such assignments (a count), in a fixed order; the caller keeps the narrowest cell."""
-    cols = pl.columns
-    # terminals in the channel
+    track: dict[str, int]        # channel net -> track (0 lowest)
+    layer: dict[str, str]        # channel net -> "m1" or "m2"
+    row_nets: dict[str, str]     # net -> "p" or "n": wired on Metal2 along that row, off the channel
+
+    @property
+    def metal2(self) -> int:
+        return sum(1 for v in self.layer.values() if v == "m2") + len(self.row_nets)
+
+
+def channel_terminals(pl: Placement, regions):
+    """Each net's terminals in the channel: its contacted regions and the poly contacts of its gates."""
     terms = defaultdict(list)
     for reg in regions:
         if reg.contact and reg.net not in SUPPLIES:
@@ -290,30 +294,63 @@ def assign_tracks(pl: Placement, regions, ports, ntracks: int, limit: int = MAX_
     for net, (col, _group) in pc_columns(pl, regions).items():
         for j in col:
             terms[net].append(Terminal(net, "g", gate_coord(j), column=j))
+    return terms
+
+
+def assign_tracks(pl: Placement, regions, ports, ntracks: int, limit: int = MAX_ASSIGNMENTS, metal2: bool = False,
+                  m2_apart: int = 2, m2_tracks: set[int] | None = None, m2_gate_tracks: set[int] | None = None,
+                  max_nodes: int = MAX_NODES):
+    """Wire each channel net so that no Metal1 wire crosses another net's strip, contact or via.
+
+    With metal2 False every net takes a Metal1 track. With metal2 True a net may instead take a Metal2 wire
+    on a track (it then crosses Metal1 freely, and lands by Via1 on its terminals), or, when all its
+    terminals are contacts in one row, that row's Metal2 wire (one net a row). Two Metal2 wires in the
+    channel keep m2_apart tracks apart, and a Via1 landing, taller than a Metal1 wire, also blocks the tracks
+    beside it. m2_tracks are the tracks a Metal2 wire may take, m2_gate_tracks those where a poly contact
+    can hold a Via1 landing. Yields up to `limit` routings in a fixed order, those with the fewest Metal2
+    wires first; the caller keeps the narrowest cell. The search stops at max_nodes steps (a count)."""
+    terms = channel_terminals(pl, regions)
     # a net whose only terminals are one contact in each row at the same place joins them by a straight strip
     through = {}
     need = {}
     for net, ts in terms.items():
         by_coord = defaultdict(set)
-        for t in ts:
-            if t.row in ("p", "n"):
-                by_coord[t.coord].add(t.row)
+        for term in ts:
+            if term.row in ("p", "n"):
+                by_coord[term.coord].add(term.row)
         throughs = [c for c, rows in by_coord.items() if rows == {"p", "n"}]
         for c in throughs:
             through[net, c] = True
-        singles = [t for t in ts if t.row in ("p", "n") and t.coord not in throughs]
-        gates_ = [t for t in ts if t.row == "g"]
+        singles = [term for term in ts if term.row in ("p", "n") and term.coord not in throughs]
+        gates_ = [term for term in ts if term.row == "g"]
         places = len(throughs) + len(singles) + len(gates_)
         if places >= 2 or gates_:
             need[net] = ts
         elif places == 1 and not throughs and net not in ports:
             raise RouteError(f"{pl.cell}: net {net} has a single contact and nothing else")
-    nets = sorted(need, key=lambda k: (min(t.coord for t in need[k]), k))
-    spans = {k: (min(t.coord for t in need[k]), max(t.coord for t in need[k])) for k in nets}
+    nets = sorted(need, key=lambda k: (min(term.coord for term in need[k]), k))
+    spans = {k: (min(term.coord for term in need[k]), max(term.coord for term in need[k])) for k in nets}
+    one_row = {}
+    for k in nets:
+        rows = {term.row for term in need[k]}
+        if len(rows) == 1 and rows <= {"p", "n"} and not any(through.get((k, term.coord)) for term in need[k]):
+            one_row[k] = rows.pop()
 
-    # occupancy of each terminal: which tracks its strip covers, as a function of the net's own track
+    def options(net):
+        out = [("m1", tr) for tr in range(ntracks)]
+        if metal2:
+            if net in one_row:
+                out.append(("row", one_row[net]))
+            allowed = m2_tracks if m2_tracks is not None else set(range(ntracks))
+            if any(term.row == "g" for term in need[net]):
+                allowed = allowed & (m2_gate_tracks if m2_gate_tracks is not None else allowed)
+            out += [("m2", tr) for tr in range(ntracks) if tr in allowed]
+        return out
+
     def blocks(other: str, t_other: int, term: Terminal, track: int) -> bool:
-        """Does a terminal of net `other` (on track t_other) block a wire on `track` at term.coord?"""
+        """Does a terminal of net `other` (on track t_other) block a Metal1 wire on `track` at term.coord?"""
+        if layer_of[other] == "m2" and abs(track - t_other) <= 1:
+            return True                     # its Via1 landing is taller than a track
         if term.row == "g":
             return track == t_other
         if through.get((other, term.coord)):
@@ -322,59 +359,85 @@ def assign_tracks(pl: Placement, regions, ports, ntracks: int, limit: int = MAX_
             return track >= t_other
         return track <= t_other
 
-    def vertical_ok(assign):
-        # at one place, a PMOS strip must come down onto a track above the NMOS strip's
-        for c in {t.coord for ts in need.values() for t in ts}:
-            top = [(k, assign[k]) for k in assign for t in need[k] if t.coord == c and t.row == "p"
-                   and not through.get((k, c))]
-            bot = [(k, assign[k]) for k in assign for t in need[k] if t.coord == c and t.row == "n"
-                   and not through.get((k, c))]
-            for ka, ta in top:
-                for kb, tb in bot:
-                    if ka != kb and ta <= tb:
+    def vertical_ok(net):
+        # at one place, a PMOS strip must come down onto a track above the NMOS strip's (two above, when
+        # either lands a Via1)
+        mine = [(term.coord, term.row) for term in need[net] if term.row in ("p", "n")
+                and not through.get((net, term.coord))]
+        for c, row in mine:
+            for other in track_of:
+                if other == net:
+                    continue
+                for term in need[other]:
+                    if term.coord != c or term.row in ("g", row) or through.get((other, c)):
+                        continue
+                    top, bot = (net, other) if row == "p" else (other, net)
+                    gap = 2 if "m2" in (layer_of[top], layer_of[bot]) else 1
+                    if track_of[top] - track_of[bot] < gap:
                         return False
         return True
 
-    def consistent(assign, net):
-        t = assign[net]
+    def consistent(net):
+        tr, ly = track_of[net], layer_of[net]
         lo, hi = spans[net]
-        for other, to in assign.items():
+        for other, to in track_of.items():
             if other == net:
                 continue
-            # our wire must not pass their terminals; theirs must not pass ours
-            for a, ta, b, tb in ((net, t, other, to), (other, to, net, t)):
+            lo2 = layer_of[other]
+            if ly == "m2" and lo2 == "m2" and abs(tr - to) < m2_apart:
+                return False
+            # a Metal1 wire must not pass the other's terminals, and the other's Metal1 wire not ours
+            for a, ta, b, tb in ((net, tr, other, to), (other, to, net, tr)):
+                if layer_of[a] != "m1":
+                    continue
                 alo, ahi = spans[a]
                 if alo == ahi:
                     continue
                 for term in need[b]:
                     if alo < term.coord < ahi and blocks(b, tb, term, ta):
                         return False
-            # two wires on one track may not overlap
-            if to == t:
+            # two Metal1 wires on one track may not overlap
+            if ly == "m1" and lo2 == "m1" and to == tr:
                 olo, ohi = spans[other]
                 if not (hi < olo or ohi < lo):
                     return False
-        return vertical_ok(assign)
+        return vertical_ok(net)
 
-    assign = {}
-    found = []
+    track_of: dict[str, int] = {}
+    layer_of: dict[str, str] = {}
+    row_nets: dict[str, str] = {}
+    found: list[Routing] = []
+    steps = [0]
 
     def search(i):
-        if len(found) >= limit:
+        steps[0] += 1
+        if len(found) >= limit or steps[0] > max_nodes:
             return
         if i == len(nets):
-            found.append(dict(assign))
+            found.append(Routing(dict(track_of), dict(layer_of), dict(row_nets)))
             return
         net = nets[i]
-        for t in range(ntracks):
-            assign[net] = t
-            if consistent(assign, net):
+        for ly, where in options(net):
+            if ly == "row":
+                if where in row_nets.values():
+                    continue
+                row_nets[net] = where
                 search(i + 1)
-            del assign[net]
+                del row_nets[net]
+                continue
+            track_of[net], layer_of[net] = where, ly
+            if consistent(net):
+                search(i + 1)
+            del track_of[net], layer_of[net]
 
     search(0)
     if not found:
-        raise RouteError(f"{pl.cell}: {len(nets)} channel nets do not fit {ntracks} tracks without a crossing")
+        raise RouteError(f"{pl.cell}: {len(nets)} channel nets do not fit {ntracks} tracks without a crossing"
+                         + (", with Metal2 wires as well" if metal2 else "")
+                         + (f" (search stopped at {max_nodes} steps)" if steps[0] > max_nodes else ""))
+    # a pin net on Metal2 keeps only its Metal1 outside the vias as pin: such routings come last
+    found.sort(key=lambda ro: (sum(1 for k in ro.layer if ro.layer[k] == "m2" and k in ports)
+                               + sum(1 for k in ro.row_nets if k in ports), ro.metal2))
     return found, need, through
 
 
@@ -406,8 +469,14 @@ def route(pl: Placement, circuit, rules: dict, template: dict, areas: set[str] =
     cols = pl.columns
     regions, internal = topology(pl, ports)
 
-    wn = max((c.n.w for c in cols if c.n), default=0)
-    wp = max((c.p.w for c in cols if c.p), default=0)
+    # widen a contacted region that is lower than a contact with its Activ enclosure; the Activ steps back
+    # to the finger's width Gat_d from the gate
+    land = r["Cnt_a"] + 2 * r["Cnt_c"]
+    for reg in regions:
+        if reg.contact and reg.height < land:
+            reg.height = land
+    wn = max([c.n.w for c in cols if c.n] + [g.height for g in regions if g.row == "n"], default=0)
+    wp = max([c.p.w for c in cols if c.p] + [g.height for g in regions if g.row == "p"], default=0)
     n_base, p_top = fr.n_base, fr.p_top
     n_top, p_bot = n_base + wn, p_top - wp
     if n_top > fr.n_top_max:
@@ -417,13 +486,6 @@ def route(pl: Placement, circuit, rules: dict, template: dict, areas: set[str] =
         raise FlowError(f"{pl.cell}: a PMOS finger of {wp} nm does not fit in the NWell band "
                         f"(at most {p_top - fr.p_bot_min} nm): split it into more fingers (ng)")
     cut = r["Cnt_a"]
-    # a contacted region is as tall as the wider finger beside it (a row end or a break has one finger); the
-    # router does not widen Activ around a contact, so a contact beside narrow fingers only is refused
-    for reg in regions:
-        if reg.contact and reg.height < cut + 2 * r["Cnt_c"]:
-            raise RouteError(f"{pl.cell}: the {reg.row.upper()}MOS region of net {reg.net} at junction "
-                             f"{reg.junction} is {reg.height} nm tall and holds no contact (needs "
-                             f"{cut + 2 * r['Cnt_c']}); the router does not widen Activ for a contact")
     # tracks: poly-contact cuts keep Cnt_e from Activ; pads of two tracks clear each other by Gat_b; a pad
     # or wire on a track keeps M1_b from the contact strips of the rows
     ppad, pin_pad = pad_sizes(r)
@@ -444,16 +506,28 @@ def route(pl: Placement, circuit, rules: dict, template: dict, areas: set[str] =
     base = t_lo + (spare // 2) // 5 * 5
     track_y = [base + k * pitch for k in range(ntracks)]
 
-    found, need, through = assign_tracks(pl, regions, ports, ntracks)
+    # Metal2: one wire along each row (over its landing contacts) and the channel tracks far enough from both
+    # rows' wires for Metal2 spacing; a poly contact takes a Via1 only where a pin-sized pad fits
+    row_y = {"n": n_base + half_up(land), "p": p_top - half_up(land)}
+    m2_gap = r["Mn_a"] + r["Mn_b"]
+    m2_tracks = {k for k, y in enumerate(track_y) if y - row_y["n"] >= m2_gap and row_y["p"] - y >= m2_gap}
+    m2_gate_tracks = {k for k, y in enumerate(track_y)
+                      if y - half_up(pin_pad) - r["M1_b"] >= n_strip and y + half_up(pin_pad) + r["M1_b"] <= p_strip}
+    m2_apart = 1 if pitch >= m2_gap else 2
+    try:
+        found, need, through = assign_tracks(pl, regions, ports, ntracks)
+    except RouteError:
+        found, need, through = assign_tracks(pl, regions, ports, ntracks, metal2=True, m2_apart=m2_apart,
+                                             m2_tracks=m2_tracks, m2_gate_tracks=m2_gate_tracks)
     best = None
-    for assign in found:
-        lay = _draw(pl, circuit, fr, regions, need, through, assign, track_y, n_base, p_top)
+    for routing in found:
+        lay = _draw(pl, circuit, fr, regions, need, through, routing, track_y, n_base, p_top, row_y)
         if best is None or (lay.width, lay.extent) < (best.width, best.extent):
             best = lay
     return best
 
 
-def _draw(pl, circuit, fr, regions, need, through, assign, track_y, n_base, p_top) -> Layout:
+def _draw(pl, circuit, fr, regions, need, through, routing, track_y, n_base, p_top, row_y) -> Layout:
     r = fr.r
     ports = list(circuit.ports)
     cols = pl.columns
@@ -466,7 +540,10 @@ def _draw(pl, circuit, fr, regions, need, through, assign, track_y, n_base, p_to
 
     # a pin whose only Metal1 is over its poly contacts gets square pads; other nets a wire's end
     stripped = {reg.net for reg in regions if reg.contact}
-    padded = {p for p in pins if p not in stripped}
+    assign = routing.track
+    on_m2 = {net for net, ly in routing.layer.items() if ly == "m2"}
+    vias = on_m2 | set(routing.row_nets)
+    padded = {p for p in pins if p not in stripped} | on_m2
 
     def pc_half(net):
         return half_up(pin_pad) if net in padded else half_up(cut) + endcap
@@ -478,7 +555,7 @@ def _draw(pl, circuit, fr, regions, need, through, assign, track_y, n_base, p_to
     pin_strip_half = max(strip_half, half_up(r["V1_a"] + 2 * r["V1_c"]))
 
     def s_half(net):
-        return pin_strip_half if net in pins else strip_half
+        return pin_strip_half if net in pins or net in vias else strip_half
 
     # vertical extent of each region's strip
     def strip_span(reg):
@@ -496,7 +573,15 @@ def _draw(pl, circuit, fr, regions, need, through, assign, track_y, n_base, p_to
             y0 = fr.rail_vss[0]
         elif net == "VDD":
             y1 = fr.rail_vdd[1]
-        elif net in need:
+        elif through.get((net, c)) and net not in assign:
+            # the net's only terminals: one contact in each row here; its strip joins them across the channel
+            if reg.row == "n":
+                y1 = max(y1, p_top - max(g.height for g in regions if g.row == "p" and g.net == net
+                                         and coord(g.junction, g.slot) == c) + r["Cnt_c"])
+            else:
+                y0 = min(y0, n_base + max(g.height for g in regions if g.row == "n" and g.net == net
+                                          and coord(g.junction, g.slot) == c) - r["Cnt_c"])
+        elif net in assign:
             if through.get((net, c)):
                 if reg.row == "n":
                     y1 = max(y1, track_y[-1] + half_up(m1w))
@@ -542,12 +627,17 @@ def _draw(pl, circuit, fr, regions, need, through, assign, track_y, n_base, p_to
 
     def strip_tracks(reg):
         """Tracks a region's strip passes (as indices), for spacing against poly-contact pads."""
-        if not reg.contact or reg.net in SUPPLIES or reg.net not in need:
-            return set()
         c = coord(reg.junction, reg.slot)
+        if reg.contact and through.get((reg.net, c)) and reg.net not in assign:
+            return set(range(ntracks))
+        if not reg.contact or reg.net in SUPPLIES or reg.net not in assign:
+            return set()
         if through.get((reg.net, c)):
             return set(range(ntracks))
         t = assign[reg.net]
+        if reg.net in on_m2:
+            # the Via1 landing stands over the tracks beside its own
+            return set(range(max(0, t - 1), ntracks)) if reg.row == "p" else set(range(0, min(ntracks, t + 2)))
         return set(range(t, ntracks)) if reg.row == "p" else set(range(0, t + 1))
 
     def min_gate_to_contact(reg, gate_j, side):
@@ -732,23 +822,61 @@ def _draw(pl, circuit, fr, regions, need, through, assign, track_y, n_base, p_to
                 rects.append(Rect(diff[reg.row], part_x0, y0_, part_x1, y1_, reg.net))
     rects.extend(strips)
 
-    # channel wires
+    # channel wires: Metal1 on the track, or Metal2 on the track with a Via1 on each terminal
     wires = []
-    for net, ts in need.items():
+    v1 = r["V1_a"]
+    landing_x, landing_y = v1 + 2 * r["V1_c"], v1 + 2 * r["V1_c1"]
+    m2w = max(r["Mn_a"], v1 + 2 * r["M2_c"])
+    m2_end = half_up(v1) + r["M2_c1"]
+    m2_len = -(-r["M2_d"] // m2w)
+
+    # Magic draws the Via1 cut inside its via1 tile with a border: paint the tile as the cut with Metal2's
+    # enclosure of it
+    tile = v1 + 2 * r["M2_c"]
+
+    def via(x, y, net):
+        """A Via1 cut with its Metal1 landing, centred at (x, y)."""
+        wires.append(Rect("via1", x - half_up(tile), y - half_up(tile), x - half_up(tile) + tile,
+                          y - half_up(tile) + tile, net))
+        wires.append(Rect("m1", x - half_up(landing_x), y - half_up(landing_y), x - half_up(landing_x) + landing_x,
+                          y - half_up(landing_y) + landing_y, net))
+
+    def metal2(xs, y, net):
+        x0, x1 = min(xs) - m2_end, max(xs) + m2_end
+        if x1 - x0 < m2_len:
+            grow = m2_len - (x1 - x0)
+            x0, x1 = x0 - grow // 2, x1 + grow - grow // 2
+        wires.append(Rect("m2", x0, y - half_up(m2w), x1, y - half_up(m2w) + m2w, net))
+
+    for net in assign:
+        ts = need[net]
         t = track_y[assign[net]]
-        xs = []
+        xs, centres = [], []
         for term in ts:
             if term.row == "g":
                 cxg = gate_x[term.column] + gate_l[term.column] // 2 + off[term.column]
                 xs.append((cxg - pc_half(net), cxg + pc_half(net)))
+                centres.append(cxg)
             else:
                 cx0 = contact_x[term.row, term.junction, term.slot]
                 sh = s_half(net)
                 xs.append((cx0 + half_up(cut) - sh, cx0 + half_up(cut) + sh))
+                centres.append(cx0 + half_up(cut))
+        if net in on_m2:
+            for cx in centres:
+                via(cx, t, net)
+            metal2(centres, t, net)
+            continue
         x0 = min(a for a, _ in xs)
         x1 = max(b for _, b in xs)
         hy = half_up(m1w)
         wires.append(Rect("m1", x0, t - hy, x1, t + hy, net))
+    # a net of one row's contacts: Metal2 along the row, a Via1 on each of its contacts
+    for net, row in routing.row_nets.items():
+        centres = [contact_x[term.row, term.junction, term.slot] + half_up(cut) for term in need[net]]
+        for cx in centres:
+            via(cx, row_y[row], net)
+        metal2(centres, row_y[row], net)
     rects.extend(wires)
     # pads over poly contacts
     labels = []
@@ -782,9 +910,21 @@ def _draw(pl, circuit, fr, regions, need, through, assign, track_y, n_base, p_to
         mine = [q for q in rects if q.layer == "m1" and q.net == p]
         if not mine:
             raise FlowError(f"{pl.cell}: port {p} has no Metal1 to carry its pin")
-        best = max(mine, key=lambda q: ((q.x1 - q.x0) * (q.y1 - q.y0), -q.x0, -q.y0))
+        # the pin is the label's Metal1 outside any via tile, which Magic paints in its place
+        cuts = [q for q in rects if q.layer == "via1" and q.net == p]
+
+        def free_area(q):
+            area = (q.x1 - q.x0) * (q.y1 - q.y0)
+            for v in cuts:
+                w, h = min(q.x1, v.x1) - max(q.x0, v.x0), min(q.y1, v.y1) - max(q.y0, v.y0)
+                if w > 0 and h > 0:
+                    area -= w * h
+            return area
+        best = max(mine, key=lambda q: (free_area(q), -q.x0, -q.y0))
         labels.append((p, best))
-    tracks = {net: assign[net] for net in need}
+    tracks = {net: assign[net] for net in assign}
+    tracks.update({net: f"metal2 over the {row.upper()}MOS row" for net, row in routing.row_nets.items()})
+    tracks.update({net: f"{assign[net]} on metal2" for net in on_m2})
     return Layout(pl.cell, width, fr.height, rects, labels, ports, tracks, fr, right)
 
 

@@ -1,28 +1,4 @@
-"""Rule table parsed from the kit's KLayout DRC deck.
-
-    python3 -m absent_clock.rules [--decks DIR] [--out tech/sg13g2_rules.json]
-
-DIR defaults to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks. For each key in NEEDED:
-
-- the value is `drc_rules[KEY]` of the deck's sg13g2_tech_default.json (um);
-- route 1, a rule file: a `*.drc` file under DIR that reads `drc_rules['KEY']` below its own rule comment
-  (`# Rule M1.b: Min. Metal1 space or notch is 0.18µm`, whose rule name maps to the key by '.' <-> '_');
-  the file (relative to DIR), the rule name and the comment text are recorded;
-- route 2, the deck's extra rules: sg13g2_maximal.drc has `.output("NAME", "TEXT = VALUE")` with NAME
-  mapping to the key as a whole name; the file, the rule name and TEXT are recorded, and VALUE must equal
-  the JSON value. This check also runs for a key found by route 1 when the extra rules output its name.
-- a key found by neither route is an error.
-
-Each entry also records `unit`: `um2` where the rule's text states an area unit (Gat.e, M1.d, pSD.g), else
-`um`. An area must not be converted to nm as a length.
-
-The grid is the JSON's own `drc_rules['grid']` (0.005 um in the kit); no rule file reads that key and the
-extra rules output no rule of that name, so it is not in NEEDED: it is written as the table's top-level
-`grid` and every value in NEEDED must be a positive whole multiple of it.
-
-Every failure raises FlowError naming the path, line or key. `load()` reads the generated table back;
-`check()` validates a table {key: value} that includes `grid`.
-"""
+"""Rule table from the kit's DRC deck"""
 
 from __future__ import annotations
 
@@ -56,7 +32,7 @@ NEEDED: tuple[str, ...] = (
     "pSD_a", "pSD_b", "pSD_c", "pSD_d", "pSD_e", "pSD_f", "pSD_g", "pSD_i", "pSD_j",
     "M1_a", "M1_b", "M1_c1", "M1_d",
     "V1_a", "V1_b", "V1_c", "V1_c1",
-    "Mn_a", "Mn_b",
+    "Mn_a", "Mn_b", "M2_c", "M2_c1", "M2_d",
 )
 
 _READ_RE = re.compile(r"""drc_rules\[\s*(['"])(?P<key>[^'"]+)\1\s*\]""")
@@ -108,8 +84,10 @@ def _check_value(key: str, value: Decimal, grid: Decimal, where: str) -> None:
         raise FlowError(f"{where}: key {key} = {value} is off the {grid} um grid")
 
 
-def check(table: dict, needed: tuple[str, ...] | None = None, source: str = "rule table") -> None:
-    """Validate {key: value}: `grid` and every needed key present, numbers, positive, on the grid."""
+def check(table: dict, needed: tuple[str, ...] | None = None, source: str = "rule table",
+          area_keys: frozenset[str] = frozenset()) -> None:
+    """Validate {key: value}: `grid` and every needed key present, numbers, positive, on the grid (an area
+    in AREA_KEYS on the grid squared)."""
     needed = NEEDED if needed is None else needed
     if not isinstance(table, dict):
         raise FlowError(f"{source}: not a table of rules")
@@ -120,7 +98,8 @@ def check(table: dict, needed: tuple[str, ...] | None = None, source: str = "rul
     for key in needed:
         if key not in table:
             raise FlowError(f"{source}: needed key {key} missing")
-        _check_value(key, _number(table[key], f"{source}: key {key}"), grid, source)
+        _check_value(key, _number(table[key], f"{source}: key {key}"), grid * grid if key in area_keys else grid,
+                     source)
 
 
 def deck_dir(decks: str | os.PathLike | None = None) -> Path:
@@ -236,6 +215,29 @@ def _stated_value(entry: dict) -> Decimal:
         raise FlowError(f"{where}: cannot read the value in {entry['text']!r}") from None
 
 
+# DIR defaults to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks. For each key in NEEDED:
+#
+# - the value is `drc_rules[KEY]` of the deck's sg13g2_tech_default.json (um);
+# - route 1, a rule file: a `*.drc` file under DIR that reads `drc_rules['KEY']` below its own rule comment
+#   (`# Rule M1.b: Min. Metal1 space or notch is 0.18µm`, whose rule name maps to the key by '.' <-> '_');
+#   the file (relative to DIR), the rule name and the comment text are recorded;
+# - route 2, the deck's extra rules: sg13g2_maximal.drc has `.output("NAME", "TEXT = VALUE")` with NAME
+#   mapping to the key as a whole name; the file, the rule name and TEXT are recorded, and VALUE must equal
+#   the JSON value. This check also runs for a key found by route 1 when the extra rules output its name.
+# - a key found by neither route is an error.
+#
+# A key that the JSON lacks takes the VALUE its extra rule states (M2.c and M2.c1, Metal2's enclosures of
+# Via1, exist only there).
+#
+# Each entry also records `unit`: `um2` where the rule's text states an area unit (Gat.e, M1.d, pSD.g), else
+# `um`. An area must not be converted to nm as a length.
+#
+# The grid is the JSON's own `drc_rules['grid']` (0.005 um in the kit); no rule file reads that key and the
+# extra rules output no rule of that name, so it is not in NEEDED: it is written as the table's top-level
+# `grid` and every value in NEEDED must be a positive whole multiple of it.
+#
+# Every failure raises FlowError naming the path, line or key. `load()` reads the generated table back;
+# `check()` validates a table {key: value} that includes `grid`.
 def parse(decks: str | os.PathLike | None = None, needed: tuple[str, ...] | None = None) -> dict:
     """Parse the deck into the table document that `main` writes."""
     needed = NEEDED if needed is None else needed
@@ -253,15 +255,18 @@ def parse(decks: str | os.PathLike | None = None, needed: tuple[str, ...] | None
     outputs = _scan_maximal(deck)
     rules: dict[str, dict] = {}
     for key in needed:
-        if key not in values:
-            raise FlowError(f"{source}: needed key {key} missing from drc_rules")
-        value = _number(values[key], f"{source}: key {key}")
-        _check_value(key, value, grid, source)
-
         extra = outputs.get(key, [])
         if len(extra) > 1:
             places = ", ".join(f"{e['file']}:{e['line']}" for e in extra)
             raise FlowError(f"key {key}: {MAXIMAL_FILE} outputs its rule more than once ({places})")
+        if key in values:
+            value = _number(values[key], f"{source}: key {key}")
+        elif extra:
+            # only the extra rules state this value (Metal2's enclosures of Via1)
+            value = _stated_value(extra[0])
+        else:
+            raise FlowError(f"{source}: needed key {key} missing from drc_rules, and {MAXIMAL_FILE} outputs "
+                            f"no rule named {key.replace('_', '.')}")
         for entry in extra:
             stated = _stated_value(entry)
             if stated != value:
@@ -286,6 +291,8 @@ def parse(decks: str | os.PathLike | None = None, needed: tuple[str, ...] | None
                 f"key {key}: no rule file under {deck} reads drc_rules['{key}'] under its own rule comment "
                 f"and {MAXIMAL_FILE} outputs no rule named {key.replace('_', '.')}"
                 + (f" ({others})" if others else ""))
+        # an area lies on the grid squared
+        _check_value(key, value, grid * grid if unit_of(found["text"]) == "um2" else grid, source)
         rules[key] = {
             "value": float(value),
             "file": found["file"],
@@ -330,7 +337,7 @@ def load(path: str | os.PathLike = DEFAULT_OUT, needed: tuple[str, ...] | None =
         if not isinstance(entry, dict) or "value" not in entry:
             raise FlowError(f"{path}: rules.{key} has no value")
         table[key] = entry["value"]
-    check(table, needed, str(path))
+    check(table, needed, str(path), frozenset(k for k, e in document["rules"].items() if e.get("unit") == "um2"))
     return {key: float(_number(value, f"{path}: key {key}")) for key, value in table.items()}
 
 

@@ -1,15 +1,4 @@
-"""The project's one way to run ngspice on the IHP SG13G2 kit.
-
-Every run gets a new folder of its own. The folder holds the deck, a .spiceinit that loads the kit's OSDI
-models by absolute path (the files that the kit's own libs.tech/ngspice/.spiceinit names) with
-`set num_threads=1`, and ngspice's output (ngspice.log). ngspice runs in batch mode in that folder with HOME
-set to it, so no user .spiceinit is read (CI's HOME is empty), and with PDK=ihp-sg13g2 (the environment sets
-another kit's name).
-
-`run` returns every `name = number` figure the deck prints (.meas, print, echo) and raises
-absent_clock.errors.FlowError, naming the deck, on anything else: ngspice missing, a non-zero exit, an error
-line, a failed measurement, no figures at all, a figure that is not a number, a time-out.
-"""
+"""ngspice runs on the kit"""
 
 from __future__ import annotations
 
@@ -20,6 +9,9 @@ import subprocess
 from pathlib import Path
 
 from absent_clock.errors import FlowError
+
+# Run each deck in a new folder with HOME set to it, so that no user .spiceinit is read (CI's HOME is
+# empty), and with the kit's OSDI models loaded by absolute path from the folder's own .spiceinit.
 
 KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"

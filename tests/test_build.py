@@ -87,11 +87,11 @@ PORTS = circuit.read(REPO / "cells" / f"{CELL}.sp").ports
 def directions_with(tmp_path, ports_line):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "cells.toml").write_text(f"[{CELL}]\nports = {{ {ports_line} }}\n")
-    return build.directions(tmp_path, CELL, PORTS)
+    return build.directions(tmp_path / "cells" / "cells.toml", CELL, PORTS)
 
 
 def test_directions_of_the_committed_table():
-    assert build.directions(REPO, CELL, PORTS) == {
+    assert build.directions(REPO / "cells" / "cells.toml", CELL, PORTS) == {
         "A": ("input", "signal"), "B": ("input", "signal"), "Q": ("output", "signal"),
         "VDD": ("inout", "power"), "VSS": ("inout", "ground")}
 

@@ -72,3 +72,56 @@ def test_an_output_not_written_fails_and_a_stale_copy_does_not_count(tmp_path):
 def test_an_output_older_than_the_script_fails(tmp_path):
     script, out = probe(tmp_path, WRITE + "file mtime {out} 0\nquit -noprompt\n")
     fails(script, tmp_path, out, r"probe\.tcl: .*out\.txt is older than the script")
+
+
+# --- Metal2 out of the pins ------------------------------------------------------------------------------
+
+LEF_PIN = """MACRO c
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 0.1 0.4 0.4 ;
+      LAYER Metal2 ;
+        RECT 0.1 0.1 2.0 0.3 ;
+    END
+  END A
+"""
+
+
+def test_obstruct_moves_a_pins_metal2_into_the_existing_obs(tmp_path):
+    src, dst = tmp_path / "a.lef", tmp_path / "b.lef"
+    src.write_text(LEF_PIN + "  OBS\n      LAYER Metal1 ;\n        RECT 1 1 2 2 ;\n  END\nEND c\nEND LIBRARY\n")
+    magic.obstruct(src, dst)
+    text = dst.read_text()
+    pin, obs = text.split("  OBS")
+    assert "Metal2" not in pin and "LAYER Metal1" in pin
+    assert "LAYER Metal2 ;\n        RECT 0.1 0.1 2.0 0.3 ;" in obs
+
+
+def test_obstruct_writes_an_obs_where_magic_wrote_none(tmp_path):
+    src, dst = tmp_path / "a.lef", tmp_path / "b.lef"
+    src.write_text(LEF_PIN + "END c\nEND LIBRARY\n")
+    magic.obstruct(src, dst)
+    assert dst.read_text().endswith("  OBS\n      LAYER Metal2 ;\n        RECT 0.1 0.1 2.0 0.3 ;\n  END\nEND c\n"
+                                    "END LIBRARY\n")
+
+
+def test_obstruct_leaves_a_metal1_cell_unchanged(tmp_path):
+    src, dst = tmp_path / "a.lef", tmp_path / "b.lef"
+    src.write_text(LEF_PIN.replace("Metal2", "Metal1") + "END c\nEND LIBRARY\n")
+    magic.obstruct(src, dst)
+    assert dst.read_text() == src.read_text()
+
+
+@pytest.mark.parametrize("text", [LEF_PIN.split("    END")[0], LEF_PIN.replace("RECT 0.1 0.1 2.0", "WIDTH 0.2 ;\n RECT 0.1 0.1 2.0")])
+def test_obstruct_refuses_a_garbled_lef(tmp_path, text):
+    src = tmp_path / "a.lef"
+    src.write_text(text)
+    with pytest.raises(FlowError):
+        magic.obstruct(src, tmp_path / "b.lef")
+
+
+def test_obstruct_needs_magics_lef(tmp_path):
+    with pytest.raises(FlowError, match="Magic's LEF is missing"):
+        magic.obstruct(tmp_path / "none.lef", tmp_path / "b.lef")

@@ -25,12 +25,13 @@ def key(pl):
 # brings X back to VDD), XMP3 VDD-Q (the inverter). Degrees: VDD 3, p1 2, X 2, Q 1. Two odd nets (VDD, Q):
 # one trail, Q-VDD-p1-X-VDD, so no break. NMOS row, the same with VSS and n1: XMN1 VSS-n1, XMN2 n1-X,
 # XMN4 X-VSS, XMN3 VSS-Q; one trail, no break.
-# async_c2_2: the inverter has two fingers, VDD-Q and Q-VDD (VSS-Q and Q-VSS). Degrees: VDD 4, p1 2, X 2,
-# Q 2, all even: one closed trail VDD-p1-X-VDD-Q-VDD, no break; the NMOS row likewise.
+# async_c2_2: every device but the keeper has two fingers: VDD-p1 twice, p1-X twice, VDD-Q twice, and the
+# keeper X-VDD, 7 fingers a row. Degrees: VDD 5, p1 4, X 3, Q 2. Two odd nets (VDD, X): one trail, no break;
+# the NMOS row likewise.
 # tests/cases/place/inv3.sp: a star of three fingers on VDD (VSS): four odd nets, two trails, one break.
 HAND = [
     (REPO / "cells" / "async_c2_1.sp", {"p": 4, "n": 4}, 1),
-    (REPO / "cells" / "async_c2_2.sp", {"p": 5, "n": 5}, 1),
+    (REPO / "cells" / "async_c2_2.sp", {"p": 7, "n": 7}, 1),
     (CASES / "inv3.sp", {"p": 3, "n": 3}, 2),
 ]
 
@@ -64,17 +65,22 @@ def test_exclude_gives_a_different_placement_each_time():
     first = place.place(c, TABLE)
     second = place.place(c, TABLE, exclude=[first.columns])
     third = place.place(c, TABLE, exclude=[first.columns, second.columns])
-    assert len({key(first), key(second), key(third)}) == 3
+    assert len({order(first), order(second), order(third)}) == 3
     assert first.status == "OPTIMAL"
     assert first.objective <= second.objective <= third.objective
 
 
-def test_every_placement_excluded_fails_with_the_reason():
+def order(pl):
+    """A placement's column order: per column the P and N device, flips and finger numbers left out."""
+    return tuple((c.p and c.p.device, c.n and c.n.device) for c in pl.columns)
+
+
+def test_every_column_order_excluded_fails_with_the_reason():
     c = circuit.read(CASES / "inv.sp")
     seen = []
-    for _ in range(12):  # the hand count in tests/cases/place/inv.sp
+    for _ in range(3):  # the hand count in tests/cases/place/inv.sp
         seen.append(place.place(c, TABLE, exclude=[p.columns for p in seen]))
-    assert len({key(p) for p in seen}) == 12
+    assert len({order(p) for p in seen}) == 3
     with pytest.raises(FlowError, match=r"^inv: placement infeasible: no column order meets the pairing"):
         place.place(c, TABLE, exclude=[p.columns for p in seen])
 

@@ -99,29 +99,66 @@ def test_m1_b_read_from_the_table_moves_the_drawing(tmp_path, placed, routed, va
     assert nm("M1_b", table) in spaces(reg, nm("M1_b", table) + 1)
 
 
-def test_m1_b_raised_past_the_channel_makes_routing_refuse(tmp_path, placed):
+def test_a_channel_no_method_can_hold_refuses_with_the_reason(tmp_path, placed):
+    # M1_b raised leaves one track; no Metal1 wiring and no Metal2 wiring holds async_c2_1's four nets
     table, areas = table_with(tmp_path, "M1_b", 0.25)
     c, pl = placed["async_c2_1"]
-    with pytest.raises(route.RouteError, match=r"^async_c2_1: 4 channel nets do not fit 1 tracks"):
+    with pytest.raises(route.RouteError, match=r"^async_c2_1: 4 channel nets do not fit 1 tracks without a "
+                                               r"crossing, with Metal2 wires as well$"):
         route.route(pl, c, table, TEMPLATE, areas)
 
 
-def test_a_channel_that_cannot_hold_the_tracks_raises_route_error():
-    c = circuit.read(REPO / "tests" / "cases" / "route" / "c2_doubled_stack.sp")
+def case(name):
+    c = circuit.read(REPO / "tests" / "cases" / "route" / f"{name}.sp")
     pl = place.place(c, TABLE)
-    # the placer's least channel density, over every placement, is above the 2 tracks the rows leave
-    assert pl.status == "OPTIMAL"
-    assert pl.cost["tracks"] > 2
-    with pytest.raises(route.RouteError, match=r"^c2_doubled_stack: \d+ channel nets do not fit 2 tracks"):
-        route.route(pl, c, TABLE, TEMPLATE, AREAS)
+    return c, pl, route.route(pl, c, TABLE, TEMPLATE, AREAS)
 
 
-def test_a_contact_beside_a_narrow_finger_only_is_refused_as_a_route_error():
-    """A listed miss, not a goal: the router cannot put a contact on a region as narrow as a 0.15u finger
-    (signoff/pending, synth:narrow_contact). It must refuse the placement with RouteError, which makes the
-    build try the next placement, naming the cell, the net and the height."""
-    c = circuit.read(REPO / "tests" / "cases" / "route" / "narrow_inv.sp")
-    pl = place.place(c, TABLE)
-    with pytest.raises(route.RouteError, match=r"narrow_inv: the [NP]MOS region of net \w+ .* is 150 nm tall "
-                                               r"and holds no contact \(needs 300\)"):
-        route.route(pl, c, TABLE, TEMPLATE, AREAS)
+def test_the_doubled_stack_routes_with_metal2_where_metal1_alone_cannot():
+    c, pl, lay = case("c2_doubled_stack")
+    regions, _ = route.topology(pl, list(c.ports))
+    with pytest.raises(route.RouteError, match=r"channel nets do not fit 2 tracks without a crossing$"):
+        route.assign_tracks(pl, regions, list(c.ports), 2)
+    # p1 and n1 join their one row's contacts on Metal2; no pin keeps Metal2 where a Metal1 wire serves it
+    assert lay.tracks["p1"] == "metal2 over the PMOS row" and lay.tracks["n1"] == "metal2 over the NMOS row"
+    m2 = [r for r in lay.rects if r.layer == "m2"]
+    assert m2 and region(lay, ("m2",)).width_check(nm("Mn_a")).is_empty()
+    assert spaces(region(lay, ("m2",)), nm("Mn_b")) == []
+    cuts = [r for r in lay.rects if r.layer == "via1"]
+    tile = nm("V1_a") + 2 * nm("M2_c")
+    assert cuts and {(r.x1 - r.x0, r.y1 - r.y0) for r in cuts} == {(tile, tile)}
+
+
+def test_track_count_of_async_c2_1_against_a_hand_count(routed):
+    # hand count from its placement (columns A, B, Q, X): X joins its drains' column at place 12 to its gate
+    # at 19, Q its gate at 14 to its drains' column at 21; the spans overlap, so X and Q take two tracks. A
+    # (place 4) and B (9) are single poly contacts inside no other span and share X's track.
+    tracks = routed["async_c2_1"].tracks
+    assert len(set(tracks.values())) == 2
+    assert tracks["X"] != tracks["Q"] and tracks["A"] == tracks["B"] == tracks["X"]
+
+
+def activ(lay, row):
+    layer = "ndiff" if row == "n" else "pdiff"
+    return sorted((r.x0, r.y0, r.x1, r.y1) for r in lay.rects if r.layer == layer)
+
+
+def test_a_contact_beside_a_finger_at_the_landing_height_needs_no_jog():
+    # Cnt_a + 2 Cnt_c = 300 nm: a 0.30u finger's Activ is one height
+    _c, _pl, lay = case("inv_w300nm")
+    heights = {y1 - y0 for _x0, y0, _x1, y1 in activ(lay, "n")}
+    assert heights == {nm("Cnt_a") + 2 * nm("Cnt_c")}
+
+
+@pytest.mark.parametrize("name,finger", [("inv_w295nm", 295), ("narrow_inv", 150)])
+def test_a_contact_beside_a_narrower_finger_lands_on_widened_activ(name, finger):
+    _c, _pl, lay = case(name)
+    land = nm("Cnt_a") + 2 * nm("Cnt_c")
+    for row in ("n", "p"):
+        heights = sorted({y1 - y0 for _x0, y0, _x1, y1 in activ(lay, row)})
+        assert heights == [finger, land]
+        # the narrow part beside the gate is Gat_d long
+        gate = next(r for r in lay.rects if r.layer == ("nmos" if row == "n" else "pmos"))
+        narrow = [a for a in activ(lay, row) if a[3] - a[1] == finger]
+        assert {min(abs(a[0] - gate.x1), abs(a[2] - gate.x0)) for a in narrow} == {0}
+        assert {a[2] - a[0] for a in narrow} == {nm("Gat_d")}

@@ -115,6 +115,19 @@ def test_second_reading_gat_c_from_extra_rule_output():
     assert Decimal(repr(rules.load(COMMITTED)["Gat_c"])) == stated
 
 
+def test_a_key_only_the_extra_rules_state_takes_their_value():
+    # the values file has no M2_c; the extra rules output M2.c "... = 0.005" and M2.c1 "... = 0.05"
+    document = rules.parse(needed=("M2_c", "M2_c1"))["rules"]
+    assert (document["M2_c"]["value"], document["M2_c1"]["value"]) == (0.005, 0.05)
+    assert document["M2_c"]["file"] == "sg13g2_maximal.drc"
+
+
+def test_a_key_in_neither_the_values_nor_the_extra_rules_fails(deck):
+    with pytest.raises(FlowError, match="needed key M9_c missing from drc_rules, and sg13g2_maximal.drc "
+                                        "outputs no rule named M9.c"):
+        rules.parse(needed=("M9_c",))
+
+
 def test_whole_rule_name_matches_nw_c1_not_nw_c1_dig(deck):
     assert rules.rule_name_to_key("NW.c1.dig") == "NW_c1_dig"
     entry = rules.parse(needed=("NW_c1",))["rules"]["NW_c1"]
@@ -316,3 +329,12 @@ def test_check_on_grid_passes_and_just_off_fails():
         rules.check({"grid": 0.005, "M1_b": 0.186}, needed=("M1_b",))
     with pytest.raises(FlowError, match="key M1_b = 0.184 is off"):
         rules.check({"grid": 0.005, "M1_b": 0.184}, needed=("M1_b",))
+
+
+def test_an_area_is_checked_on_the_grid_squared():
+    table = {"grid": 0.005, "M2_d": 0.144}
+    rules.check(table, ("M2_d",), "t", frozenset({"M2_d"}))
+    with pytest.raises(FlowError, match="key M2_d = 0.144 is off the 0.005 um grid"):
+        rules.check(table, ("M2_d",), "t")
+    with pytest.raises(FlowError, match="key M2_d = 0.14401 is off"):
+        rules.check({"grid": 0.005, "M2_d": 0.14401}, ("M2_d",), "t", frozenset({"M2_d"}))

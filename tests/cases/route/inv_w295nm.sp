@@ -1,0 +1,5 @@
+* inv_w295nm: an inverter of 0.295u fingers, for the contact landing of a narrow finger
+.subckt inv_w295nm A Y VDD VSS
+XMP1 Y A VDD VDD sg13_lv_pmos w=0.295u l=0.13u ng=1 $ role=inverter
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.295u l=0.13u ng=1 $ role=inverter
+.ends inv_w295nm

@@ -1,0 +1,142 @@
+"""Function of the synthesiser's test circuits"""
+
+from __future__ import annotations
+
+import itertools
+import tomllib
+from collections import deque
+from pathlib import Path
+
+import pytest
+
+from absent_clock import circuit, spice
+
+CASES = Path(__file__).resolve().parent / "cases" / "synth"
+TABLE = tomllib.loads((CASES / "cells.toml").read_text(encoding="utf-8"))
+NAMES = sorted(TABLE)
+VDD = 1.2
+STEP_PS = 1000
+EDGE_PS = 20
+SETTLED = 0.9  # share of the step after its edge where the output is read
+LOAD = "5f"
+SUPPLIES = {"VDD": "vdd", "VSS": "0"}
+
+
+def statetable(cell: str) -> tuple[list[str], dict[tuple[tuple[int, ...], int], int]]:
+    """The inputs and the rows {(inputs, Q): Q+} of CELL, checked against its ports."""
+    entry = TABLE[cell]
+    inputs = [port for port, direction in entry["ports"].items() if direction == "input"]
+    columns = entry["statetable"]["columns"]
+    assert columns == inputs + ["Q", "Q+"], f"{cell}: columns {columns}, inputs {inputs}"
+    rows = {}
+    for row in entry["statetable"]["rows"]:
+        *vector, present, following = row
+        assert (tuple(vector), present) not in rows, f"{cell}: row {row} given twice"
+        rows[tuple(vector), present] = following
+    every = {(bits[:-1], bits[-1]) for bits in itertools.product((0, 1), repeat=len(inputs) + 1)}
+    assert set(rows) == every, f"{cell}: rows missing {sorted(every - set(rows))}"
+    return inputs, rows
+
+
+def settles(rows, vector, present, target) -> bool:
+    """Every order of the changed inputs ends in the row's next state, so a joint edge is no race."""
+    changed = [i for i, (a, b) in enumerate(zip(vector, target)) if a != b]
+    ends = set()
+    for order in itertools.permutations(changed):
+        bits, state = list(vector), present
+        for i in order:
+            bits[i] ^= 1
+            state = rows[tuple(bits), state]
+        ends.add(state)
+    return ends == {rows[target, present]}
+
+
+def moves(rows, vectors, node):
+    """The (inputs, Q) reached from NODE by each change of inputs that is no race, fewest changes first."""
+    vector, state = node
+    near = sorted((v for v in vectors if v != vector), key=lambda v: (sum(a != b for a, b in zip(v, vector)), v))
+    return [(v, rows[v, state]) for v in near if settles(rows, vector, state, v)]
+
+
+def nearest(rows, vectors, node, todo) -> list[tuple[tuple, tuple]]:
+    """The shortest path of moves from NODE whose last move passes a row of TODO."""
+    came = {node: None}
+    queue = deque([node])
+    while queue:
+        here = queue.popleft()
+        for there in moves(rows, vectors, here):
+            if (there[0], here[1]) in todo:
+                path = [(here, there)]
+                while came[here] is not None:
+                    path.append((came[here], here))
+                    here = came[here]
+                return path[::-1]
+            if there not in came:
+                came[there] = here
+                queue.append(there)
+    raise AssertionError(f"rows {sorted(todo)} cannot be reached")
+
+
+def walk(rows, width: int) -> list[tuple[tuple[int, ...], int | None, int]]:
+    """Steps (inputs, present Q, next Q) that pass every row, from a vector that sets Q on its own."""
+    vectors = sorted(itertools.product((0, 1), repeat=width))
+    start = next(v for v in vectors if rows[v, 0] == rows[v, 1])
+    steps = [(start, None, rows[start, 0])]
+    todo = set(rows)
+    node = (start, rows[start, 0])
+    while todo:
+        for here, there in nearest(rows, vectors, node, todo):
+            steps.append((there[0], here[1], there[1]))
+            todo.discard((there[0], here[1]))
+            node = there
+    return steps
+
+
+def pwl(values: list[int]) -> str:
+    points = [f"0 {values[0] * VDD:g}"]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = k * STEP_PS
+            points += [f"{t}p {values[k - 1] * VDD:g}", f"{t + EDGE_PS}p {values[k] * VDD:g}"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def deck(cell: str, inputs: list[str], steps) -> str:
+    path = CASES / f"{cell}.sp"
+    ports = circuit.read(path).ports
+    lines = [
+        f"{cell}: statetable walk, {len(steps)} steps of {STEP_PS} ps",
+        ".temp 25",
+        spice.models("tt").rstrip("\n"),
+        f".include {path}",
+        f"VDD vdd 0 {VDD:g}",
+    ]
+    for i, name in enumerate(inputs):
+        lines.append(f"V{name} {name.lower()} 0 {pwl([vector[i] for vector, _, _ in steps])}")
+    lines.append("Xdut " + " ".join(SUPPLIES.get(port, port.lower()) for port in ports) + f" {cell}")
+    lines.append(f"CQ q 0 {LOAD}")
+    lines.append(f".tran 5p {len(steps) * STEP_PS}p")
+    for k in range(len(steps)):
+        at = k * STEP_PS + EDGE_PS + round(SETTLED * (STEP_PS - EDGE_PS))
+        lines.append(f".meas tran q_{k} find v(q) at={at}p")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_statetable_walk(cell, tmp_path):
+    inputs, rows = statetable(cell)
+    assert set(circuit.read(CASES / f"{cell}.sp").ports) == set(TABLE[cell]["ports"])
+    steps = walk(rows, len(inputs))
+    print(f"{cell}: {len(steps)} steps over {len(rows)} rows")
+    figures = spice.run(deck(cell, inputs, steps), tmp_path / "run")
+
+    # Read Q after every step
+    wrong = []
+    for k, (vector, present, following) in enumerate(steps):
+        level = figures[f"q_{k}"] / VDD
+        seen = 1 if level > 0.9 else 0 if level < 0.1 else None
+        if seen != following:
+            wrong.append(f"step {k}: {dict(zip(inputs, vector))} Q={present} wants Q+={following}, "
+                         f"Q at {level:.2f} vdd")
+    assert not wrong, f"{cell}:\n" + "\n".join(wrong)

@@ -2,9 +2,9 @@
 
 An open library of self-timed pipeline cells for the IHP SG13G2 process (`ihp-sg13g2` under `$PDK_ROOT`):
 Muller C-elements, dual-rail DCVSL N-blocks with completion, TSPC P-latches and a FIFO stage. The layouts
-are drawn by the project's own Python layout synthesiser (networkx and OR-Tools CP-SAT placement, poly and
-Metal1 routing, Magic for GDS and LEF), the views are written from the circuits, and the library is signed
-off by the machine's `signoff` command. The stage study is doc/circuits.md, and the design review record
+are drawn by the project's own Python layout synthesiser (networkx and OR-Tools CP-SAT placement; poly and
+Metal1 routing, with Metal2 where Metal1 cannot hold a cell's nets; Magic for GDS and LEF), the views are
+written from the circuits, and the library is signed off by the machine's `signoff` command. The stage study is doc/circuits.md, and the design review record
 is doc/design_review.rst.
 
 The library is licensed under the Apache License 2.0 (LICENSE), the licence of the IHP SG13G2 kit.
@@ -12,14 +12,23 @@ The library is licensed under the Apache License 2.0 (LICENSE), the licence of t
 The headline the project works towards: a self-timed FIFO and adder pipeline whose throughput, after
 extraction, beats a clocked pipeline of the kit's flip-flops. It is not met yet (see the misses below).
 
+## Install
+
+    python3 -m venv .venv && . .venv/bin/activate     # optional: keeps the pinned packages apart
+    python3 -m pip install -e '.[test]'
+
+The package needs Python 3.11. The EDA tools below are not Python packages and must be on PATH (.ci/run
+checks them and installs the rest).
+
 ## The two commands
 
     make          # build the cells and their views, then `signoff run signoff/absent_clock.toml`
     make test     # unit tests, the rule and template tables against a fresh reading of the kit, the cells,
-                  # the views, `signoff run` whole, and the list of open items (signoff/pending)
+                  # the views, `signoff run` whole, the synthesiser's test circuits through the drawn checks,
+                  # then the open items (signoff/pending) and, last, the library's verdict
 
-Before the first run: `python3 -m pip install -e '.[test]'` (.ci/run does this). `make bench-synth` prints
-the seconds per cell for place, route and Magic and the CP-SAT status and bound, on two cores.
+`make bench-synth` prints, for every cell and test circuit, each placement tried with its CP-SAT status and
+bound, and the seconds for place, route and Magic, on two cores.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in signoff/pending with its reason; `make test` and CI accept it and fail on
@@ -42,13 +51,47 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 | cell | function | size (um) | area (um2) | state |
 |---|---|---|---|---|
 | async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.84 x 3.78 | 14.515 | drc, lvs, pex, lef, original, abutment pass |
-| async_c2_2 | the same, output inverter at 2x | 4.32 x 3.78 | 16.33 | drc, lvs, pex, lef, original, abutment pass |
+| async_c2_2 | the same at 2x: every device but the keeper doubled | 5.28 x 3.78 | 19.958 | drc, lvs, pex, lef, original, abutment pass |
 
 Areas: `signoff run signoff/absent_clock.toml` (figures `async_c2_1.area_um2`, `async_c2_2.area_um2`).
 For scale, from the kit's LEF: sg13g2_inv_1 5.44 um2, sg13g2_nand2_1 7.26, sg13g2_o21ai_1 9.07,
 sg13g2_a21oi_1 9.07, sg13g2_xnor2_1 14.52; a C-element from kit gates (nand2_1, o21ai_1 and nand2_1:
 Q = NAND(NAND(A, B), O21AI(A, B, Q))) takes 23.59 um2. Sizes and the keeper study: doc/circuits.md,
 section 1. Liberty, Verilog and datasheets come next (signoff/pending).
+
+## Adding a cell
+
+1. Write cells/CELL.sp: one `.subckt CELL` with its ports (inputs, outputs, then VDD VSS), devices
+   `sg13_lv_nmos` and `sg13_lv_pmos` with `w`, `l` and `ng`, and a role comment on every device
+   (`$ role=stack`). The roles are `pulldown`, `pullup`, `precharge`, `foot`, `keeper`, `latch`, `inverter`,
+   `stack` and `reset`. Devices of a dual-rail tree carry `rail=T` or `rail=F`, and a true device names its
+   false twin with `pair=NAME`.
+2. Add `[CELL]` to cells/cells.toml: `ports` (input, output or inout for each port), `function`, `drive` and,
+   for a cell with state, a `statetable`.
+3. Add CELL to `CELLS` in the Makefile and to `cells` in signoff/absent_clock.toml.
+4. Run `make cells views`, then copy build/cdl/CELL.cdl and build/lef/CELL.lef to views/cdl and views/lef and
+   commit them with the circuit. signoff's `rebuilt` check compares each committed view with the one just
+   built.
+5. Run `make`. The last line must be `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure listed in
+   signoff/pending.
+
+A circuit that only tests the synthesiser goes to tests/cases/synth with its entry in that folder's
+cells.toml, `CASES` in the Makefile and signoff/cases.toml.
+
+## The synthesiser's limits
+
+- Two rows only: one PMOS row under VDD and one NMOS row over VSS, at the kit's 3.78 um height.
+- A finger must fit its row. A device wider than the row is split by its own `ng`; the synthesiser does not
+  fold it.
+- The channel between the rows holds two Metal1 tracks at the kit's height. Where they cannot hold a cell's
+  nets without a crossing, a net whose contacts all lie in one row runs on Metal2 along that row, and a
+  channel net may run on Metal2 over the others' strips. Metal2 is an obstruction in the LEF; the pins stay
+  on Metal1. A cell that neither way can wire is refused with the reason, and the placer is asked for
+  another column order, up to 20.
+- A contact beside a finger narrower than a contact's landing (Cnt_a + 2 Cnt_c, 0.30 um) lands on Activ
+  widened around it.
+- Placement is one CP-SAT worker with a conflict limit. Cells of about ten devices take up to 20 s to place
+  (`make bench-synth`); larger cells were not measured.
 
 ## Targets
 
@@ -60,8 +103,9 @@ section 1. Liberty, Verilog and datasheets come next (signoff/pending).
   doc/circuits.md section 4).
 - The keeper fight: the last input flips the C-element's inner node before it has travelled 0.7 of its
   swing, at tt, sf and fs (25 C and 125 C) (`python3 -m absent_clock.fight`; doc/circuits.md section 1).
-- The synthesiser: under 30 s a cell on 2 cores (`make bench-synth`: 0.7 s and 0.8 s a cell, on cores 0
-  and 1 of this machine).
+- The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine:
+  async_c2_1 0.5 s, async_c2_2 16.4 s, and the test circuits case_c2_stack2 16.2 s, case_c2_narrow_keeper
+  0.4 s, case_c2_reset 0.7 s and case_th23_hyst 19.1 s (two placements).
 
 ## Listed misses
 
@@ -72,8 +116,5 @@ section 1. Liberty, Verilog and datasheets come next (signoff/pending).
   section 4.
 - fb_look relies on four relative-timing margins, measured only before layout so far. Two of them bound the
   delay of the precharge node's keeper inverter from both sides (doc/circuits.md section 4).
-- async_c2_2 keeps async_c2_1's stack, so it is faster than async_c2_1 on both edges only at heavy loads
-  (eight inv_1 loads, pre-layout); the doubled stack, faster at every load, does not route in the
-  synthesiser yet (doc/circuits.md section 1; signoff/pending, synth:channel_tracks).
 - Everything else on signoff/pending: Liberty, arcs and logic (step 1b), the routed block (step 1c), and a
   `brief:` row for each cell, block, bench and fault of the plan not built yet.

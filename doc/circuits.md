@@ -23,8 +23,8 @@ on-current, since the keeper lets go only after Q has switched.
 
 | device | role | async_c2_1 | async_c2_2 | why |
 |---|---|---|---|---|
-| XMN1, XMN2 (A, B) | stack | 0.74u / 0.13u, ng=1 | the same | the widest NMOS finger the row takes (0.74u), minimum L; the kit's nand2_1 stack |
-| XMP1, XMP2 (A, B) | stack | 1.12u / 0.13u, ng=1 | the same | the widest PMOS finger (1.12u); the kit's nor2_1 stack. The series PMOS pair is the weak side: X rises (Q falls) slower than it falls |
+| XMN1, XMN2 (A, B) | stack | 0.74u / 0.13u, ng=1 | 1.48u / 0.13u, ng=2 | async_c2_1: the widest NMOS finger the row takes (0.74u), minimum L; the kit's nand2_1 stack. async_c2_2: two such fingers, as the kit's nand2_2 |
+| XMP1, XMP2 (A, B) | stack | 1.12u / 0.13u, ng=1 | 2.24u / 0.13u, ng=2 | the widest PMOS finger (1.12u); the kit's nor2_1 stack, doubled in async_c2_2 as nor2_2. The series PMOS pair is the weak side: X rises (Q falls) slower than it falls |
 | XMP3, XMN3 | inverter | 1.12u, 0.74u / 0.13u, ng=1 | 2.24u, 1.48u / 0.13u, ng=2 | the kit's inv_1 and inv_2 |
 | XMP4, XMN4 | keeper | 0.15u / 0.78u, ng=1 | the same | minimum W; L six times the minimum (below) |
 
@@ -35,65 +35,34 @@ two-finger PMOS stack would speed the Q fall but add 60% to each input's gate wi
 1.12)), which slows the completion gate that drives the input. The output inverter is the kit's inv_1, the
 drive that CTRL gets from the cell.
 
-async_c2_2 is async_c2_1 with the output inverter doubled to the kit's inv_2 (two fingers, 2.24u and
-1.48u); the stack and the keeper are async_c2_1's, as the kit's sg13g2_and2_2 keeps sg13g2_and2_1's NAND
-stage and doubles only its output inverter (the kit's CDL). Each input therefore loads its driver as async_c2_1's
-does, and X carries twice the inverter's gate. Q rise / fall at tt 25 C with N inv_1-sized inverters on Q
-(`--load N`; runs below):
+async_c2_2 doubles every device but the keeper, as the kit's nand2_2 and nor2_2 double every device. Each
+input therefore loads its driver twice as much as async_c2_1's does ((1.48 + 2.24) / (0.74 + 1.12) = 2).
+Q rise / fall at tt 25 C with N inv_1-sized inverters on Q (`--load N`; runs below):
 
-| load on Q | async_c2_1 (ps) | async_c2_2 (ps) | async_c2_2 against async_c2_1 (ps) | doubled-stack copy, not drawn (ps) |
+| load on Q | async_c2_1 (ps) | async_c2_2 (ps) | async_c2_2 against async_c2_1 (ps) | inverter-only 2x, the earlier async_c2_2 (ps) |
 |---|---|---|---|---|
-| 1 inv_1 | 76.4 / 103.8 | 80.2 / 115.4 | +3.8 / +11.6 | 57.9 / 74.8 |
-| 4 inv_1 | 103.0 / 130.4 | 95.9 / 133.5 | -7.1 / +3.1 | 71.6 / 89.0 |
-| 8 inv_1 | 137.0 / 161.1 | 114.1 / 152.7 | -22.9 / -8.4 | 88.6 / 104.1 |
+| 1 inv_1 | 76.4 / 103.8 | 57.9 / 74.8 | -18.5 / -29.0 | 80.2 / 115.4 |
+| 4 inv_1 | 103.0 / 130.4 | 71.6 / 89.0 | -31.4 / -41.4 | 95.9 / 133.5 |
+| 8 inv_1 | 137.0 / 161.1 | 88.6 / 104.1 | -48.4 / -57.0 | 114.1 / 152.7 |
 
-At one load async_c2_2 is slower than async_c2_1 on both edges. At four loads its Q rise is 7.1 ps faster
-and its Q fall 3.1 ps slower. Only at eight loads are both edges faster, by 22.9 ps (Q rise) and 8.4 ps
-(Q fall). The Q fall is where the doubled inverter costs: Q falls after X rises through the series PMOS
-pair, and that pair, unchanged, now charges twice the inverter's gate (at one load X rises in 67.1 ps
-against 50.5 ps, and falls in 44.4 ps against 34.7 ps; keeper-fight tables below). So async_c2_2 is the
-faster cell on both edges only at heavy loads: its Q fall passes async_c2_1's somewhere between four and
-eight loads (no load in between was run).
+async_c2_2 is faster than async_c2_1 on both edges at every load run. The last column is the earlier
+async_c2_2, which kept async_c2_1's stack and doubled only its inverter, as the kit's and2_2 doubles only
+and2_1's output stage. That cell was slower than async_c2_1 at one load, because the unchanged series PMOS
+pair had to charge twice the inverter's gate. It was drawn while the synthesiser could not route the
+doubled stack. The router now wires p1 and n1 on Metal2 along their rows, and X and A on Metal2 in the
+channel (build/synth.jsonl, `tracks`), and the cell passes every drawn check. Its area is 19.958 um2
+(5.28 x 3.78 um) against 16.33 um2 for the inverter-only 2x and 14.515 um2 for async_c2_1
+(`signoff run signoff/absent_clock.toml`, figures `async_c2_2.area_um2`, `async_c2_1.area_um2`).
 
-The doubled stack, every stack device at two fingers too (2.24u and 1.48u, as the kit's nand2_2 and nor2_2
-double every device), is faster than both at every load: 22 to 26 ps on Q rise and 41 to 49 ps on Q fall
-under async_c2_2, at twice each input's gate width ((1.48 + 2.24) / (0.74 + 1.12) = 2). It is not the
-product because the synthesiser cannot draw it yet: a miss of the synthesiser, not a circuit choice. The
-router (absent_clock/route.py) wires the channel between the diffusion rows on Metal1 tracks with no
-crossings, and the channel has room for two tracks (async_c2_1 and async_c2_2 use tracks 0 and 1). With two
-fingers a device, the stack's inner nodes p1 and n1 each have two contacts, and on each of the placer's
-first 20 placements of the doubled stack X's strip runs between them (VSS n1 X n1 VSS in the NMOS row): the
-six channel nets fit no track count from 2 to 7 without a crossing, and the synthesiser ends with "none of
-20 placements routes in the channel". Runs (the doubled-stack variant is a copy of the circuit in build/):
+Runs of the loads:
 
-    mkdir -p build/variants/c2_stack2 build/variants/L052 build/variants/L104
-    sed '/role=stack/ s/w=1.12u l=0.13u ng=1/w=2.24u l=0.13u ng=2/; /role=stack/ s/w=0.74u l=0.13u ng=1/w=1.48u l=0.13u ng=2/' \
-        cells/async_c2_2.sp > build/variants/c2_stack2/async_c2_2.sp
     for n in 1 4 8; do
       python3 -m absent_clock.fight --load $n --corners tt:25 --jobs 3 --out build/fight/c1-load
       python3 -m absent_clock.fight --cell async_c2_2 --load $n --corners tt:25 --jobs 3 --out build/fight/c2-load
-      python3 -m absent_clock.fight --cell async_c2_2 --circuit build/variants/c2_stack2/async_c2_2.sp --load $n --corners tt:25 --jobs 3 --out build/fight/variant-c2_stack2
     done
 
-and for the router (each placement takes about half a minute; the synthesiser's run took 8.5 minutes):
-
-    python3 -c "
-    from pathlib import Path
-    from absent_clock import place, route, rules, circuit
-    c = circuit.read(Path('build/variants/c2_stack2/async_c2_2.sp')); t = rules.load(Path('tech/sg13g2_rules.json')); seen = []
-    for k in range(20):
-        pl = place.place(c, t, exclude=[p.columns for p in seen]); seen.append(pl); regions, _ = route.topology(pl, list(c.ports))
-        fits = []
-        for n in range(2, 8):
-            try: route.assign_tracks(pl, regions, list(c.ports), n, limit=1); fits.append(n)
-            except route.RouteError: pass
-        print(k, [u.name for col in pl.columns for u in [col.n]], 'fits at', fits or 'no track count from 2 to 7')
-    "
-    mkdir -p build/variants/c2_stack2_root/cells && cp build/variants/c2_stack2/async_c2_2.sp build/variants/c2_stack2_root/cells/
-    python3 -c "from pathlib import Path; from absent_clock import build; build.synthesise('async_c2_2', Path('build/variants/c2_stack2_root'), Path('tech/sg13g2_rules.json'), Path('tech/template.toml'))"
-
-The track numbers of the two drawn cells are the `tracks` entries of build/synth.jsonl. Both cells keep the
-same keeper (tables below).
+The inverter-only column comes from the same runner on that earlier circuit (the project's history holds
+it). Both cells keep the same keeper (tables below).
 
 ### The keeper fight
 
@@ -128,28 +97,23 @@ such switch).
 
 (Second table: a DC deck of the cell's own devices, gates at the rails, into X held at vdd/2.)
 
-`python3 -m absent_clock.fight --cell async_c2_2 --jobs 3 --out build/fight/c2-all` (async_c2_2; its DC table
-is async_c2_1's above to the last digit, since the stack and the keeper are the same devices):
+`python3 -m absent_clock.fight --cell async_c2_2 --jobs 4 --out build/fight/c2-stack2` (async_c2_2):
 
 | corner | T (C) | fight xf A / B | fight xr A / B | worst | hold | tpd Q rise / fall (ps) | keeper cut (ps) | keeper cost (ps) | tpd X fall / rise (ps) | keeper cut (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 25 | 0.518 / 0.517 | 0.587 / 0.612 | 0.612 | 0.999 | 80.2 / 115.4 | 73.9 / 95.5 | +6.3 / +19.9 | 44.4 / 67.1 | 45.3 / 61.1 |
-| sf | 25 | 0.550 / 0.549 | 0.547 / 0.567 | 0.567 | 0.999 | 83.0 / 105.8 | 77.2 / 89.2 | +5.8 / +16.5 | 49.5 / 57.5 | 50.4 / 53.6 |
-| fs | 25 | 0.487 / 0.486 | 0.628 / 0.656 | 0.656 | 0.999 | 78.4 / 124.6 | 71.8 / 101.2 | +6.6 / +23.4 | 40.6 / 77.9 | 41.5 / 68.7 |
-| sf | 125 | 0.493 / 0.495 | 0.472 / 0.489 | 0.495 | 0.999 | 87.8 / 104.1 | 81.0 / 89.6 | +6.8 / +14.4 | 54.5 / 57.6 | 54.8 / 54.5 |
-| fs | 125 | 0.427 / 0.429 | 0.552 / 0.575 | 0.575 | 0.998 | 83.5 / 120.0 | 76.4 / 101.3 | +7.2 / +18.7 | 44.6 / 77.6 | 45.3 / 70.8 |
+| tt | 25 | 0.475 / 0.473 | 0.518 / 0.526 | 0.526 | 0.999 | 57.9 / 74.8 | 54.3 / 67.6 | +3.6 / +7.2 | 30.2 / 40.9 | 32.1 / 41.5 |
+| sf | 25 | 0.505 / 0.503 | 0.481 / 0.488 | 0.505 | 0.999 | 59.4 / 70.3 | 56.5 / 63.3 | +2.9 / +7.0 | 33.1 / 35.7 | 35.0 / 36.6 |
+| fs | 25 | 0.445 / 0.444 | 0.555 / 0.565 | 0.565 | 0.999 | 57.0 / 79.3 | 53.0 / 71.2 | +4.0 / +8.1 | 27.6 / 45.9 | 29.5 / 46.2 |
+| sf | 125 | 0.446 / 0.449 | 0.407 / 0.414 | 0.449 | 0.998 | 62.7 / 70.7 | 59.0 / 63.8 | +3.7 / +6.9 | 36.1 / 36.1 | 37.7 / 37.0 |
+| fs | 125 | 0.382 / 0.386 | 0.482 / 0.492 | 0.492 | 0.998 | 60.9 / 79.0 | 56.2 / 71.5 | +4.7 / +7.5 | 30.2 / 46.8 | 31.7 / 47.1 |
 
-With the same stack and keeper, and the same DC currents, async_c2_2's worst fight is 0.009 to 0.017 later
-than async_c2_1's at every corner (0.656 against 0.646 at fs 25 C). The only differences are capacitances
-(twice the inverter's gate on X and twice its drain on Q), so under the bench's 10 ns ramp the crossing is
-not purely the DC balance. The doubled-stack copy (not drawn) fights at 0.526 (tt), 0.505 (sf) and 0.565 (fs)
-at 25 C, 0.449 (sf) and 0.492 (fs) at 125 C, with a keeper cost of +3.6 / +7.2 ps on Q rise / fall at tt
-(`python3 -m absent_clock.fight --cell async_c2_2 --circuit build/variants/c2_stack2/async_c2_2.sp --jobs 3
---out build/fight/variant-c2_stack2-all`).
+Its doubled stack carries twice async_c2_1's current against the same keeper (279.5 / 193.4 uA at tt in
+the runner's DC table, keeper over stack 0.024 / 0.115), so every fight is easier than async_c2_1's: the
+worst is 0.565 at fs 25 C against 0.646.
 
 The hard fight is X rising: the series PMOS pair against the keeper's NMOS, worst at fs (fast NMOS keeper,
 slow PMOS stack), where the keeper carries 28% of the stack's current and the last input must travel 0.646
-of its swing (0.656 in async_c2_2). X falling is easy at every corner (the keeper's PMOS carries 3.5 to
+of its swing (0.565 in async_c2_2). X falling is easy at every corner (the keeper's PMOS carries 3.5 to
 5.6% of the NMOS stack's).
 Before each fight the keeper held X within 0.2% of its rail (hold 0.998 to 0.999); the long hold against
 leakage at fs 125 C is the hold bench's, not this one's.
@@ -157,10 +121,11 @@ leakage at fs 125 C is the hold bench's, not this one's.
 **Bound.** The runner (every corner) and tests/test_fight.py (tt) hold every fight figure at most 0.7
 (`FIGHT_MAX` in absent_clock/fight.py): the stack must win before the last 30% of the input's swing, the
 tail of a slow input edge, at every corner.
-The worst pre-layout figures are 0.646 for async_c2_1 and 0.656 for async_c2_2 (both fs 25 C), 0.054 and
-0.044 inside. Extraction adds capacitance, and capacitance moves the bench's crossing a little: twice the
-inverter's on X and Q moves it by 0.009 to 0.017 (async_c2_2 against async_c2_1, above). Mismatch moves it
-too, and has not been run yet (architecture section 7: 30 samples at the fight rows, with the layout).
+The worst pre-layout figures are 0.646 for async_c2_1 and 0.565 for async_c2_2 (both fs 25 C), 0.054 and
+0.135 inside. Extraction adds capacitance, and capacitance moves the bench's crossing a little: the earlier
+inverter-only async_c2_2, with twice the inverter's gate on X and drain on Q, moved it by 0.009 to 0.017
+against async_c2_1. Mismatch moves it too, and has not been run yet (30 samples at the fight rows, with the
+layout).
 
 **Keeper length.** L = 0.78u (six times the minimum) was chosen from the same runner on copies of the
 circuit with the keeper's L changed:
