@@ -3,7 +3,10 @@
 #   make            build the cells and their views, then sign off the library
 #   make test       unit tests, then the same build, then `signoff run` whole, then the synthesiser's test
 #                   cases through the drawn checks; prints signoff/pending and the main run's verdict last
+#   make datasheets build/doc/cells/CELL.md and a picture of its layout, from the committed views; signoff
+#                   compares each with doc/cells/CELL.md
 #   make bench-synth  seconds per cell for place, route and Magic, and the CP-SAT status and bound
+#   make bench-char   characterisation transients, their cost and the projection for ring 1 on 2 cores
 #
 # Every step reads only what the step before wrote and stops on the first failure. Committed views are
 # never written in place: each is written to build/ and signoff's [[rebuilt]] compares the two.
@@ -23,11 +26,12 @@ CASES := case_c2_stack2 case_c2_narrow_keeper case_c2_reset case_th23_hyst
 CASES_DIR := tests/cases/synth
 CASES_CONFIG := signoff/cases.toml
 
-.PHONY: all test unit tech cells views signoff cases signoff-cases pending bench-synth clean
+.PHONY: all test unit tech cells views extract char verilog kit-char datasheets signoff cases signoff-cases pending \
+	bench-synth bench-char clean
 
 all: signoff pending
 
-test: unit tech cells views signoff cases signoff-cases pending
+test: unit tech cells views extract char verilog kit-char datasheets signoff cases signoff-cases pending
 
 unit:
 	@echo "== make $@ at $$(date +%T)"
@@ -50,7 +54,38 @@ views:
 	@echo "== make $@ at $$(date +%T)"
 	for cell in $(CELLS); do $(PYTHON) -m absent_clock.views.cdl $$cell || exit 1; done
 
-signoff: cells views
+# The characteriser reads the netlists that signoff extracts, so its figures are the ones signoff checks.
+extract: cells
+	@echo "== make $@ at $$(date +%T)"
+	for cell in $(CELLS); do $(SIGNOFF) extract $(CONFIG) $$cell || exit 1; done
+
+char: extract
+	@echo "== make $@ at $$(date +%T)"
+	$(PYTHON) -m absent_clock.char $(CELLS)
+
+verilog: char
+	@echo "== make $@ at $$(date +%T)"
+	$(PYTHON) -m absent_clock.views.verilog $(CELLS)
+
+# The datasheets' comparison: a C-element of three kit cells (benches/kit), characterised by the same
+# characteriser on the kit's schematic netlist, its area from the kit's LEF.
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+kit-char:
+	@echo "== make $@ at $$(date +%T)"
+	test -f $(KIT_CELLS)/spice/sg13g2_stdcell.spice
+	mkdir -p build/kit/netlist
+	{ echo "* written by make kit-char: the kit's schematic netlist, then benches/kit/kitgate_c2.sp"; \
+	  echo ".include $(KIT_CELLS)/spice/sg13g2_stdcell.spice"; cat benches/kit/kitgate_c2.sp; } \
+	  > build/kit/netlist/kitgate_c2.spice
+	$(PYTHON) -m absent_clock.char kitgate_c2 --cells-toml benches/kit/cells.toml --extracted build/kit/netlist \
+	  --kit-lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef --library kitgate --out build/kit/lib --build build/kit/char
+
+# From the committed Liberty files, so that a datasheet equals its rebuild; the pictures from build/gds.
+datasheets: cells
+	@echo "== make $@ at $$(date +%T)"
+	$(PYTHON) -m absent_clock.views.datasheet $(CELLS) --pictures
+
+signoff: cells views char verilog kit-char datasheets
 	@echo "== make $@ at $$(date +%T)"
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt; \
 	last=$$(tail -n 1 build/signoff.txt); \
@@ -83,6 +118,12 @@ bench-synth:
 	    --report build/cases/bench-synth/$$cell.jsonl || failed="$$failed $$cell"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make: bench-synth: refused:$$failed" >&2; exit 1; fi
+
+# Printed, not a timed test: transients, the cost of one, and the total on two workers, with the projection
+# for the ten cells of ring 1 (budget 15 min).
+bench-char: extract
+	taskset -c 0,1 $(PYTHON) -m absent_clock.char $(CELLS) --workers 2 --build build/bench-char/runs \
+	  --out build/bench-char/lib --project-cells 10
 
 clean:
 	rm -rf build

@@ -31,6 +31,13 @@ One ngspice process a worker, each in its own folder under OUT/CELL-loadN/CORNER
 Prints Markdown tables.
 Exit status: 0 when every fight figure is within FIGHT_MAX and the keeper holds X (HOLD_MIN), 1 when one
 is not, 2 when a run fails (absent_clock.errors.FlowError, which names the deck and the line).
+
+    python3 -m absent_clock.fight --signoff --cell CELL
+
+is the command of signoff's [[bench]] rows fight_c2_1 and fight_c2_2: the same bench deck with CELL in its
+Xdut line, on the header ($SIGNOFF_HEADER: models, mismatch sample, temperature, vdd) and the extracted
+netlist ($SIGNOFF_NETLIST) that signoff writes, run in $SIGNOFF_DIR/fight; prints the deck's figures.
+Exit status 2 when a variable, a file or a figure is missing or the run fails; signoff judges the figures.
 """
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,6 +58,8 @@ FIGHTS = {"xf": ("fight_xf_a", "fight_xf_b"), "xr": ("fight_xr_a", "fight_xr_b")
 DELAYS = {"qr": ("tpd_qr_a", "tpd_qr_b"), "qf": ("tpd_qf_a", "tpd_qf_b"),
           "xf": ("tpd_xf_a", "tpd_xf_b"), "xr": ("tpd_xr_a", "tpd_xr_b")}
 HOLD = "hold_x_frac"
+#: The greatest of the four fight figures, printed by the deck for signoff's spec rows.
+WORST = "fight_worst"
 CURRENTS = ("i_stack_n", "i_stack_p", "i_one_n", "i_one_p", "i_keeper_n", "i_keeper_p",
             "keeper_over_stack_xf", "keeper_over_stack_xr")
 SUPPLIES = ("VDD", "VSS")
@@ -78,9 +87,8 @@ def problems(figures: dict[str, float]) -> list[str]:
     return found
 
 
-def bench_deck(bench_text: str, circuit: Path, corner: str, temp: float, vdd: float = VDD,
-               cell: str | None = None, load: int = 1) -> str:
-    """The bench with what signoff adds after extraction, here from the schematic CIRCUIT."""
+def bench_lines(bench_text: str, cell: str | None = None, load: int = 1) -> list[str]:
+    """The bench's lines with CELL in its Xdut line and LOAD as the m of its load inverter."""
     lines = bench_text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
         raise FlowError(f"{BENCH}: the first line must be the deck's title")
@@ -102,6 +110,13 @@ def bench_deck(bench_text: str, circuit: Path, corner: str, temp: float, vdd: fl
                 hits += 1
         if hits != 2:
             raise FlowError(f"{BENCH}: --load needs the two load devices XLP, XLN with m=1, found {hits}")
+    return lines
+
+
+def bench_deck(bench_text: str, circuit: Path, corner: str, temp: float, vdd: float = VDD,
+               cell: str | None = None, load: int = 1) -> str:
+    """The bench with what signoff adds after extraction, here from the schematic CIRCUIT."""
+    lines = bench_lines(bench_text, cell, load)
     circuit = Path(circuit).resolve()
     if not circuit.is_file():
         raise FlowError(f"circuit file {circuit} does not exist")
@@ -113,6 +128,34 @@ def bench_deck(bench_text: str, circuit: Path, corner: str, temp: float, vdd: fl
         f".include {circuit}",
     ]
     return "\n".join([lines[0]] + header + lines[1:]) + "\n"
+
+
+def signoff_deck(bench_text: str, header: Path, netlist: Path, cell: str) -> str:
+    """The bench with CELL in its Xdut line on signoff's HEADER and extracted NETLIST."""
+    lines = bench_lines(bench_text, cell)
+    for what, path in (("header", header), ("netlist", netlist)):
+        if not Path(path).is_file():
+            raise FlowError(f"signoff's {what} {path} does not exist")
+    added = [
+        f"* run by absent_clock.fight --signoff: signoff's header and {cell}'s extracted netlist",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+    ]
+    return "\n".join([lines[0]] + added + lines[1:]) + "\n"
+
+
+def signoff_run(cell: str, environ: dict[str, str]) -> dict[str, float]:
+    """The bench's figures for CELL in the run that signoff set up in ENVIRON (SIGNOFF_HEADER, _NETLIST, _DIR)."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+    if missing:
+        raise FlowError(f"--signoff runs as signoff's [[bench]] command; {', '.join(missing)} is not set")
+    if not BENCH.is_file():
+        raise FlowError(f"bench deck {BENCH} does not exist")
+    deck = signoff_deck(BENCH.read_text(), Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), cell)
+    figures = spice.run(deck, Path(environ["SIGNOFF_DIR"]) / "fight")
+    for names in list(FIGHTS.values()) + list(DELAYS.values()) + [(HOLD,), (WORST,)]:
+        worst(figures, names)
+    return figures
 
 
 def cut_keeper(circuit_text: str, source: str = "circuit") -> str:
@@ -314,7 +357,18 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--load", type=int, default=1, help="inv_1-sized inverters on Q (the bench has 1)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", default=str(ROOT / "build" / "fight"))
+    parser.add_argument("--signoff", action="store_true",
+                        help="run as signoff's [[bench]] command on its header and extracted netlist")
     args = parser.parse_args(argv)
+    if args.signoff:
+        try:
+            figures = signoff_run(args.cell, dict(os.environ))
+        except FlowError as error:
+            print(f"fight: error: {error}", file=sys.stderr)
+            return 2
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     command = "python3 -m absent_clock.fight" + "".join(
         f" {a}" for a in (argv if argv is not None else sys.argv[1:]))
     try:

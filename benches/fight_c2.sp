@@ -1,12 +1,16 @@
-fight_c2: async_c2_1 keeper fight (stack against the long-L keeper) and delay at a steep last input
-* A signoff bench deck (signoff help spec): signoff supplies the models, temperature, {vdd} and the cell.
-* The pre-layout runner (python3 -m absent_clock.fight) adds the same from cells/async_c2_1.sp.
+fight_c2: C-element keeper fight (stack against the long-L keeper) and delay at a steep last input
+* The deck of signoff's benches fight_c2_1 and fight_c2_2: `python3 -m absent_clock.fight --signoff --cell CELL`
+* puts CELL in the Xdut line and includes signoff's header (models, mismatch sample, temperature, {vdd}) and
+* the cell's extracted netlist. The pre-layout runner (python3 -m absent_clock.fight) adds the same from
+* cells/CELL.sp.
 *
 * The cell powers up anywhere: A and B are both low for 2 ns first (Q = 0), and every figure is measured
 * after that. Each fight starts from a state the keeper alone holds (A != B, X floats without it), then the
-* last input ramps over 10 ns (quasi-static against the node's few-ps time constant) and the figure is the
-* share of the swing that input has travelled when X crosses vdd/2. A figure near 1 would mean the stack
-* needs the full input swing to win; no crossing at all fails the measurement, and so the run.
+* last input ramps over 10 ns and the figure is the share of the swing that input has travelled when X
+* crosses vdd/2. A figure near 1 would mean the stack needs the full input swing to win; no crossing at all
+* fails the measurement, and so the run. Near the flip the net current into X is small, so X lags the static
+* flip: at fs 25 C the figure lies 0.057 (X falling) and 0.040 (X rising) above a DC sweep of the same input
+* (tests/test_fight.py): the figure overstates the static fight, on the safe side of the bound.
 * Only the last input ramps: with both inputs ramping, the opposite half of the stack also holds X and the
 * crossing is the gate's own switching threshold, not the keeper's fight.
 *
@@ -25,6 +29,7 @@ fight_c2: async_c2_1 keeper fight (stack against the long-L keeper) and delay at
 *   70, 72   rise (last)  rise                             tpd_qr_a
 *   74, 76   fall (last)  fall                             tpd_qf_a
 * tpd_x*: the same edges from the input's 50% to X's 50% (the stack's share of the delay).
+* fight_worst: the greatest of the four.
 * hold_x_frac: X's distance from the rail it must leave, 0.1 ns before each fight starts, least of the
 * four, as a share of vdd (the keeper alone holds X there).
 *
@@ -59,6 +64,7 @@ VB B 0 PWL(0 0 2n 0 2.02n {vdd} 17n {vdd} 17.02n 0 35n 0 45n {vdd} 50n {vdd} 60n
 .meas tran fight_xr_a PARAM='(vdd - vin_xr_a)/vdd'
 .meas tran fight_xf_b PARAM='vin_xf_b/vdd'
 .meas tran fight_xr_b PARAM='(vdd - vin_xr_b)/vdd'
+.meas tran fight_worst PARAM='max(max(fight_xf_a, fight_xf_b), max(fight_xr_a, fight_xr_b))'
 
 .meas tran tpd_qr_b TRIG v(B) VAL='vdd/2' RISE=1 TD=63n TARG v(Q) VAL='vdd/2' RISE=1 TD=63n
 .meas tran tpd_qf_b TRIG v(B) VAL='vdd/2' FALL=1 TD=67n TARG v(Q) VAL='vdd/2' FALL=1 TD=67n

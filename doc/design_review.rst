@@ -82,20 +82,29 @@ The review graded all eleven findings serious.
      - In a new folder with an empty HOME, ngspice loads no model ("Unknown model type psp103va").
      - serious
      - Every deck loads the kit's OSDI models by absolute path from a .spiceinit in its own run folder.
-     - tests/test_spice.py::test_device_current_with_empty_home
+     - tests/test_spice.py::test_device_current_with_empty_home; the characteriser's decks run through the
+       same absent_clock.spice.run (tests/test_char.py).
      - covered
    * - DR8
      - A slow CTRL edge at ss lets the precharge and the foot conduct together while the latch captures.
      - serious
      - CTRL gets a max_transition at what its drivers deliver, and its grid ends there.
      - A capture bench at the largest slew, and a Liberty check that CTRL's grid ends at its max_transition.
-     - not yet applicable: no cell has a CTRL pin (``brief:bench:capture``)
+     - not yet applicable: no cell has a CTRL pin yet, so no Liberty grid has one to end at
+       (``brief:bench:capture``)
    * - DR9
      - Kit-sized characterisation grids take 30 to 140 minutes on 2 cores against a 15 minute budget.
      - serious
      - 5x5 delay grids over the blocks' range, 3x3 or scalar constraints, bisection of at most 8 steps.
-     - A characterisation benchmark that prints transients, the cost of each and the total on 2 workers.
-     - not yet applicable (``brief:bench:char_budget``)
+     - ``make bench-char``: transients, the cost of one and the total on 2 workers, and the projection for
+       ring 1. The grids are 5x5 (absent_clock/char/decks.py), one ngspice process an arc. What the smaller
+       grids must still give right, tests/test_char.py: the Liberty writer refuses a missing point, an index
+       that does not increase and a NaN; the slowest side state in both orders; arc energy against C V^2
+       and against a whole-cycle simulation; leakage against a settled transient; each Verilog specify
+       delay against the Liberty entry it names.
+     - open: on this machine's cores 0 and 1 the two C-elements take 112 s (408 transients, 0.524 s each) and
+       ten cells like them project to 8.9 min against 15 min; ring 1's other cells are not built, so its
+       total is a projection (``brief:bench:char_budget``)
    * - DR10
      - CI had no margin once installs, replay and fault rebuilds were counted.
      - serious

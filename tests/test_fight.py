@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from absent_clock import fight
+from absent_clock import fight, spice
 from absent_clock.errors import FlowError
 
 CELL = fight.CELLS / "async_c2_1.sp"
@@ -182,3 +182,81 @@ def test_runner_unknown_corner_fails(tmp_path, capsys):
 def test_runner_garbled_corner_fails(tmp_path, capsys):
     assert fight.main(["--corners", "tt", "--out", str(tmp_path)]) == 2
     assert "not CORNER:TEMP" in capsys.readouterr().err
+
+
+def signoff_files(folder: Path, corner: str = "tt", temp: float = 25) -> dict[str, str]:
+    """A stand-in for the header and netlist that signoff writes: the kit's models and the schematic."""
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(f".param vdd=1.2\n.temp {temp:g}\n{spice.models(corner)}")
+    netlist.write_text(CELL.read_text())
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)}
+
+
+def test_signoff_deck_includes_header_and_netlist(tmp_path):
+    env = signoff_files(tmp_path)
+    deck = fight.signoff_deck(BENCH, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), "async_c2_2")
+    lines = deck.splitlines()
+    assert lines[0] == BENCH.splitlines()[0]
+    assert f".include {tmp_path / 'header.spice'}" in lines and f".include {tmp_path / 'cells.spice'}" in lines
+    assert "Xdut A B Q VDD VSS async_c2_2" in lines
+    assert not any(line.startswith((".lib", ".temp", ".param")) for line in lines)
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_signoff_run_without_its_variable_fails(tmp_path, unset):
+    env = signoff_files(tmp_path)
+    del env[unset]
+    with pytest.raises(FlowError, match=f"{unset} is not set"):
+        fight.signoff_run("async_c2_1", env)
+
+
+def test_signoff_run_without_its_header_fails(tmp_path):
+    env = signoff_files(tmp_path)
+    Path(env["SIGNOFF_HEADER"]).unlink()
+    with pytest.raises(FlowError, match="header .* does not exist"):
+        fight.signoff_run("async_c2_1", env)
+
+
+def test_signoff_run_prints_the_pre_layout_figures(tmp_path, tt_runs):
+    """On the schematic, the command's figures are the pre-layout runner's, and fight_worst is their greatest."""
+    figures = fight.signoff_run("async_c2_1", signoff_files(tmp_path))
+    cell, _ = tt_runs
+    for name in ALL_FIGHTS + [fight.HOLD]:
+        assert figures[name] == pytest.approx(cell[name], abs=1e-6), name
+    assert figures[fight.WORST] == pytest.approx(max(cell[name] for name in ALL_FIGHTS), abs=1e-6)
+
+
+def dc_fight_deck(sweep: str, nodeset: str, corner: str) -> str:
+    """The second simulation: B held high (A rising) or low (A falling), A swept in DC from the held state."""
+    b = "{vdd}" if sweep == "rise" else "0"
+    start, stop, step = ("0", "1.2", "0.001") if sweep == "rise" else ("1.2", "0", "-0.001")
+    edge = "FALL" if sweep == "rise" else "RISE"
+    return "\n".join([
+        f"fight_c2 second simulation: DC sweep of A, X {edge.lower()}ing against the keeper",
+        ".param vdd=1.2",
+        ".temp 25",
+        spice.models(corner).rstrip("\n"),
+        f".include {CELL}",
+        "Xdut A B Q VDD VSS async_c2_1",
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        "VA A 0 0",
+        f"VB B 0 {b}",
+        f".nodeset v(xdut.X)={nodeset}",
+        f".dc VA {start} {stop} {step}",
+        f".meas dc vin FIND v(A) WHEN v(xdut.X)=0.6 {edge}=1",
+        ".end",
+    ]) + "\n"
+
+
+def test_fight_against_a_dc_sweep(tmp_path):
+    """The transient's fight figures at fs 25 C against a DC sweep of the last input from the keeper's held
+    state: X falling is the input's share of its swing up from 0, X rising its share down from vdd. The
+    10 ns ramp lags the static flip (slow passage through the keeper's switching point: 0.057 and 0.040 of
+    the swing, and less with slower ramps), so the transient lies at most 0.08 above the sweep. At fs the
+    two fights lie far apart (0.42 and 0.58 in DC), so a swapped edge or sense lands outside the window."""
+    transient = fight.measure(CELL, "fs", 25, tmp_path / "tran")
+    falling = spice.run(dc_fight_deck("rise", "1.2", "fs"), tmp_path / "xf")["vin"] / fight.VDD
+    rising = (fight.VDD - spice.run(dc_fight_deck("fall", "0", "fs"), tmp_path / "xr")["vin"]) / fight.VDD
+    assert 0.0 <= transient["fight_xf_a"] - falling <= 0.08
+    assert 0.0 <= transient["fight_xr_a"] - rising <= 0.08

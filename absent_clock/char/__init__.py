@@ -1,1 +1,1 @@
-"""The characteriser: ngspice decks, worker pool, Liberty writer."""
+"""Cell characteriser"""

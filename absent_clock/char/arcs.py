@@ -1,0 +1,121 @@
+"""Timing arcs from a cell's statetable"""
+
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from absent_clock.errors import FlowError
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple[str, ...]
+    output: str
+    function: str
+    table: dict[tuple[tuple[int, ...], int], int]     # (input values, present state) -> next state
+    ports: tuple[str, ...]                            # as cells.toml lists them
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str                     # the input that switches
+    edge: str                    # the output's edge, "rise" or "fall"
+    side: tuple[tuple[str, int], ...]   # the other inputs' values
+    start: tuple[int, ...]       # input values that force the output to its starting level
+
+    @property
+    def in_edge(self) -> str:
+        return "rise" if self.start_level() == 0 else "fall"
+
+    def start_level(self) -> int:
+        """The switching input's level before its edge."""
+        return 0 if self.edge == "rise" else 1
+
+    @property
+    def when(self) -> str:
+        return "&".join(name if v else f"!{name}" for name, v in self.side) or ""
+
+
+def read_cell(path: Path, name: str) -> Cell:
+    """A cell's ports and statetable from cells.toml; FlowError naming what is missing or wrong."""
+    if not path.is_file():
+        raise FlowError(f"{path}: missing (each cell's ports and statetable)")
+    try:
+        doc = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path}: {error}") from None
+    if name not in doc:
+        raise FlowError(f"{path}: no [{name}]")
+    entry = doc[name]
+    ports = entry.get("ports")
+    if not isinstance(ports, dict):
+        raise FlowError(f"{path}: [{name}] has no ports")
+    inputs = tuple(p for p, d in ports.items() if d == "input")
+    outputs = [p for p, d in ports.items() if d == "output"]
+    if len(outputs) != 1:
+        raise FlowError(f"{path}: [{name}] has {len(outputs)} outputs; the characteriser takes one")
+    st = entry.get("statetable")
+    if not isinstance(st, dict) or "columns" not in st or "rows" not in st:
+        raise FlowError(f"{path}: [{name}] has no statetable with columns and rows")
+    out = outputs[0]
+    columns = list(st["columns"])
+    if columns != list(inputs) + [out, out + "+"]:
+        raise FlowError(f"{path}: [{name}] statetable columns {columns} are not the inputs, {out} and {out}+")
+    table = {}
+    for row in st["rows"]:
+        if len(row) != len(columns) or any(v not in (0, 1) for v in row):
+            raise FlowError(f"{path}: [{name}] statetable row {row} is not {len(columns)} values of 0 or 1")
+        key = (tuple(row[:len(inputs)]), row[len(inputs)])
+        if key in table:
+            raise FlowError(f"{path}: [{name}] statetable row {row} repeats its inputs and state")
+        table[key] = row[-1]
+    if len(table) != 2 ** (len(inputs) + 1):
+        raise FlowError(f"{path}: [{name}] statetable has {len(table)} rows, not {2 ** (len(inputs) + 1)}")
+    return Cell(name, inputs, out, entry.get("function", ""), table, tuple(ports))
+
+
+def forcing(cell: Cell, level: int) -> tuple[int, ...]:
+    """An input vector that drives the output to LEVEL from either state (the first in counting order)."""
+    for key, nxt in sorted(cell.table.items()):
+        vec, q = key
+        if q == 0 and nxt == level and cell.table[(vec, 1)] == level:
+            return vec
+    raise FlowError(f"{cell.name}: no input vector forces {cell.output} to {level}")
+
+
+def arcs(cell: Cell) -> list[Arc]:
+    """Every arc: an input's single change that flips the output from a state the cell holds."""
+    out = []
+    for (vec, q), nxt in sorted(cell.table.items()):
+        if nxt != q:
+            continue                    # not a state the cell rests in
+        for k, pin in enumerate(cell.inputs):
+            changed = list(vec)
+            changed[k] = 1 - vec[k]
+            if cell.table[(tuple(changed), q)] == 1 - q:
+                edge = "rise" if q == 0 else "fall"
+                if vec[k] != (0 if edge == "rise" else 1):
+                    continue            # an arc whose input moves against the output (not unate) is left out
+                side = tuple((p, vec[i]) for i, p in enumerate(cell.inputs) if i != k)
+                out.append(Arc(pin, edge, side, forcing(cell, q)))
+    if not out:
+        raise FlowError(f"{cell.name}: the statetable gives no timing arc")
+    return out
+
+
+def held_states(cell: Cell) -> list[tuple[tuple[int, ...], int]]:
+    """Every (inputs, output) the cell rests in: a leakage state."""
+    return sorted(key for key, nxt in cell.table.items() if nxt == key[1])
+
+
+def slowest(delays: dict, name: str = "") -> object:
+    """The key of the greatest delay; FlowError when there is none or one is not a number."""
+    if not delays:
+        raise FlowError(f"{name}: no side state measured")
+    for key, value in delays.items():
+        if not isinstance(value, (int, float)) or value != value:
+            raise FlowError(f"{name}: side state {key} has no delay ({value!r})")
+    return max(sorted(delays), key=lambda k: delays[k])

@@ -28,7 +28,10 @@ checks them and installs the rest).
                   # then the open items (signoff/pending) and, last, the library's verdict
 
 `make bench-synth` prints, for every cell and test circuit, each placement tried with its CP-SAT status and
-bound, and the seconds for place, route and Magic, on two cores.
+bound, and the seconds for place, route and Magic, on two cores. `make bench-char` prints the
+characterisation's transients, the cost of one and the total on two workers, with the projection for the ten
+cells of ring 1. `make datasheets` writes build/doc/cells/CELL.md and a picture of the layout; signoff's
+`rebuilt` holds doc/cells/CELL.md to it.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in signoff/pending with its reason; `make test` and CI accept it and fail on
@@ -48,16 +51,30 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 
 ## Cells
 
-| cell | function | size (um) | area (um2) | state |
-|---|---|---|---|---|
-| async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.84 x 3.78 | 14.515 | drc, lvs, pex, lef, original, abutment pass |
-| async_c2_2 | the same at 2x: every device but the keeper doubled | 5.28 x 3.78 | 19.958 | drc, lvs, pex, lef, original, abutment pass |
+| cell | function | size (um) | area (um2) | datasheet | state |
+|---|---|---|---|---|---|
+| async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.84 x 3.78 | 14.515 | doc/cells/async_c2_1.md | every check but routed passes |
+| async_c2_2 | the same at 2x: every device but the keeper doubled | 5.28 x 3.78 | 19.958 | doc/cells/async_c2_2.md | every check but routed passes |
 
-Areas: `signoff run signoff/absent_clock.toml` (figures `async_c2_1.area_um2`, `async_c2_2.area_um2`).
-For scale, from the kit's LEF: sg13g2_inv_1 5.44 um2, sg13g2_nand2_1 7.26, sg13g2_o21ai_1 9.07,
-sg13g2_a21oi_1 9.07, sg13g2_xnor2_1 14.52; a C-element from kit gates (nand2_1, o21ai_1 and nand2_1:
-Q = NAND(NAND(A, B), O21AI(A, B, Q))) takes 23.59 um2. Sizes and the keeper study: doc/circuits.md,
-section 1. Liberty, Verilog and datasheets come next (signoff/pending).
+Each cell has a CDL netlist (views/cdl), a LEF (views/lef), a Liberty file for each corner, typ_1p20V_25C and
+slow_1p08V_125C (views/lib, from `make char`: ngspice on the netlist that `signoff extract` draws) and a
+Verilog model with its delays from the typical Liberty (views/verilog). "Every check" is drc, lvs, pex, lef,
+original, abutment, logic, liberty, arcs, rebuilt and the keeper-fight rows of spec; routed waits for a
+routed block (signoff/pending). Areas: `signoff run signoff/absent_clock.toml` (figures
+`async_c2_1.area_um2`, `async_c2_2.area_um2`).
+
+Beside the kit: a C-element of three kit cells (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1,
+Q = NAND(NAND(A, B), O21AI(A, B, Q)); benches/kit) takes 23.59 um2 by the kit's LEF, and the same
+characteriser runs it on the kit's schematic netlist (`make kit-char`). At typ_1p20V_25C, an input slew of
+96.6 ps and a 5 fF load (views/lib and benches/kit/lib, as the datasheets show them):
+
+| | area (um2) | delay, Q rising / falling, worst arc (ps) | energy per Q edge, rising / falling (fJ) | leakage (pW) |
+|---|---|---|---|---|
+| async_c2_1 | 14.52 | 121.2 / 146.6 | 8.50 / 14.22 | 208.3 |
+| async_c2_2 | 19.96 | 101.4 / 116.6 | 11.18 / 22.02 | 327.3 |
+| kitgate_c2 | 23.59 | 120.9 / 202.8 | 9.44 / 21.82 | 295.4 |
+
+Sizes and the keeper study: doc/circuits.md, section 1.
 
 ## Adding a cell
 
@@ -102,7 +119,13 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   460.5 ps at ss), with a FIFO that drains and passes every check (`python3 -m absent_clock.handshake`;
   doc/circuits.md section 4).
 - The keeper fight: the last input flips the C-element's inner node before it has travelled 0.7 of its
-  swing, at tt, sf and fs (25 C and 125 C) (`python3 -m absent_clock.fight`; doc/circuits.md section 1).
+  swing, on the extracted cells at sf and fs (25 C and 125 C) and in 30 mismatch samples at typ (signoff
+  spec rows fight_* and hold_*; doc/circuits.md section 1). Met: worst 0.646 (async_c2_1) and 0.567
+  (async_c2_2), both at fs 25 C.
+- Characterisation of the ten cells of ring 1 on 2 cores within 15 minutes (architecture section 9):
+  `make bench-char` on cores 0 and 1 of this machine: 48 ngspice runs, 408 transients, 0.524 s a transient,
+  112 s for both C-elements at both corners; projected to ten cells like these, 8.9 min. Ring 1's latches and
+  N-blocks have more arcs than a C-element, so the projection holds only until they are measured.
 - The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine:
   async_c2_1 0.5 s, async_c2_2 16.4 s, and the test circuits case_c2_stack2 16.2 s, case_c2_narrow_keeper
   0.4 s, case_c2_reset 0.7 s and case_th23_hyst 19.1 s (two placements).
@@ -116,5 +139,7 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   section 4.
 - fb_look relies on four relative-timing margins, measured only before layout so far. Two of them bound the
   delay of the precharge node's keeper inverter from both sides (doc/circuits.md section 4).
-- Everything else on signoff/pending: Liberty, arcs and logic (step 1b), the routed block (step 1c), and a
-  `brief:` row for each cell, block, bench and fault of the plan not built yet.
+- The kit-gate comparison runs on the kit's schematic netlist, which has no wiring between its three cells,
+  while ours is extracted: the comparison favours the kit's figures by that wiring.
+- Everything else on signoff/pending: the routed block (step 1c), and a `brief:` row for each cell, block,
+  bench and fault of the plan not built yet.

@@ -7,9 +7,11 @@ micropipelines* (CCECE'97), "Basic cell structure" and "Micropipeline integratio
 ## 1. The C-element: async_c2_1 and async_c2_2
 
 Circuits: cells/async_c2_1.sp and cells/async_c2_2.sp (pins `A B Q VDD VSS`); functions and statetables in
-cells/cells.toml. Bench: benches/fight_c2.sp, a signoff bench deck; pre-layout runner `python3 -m
-absent_clock.fight`, which adds the kit's MOS models of the corner, `.temp`, `.param vdd=1.2` and the circuit
-to the deck, as signoff adds them after extraction. All figures below are pre-layout, at 1.2 V.
+cells/cells.toml. Bench: benches/fight_c2.sp. The pre-layout runner `python3 -m absent_clock.fight` adds the
+kit's MOS models of the corner, `.temp`, `.param vdd=1.2` and the circuit to the deck; after extraction,
+signoff runs the same deck through `python3 -m absent_clock.fight --signoff` on its own header and the
+extracted netlist (the spec rows fight_* and hold_*). The figures below are pre-layout, at 1.2 V, except
+the extracted table under "After extraction".
 
 ### The circuit
 
@@ -124,8 +126,27 @@ tail of a slow input edge, at every corner.
 The worst pre-layout figures are 0.646 for async_c2_1 and 0.565 for async_c2_2 (both fs 25 C), 0.054 and
 0.135 inside. Extraction adds capacitance, and capacitance moves the bench's crossing a little: the earlier
 inverter-only async_c2_2, with twice the inverter's gate on X and drain on Q, moved it by 0.009 to 0.017
-against async_c2_1. Mismatch moves it too, and has not been run yet (30 samples at the fight rows, with the
-layout).
+against async_c2_1.
+
+The figure is not a static switching point. Near the flip the net current into X is small, so with the
+10 ns ramp X lags the static flip: at fs 25 C async_c2_1's fight_xf_a is 0.475 against 0.418 from a DC sweep
+of the same input from the held state, and fight_xr_a 0.620 against 0.580 (the runs of
+tests/test_fight.py::test_fight_against_a_dc_sweep, which holds the lag between 0 and 0.08). The bench
+therefore overstates the fight, on the safe side of the bound.
+
+**After extraction.** `signoff run signoff/absent_clock.toml` (spec rows fight_c2_1_skew, fight_c2_1_mismatch,
+hold_c2_1_skew, hold_c2_1_mismatch and the same for async_c2_2): the bench on the netlist that Magic
+extracts, at sf and fs, 25 C and 125 C, and in 30 mismatch samples (the kit's mismatch models, signoff's
+fixed seeds) at typ_1p20V_25C.
+
+| cell | worst fight at sf, fs (corner) | range | worst fight in 30 samples at typ | range | least hold |
+|---|---|---|---|---|---|
+| async_c2_1 | 0.646 (fs 25 C) | 0.478 to 0.646 | 0.612 | 0.590 to 0.612 | 0.9988 (fs 125 C) |
+| async_c2_2 | 0.567 (fs 25 C) | 0.450 to 0.567 | 0.536 | 0.516 to 0.536 | 0.9980 (fs 125 C) |
+
+Extraction moved the worst fight by less than 0.002 (0.646 and 0.567 against 0.646 and 0.565 before layout):
+the cells' wiring is short. Mismatch at typ spreads the worst fight over about 0.02, and no sample comes
+within 0.08 of the bound. The least hold is over both the skewed corners and the samples.
 
 **Keeper length.** L = 0.78u (six times the minimum) was chosen from the same runner on copies of the
 circuit with the keeper's L changed:
