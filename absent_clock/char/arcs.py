@@ -39,8 +39,8 @@ class Arc:
         return "&".join(name if v else f"!{name}" for name, v in self.side) or ""
 
 
-def read_cell(path: Path, name: str) -> Cell:
-    """A cell's ports and statetable from cells.toml; FlowError naming what is missing or wrong."""
+def entry(path: Path, name: str) -> dict:
+    """The table [NAME] of a cells.toml; FlowError when the file, its syntax or the table is wrong."""
     if not path.is_file():
         raise FlowError(f"{path}: missing (each cell's ports and statetable)")
     try:
@@ -49,15 +49,20 @@ def read_cell(path: Path, name: str) -> Cell:
         raise FlowError(f"{path}: {error}") from None
     if name not in doc:
         raise FlowError(f"{path}: no [{name}]")
-    entry = doc[name]
-    ports = entry.get("ports")
+    return doc[name]
+
+
+def read_cell(path: Path, name: str) -> Cell:
+    """A cell's ports and statetable from cells.toml; FlowError naming what is missing or wrong."""
+    doc = entry(path, name)
+    ports = doc.get("ports")
     if not isinstance(ports, dict):
         raise FlowError(f"{path}: [{name}] has no ports")
     inputs = tuple(p for p, d in ports.items() if d == "input")
     outputs = [p for p, d in ports.items() if d == "output"]
     if len(outputs) != 1:
         raise FlowError(f"{path}: [{name}] has {len(outputs)} outputs; the characteriser takes one")
-    st = entry.get("statetable")
+    st = doc.get("statetable")
     if not isinstance(st, dict) or "columns" not in st or "rows" not in st:
         raise FlowError(f"{path}: [{name}] has no statetable with columns and rows")
     out = outputs[0]
@@ -74,7 +79,7 @@ def read_cell(path: Path, name: str) -> Cell:
         table[key] = row[-1]
     if len(table) != 2 ** (len(inputs) + 1):
         raise FlowError(f"{path}: [{name}] statetable has {len(table)} rows, not {2 ** (len(inputs) + 1)}")
-    return Cell(name, inputs, out, entry.get("function", ""), table, tuple(ports))
+    return Cell(name, inputs, out, doc.get("function", ""), table, tuple(ports))
 
 
 def forcing(cell: Cell, level: int) -> tuple[int, ...]:

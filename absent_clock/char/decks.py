@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from absent_clock import spice
-from absent_clock.char.arcs import Arc, Cell
+from absent_clock.char.arcs import Arc, Cell, forcing
 from absent_clock.errors import FlowError
 
 # Grids: input slew (20-80%, ns) by load (pF), the kit's index points over the range the blocks use
@@ -35,6 +35,14 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 def header(title: str, netlist: Path, process: str, temp: float, vdd: float) -> list[str]:
     return [f"* {title}", spice.models(process).rstrip(), f".include {netlist.resolve()}",
             f".temp {temp:g}", f".param vdd={vdd:g}", "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+
+
+def nodes(cell: Cell) -> dict[str, str]:
+    """The deck's node for each port: n_PIN for an input, n_out for the output, vdd and vss."""
+    node = {p: f"n_{p.lower()}" for p in cell.inputs}
+    node[cell.output] = "n_out"
+    node.update(VDD="vdd", VSS="vss")
+    return node
 
 
 def instance(cell: Cell, ports: list[str], node: dict[str, str]) -> str:
@@ -73,9 +81,7 @@ def arc_deck(cell: Cell, arc: Arc, netlist: Path, process: str, temp: float, vdd
     """One ngspice process for one arc: every grid point by alterparam, reset and a transient. Figures:
     d_I_J delay, s_I_J output slew, e_I_J supply charge after T0, q_I_J charge from the input's source."""
     ports = subckt_ports(netlist, cell.name)
-    node = {p: f"n_{p.lower()}" for p in cell.inputs}
-    node[cell.output] = "n_out"
-    node.update(VDD="vdd", VSS="vss")
+    node = nodes(cell)
     lines = header(f"char: {cell.name} {arc.pin}->{cell.output} {arc.edge} when {arc.when or '1'}", netlist,
                    process, temp, vdd)
     lines += [f".param tr={slews[0]}n cl={loads[0]}p"]
@@ -106,16 +112,14 @@ def input_energy_deck(cell: Cell, pin: str, vec: tuple[int, ...], q: int, netlis
     """PIN toggles up then down from the held state (VEC, Q) with the output held: the input's own
     energy. Figures: er (supply charge over its rise), ef (over its fall), qr and qf (the source's charge)."""
     ports = subckt_ports(netlist, cell.name)
-    node = {p: f"n_{p.lower()}" for p in cell.inputs}
-    node[cell.output] = "n_out"
-    node.update(VDD="vdd", VSS="vss")
+    node = nodes(cell)
     k = cell.inputs.index(pin)
     if vec[k] != 0:
         raise FlowError(f"{cell.name}: the input energy of {pin} starts from it low")
     ramp = PIN_SLEW_NS * 1e-9 / SLEW_SPAN
     t_up, t_down, stop = T0, T0 + 2e-9, T0 + 4e-9
     lines = header(f"char: {cell.name} {pin} energy with {cell.output} held at {q}", netlist, process, temp, vdd)
-    force = cell_forcing(cell, q)
+    force = forcing(cell, q)
     for i, p in enumerate(cell.inputs):
         a, b = force[i] * vdd, vec[i] * vdd
         if p == pin:
@@ -136,18 +140,11 @@ def input_energy_deck(cell: Cell, pin: str, vec: tuple[int, ...], q: int, netlis
     return "\n".join(lines) + "\n"
 
 
-def cell_forcing(cell: Cell, level: int) -> tuple[int, ...]:
-    from absent_clock.char.arcs import forcing
-    return forcing(cell, level)
-
-
 def leakage_deck(cell: Cell, vec: tuple[int, ...], q: int, netlist: Path, process: str, temp: float,
                  vdd: float) -> str:
     """The held state (VEC, Q) by an operating point, Q set by .nodeset. Figures: p_leak (W), v_out."""
     ports = subckt_ports(netlist, cell.name)
-    node = {p: f"n_{p.lower()}" for p in cell.inputs}
-    node[cell.output] = "n_out"
-    node.update(VDD="vdd", VSS="vss")
+    node = nodes(cell)
     lines = header(f"char: {cell.name} leakage, inputs {''.join(map(str, vec))}, {cell.output}={q}", netlist,
                    process, temp, vdd)
     lines += [f"v{p.lower()} n_{p.lower()} 0 {vec[i] * vdd:g}" for i, p in enumerate(cell.inputs)]

@@ -5,9 +5,9 @@ from __future__ import annotations
 import argparse
 import os
 import sys
-import tomllib
 from pathlib import Path
 
+from absent_clock.char import arcs as arcs_mod
 from absent_clock.char import libread
 from absent_clock.errors import FlowError
 
@@ -97,15 +97,6 @@ def lef_size(lef: Path, cell: str) -> tuple[float, float]:
         if word == "SIZE" and words[i + 2] == "BY":
             return float(words[i + 1]), float(words[i + 3].rstrip(";"))
     raise FlowError(f"{lef}: no SIZE")
-
-
-def cell_entry(cells_toml: Path, name: str) -> dict:
-    if not cells_toml.is_file():
-        raise FlowError(f"{cells_toml}: missing")
-    doc = tomllib.loads(cells_toml.read_text())
-    if name not in doc:
-        raise FlowError(f"{cells_toml}: no [{name}]")
-    return doc[name]
 
 
 def ps(ns: float) -> str:
@@ -224,14 +215,14 @@ def main(argv: list[str] | None = None) -> int:
     out.mkdir(parents=True, exist_ok=True)
     libs = {corner: libread.read(ROOT / LIBS.format(corner=corner)) for corner in CORNERS}
     kit_libs = {corner: libread.read(ROOT / KIT_LIBS.format(corner=corner)) for corner in CORNERS}
-    kit_entry = cell_entry(ROOT / "benches" / "kit" / "cells.toml", KIT)
+    kit_cell = arcs_mod.read_cell(ROOT / "benches" / "kit" / "cells.toml", KIT)
     for name in args.cells:
-        entry = cell_entry(ROOT / "cells" / "cells.toml", name)
-        inputs = [p for p, d in entry["ports"].items() if d == "input"]
-        output = next(p for p, d in entry["ports"].items() if d == "output")
-        kit_inputs = [p for p, d in kit_entry["ports"].items() if d == "input"]
-        if kit_inputs != inputs:
-            raise FlowError(f"{name}: inputs {inputs}, but {KIT} has {kit_inputs}")
+        cell = arcs_mod.read_cell(ROOT / "cells" / "cells.toml", name)
+        entry = arcs_mod.entry(ROOT / "cells" / "cells.toml", name)
+        inputs, output = list(cell.inputs), cell.output
+        if kit_cell.inputs != cell.inputs or kit_cell.output != output:
+            raise FlowError(f"{name}: pins {cell.inputs} -> {output}, but {KIT} has {kit_cell.inputs} -> "
+                            f"{kit_cell.output}")
         ours = {c: figures(libs[c], name, inputs, output, LIBS.format(corner=c)) for c in CORNERS}
         kit = {c: figures(kit_libs[c], KIT, inputs, output, KIT_LIBS.format(corner=c)) for c in CORNERS}
         size = lef_size(ROOT / "views" / "lef" / f"{name}.lef", name)
