@@ -57,16 +57,17 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 | async_c2_2 | the same at 2x: every device but the keeper doubled | 5.28 x 3.78 | 19.958 | doc/cells/async_c2_2.md | every check but routed passes |
 
 Each cell has a CDL netlist (views/cdl), a LEF (views/lef), a Liberty file for each corner, typ_1p20V_25C and
-slow_1p08V_125C (views/lib, from `make char`: ngspice on the netlist that `signoff extract` draws) and a
-Verilog model with its delays from the typical Liberty (views/verilog). "Every check" is drc, lvs, pex, lef,
-original, abutment, logic, liberty, arcs, rebuilt and the keeper-fight rows of spec; routed waits for a
-routed block (signoff/pending). Areas: `signoff run signoff/absent_clock.toml` (figures
+slow_1p08V_125C (views/lib, written by `make char` from ngspice runs on the netlist that `signoff extract`
+draws) and a Verilog model with its delays from the typical Liberty (views/verilog). "Every check" is drc,
+lvs, pex, lef, original, abutment, logic, liberty, arcs, rebuilt and the keeper-fight rows of spec. The
+routed check waits for a routed block (signoff/pending). Areas: `signoff run signoff/absent_clock.toml` (figures
 `async_c2_1.area_um2`, `async_c2_2.area_um2`).
 
-Beside the kit: a C-element of three kit cells (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1,
-Q = NAND(NAND(A, B), O21AI(A, B, Q)); benches/kit) takes 23.59 um2 by the kit's LEF, and the same
-characteriser runs it on the kit's schematic netlist (`make kit-char`). At typ_1p20V_25C, an input slew of
-96.6 ps and a 5 fF load (views/lib and benches/kit/lib, as the datasheets show them):
+For comparison, a C-element of three kit cells (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, with
+Q = NAND(NAND(A, B), O21AI(A, B, Q)), in benches/kit) takes 23.59 um2 by the kit's LEF. The same
+characteriser runs it on the kit's schematic netlist (`make kit-char`). The table gives the three at
+typ_1p20V_25C, an input slew of 96.6 ps and a 5 fF load, from views/lib and benches/kit/lib as the
+datasheets show them.
 
 | | area (um2) | delay, Q rising / falling, worst arc (ps) | energy per Q edge, rising / falling (fJ) | leakage (pW) |
 |---|---|---|---|---|
@@ -120,12 +121,12 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   doc/circuits.md section 4).
 - The keeper fight: the last input flips the C-element's inner node before it has travelled 0.7 of its
   swing, on the extracted cells at sf and fs (25 C and 125 C) and in 30 mismatch samples at typ (signoff
-  spec rows fight_* and hold_*; doc/circuits.md section 1). Met: worst 0.646 (async_c2_1) and 0.567
-  (async_c2_2), both at fs 25 C.
+  spec rows fight_* and hold_*, doc/circuits.md section 1). It is met. The worst figures are 0.646
+  (async_c2_1) and 0.567 (async_c2_2), both at fs 25 C.
 - Characterisation of the ten cells of ring 1 on 2 cores within 15 minutes (architecture section 9):
-  `make bench-char` on cores 0 and 1 of this machine: 48 ngspice runs, 408 transients, 0.524 s a transient,
-  112 s for both C-elements at both corners; projected to ten cells like these, 8.9 min. Ring 1's latches and
-  N-blocks have more arcs than a C-element, so the projection holds only until they are measured.
+  on cores 0 and 1 of this machine, `make bench-char` makes 48 ngspice runs with 408 transients at 0.524 s
+  each, 112 s for both C-elements at both corners. Ten cells like these project to 8.9 min. Ring 1's latches
+  and N-blocks have more arcs than a C-element, and the projection holds only until they are measured.
 - The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine:
   async_c2_1 0.5 s, async_c2_2 16.4 s, and the test circuits case_c2_stack2 16.2 s, case_c2_narrow_keeper
   0.4 s, case_c2_reset 0.7 s and case_th23_hyst 19.1 s (two placements).
