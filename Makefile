@@ -35,7 +35,7 @@ test: unit tech cells views extract char verilog kit-char datasheets signoff cas
 
 unit:
 	@echo "== make $@ at $$(date +%T)"
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -m "not extracted"
 
 # The committed rule and template tables must equal a fresh reading of the kit.
 tech:
@@ -59,9 +59,11 @@ extract: cells
 	@echo "== make $@ at $$(date +%T)"
 	for cell in $(CELLS); do $(SIGNOFF) extract $(CONFIG) $$cell || exit 1; done
 
+# The characteriser's second readings (tests marked extracted) need the extracted netlists, so they run here.
 char: extract
 	@echo "== make $@ at $$(date +%T)"
 	$(PYTHON) -m absent_clock.char $(CELLS)
+	$(PYTHON) -m pytest -q -m extracted
 
 verilog: char
 	@echo "== make $@ at $$(date +%T)"

@@ -119,6 +119,7 @@ def test_the_view_refuses_a_library_without_the_named_point(tmp_path):
 
 # leakage against a second simulation; arc energy against C V^2
 
+@pytest.mark.extracted
 def test_leakage_against_a_settled_transient(tmp_path):
     """Liberty's leakage for !A&!B&!Q (an operating point) against the supply power a 20 ns transient settles
     to in that state."""
@@ -146,13 +147,17 @@ def q_energy(lib: str) -> float:
     return energy
 
 
+@pytest.mark.extracted
 def test_q_energy_against_cv2_of_the_switched_nodes():
     """Hand estimate: the extraction's wiring on X and Q, the X-Q coupling once more (the nodes move
     oppositely), and on X and Q three times an input pin's capacitance (the inverter's gates on X, the stack's
     drains on X, the inverter's drains on Q, each as wide as one input's 1.12u and 0.74u). Crowbar and
     keeper-fight currents come on top, so the energy lies between 1 and 2 times C V^2."""
     lib = TYP.read_text().split("cell (async_c2_1)", 1)[1].split("\n  cell (", 1)[0]
-    netlist = (REPO / "build" / "extracted" / "async_c2_1.spice").read_text()
+    path = REPO / "build" / "extracted" / "async_c2_1.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make extract` first")
+    netlist = path.read_text()
     caps = [(m.group(1), m.group(2), float(m.group(3)))
             for m in re.finditer(r"^Cw\d+ (\S+) (\S+) ([\d.e-]+)", netlist, re.M)]
     wiring = sum(c for a, b, c in caps if {a, b} & {"x", "Q"})
@@ -163,6 +168,7 @@ def test_q_energy_against_cv2_of_the_switched_nodes():
     assert 1.0 < ratio < 2.0, f"energy {q_energy(lib):.3e} J against C V^2 {c_switched * 1.44:.3e} J"
 
 
+@pytest.mark.extracted
 def test_q_energy_against_a_whole_cycle(tmp_path):
     """Second simulation: one deck takes Q up (A rises with B high) and down (A falls with B low); the
     supply energy over the cycle, less leakage and the load's C V^2, against the Liberty's rise plus fall
@@ -170,6 +176,8 @@ def test_q_energy_against_a_whole_cycle(tmp_path):
     lib = TYP.read_text().split("cell (async_c2_1)", 1)[1].split("\n  cell (", 1)[0]
     leak = float(re.search(r"cell_leakage_power : ([\d.e+-]+);", lib).group(1)) * 1e-12
     netlist = REPO / "build" / "extracted" / "async_c2_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run `make extract` first")
     ramp = 0.0186e-9 / 0.6
     deck = "\n".join(decks.header("energy, second reading", netlist, "tt", 25, 1.2) + [
         f"va n_a 0 pwl(0 0 1n 0 {1e-9 + ramp:.4e} 1.2 4n 1.2 {4e-9 + ramp:.4e} 0)",
