@@ -6,7 +6,6 @@ import argparse
 import json
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from absent_clock import circuit as circuit_mod
@@ -22,15 +21,7 @@ CLASS = {"input": "input", "output": "output", "inout": "inout"}
 
 
 def directions(path: Path, cell: str, ports: list[str]) -> dict[str, tuple[str, str]]:
-    if not path.is_file():
-        raise FlowError(f"{path}: missing (each cell's port directions)")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise FlowError(f"{path}: {exc}") from None
-    if cell not in table or "ports" not in table[cell]:
-        raise FlowError(f"{path}: no [{cell}] with ports")
-    given = table[cell]["ports"]
+    given = circuit_mod.cell_table(path, cell)["ports"]
     out = {}
     for p in ports:
         if p not in given:

@@ -18,6 +18,7 @@ by `check_pairs`, which `read` calls and which the placer calls again to get the
 from __future__ import annotations
 
 import re
+import tomllib
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -243,6 +244,23 @@ def _parse_device(path: str, number: int, code: str, comment: str) -> Device:
                   w=float(values["w"]), l=float(values["l"]), ng=int(values.get("ng", 1)),
                   m=int(values.get("m", 1)), role=keys["role"], rail=keys.get("rail"),
                   pair=keys.get("pair"), line=number)
+
+
+def cell_table(path: str | Path, name: str) -> dict:
+    """The table [NAME] of a cells.toml, with its ports table; FlowError naming the file and what is wrong."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: missing (each cell's ports, function and statetable)")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path}: cannot parse: {error}") from None
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise FlowError(f"{path}: no [{name}] table")
+    if not isinstance(table.get("ports"), dict):
+        raise FlowError(f"{path}: [{name}] has no ports table (ports.A = \"input\")")
+    return table
 
 
 def read(path: str | Path) -> Circuit:

@@ -2,10 +2,10 @@
 
 from __future__ import annotations
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from absent_clock import circuit as circuit_mod
 from absent_clock.errors import FlowError
 
 
@@ -39,25 +39,10 @@ class Arc:
         return "&".join(name if v else f"!{name}" for name, v in self.side) or ""
 
 
-def entry(path: Path, name: str) -> dict:
-    """The table [NAME] of a cells.toml; FlowError when the file, its syntax or the table is wrong."""
-    if not path.is_file():
-        raise FlowError(f"{path}: missing (each cell's ports and statetable)")
-    try:
-        doc = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FlowError(f"{path}: {error}") from None
-    if name not in doc:
-        raise FlowError(f"{path}: no [{name}]")
-    return doc[name]
-
-
 def read_cell(path: Path, name: str) -> Cell:
     """A cell's ports and statetable from cells.toml; FlowError naming what is missing or wrong."""
-    doc = entry(path, name)
-    ports = doc.get("ports")
-    if not isinstance(ports, dict):
-        raise FlowError(f"{path}: [{name}] has no ports")
+    doc = circuit_mod.cell_table(path, name)
+    ports = doc["ports"]
     inputs = tuple(p for p, d in ports.items() if d == "input")
     outputs = [p for p, d in ports.items() if d == "output"]
     if len(outputs) != 1:

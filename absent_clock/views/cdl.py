@@ -16,7 +16,6 @@ from __future__ import annotations
 import argparse
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 from absent_clock import circuit as circuit_mod
@@ -71,19 +70,7 @@ def _derived_directions(circuit: circuit_mod.Circuit) -> dict[str, str]:
 
 
 def _toml_directions(toml_path: Path, cell: str, circuit: circuit_mod.Circuit) -> dict[str, str]:
-    try:
-        with open(toml_path, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise FlowError(f"{toml_path}: cannot parse: {error}") from None
-    except OSError as error:
-        raise FlowError(f"{toml_path}: cannot read: {error}") from None
-    table = data.get(cell)
-    if not isinstance(table, dict):
-        raise FlowError(f"{toml_path}: no [{cell}] table")
-    ports = table.get("ports")
-    if not isinstance(ports, dict):
-        raise FlowError(f"{toml_path}: [{cell}] has no ports table (ports.A = \"input\")")
+    ports = circuit_mod.cell_table(toml_path, cell)["ports"]
     directions = {}
     for port in circuit.ports:
         if port not in ports:

@@ -7,6 +7,7 @@ import os
 import sys
 from pathlib import Path
 
+from absent_clock import circuit as circuit_mod
 from absent_clock.char import arcs as arcs_mod
 from absent_clock.char import libread
 from absent_clock.errors import FlowError
@@ -219,7 +220,7 @@ def main(argv: list[str] | None = None) -> int:
     kit_cell = arcs_mod.read_cell(ROOT / "benches" / "kit" / "cells.toml", KIT)
     for name in args.cells:
         cell = arcs_mod.read_cell(ROOT / "cells" / "cells.toml", name)
-        entry = arcs_mod.entry(ROOT / "cells" / "cells.toml", name)
+        entry = circuit_mod.cell_table(ROOT / "cells" / "cells.toml", name)
         inputs, output = list(cell.inputs), cell.output
         if kit_cell.inputs != cell.inputs or kit_cell.output != output:
             raise FlowError(f"{name}: pins {cell.inputs} -> {output}, but {KIT} has {kit_cell.inputs} -> "
