@@ -7,6 +7,9 @@
 #                   compares each with doc/cells/CELL.md
 #   make bench-synth  seconds per cell for place, route and Magic, and the CP-SAT status and bound
 #   make bench-char   characterisation transients, their cost and the projection for ring 1 on 2 cores
+#   make block      async_top through OpenROAD-flow-scripts (blocks/async_top), then its testbench on the
+#                   structural and the routed netlist
+#   make bench-block  ORFS on two cores: wall time, peak memory, cells placed, utilisation, wire length
 #
 # Every step reads only what the step before wrote and stops on the first failure. Committed views are
 # never written in place: each is written to build/ and signoff's [[rebuilt]] compares the two.
@@ -16,6 +19,11 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/absent_clock.toml
+FLOW_HOME ?= /opt/orfs/flow
+
+# Each target prints its start and its wall time.
+START = @mkdir -p build && echo "== make $@ at $$(date +%T)" && date +%s > build/.start-$@
+TOOK = @echo "== make $@ took $$(( $$(date +%s) - $$(cat build/.start-$@) )) s"
 
 # Build central cells first: a broken central cell stops the build before the rest.
 CENTRAL := async_c2_1
@@ -26,54 +34,62 @@ CASES := case_c2_stack2 case_c2_narrow_keeper case_c2_reset case_th23_hyst
 CASES_DIR := tests/cases/synth
 CASES_CONFIG := signoff/cases.toml
 
-.PHONY: all test unit tech cells views extract char verilog kit-char datasheets signoff cases signoff-cases pending \
-	bench-synth bench-char clean
+.PHONY: all test unit tech cells views extract char verilog kit-char datasheets block block-tb signoff cases \
+	signoff-cases pending bench-synth bench-char bench-block clean
 
 all: signoff pending
 
-test: unit tech cells views extract char verilog kit-char datasheets signoff cases signoff-cases pending
+test: unit tech cells views extract char verilog kit-char datasheets block block-tb signoff cases signoff-cases \
+	pending
 
 unit:
-	@echo "== make $@ at $$(date +%T)"
-	$(PYTHON) -m pytest -q -m "not extracted"
+	$(START)
+	$(PYTHON) -m pytest -q -m "not extracted and not block"
+	$(TOOK)
 
 # The committed rule and template tables must equal a fresh reading of the kit.
 tech:
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	mkdir -p build/tech
 	$(PYTHON) -m absent_clock.rules --out build/tech/sg13g2_rules.json
 	$(PYTHON) -m absent_clock.template --out build/tech/template.toml
 	cmp build/tech/sg13g2_rules.json tech/sg13g2_rules.json
 	diff -u tech/template.toml build/tech/template.toml
+	$(TOOK)
 
 cells:
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	$(PYTHON) -m absent_clock.build $(CELLS) --report build/synth.jsonl
+	$(TOOK)
 
 views:
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	for cell in $(CELLS); do $(PYTHON) -m absent_clock.views.cdl $$cell || exit 1; done
+	$(TOOK)
 
 # The characteriser reads the netlists that signoff extracts, so its figures are the ones signoff checks.
 extract: cells
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	for cell in $(CELLS); do $(SIGNOFF) extract $(CONFIG) $$cell || exit 1; done
+	$(TOOK)
 
 # The characteriser's second readings (tests marked extracted) need the extracted netlists, so they run here.
 char: extract
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	$(PYTHON) -m absent_clock.char $(CELLS)
 	$(PYTHON) -m pytest -q -m extracted
+	$(TOOK)
 
 verilog: char
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	$(PYTHON) -m absent_clock.views.verilog $(CELLS)
+	$(TOOK)
 
 # The datasheets' comparison: a C-element of three kit cells (benches/kit), characterised by the same
 # characteriser on the kit's schematic netlist, its area from the kit's LEF.
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 kit-char:
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	test -f $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 	mkdir -p build/kit/netlist
 	{ echo "* written by make kit-char: the kit's schematic netlist, then benches/kit/kitgate_c2.sp"; \
@@ -81,29 +97,66 @@ kit-char:
 	  > build/kit/netlist/kitgate_c2.spice
 	$(PYTHON) -m absent_clock.char kitgate_c2 --cells-toml benches/kit/cells.toml --extracted build/kit/netlist \
 	  --kit-lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef --library kitgate --out build/kit/lib --build build/kit/char
+	$(TOOK)
 
 # From the committed Liberty files, so that a datasheet equals its rebuild; the pictures from build/gds.
 datasheets: cells
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	$(PYTHON) -m absent_clock.views.datasheet $(CELLS) --pictures
+	$(TOOK)
 
-signoff: cells views char verilog kit-char datasheets
-	@echo "== make $@ at $$(date +%T)"
+# The routed block (architecture section 6): ORFS with the cells' LEF, GDS and Liberty from build/, a fresh
+# run each time. blocks/async_top/config.mk names the files; its output is under build/blocks/async_top.
+BLOCK_WORK := build/blocks/async_top
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/async_top/base
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/async_top/config.mk \
+	ABSENT_CLOCK_ROOT=$(CURDIR)
+block: cells verilog
+	$(START)
+	test -f $(FLOW_HOME)/Makefile
+	rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK)
+	$(ORFS) WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$$(nproc) > $(BLOCK_WORK)/orfs.txt 2>&1 \
+	  || { tail -n 40 $(BLOCK_WORK)/orfs.txt; echo "make: block: ORFS failed, log in $(BLOCK_WORK)/orfs.txt" >&2; exit 1; }
+	tail -n 24 $(BLOCK_WORK)/orfs.txt
+	test -f $(BLOCK_RESULTS)/6_final.odb && test -f $(BLOCK_RESULTS)/6_final.gds
+	$(TOOK)
+
+# The chain's testbench (tb/async_top_tb.v) on the structural and on the routed netlist, both receivers,
+# fixed seeds.
+BLOCK_SEEDS := 1 2 3
+block-tb: block
+	$(START)
+	mkdir -p build/async_top_tb
+	for netlist in blocks/async_top/async_top.v $(BLOCK_RESULTS)/6_final.v; do \
+	  for env in slow fast; do for seed in $(BLOCK_SEEDS); do \
+	    sh tb/run_async_top.sh build/async_top_tb $$netlist -- +env=$$env +seed=$$seed +n=64 \
+	      > build/async_top_tb/run.txt || exit 1; \
+	    grep -E '^(CAPACITY|SUMMARY)' build/async_top_tb/run.txt | sed "s|^|$$netlist seed $$seed: |"; \
+	  done; done; \
+	done
+	$(PYTHON) -m pytest -q -m block
+	$(TOOK)
+
+signoff: cells views char verilog kit-char datasheets block
+	$(START)
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt; \
 	last=$$(tail -n 1 build/signoff.txt); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; *) echo "make: signoff: $$last" >&2; exit 1 ;; esac
+	$(TOOK)
 
 cases:
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	$(PYTHON) -m absent_clock.build $(CASES) --circuits $(CASES_DIR) --build build/cases --report build/cases/synth.jsonl
 	for cell in $(CASES); do $(PYTHON) -m absent_clock.views.cdl $$cell --cells $(CASES_DIR) --out build/cases/cdl || exit 1; done
+	$(TOOK)
 
 # Run the drawn checks only: PARTIAL is the verdict that --only gives.
 signoff-cases: cases
-	@echo "== make $@ at $$(date +%T)"
+	$(START)
 	$(SIGNOFF) run $(CASES_CONFIG) --only drc,lvs,pex,lef,original,abutment --out build/cases/signoff | tee build/cases/signoff.txt; \
 	last=$$(tail -n 1 build/cases/signoff.txt); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*|"SIGNOFF PARTIAL"*) exit 0 ;; *) echo "make: signoff-cases: $$last" >&2; exit 1 ;; esac
+	$(TOOK)
 
 # Print the main run's verdict last, after the open items.
 pending:
@@ -126,6 +179,14 @@ bench-synth:
 bench-char: extract
 	taskset -c 0,1 $(PYTHON) -m absent_clock.char $(CELLS) --workers 2 --build build/bench-char/runs \
 	  --out build/bench-char/lib --project-cells 10
+
+# Printed, not a timed test: async_top through ORFS pinned to two cores (budget 6 min), then its figures.
+bench-block: cells verilog
+	rm -rf build/bench-block && mkdir -p build/bench-block
+	start=$$(date +%s); \
+	taskset -c 0,1 $(ORFS) WORK_HOME=$(CURDIR)/build/bench-block NUM_CORES=2 > build/bench-block/orfs.txt 2>&1 \
+	  || { tail -n 40 build/bench-block/orfs.txt; exit 1; }; \
+	$(PYTHON) -m absent_clock.blockbench --work build/bench-block --wall $$(( $$(date +%s) - start ))
 
 clean:
 	rm -rf build

@@ -87,7 +87,17 @@ def draw(cell: str, root: Path, circ, lay, build: Path | None = None, table: Pat
     bands = [(-fr.psd_over, fr.psd_tie[0], lay.width + fr.psd_over, fr.psd_tie[1]),
              (-fr.psd_over, fr.psd_pmos[0], lay.width + fr.psd_over, fr.psd_pmos[1])]
     magic.add_psd_bands(raw_gds, folders["gds"] / f"{cell}.gds", cell, bands)
-    magic.obstruct(raw_lef, folders["lef"] / f"{cell}.lef")
+    # Magic's LEF holds a pin's own Metal2 in the pin and other nets' Metal2 in the OBS; the Via1 cuts are
+    # added, each on the net of the router's Via1 tile that holds it
+    gds = folders["gds"] / f"{cell}.gds"
+    cuts = {}
+    for c in magic.via1_cuts(gds, cell):
+        nets = {q.net for q in lay.rects if q.layer == "via1" and q.x0 <= c[0] and c[2] <= q.x1 and q.y0 <= c[1]
+                and c[3] <= q.y1}
+        if len(nets) != 1:
+            raise FlowError(f"{gds}: the Via1 cut at {c} nm lies in Via1 tiles of {len(nets)} nets")
+        cuts.setdefault(nets.pop(), []).append(c)
+    magic.add_cuts(raw_lef, folders["lef"] / f"{cell}.lef", cuts, set(circ.ports) - set(route.SUPPLIES))
     return {"magic": time.perf_counter() - t}
 
 

@@ -17,6 +17,7 @@ KIT = "ihp-sg13g2"
 PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "nmos", "pmos", "poly",
                "ndc", "pdc", "pc", "psc", "nsc", "m1", "m2", "via1")
 PSD_GDS = (14, 0)      # the kit's pSD layer, as the template names it
+VIA1_GDS = (19, 0)     # the kit's Via1 layer
 
 
 def um(v: int) -> str:
@@ -101,49 +102,6 @@ def run_magic(script: Path, cwd: Path, outputs: list[Path], magic: str = "magic"
     return log
 
 
-OBSTRUCTION_LAYERS = ("Metal2", "Via1")
-
-
-def obstruct(src: Path, dst: Path, layers: tuple[str, ...] = OBSTRUCTION_LAYERS) -> None:
-    """Copy Magic's LEF to dst with each pin port's shapes on LAYERS moved to the cell's OBS, so that the pins
-    stay on Metal1 and the in-cell Metal2 wiring is an obstruction."""
-    if not src.is_file():
-        raise FlowError(f"{src}: Magic's LEF is missing")
-    out, moved = [], []
-    state, keep = "top", True
-    for number, line in enumerate(src.read_text().splitlines(), 1):
-        words = line.split()
-        word = words[0] if words else ""
-        if state == "port":
-            if word == "LAYER":
-                keep = words[1] not in layers
-            if word in ("LAYER", "RECT", "POLYGON"):
-                (out if keep else moved).append(line)
-                continue
-            if word != "END":
-                raise FlowError(f"{src}:{number}: unexpected line in a pin port: {line.strip()!r}")
-            state, keep = "top", True
-        elif state == "obs":
-            if line.strip() == "END":
-                state = "top"
-        elif word == "PORT":
-            state = "port"
-        elif word == "OBS":
-            state = "obs"
-            out.append(line)
-            out.extend(moved)
-            moved = []
-            continue
-        elif word == "END" and len(words) == 2 and not line.startswith(" ") and moved:
-            # the macro's end and no OBS yet: write one for the moved shapes
-            out += ["  OBS"] + moved + ["  END"]
-            moved = []
-        out.append(line)
-    if state != "top" or moved:
-        raise FlowError(f"{src}: the LEF ends inside a port or an OBS, or moved shapes found no place")
-    dst.write_text("\n".join(out) + "\n")
-
-
 def add_psd_bands(src: Path, dst: Path, cell: str, bands: list[tuple[int, int, int, int]]) -> None:
     """Copy Magic's GDS to dst with the template's pSD bands added (nm rectangles), without a timestamp."""
     import klayout.db as db
@@ -169,3 +127,70 @@ def add_psd_bands(src: Path, dst: Path, cell: str, bands: list[tuple[int, int, i
     opt.write_context_info = False
     opt.gds2_write_timestamps = False
     ly.write(str(dst), opt)
+
+
+def via1_cuts(gds: Path, cell: str) -> list[tuple[int, int, int, int]]:
+    """The Via1 cuts of a cell's GDS, in nm, lowest then leftmost first."""
+    import klayout.db as db
+
+    if not gds.is_file():
+        raise FlowError(f"{gds}: the cell's GDS is missing")
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise FlowError(f"{gds}: no cell {cell}")
+    li = ly.find_layer(*VIA1_GDS)
+    if li is None:
+        return []
+    nm = ly.dbu * 1000
+    boxes = [b for b in (s_.bbox() for s_ in top.shapes(li).each())]
+    return sorted((round(b.left * nm), round(b.bottom * nm), round(b.right * nm), round(b.top * nm))
+                  for b in boxes)
+
+
+def add_cuts(src: Path, dst: Path, cuts: dict[str, list[tuple[int, int, int, int]]], pins: set[str]) -> None:
+    """Copy Magic's LEF to dst with the cell's Via1 cuts added, which Magic leaves out: a pin's own in its
+    port, every other net's in the OBS. CUTS maps a net to its cuts in nm. A block router that knows them
+    keeps its own Via1 apart from them (V1.b) instead of overlapping one (V1.a)."""
+    if not src.is_file():
+        raise FlowError(f"{src}: Magic's LEF is missing")
+
+    def lines(rects):
+        return ["      LAYER Via1 ;"] + [f"        RECT {x0 / 1000:.3f} {y0 / 1000:.3f} {x1 / 1000:.3f} {y1 / 1000:.3f} ;"
+                                         for x0, y0, x1, y1 in rects]
+
+    to_obs = [c for net, cs in sorted(cuts.items()) if net not in pins for c in cs]
+    todo = {net for net in cuts if net in pins and cuts[net]}
+    out, pin, state, obs_done = [], None, "top", False
+    for number, line in enumerate(src.read_text().splitlines(), 1):
+        words = line.split()
+        word = words[0] if words else ""
+        if state == "top" and word == "PIN" and len(words) == 2:
+            pin = words[1]
+        elif state == "top" and word == "PORT":
+            state = "port"
+        elif state == "port" and word == "END":
+            if pin in todo:
+                out += lines(cuts[pin])
+                todo.discard(pin)
+            state = "top"
+        elif state == "port" and word not in ("LAYER", "RECT", "POLYGON"):
+            raise FlowError(f"{src}:{number}: unexpected line in a pin port: {line.strip()!r}")
+        elif state == "top" and word == "OBS":
+            state = "obs"
+        elif state == "obs" and line.strip() == "END":
+            if to_obs:
+                out += lines(to_obs)
+            obs_done, state = True, "top"
+        elif state == "top" and word == "END" and len(words) == 2 and not line.startswith(" ") \
+                and words[1] not in ("LIBRARY",) and not obs_done and to_obs:
+            # the macro's end and no OBS yet: write one for the cuts
+            out += ["  OBS"] + lines(to_obs) + ["  END"]
+            obs_done = True
+        out.append(line)
+    if state != "top" or todo or (to_obs and not obs_done):
+        missing = sorted(todo) + (["OBS"] if to_obs and not obs_done else [])
+        raise FlowError(f"{src}: the LEF ends inside a port or an OBS, or cuts found no place: {missing}")
+    dst.write_text("\n".join(out) + "\n")
+

@@ -11,7 +11,8 @@ from absent_clock.place import Placement, SUPPLIES
 # Poly gates run vertically, and Metal1 carries the contacts, the channel's wires, the pins and the rails.
 # Every spacing, width, enclosure and extension comes from the rule table, and every row value from the
 # template. Where the channel's Metal1 tracks cannot hold the nets without a crossing, a net may run on
-# Metal2 (over its row, or over the channel) and land on Via1s; the LEF then lists that Metal2 as OBS.
+# Metal2 (over its row, or over the channel) and land on Via1s. The LEF lists a pin's own Metal2 in its pin
+# and other nets' Metal2 as OBS, and every pin keeps a place for the block router's Via1 (pin_access).
 
 
 class RouteError(FlowError):
@@ -519,12 +520,59 @@ def route(pl: Placement, circuit, rules: dict, template: dict, areas: set[str] =
     except RouteError:
         found, need, through = assign_tracks(pl, regions, ports, ntracks, metal2=True, m2_apart=m2_apart,
                                              m2_tracks=m2_tracks, m2_gate_tracks=m2_gate_tracks)
-    best = None
+    best, blocked = None, []
     for routing in found:
         lay = _draw(pl, circuit, fr, regions, need, through, routing, track_y, n_base, p_top, row_y)
+        shut = [p for p in ports if p not in SUPPLIES and pin_access(lay, r, p) is None]
+        if shut:
+            blocked.append(shut)
+            continue
         if best is None or (lay.width, lay.extent) < (best.width, best.extent):
             best = lay
+    if best is None:
+        raise RouteError(f"{pl.cell}: in each of {len(found)} routings a pin has no place for a Via1 from "
+                         f"above (first: {', '.join(blocked[0])}): another net's Metal2 covers it")
     return best
+
+
+ACCESS_STEP = 5   # nm: the grid on which pin_access looks for a Via1
+
+
+def pin_access(lay: Layout, r: dict, pin: str) -> tuple[int, int] | None:
+    """A place for the block router's Via1 on a pin, or None.
+
+    The place is the lowest, then leftmost, centre on a 5 nm grid where a Via1 cut with its Metal1
+    enclosure (V1.c on two opposite sides, V1.c1 on the others) lies inside one of the pin's Metal1
+    rectangles, and its Metal2 landing (M2.c and M2.c1 the same way, at least Mn.a wide) keeps Mn.b from
+    every other net's Metal2 and Via1 and stays inside the cell. The pin's own Metal2 may overlap it."""
+    v1 = r["V1_a"]
+    h = half_up(v1)
+    m1 = [q for q in lay.rects if q.layer == "m1" and q.net == pin]
+    if not m1:
+        raise FlowError(f"{lay.cell}: pin {pin} has no Metal1")
+    others = [q for q in lay.rects if q.layer in ("m2", "via1") and q.net != pin]
+    space = r["Mn_b"]
+    # (Metal1 enclosure x, y) and (Metal2 enclosure x, y) of the cut, both ways round
+    ways = [((r["V1_c1"], r["V1_c"]), (r["M2_c1"], r["M2_c"])),
+            ((r["V1_c"], r["V1_c1"]), (r["M2_c"], r["M2_c1"])),
+            ((r["V1_c1"], r["V1_c"]), (r["M2_c"], r["M2_c1"])),
+            ((r["V1_c"], r["V1_c1"]), (r["M2_c1"], r["M2_c"]))]
+    for q in sorted(m1, key=lambda q: (q.y0, q.x0)):
+        for (ex, ey), (mx, my) in ways:
+            hx2 = max(h + mx, half_up(r["Mn_a"]))
+            hy2 = max(h + my, half_up(r["Mn_a"]))
+            y = q.y0 + h + ey
+            while y + h + ey <= q.y1:
+                x = q.x0 + h + ex
+                while x + h + ex <= q.x1:
+                    land = (x - hx2, y - hy2, x + hx2, y + hy2)
+                    inside = land[0] >= 0 and land[2] <= lay.width and land[1] >= 0 and land[3] <= lay.height
+                    if inside and not any(o.x0 < land[2] + space and land[0] - space < o.x1
+                                          and o.y0 < land[3] + space and land[1] - space < o.y1 for o in others):
+                        return x, y
+                    x += ACCESS_STEP
+                y += ACCESS_STEP
+    return None
 
 
 def _draw(pl, circuit, fr, regions, need, through, routing, track_y, n_base, p_top, row_y) -> Layout:

@@ -53,14 +53,20 @@ The review graded all eleven findings serious.
        study's runs and tb/fifo_handshake.v start in reset with the latches powered up at (1, 1) and at
        valid codes, and check every token's identity (doc/circuits.md, section 4;
        tests/test_handshake.py, tests/test_fifo_handshake.py).
-     - open: covered before layout; the extracted FIFO bench does not exist (``brief:bench:reset``)
+     - open until the FIFO stage: covered before layout; the extracted FIFO bench does not exist
+       (``brief:bench:reset``). The routed control chain (blocks/async_top) resets through a kit NOR2 on
+       each acknowledge, and tb/async_top_tb.v checks every stage low after reset on the structural and the
+       routed netlist.
    * - DR4
      - The routed block was built before the cells it needs.
      - serious
      - CI builds every cell (central first), then characterisation, then the block, then runs signoff.
      - CI: ``make test`` runs the unit tests, the tables against a fresh reading of the kit, the central
-       cell, the other cells and ``signoff run``.
-     - covered for the parts built so far (no characterisation or routed block yet)
+       cell, the other cell, their characterisation, Verilog and datasheets, then async_top through ORFS
+       (``make block``, which needs every row cell's LEF, GDS and Liberty) and its testbench, then ``signoff
+       run``, whose ``routed`` check passes on that block. Each target prints its wall time. The run:
+       ``bash .ci/run`` on a clean clone.
+     - covered (the handshake replay of architecture section 9 is not built: ``brief:bench:replay``)
    * - DR5
      - views/cdl was written in place, so ``[[rebuilt]]`` compared it with itself.
      - serious

@@ -9,13 +9,15 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from absent_clock import circuit, place, route, rules, template
+from absent_clock.errors import FlowError
+from absent_clock import build, circuit, place, route, rules, template
 
 REPO = Path(__file__).resolve().parents[1]
 RULES = REPO / "tech" / "sg13g2_rules.json"
 TABLE = rules.load(RULES)
 AREAS = rules.areas(RULES)
-TEMPLATE = template.load(REPO / "tech" / "template.toml")
+TEMPLATE_PATH = REPO / "tech" / "template.toml"
+TEMPLATE = template.load(TEMPLATE_PATH)
 CELLS = ("async_c2_1", "async_c2_2")
 
 # Magic's contact types carry Metal1 over the cut, and pc is poly under it; nmos and pmos are gate poly.
@@ -51,17 +53,19 @@ def table_with(tmp_path, key, value):
 
 
 @pytest.fixture(scope="module")
-def placed():
-    out = {}
-    for cell in CELLS:
-        c = circuit.read(REPO / "cells" / f"{cell}.sp")
-        out[cell] = (c, place.place(c, TABLE))
-    return out
+def synthesised():
+    # each cell's placement as the synthesiser keeps it: the first that the router takes
+    return {cell: build.synthesise(cell, REPO, RULES, TEMPLATE_PATH)[:3] for cell in CELLS}
 
 
 @pytest.fixture(scope="module")
-def routed(placed):
-    return {cell: route.route(pl, c, TABLE, TEMPLATE, AREAS) for cell, (c, pl) in placed.items()}
+def placed(synthesised):
+    return {cell: (c, pl) for cell, (c, pl, _lay) in synthesised.items()}
+
+
+@pytest.fixture(scope="module")
+def routed(synthesised):
+    return {cell: lay for cell, (_c, _pl, lay) in synthesised.items()}
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -109,9 +113,7 @@ def test_a_channel_no_method_can_hold_refuses_with_the_reason(tmp_path, placed):
 
 
 def case(name):
-    c = circuit.read(REPO / "tests" / "cases" / "route" / f"{name}.sp")
-    pl = place.place(c, TABLE)
-    return c, pl, route.route(pl, c, TABLE, TEMPLATE, AREAS)
+    return build.synthesise(name, REPO, RULES, TEMPLATE_PATH, cells=REPO / "tests" / "cases" / "route")[:3]
 
 
 def test_the_doubled_stack_routes_with_metal2_where_metal1_alone_cannot():
@@ -162,3 +164,62 @@ def test_a_contact_beside_a_narrower_finger_lands_on_widened_activ(name, finger)
         narrow = [a for a in activ(lay, row) if a[3] - a[1] == finger]
         assert {min(abs(a[0] - gate.x1), abs(a[2] - gate.x0)) for a in narrow} == {0}
         assert {a[2] - a[0] for a in narrow} == {nm("Gat_d")}
+
+
+# --- A place for the block router's Via1 on every pin ---------------------------------------------------
+
+def test_a_routing_whose_metal2_covers_a_pin_is_refused_with_the_reason():
+    # the doubled stack's first placement: every routing runs X's Metal2 over B's only pad
+    c = circuit.read(REPO / "tests" / "cases" / "route" / "c2_doubled_stack.sp")
+    pl = place.place(c, TABLE)
+    with pytest.raises(route.RouteError, match=r"^c2_doubled_stack: in each of \d+ routings a pin has no place "
+                                               r"for a Via1 from above \(first: B\): another net's Metal2 covers it$"):
+        route.route(pl, c, TABLE, TEMPLATE, AREAS)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_pin_of_a_library_cell_has_a_place_for_a_via1(routed, cell):
+    lay = routed[cell]
+    for pin in ("A", "B", "Q"):
+        assert route.pin_access(lay, route.Frame.build(TABLE, TEMPLATE, AREAS).r, pin) is not None, pin
+
+
+def pad_cell(*rects):
+    """A 3 um square cell holding only the given rectangles: (layer, x0, y0, x1, y1, net)."""
+    return route.Layout("pads", 3000, 3000, [route.Rect(*q) for q in rects], [], ["A"], {}, None)
+
+
+PAD = ("m1", 1000, 1000, 1300, 1300, "A")
+NM = route.Frame.build(TABLE, TEMPLATE, AREAS).r     # the rule table in nm, as the router reads it
+
+
+@pytest.mark.parametrize("x0,found", [(1415, (1105, 1145)), (1410, None)], ids=["at Mn.b", "5 nm nearer"])
+def test_another_nets_metal2_beside_the_pad_at_the_spacing_and_just_inside_it(x0, found):
+    # hand count: the cut's centre keeps 95 + V1.c = 105 nm from the pad's left edge, and the Metal2 landing
+    # reaches 95 + M2.c = 100 nm right of it, to 1205; with Mn.b = 210 the other Metal2 may start at 1415.
+    # The Metal1 endcap V1.c1 = 50 nm then runs up and down: the centre's least y is 1000 + 95 + 50.
+    lay = pad_cell(PAD, ("m2", x0, 0, x0 + 200, 3000, "X"))
+    assert route.pin_access(lay, NM, "A") == found
+
+
+def test_the_pins_own_metal2_over_its_pad_leaves_the_place_open():
+    lay = pad_cell(PAD, ("m2", 900, 1050, 2000, 1250, "A"))
+    assert route.pin_access(lay, NM, "A") == (1145, 1105)
+
+
+@pytest.mark.parametrize("blocked,found", [("lower", (1145, 2105)), ("upper", (1145, 1105))])
+def test_of_two_pads_the_open_one_is_found_either_way_round(blocked, found):
+    upper = ("m1", 1000, 2000, 1300, 2300, "A")
+    y = 1000 if blocked == "lower" else 2000
+    lay = pad_cell(PAD, upper, ("m2", 900, y, 1400, y + 300, "X"))
+    assert route.pin_access(lay, NM, "A") == found
+
+
+def test_a_landing_off_the_cell_is_no_place():
+    lay = pad_cell(("m1", 0, 1000, 200, 1300, "A"))
+    assert route.pin_access(lay, NM, "A") is None
+
+
+def test_a_pin_without_metal1_fails():
+    with pytest.raises(FlowError, match=r"^pads: pin A has no Metal1$"):
+        route.pin_access(pad_cell(("m2", 0, 0, 500, 500, "A")), NM, "A")

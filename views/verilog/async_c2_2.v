@@ -27,13 +27,13 @@ module async_c2_2 (A, B, Q);
 
   specify
     // cell_rise of A->Q when B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (B) (A => Q) = (0.0968384, 0.0968384);
+    if (B) (A => Q) = (0.0970452, 0.0970452);
     // cell_fall of B->Q when !A, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!A) (B => Q) = (0.116551, 0.116551);
+    if (!A) (B => Q) = (0.116027, 0.116027);
     // cell_rise of B->Q when A, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (A) (B => Q) = (0.101438, 0.101438);
+    if (A) (B => Q) = (0.101104, 0.101104);
     // cell_fall of A->Q when !B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!B) (A => Q) = (0.112615, 0.112615);
+    if (!B) (A => Q) = (0.111619, 0.111619);
   endspecify
 endmodule
 `endcelldefine

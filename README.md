@@ -24,14 +24,17 @@ checks them and installs the rest).
 
     make          # build the cells and their views, then `signoff run signoff/absent_clock.toml`
     make test     # unit tests, the rule and template tables against a fresh reading of the kit, the cells,
-                  # the views, `signoff run` whole, the synthesiser's test circuits through the drawn checks,
-                  # then the open items (signoff/pending) and, last, the library's verdict
+                  # the views, the routed block and its testbench, `signoff run` whole, the synthesiser's
+                  # test circuits through the drawn checks, then the open items (signoff/pending) and, last,
+                  # the library's verdict
 
 `make bench-synth` prints, for every cell and test circuit, each placement tried with its CP-SAT status and
 bound, and the seconds for place, route and Magic, on two cores. `make bench-char` prints the
 characterisation's transients, the cost of one and the total on two workers, with the projection for the ten
-cells of ring 1. `make datasheets` writes build/doc/cells/CELL.md and a picture of the layout; signoff's
-`rebuilt` holds doc/cells/CELL.md to it.
+cells of ring 1. `make bench-block` runs the routed block through ORFS on two cores and prints its wall
+time, peak memory, cells, utilisation and wire length. `make datasheets` writes build/doc/cells/CELL.md and a
+picture of the layout; signoff's `rebuilt` holds doc/cells/CELL.md to it. Each make target prints its wall
+time.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in signoff/pending with its reason; `make test` and CI accept it and fail on
@@ -45,6 +48,8 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (KLayout DRC deck, Magic tech and `.magicrc`, stdcell GDS,
   LEF and CDL, ngspice models). The Makefile sets `PDK=ihp-sg13g2` for the kit's `.spiceinit`.
 - Magic 8.3, netgen, ngspice 45 (with the kit's OSDI models), KLayout, Icarus Verilog (iverilog, vvp).
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME` (default /opt/orfs/flow), and the
+  OpenROAD and Yosys that it runs.
 - Python 3.11 with networkx 3.6.1, ortools 9.15.6755, klayout 0.30.12 and, for the tests, pytest 9.2.0
   (pyproject.toml pins them; each is served by PyPI as named, so no substitute is used).
 - GNU make.
@@ -53,15 +58,14 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 
 | cell | function | size (um) | area (um2) | datasheet | state |
 |---|---|---|---|---|---|
-| async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.84 x 3.78 | 14.515 | doc/cells/async_c2_1.md | every check but routed passes |
-| async_c2_2 | the same at 2x: every device but the keeper doubled | 5.28 x 3.78 | 19.958 | doc/cells/async_c2_2.md | every check but routed passes |
+| async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.84 x 3.78 | 14.515 | doc/cells/async_c2_1.md | every check passes |
+| async_c2_2 | the same at 2x: every device but the keeper doubled | 5.28 x 3.78 | 19.958 | doc/cells/async_c2_2.md | every check passes |
 
 Each cell has a CDL netlist (views/cdl), a LEF (views/lef), a Liberty file for each corner, typ_1p20V_25C and
 slow_1p08V_125C (views/lib, written by `make char` from ngspice runs on the netlist that `signoff extract`
 draws) and a Verilog model with its delays from the typical Liberty (views/verilog). "Every check" is drc,
-lvs, pex, lef, original, abutment, logic, liberty, arcs, rebuilt and the keeper-fight rows of spec. The
-routed check waits for a routed block (signoff/pending). Areas: `signoff run signoff/absent_clock.toml` (figures
-`async_c2_1.area_um2`, `async_c2_2.area_um2`).
+lvs, pex, lef, original, abutment, routed, logic, liberty, arcs, rebuilt and the keeper-fight rows of spec.
+Areas: `signoff run signoff/absent_clock.toml` (figures `async_c2_1.area_um2`, `async_c2_2.area_um2`).
 
 For comparison, a C-element of three kit cells (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, with
 Q = NAND(NAND(A, B), O21AI(A, B, Q)), in benches/kit) takes 23.59 um2 by the kit's LEF. The same
@@ -72,10 +76,48 @@ datasheets show them.
 | | area (um2) | delay, Q rising / falling, worst arc (ps) | energy per Q edge, rising / falling (fJ) | leakage (pW) |
 |---|---|---|---|---|
 | async_c2_1 | 14.52 | 121.2 / 146.6 | 8.50 / 14.22 | 208.3 |
-| async_c2_2 | 19.96 | 101.4 / 116.6 | 11.18 / 22.02 | 327.3 |
+| async_c2_2 | 19.96 | 101.1 / 116.0 | 11.24 / 21.58 | 327.3 |
 | kitgate_c2 | 23.59 | 120.9 / 202.8 | 9.44 / 21.82 | 295.4 |
 
 Sizes and the keeper study: doc/circuits.md, section 1.
+
+## The routed block
+
+blocks/async_top is the block that signoff's `routed` check places, routes and checks: the control of
+Sutherland's two-phase micropipeline (*Asynchronous Processors*, section 3.5), eight stages of Muller
+C-elements. Stages 1 and 8 drive a port and are async_c2_2; stages 2 to 7 are async_c2_1. Each stage's
+acknowledge runs through a kit sg13g2_nor2_1, which inverts it and, with `rst` high, resets the chain to all
+stages low.
+
+| port | direction | meaning |
+|---|---|---|
+| rst | input | high: every stage falls to 0; rin and aout must be low |
+| rin | input | request from the sender, one transition per token |
+| ain | output | acknowledge to the sender (stage 1) |
+| rout | output | request to the receiver (stage 8) |
+| aout | input | acknowledge from the receiver |
+
+`make block` runs it through OpenROAD-flow-scripts (platform ihp-sg13g2) with the cells' LEF, GDS and
+Liberty from build/, the kit's fill cells without decap, and OR_SEED 17. The output is under
+build/blocks/async_top. `make block-tb` then runs tb/async_top_tb.v on the structural and on the routed
+netlist: a reset, a fixed-seed sender, and a slow and a fast receiver, with every token checked to arrive
+once and in order. The Verilog models carry the cells' specify delays from the typical Liberty. The kit's
+models carry zero delays, and no SDF of the routed wires is read.
+
+`make bench-block` (ORFS pinned to cores 0 and 1, NUM_CORES 2) on this machine:
+
+| figure | value |
+|---|---|
+| ORFS wall time | 47 s |
+| peak memory | 575 MiB (detailed routing) |
+| cells | 21: 6 async_c2_1, 2 async_c2_2, 8 sg13g2_nor2_1, 5 sg13g2_buf_1 (port buffers from ORFS) |
+| cell area | 221.4 um2 |
+| die, core | 100 x 100 um, 60 x 60 um (3374.8 um2 of rows) |
+| utilisation | 6.6% |
+| wire length | 334 um |
+
+The die is set by the platform's power grid, which does not fit a 40 um core. The slow receiver fills all
+eight stages (tb/async_top_tb.v reports the capacity), as two-phase signalling allows.
 
 ## Adding a cell
 
@@ -103,13 +145,17 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   fold it.
 - The channel between the rows holds two Metal1 tracks at the kit's height. Where they cannot hold a cell's
   nets without a crossing, a net whose contacts all lie in one row runs on Metal2 along that row, and a
-  channel net may run on Metal2 over the others' strips. Metal2 is an obstruction in the LEF; the pins stay
-  on Metal1. A cell that neither way can wire is refused with the reason, and the placer is asked for
-  another column order, up to 20.
+  channel net may run on Metal2 over the others' strips. In the LEF a pin holds its own Metal2 and Via1, and
+  other nets' Metal2 and Via1 are OBS. A cell that neither way can wire is refused with the reason, and the
+  placer is asked for another column order, up to 20.
+- Every pin keeps a place for the block router's Via1: a cut with the kit's Metal1 enclosure inside the
+  pin's Metal1, whose Metal2 landing keeps Mn.b from other nets' Metal2. A routing that leaves a pin without
+  one is passed over. Where every routing of a placement does, the placement is refused and the next asked
+  for.
 - A contact beside a finger narrower than a contact's landing (Cnt_a + 2 Cnt_c, 0.30 um) lands on Activ
   widened around it.
-- Placement is one CP-SAT worker with a conflict limit. Cells of about ten devices take up to 20 s to place
-  (`make bench-synth`); larger cells were not measured.
+- Placement is one CP-SAT worker with a conflict limit. A placement of a cell of about ten devices takes up
+  to 20 s (`make bench-synth`), and a cell that needs two takes up to 41 s. Larger cells were not measured.
 
 ## Targets
 
@@ -128,8 +174,11 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   each, 112 s for both C-elements at both corners. Ten cells like these project to 8.9 min. Ring 1's latches
   and N-blocks have more arcs than a C-element, and the projection holds only until they are measured.
 - The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine:
-  async_c2_1 0.5 s, async_c2_2 16.4 s, and the test circuits case_c2_stack2 16.2 s, case_c2_narrow_keeper
-  0.4 s, case_c2_reset 0.7 s and case_th23_hyst 19.1 s (two placements).
+  async_c2_1 0.5 s, async_c2_2 40.7 s (two placements), and the test circuits case_c2_stack2 36.1 s (two),
+  case_c2_narrow_keeper 0.6 s, case_c2_reset 1.2 s and case_th23_hyst 23.3 s (two). async_c2_2 and
+  case_c2_stack2 miss it.
+- The routed block through ORFS within 6 minutes on 2 cores (architecture section 9): 47 s
+  (`make bench-block`).
 
 ## Listed misses
 
@@ -142,5 +191,10 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   delay of the precharge node's keeper inverter from both sides (doc/circuits.md section 4).
 - The kit-gate comparison runs on the kit's schematic netlist, which has no wiring between its three cells,
   while ours is extracted: the comparison favours the kit's figures by that wiring.
-- Everything else on signoff/pending: the routed block (step 1c), and a `brief:` row for each cell, block,
-  bench and fault of the plan not built yet.
+- The synthesiser's 30 s a cell: async_c2_2 takes 40.7 s and case_c2_stack2 36.1 s on two cores. The
+  first placement of each leaves pin B under another net's Metal2 in every routing, and a second placement
+  costs as much as the first.
+- The block's testbench runs the routed netlist with the cells' Liberty delays and the kit's zero-delay
+  models. No SDF of the routed wires is read, and the handshake replay against ngspice is not built.
+- Everything else on signoff/pending: a `brief:` row for each cell, block, bench and fault of the plan not
+  built yet.

@@ -52,7 +52,10 @@ async_c2_2, which kept async_c2_1's stack and doubled only its inverter, as the 
 and2_1's output stage. That cell was slower than async_c2_1 at one load, because the unchanged series PMOS
 pair had to charge twice the inverter's gate. It was drawn while the synthesiser could not route the
 doubled stack. The router now wires p1 and n1 on Metal2 along their rows, and X and A on Metal2 in the
-channel (build/synth.jsonl, `tracks`), and the cell passes every drawn check. Its area is 19.958 um2
+channel (build/synth.jsonl, `tracks`), and the cell passes every drawn check. The synthesiser refuses its
+first placement, whose every routing runs X's Metal2 over pin B's only pad and leaves the block router no
+place for a Via1 there. The second keeps B on Metal1 and routes in the block (`make cells`, `make block`).
+Its area is 19.958 um2
 (5.28 x 3.78 um) against 16.33 um2 for the inverter-only 2x and 14.515 um2 for async_c2_1
 (`signoff run signoff/absent_clock.toml`, figures `async_c2_2.area_um2`, `async_c2_1.area_um2`).
 
@@ -142,7 +145,7 @@ fixed seeds) at typ_1p20V_25C.
 | cell | worst fight at sf, fs (corner) | range | worst fight in 30 samples at typ | range | least hold |
 |---|---|---|---|---|---|
 | async_c2_1 | 0.646 (fs 25 C) | 0.478 to 0.646 | 0.612 | 0.590 to 0.612 | 0.9988 (fs 125 C) |
-| async_c2_2 | 0.567 (fs 25 C) | 0.450 to 0.567 | 0.536 | 0.516 to 0.536 | 0.9980 (fs 125 C) |
+| async_c2_2 | 0.567 (fs 25 C) | 0.450 to 0.567 | 0.537 | 0.518 to 0.537 | 0.9978 (fs 125 C) |
 
 Extraction moved the worst fight by less than 0.002 (0.646 and 0.567 against 0.646 and 0.565 before layout):
 the cells' wiring is short. Mismatch at typ spreads the worst fight over about 0.02, and no sample comes
