@@ -102,17 +102,25 @@ def run_magic(script: Path, cwd: Path, outputs: list[Path], magic: str = "magic"
     return log
 
 
+def read_cell(gds: Path, cell: str, what: str):
+    """A GDS file's layout and its cell CELL."""
+    import klayout.db as db
+
+    if not gds.is_file():
+        raise FlowError(f"{gds}: {what} is missing")
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise FlowError(f"{gds}: no cell {cell}")
+    return ly, top
+
+
 def add_psd_bands(src: Path, dst: Path, cell: str, bands: list[tuple[int, int, int, int]]) -> None:
     """Copy Magic's GDS to dst with the template's pSD bands added (nm rectangles), without a timestamp."""
     import klayout.db as db
 
-    if not src.is_file():
-        raise FlowError(f"{src}: Magic's GDS is missing")
-    ly = db.Layout()
-    ly.read(str(src))
-    top = ly.cell(cell)
-    if top is None:
-        raise FlowError(f"{src}: no cell {cell}")
+    ly, top = read_cell(src, cell, "Magic's GDS")
     dbu = ly.dbu
     li = ly.layer(*PSD_GDS)
     reg = db.Region(top.shapes(li))
@@ -131,15 +139,7 @@ def add_psd_bands(src: Path, dst: Path, cell: str, bands: list[tuple[int, int, i
 
 def via1_cuts(gds: Path, cell: str) -> list[tuple[int, int, int, int]]:
     """The Via1 cuts of a cell's GDS, in nm, lowest then leftmost first."""
-    import klayout.db as db
-
-    if not gds.is_file():
-        raise FlowError(f"{gds}: the cell's GDS is missing")
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        raise FlowError(f"{gds}: no cell {cell}")
+    ly, top = read_cell(gds, cell, "the cell's GDS")
     li = ly.find_layer(*VIA1_GDS)
     if li is None:
         return []

@@ -5,6 +5,7 @@ set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
 bench=$here/async_top_tb.v
+. "$here/common.sh"
 
 if [ $# -lt 2 ]; then
     echo "usage: run_async_top.sh BUILD_DIR [NETLIST] -- +PLUSARG..." >&2
@@ -24,12 +25,7 @@ fi
 shift
 
 # Check the tools and the sources
-for tool in iverilog vvp; do
-    if ! command -v "$tool" >/dev/null 2>&1; then
-        echo "run_async_top.sh: $tool not found on PATH" >&2
-        exit 2
-    fi
-done
+need_tools run_async_top.sh iverilog vvp
 if [ -z "${PDK_ROOT:-}" ]; then
     echo "run_async_top.sh: PDK_ROOT is not set" >&2
     exit 2
@@ -76,17 +72,4 @@ if [ ! -f "$vvp_file" ]; then
 fi
 
 # Run the testbench
-echo "run_async_top.sh: vvp $*" >&2
-status=0
-out=$(vvp -n "$vvp_file" "$@" 2>&1) || status=$?
-if [ "$status" -ne 0 ]; then
-    printf '%s\n' "$out" >&2
-    echo "run_async_top.sh: vvp exit $status" >&2
-    exit 1
-fi
-if ! printf '%s\n' "$out" | grep -q '^SUMMARY .* pass=1$'; then
-    printf '%s\n' "$out" >&2
-    echo "run_async_top.sh: no passing SUMMARY line" >&2
-    exit 1
-fi
-printf '%s\n' "$out"
+run_vvp run_async_top.sh "$vvp_file" '^SUMMARY .* pass=1$' "$@"

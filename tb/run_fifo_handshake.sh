@@ -3,6 +3,7 @@
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
+. "$here/common.sh"
 model=$here/fifo_handshake.v
 
 if [ $# -lt 2 ] || [ "$2" != "--" ]; then
@@ -13,12 +14,7 @@ build=$1
 shift 2
 
 # Check the tools
-for tool in iverilog vvp; do
-    if ! command -v "$tool" >/dev/null 2>&1; then
-        echo "run_fifo_handshake.sh: $tool not found on PATH" >&2
-        exit 2
-    fi
-done
+need_tools run_fifo_handshake.sh iverilog vvp
 
 # Compile once per model text
 # Compile to a private name and move it in place, because test runs share BUILD_DIR in parallel.
@@ -33,17 +29,4 @@ if ! cmp -s "$model" "$build/fifo_handshake.v" || [ ! -f "$vvp_file" ]; then
 fi
 
 # Run the model
-echo "run_fifo_handshake.sh: vvp $*" >&2
-status=0
-out=$(vvp -n "$vvp_file" "$@" 2>&1) || status=$?
-if [ "$status" -ne 0 ]; then
-    printf '%s\n' "$out" >&2
-    echo "run_fifo_handshake.sh: vvp exit $status" >&2
-    exit 1
-fi
-if ! printf '%s\n' "$out" | grep -q '^SUMMARY '; then
-    printf '%s\n' "$out" >&2
-    echo "run_fifo_handshake.sh: no SUMMARY line" >&2
-    exit 1
-fi
-printf '%s\n' "$out"
+run_vvp run_fifo_handshake.sh "$vvp_file" '^SUMMARY ' "$@"

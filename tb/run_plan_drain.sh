@@ -13,18 +13,14 @@
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
+. "$here/common.sh"
 build=build/plan_drain
 if [ $# -gt 0 ] && [ "$1" != "--" ]; then
     build=$1
     shift
 fi
 
-for tool in iverilog vvp; do
-    if ! command -v "$tool" >/dev/null 2>&1; then
-        echo "run_plan_drain.sh: $tool not found on PATH" >&2
-        exit 2
-    fi
-done
+need_tools run_plan_drain.sh iverilog vvp
 
 mkdir -p "$build"
 iverilog -g2012 -o "$build/plan_drain.vvp" "$here/plan_drain.v"

@@ -172,6 +172,7 @@ def test_g_without_consumer_term_is_caught(tmp_path):
     (tmp_path / "tb" / "fifo_handshake.v").write_text(
         "// Deliberate test bug: G ignores CTRL_{i+1} AND DONE_{i+1}\n" + body)
     shutil.copy(RUNNER, tmp_path / "tb" / RUNNER.name)
+    shutil.copy(RUNNER.parent / "common.sh", tmp_path / "tb" / "common.sh")
 
     seeds = range(1, 6)
     caught = failures(seeds, "+n=24", "+stall=1", runner=tmp_path / "tb" / RUNNER.name, build=tmp_path / "build")

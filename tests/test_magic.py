@@ -74,3 +74,89 @@ def test_an_output_older_than_the_script_fails(tmp_path):
     fails(script, tmp_path, out, r"probe\.tcl: .*out\.txt is older than the script")
 
 
+
+
+# --- Via1 cuts in the LEF ------------------------------------------------------------------------------
+
+LEF = """MACRO c
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.100 0.100 0.400 0.400 ;
+      LAYER Metal2 ;
+        RECT 0.100 0.100 2.000 0.300 ;
+    END
+  END A
+"""
+CUTS = {"A": [(155, 105, 345, 295)], "X": [(1005, 1005, 1195, 1195), (2005, 1005, 2195, 1195)]}
+VIA1_A = "      LAYER Via1 ;\n        RECT 0.155 0.105 0.345 0.295 ;\n"
+VIA1_X = "      LAYER Via1 ;\n        RECT 1.005 1.005 1.195 1.195 ;\n        RECT 2.005 1.005 2.195 1.195 ;\n"
+
+
+def test_a_pins_cuts_go_in_its_port_and_other_nets_cuts_in_the_obs(tmp_path):
+    src, dst = tmp_path / "a.lef", tmp_path / "b.lef"
+    src.write_text(LEF + "  OBS\n      LAYER Metal1 ;\n        RECT 1 1 2 2 ;\n  END\nEND c\nEND LIBRARY\n")
+    magic.add_cuts(src, dst, CUTS, {"A"})
+    pin, obs = dst.read_text().split("  OBS")
+    assert pin.endswith("RECT 0.100 0.100 2.000 0.300 ;\n" + VIA1_A + "    END\n  END A\n")
+    assert obs == "\n      LAYER Metal1 ;\n        RECT 1 1 2 2 ;\n" + VIA1_X + "  END\nEND c\nEND LIBRARY\n"
+
+
+def test_an_obs_is_written_for_the_cuts_where_magic_wrote_none(tmp_path):
+    src, dst = tmp_path / "a.lef", tmp_path / "b.lef"
+    src.write_text(LEF + "END c\nEND LIBRARY\n")
+    magic.add_cuts(src, dst, CUTS, {"A"})
+    assert dst.read_text().endswith("  END A\n  OBS\n" + VIA1_X + "  END\nEND c\nEND LIBRARY\n")
+
+
+def test_a_cell_without_cuts_keeps_magics_lef(tmp_path):
+    src, dst = tmp_path / "a.lef", tmp_path / "b.lef"
+    src.write_text(LEF + "END c\nEND LIBRARY\n")
+    magic.add_cuts(src, dst, {}, {"A"})
+    assert dst.read_text() == src.read_text()
+
+
+@pytest.mark.parametrize("text,pattern", [
+    (LEF.split("    END")[0], r"ends inside a port"),
+    (LEF.replace("RECT 0.100 0.100 2.000", "WIDTH 0.2 ;\n        RECT 0.100 0.100 2.000"), r"unexpected line in a pin port"),
+    (LEF.replace("PIN A", "PIN B").replace("END A", "END B") + "END c\nEND LIBRARY\n", r"cuts found no place: \['A'\]"),
+], ids=["cut short", "garbled port", "pin missing"])
+def test_a_lef_the_cuts_cannot_go_into_fails(tmp_path, text, pattern):
+    src = tmp_path / "a.lef"
+    src.write_text(text)
+    with pytest.raises(FlowError, match=pattern):
+        magic.add_cuts(src, tmp_path / "b.lef", CUTS, {"A"})
+
+
+def test_add_cuts_needs_magics_lef(tmp_path):
+    with pytest.raises(FlowError, match=r"Magic's LEF is missing$"):
+        magic.add_cuts(tmp_path / "none.lef", tmp_path / "b.lef", CUTS, {"A"})
+
+
+def gds_with_cuts(path, boxes_nm):
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("c")
+    li = ly.layer(*magic.VIA1_GDS)
+    for box in boxes_nm:
+        top.shapes(li).insert(db.Box(*box))
+    ly.write(str(path))
+
+
+def test_via1_cuts_reads_the_cuts_lowest_then_leftmost(tmp_path):
+    gds = tmp_path / "c.gds"
+    gds_with_cuts(gds, [(2005, 1005, 2195, 1195), (155, 105, 345, 295), (1005, 1005, 1195, 1195)])
+    assert magic.via1_cuts(gds, "c") == [(155, 105, 345, 295), (1005, 1005, 1195, 1195), (2005, 1005, 2195, 1195)]
+
+
+def test_via1_cuts_fails_on_a_missing_gds_or_cell(tmp_path):
+    with pytest.raises(FlowError, match=r"the cell's GDS is missing$"):
+        magic.via1_cuts(tmp_path / "none.gds", "c")
+    gds = tmp_path / "c.gds"
+    gds_with_cuts(gds, [])
+    with pytest.raises(FlowError, match=r"no cell d$"):
+        magic.via1_cuts(gds, "d")
+
