@@ -5,7 +5,8 @@
 #                   cases through the drawn checks; prints signoff/pending and the main run's verdict last
 #   make datasheets build/doc/cells/CELL.md and a picture of its layout, from the committed views; signoff
 #                   compares each with doc/cells/CELL.md
-#   make bench-synth  seconds per cell for place, route and Magic, and the CP-SAT status and bound
+#   make bench-synth  seconds per cell for place, route and Magic, and the CP-SAT status and bound (the
+#                   placer, not the stored placements)
 #   make bench-char   characterisation transients, their cost and the projection for ring 1 on 2 cores
 #   make block      async_top through OpenROAD-flow-scripts (blocks/async_top), then its testbench on the
 #                   structural and the routed netlist
@@ -29,8 +30,12 @@ TOOK = @echo "== make $@ took $$(( $$(date +%s) - $$(cat build/.start-$@) )) s"
 CENTRAL := async_c2_1
 CELLS := $(CENTRAL) async_c2_2
 
-# The synthesiser's test circuits, signed off apart from the library.
+# The synthesiser's test circuits, signed off apart from the library. CASES_MISSED are those it cannot build
+# yet, each a listed miss in signoff/pending: `make cases` tries each for MISSED_TRIES placements and prints
+# the refusal, and fails once one builds, so that it moves to CASES.
 CASES := case_c2_stack2 case_c2_narrow_keeper case_c2_reset case_th23_hyst
+CASES_MISSED := case_dcvsl_or2 case_dcvsl_and2 case_dcvsl_xor2 case_dcvsl_fa
+MISSED_TRIES := 1
 CASES_DIR := tests/cases/synth
 CASES_CONFIG := signoff/cases.toml
 
@@ -148,6 +153,13 @@ cases:
 	$(START)
 	$(PYTHON) -m absent_clock.build $(CASES) --circuits $(CASES_DIR) --build build/cases --report build/cases/synth.jsonl
 	for cell in $(CASES); do $(PYTHON) -m absent_clock.views.cdl $$cell --cells $(CASES_DIR) --out build/cases/cdl || exit 1; done
+	for cell in $(CASES_MISSED); do \
+	  if $(PYTHON) -m absent_clock.build $$cell --circuits $(CASES_DIR) --build build/cases --tries $(MISSED_TRIES) \
+	      > build/cases/missed-$$cell.txt 2>&1; then \
+	    echo "make: cases: $$cell builds now: move it to CASES and take its rows off signoff/pending" >&2; exit 1; \
+	  fi; \
+	  echo "listed miss: $$(grep -m 1 refused build/cases/missed-$$cell.txt | cut -c1-600)"; \
+	done
 	$(TOOK)
 
 # Run the drawn checks only: PARTIAL is the verdict that --only gives.
@@ -167,10 +179,14 @@ pending:
 # Printed, not a timed test. The target is under 30 s a cell on 2 cores: the run is pinned to two cores.
 bench-synth:
 	@echo "bench-synth: $$(nproc) cores here, run on cores 0 and 1; target under 30 s a cell"
-	taskset -c 0,1 $(PYTHON) -m absent_clock.build $(CELLS) --report build/bench-synth.jsonl
+	taskset -c 0,1 $(PYTHON) -m absent_clock.build $(CELLS) --fresh --build build/bench-synth --report build/bench-synth.jsonl
 	failed=""; for cell in $(CASES); do \
 	  taskset -c 0,1 $(PYTHON) -m absent_clock.build $$cell --circuits $(CASES_DIR) --build build/cases \
 	    --report build/cases/bench-synth/$$cell.jsonl || failed="$$failed $$cell"; \
+	done; \
+	for cell in $(CASES_MISSED); do \
+	  taskset -c 0,1 $(PYTHON) -m absent_clock.build $$cell --circuits $(CASES_DIR) --build build/cases \
+	    --tries 3 --report build/cases/bench-synth/$$cell.jsonl || echo "bench-synth: $$cell: a listed miss"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make: bench-synth: refused:$$failed" >&2; exit 1; fi
 

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from absent_clock import circuit as circuit_mod
-from absent_clock import magic, place, route, rules as rules_mod, template as template_mod
+from absent_clock import junction, magic, place, route, rules as rules_mod, stored, template as template_mod
 from absent_clock.errors import FlowError
 
 # A placement that the router refuses is excluded by its column order and the placer asked for the next,
@@ -35,9 +35,13 @@ def directions(path: Path, cell: str, ports: list[str]) -> dict[str, tuple[str, 
     return out
 
 
-def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cells: Path | None = None):
+def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cells: Path | None = None,
+               placement: str = "load", tries: int = MAX_TRIES):
     """Place and route one cell of the folder CELLS (default ROOT/cells); returns (circuit, placement,
-    layout, tries, seconds per step)."""
+    layout, tries, seconds per step). PLACEMENT is "load" (the stored placement CELL.place where there is
+    one), "fresh" (the placer) or "store" (the placer, then CELL.place written)."""
+    if placement not in ("load", "fresh", "store"):
+        raise FlowError(f"placement {placement!r}: one of load, fresh, store")
     t0 = time.perf_counter()
     cells = root / "cells" if cells is None else cells
     circ = circuit_mod.read(cells / f"{cell}.sp")
@@ -46,16 +50,36 @@ def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cel
     table = rules_mod.load(rules_path)
     areas = rules_mod.areas(rules_path)
     tmpl = template_mod.load(template_path)
+    limits = route.Frame.build(table, tmpl, areas).finger_limits
     t_read = time.perf_counter() - t0
+
+    # a stored placement is routed as it is, or the build stops
+    store = stored.path_of(cells, cell)
+    if placement == "load" and store.is_file():
+        a = time.perf_counter()
+        pl = stored.read(store, circ, limits)
+        b = time.perf_counter()
+        try:
+            lay = route.route(pl, circ, table, tmpl, areas)
+        except route.RouteError as error:
+            raise FlowError(f"{store}: the router refuses the stored placement: {error}") from None
+        print(f"{cell}: placement stored in {store}: routed, tracks {lay.tracks}", flush=True)
+        return circ, pl, lay, 0, {"read": t_read, "place": b - a, "route": time.perf_counter() - b}
+
     refused = []
     t_place = t_route = 0.0
-    for tries in range(1, MAX_TRIES + 1):
+    for attempt_no in range(1, tries + 1):
         a = time.perf_counter()
-        pl = place.place(circ, table, exclude=[p.columns for p in refused])
+        pl = place.place(circ, table, exclude=[p.columns for p in refused], limits=limits)
         b = time.perf_counter()
         t_place += b - a
-        attempt = (f"{cell}: placement {tries}: CP-SAT {pl.status}, objective {pl.objective}, bound {pl.bound}, "
-                   f"channel density {pl.cost.get('tracks', '?')} tracks")
+        attempt = (f"{cell}: placement {attempt_no} ({b - a:.1f} s): CP-SAT {pl.status}, objective {pl.objective}, "
+                   f"bound {pl.bound}, channel density {pl.cost.get('tracks', '?')} tracks")
+        nodes = junction.precharge_nodes(circ)
+        if nodes:
+            params = junction.kit_junction()
+            caps = {net: junction.capacitance(junction.placed_diffusion(pl, net, table), params) for net in nodes}
+            attempt += f", precharge nodes as placed {junction.compare(caps)}"
         try:
             lay = route.route(pl, circ, table, tmpl, areas)
         except route.RouteError as error:
@@ -65,8 +89,11 @@ def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cel
             continue
         t_route += time.perf_counter() - b
         print(f"{attempt}: routed, tracks {lay.tracks}", flush=True)
-        return circ, pl, lay, tries, {"read": t_read, "place": t_place, "route": t_route}
-    raise FlowError(f"{cell}: none of {MAX_TRIES} placements routes in the channel")
+        if placement == "store":
+            stored.write(pl, store, f"python3 -m absent_clock.build {cell} --store")
+            print(f"{cell}: wrote {store}", flush=True)
+        return circ, pl, lay, attempt_no, {"read": t_read, "place": t_place, "route": t_route}
+    raise FlowError(f"{cell}: none of {tries} placements routes in the channel")
 
 
 def draw(cell: str, root: Path, circ, lay, build: Path | None = None, table: Path | None = None) -> dict:
@@ -110,13 +137,21 @@ def main(argv=None) -> int:
     ap.add_argument("--report", help="write a JSON line per cell: sizes, solver status and seconds")
     ap.add_argument("--circuits", help="folder of the circuits and their cells.toml (default ROOT/cells)")
     ap.add_argument("--build", help="build folder (default ROOT/build)")
+    how = ap.add_mutually_exclusive_group()
+    how.add_argument("--fresh", action="store_true", help="place afresh, leaving a stored CELL.place unread")
+    how.add_argument("--store", action="store_true", help="place afresh and write CELL.place beside the circuit")
+    ap.add_argument("--tries", type=int, default=MAX_TRIES, help=f"placements to try at most (default {MAX_TRIES})")
     args = ap.parse_args(argv)
+    placement = "store" if args.store else "fresh" if args.fresh else "load"
+    if args.tries < 1:
+        ap.error(f"--tries {args.tries}: at least one placement")
     root = Path(args.root)
     rows = []
     try:
         for cell in args.cells:
             cells = Path(args.circuits) if args.circuits else root / "cells"
-            circ, pl, lay, tries, secs = synthesise(cell, root, root / args.rules, root / args.template, cells)
+            circ, pl, lay, tries, secs = synthesise(cell, root, root / args.rules, root / args.template, cells,
+                                                    placement, args.tries)
             secs.update(draw(cell, root, circ, lay, Path(args.build) if args.build else None,
                              cells / "cells.toml"))
             row = {"cell": cell, "width_um": lay.width / 1000, "height_um": lay.height / 1000,
@@ -124,9 +159,17 @@ def main(argv=None) -> int:
                    "cp_sat_status": pl.status, "objective": pl.objective, "bound": pl.bound,
                    "euler_trails": pl.euler_trails, "diffusion_breaks": pl.breaks, "tracks": lay.tracks,
                    "seconds": {k: round(v, 3) for k, v in secs.items()}}
+            nodes = junction.precharge_nodes(circ)
+            if nodes:
+                params = junction.kit_junction()
+                caps = {net: junction.capacitance(junction.diffusion(lay, net), params) for net in nodes}
+                row["precharge_fF"] = {net: round(c, 4) for net, c in caps.items()}
+                print(f"{cell}: precharge nodes as drawn, zero-bias junction capacitance at tt: "
+                      f"{junction.compare(caps)}")
             rows.append(row)
-            print(f"{cell}: {row['width_um']:.2f} x {row['height_um']:.2f} um, CP-SAT {pl.status} "
-                  f"(objective {pl.objective}, bound {pl.bound}), {tries} placement(s), "
+            how = (f"placement {pl.status.lower()}" if pl.status == stored.STATUS else
+                   f"CP-SAT {pl.status} (objective {pl.objective}, bound {pl.bound}), {tries} placement(s)")
+            print(f"{cell}: {row['width_um']:.2f} x {row['height_um']:.2f} um, {how}, "
                   f"place {secs['place']:.2f} s, route {secs['route']:.2f} s, magic {secs['magic']:.2f} s, "
                   f"total {sum(secs.values()):.2f} s")
     except FlowError as exc:

@@ -8,6 +8,7 @@ from collections import defaultdict
 import networkx as nx
 from ortools.sat.python import cp_model
 
+from absent_clock import circuit as circuit_mod
 from absent_clock.errors import FlowError
 
 # One CP-SAT worker, a fixed seed and a limit on conflicts (a count, never seconds): a rerun gives the same
@@ -16,6 +17,10 @@ from absent_clock.errors import FlowError
 SUPPLIES = ("VDD", "VSS")
 SEED = 1
 MAX_CONFLICTS = 200_000
+# Past LARGE fingers the search seldom proves its best, and LARGE_CONFLICTS keeps a placement within the 30 s
+# a cell on two cores (make bench-synth)
+LARGE = 16
+LARGE_CONFLICTS = 20_000
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,8 +75,8 @@ class Placement:
     euler_trails: dict[str, int]
     breaks: dict[str, int]
     status: str
-    objective: int
-    bound: int
+    objective: int | None     # None for a stored placement
+    bound: int | None
     cost: dict[str, int]
 
 
@@ -83,8 +88,21 @@ def nm(metres: float) -> int:
     return int(round(v))
 
 
-def units_of(circuit) -> list[Unit]:
-    """Split every device into fingers; fingers of one device alternate orientation so they share drains."""
+def fold(w: int, limit: int) -> list[int]:
+    """Finger widths of a device of width W (nm) in a row that holds fingers up to LIMIT: the fewest fingers,
+    as equal as the 5 nm grid allows, the wider ones first."""
+    if limit < 5:
+        raise FlowError(f"a row that holds fingers of {limit} nm holds none")
+    n = -(-w // limit)
+    base, extra = divmod(w // 5, n)
+    return [5 * (base + (k < extra)) for k in range(n)]
+
+
+def units_of(circuit, limits: dict[str, int] | None = None) -> list[Unit]:
+    """Split every device into fingers; fingers of one device alternate orientation so they share drains.
+
+    A device keeps the circuit's ng where each finger fits its row. Where a finger is wider than LIMITS
+    allows for its row, the device is folded into the fewest fingers that fit, the circuit's w their total."""
     out = []
     for dev in circuit.devices:
         ng = int(dev.ng)
@@ -92,10 +110,14 @@ def units_of(circuit) -> list[Unit]:
         w = nm(dev.w)
         if w % ng or (w // ng) % 5:
             raise FlowError(f"{circuit.name}: {dev.name}: w={w} nm does not split into {ng} fingers on the grid")
-        fw = w // ng
-        for k in range(ng * copies):
+        widths = [w // ng] * ng
+        limit = (limits or {}).get(dev.kind)
+        if limit is not None and w // ng > limit:
+            widths = fold(w, limit)
+        widths = widths * copies
+        for k, fw in enumerate(widths):
             s, d = (dev.source, dev.drain) if k % 2 == 0 else (dev.drain, dev.source)
-            name = dev.name if ng * copies == 1 else f"{dev.name}/{k}"
+            name = dev.name if len(widths) == 1 else f"{dev.name}/{k}"
             out.append(Unit(name, dev.name, dev.kind, dev.gate, s, d, fw, nm(dev.l), dev.role))
     return out
 
@@ -156,9 +178,13 @@ def net_terminals(units: list[Unit]) -> dict[str, int]:
     return count
 
 
-def place(circuit, rules: dict, max_conflicts: int = MAX_CONFLICTS, exclude: list[list[Column]] | None = None) -> Placement:
-    """Order the gate columns of both rows. `exclude` lists placements already refused by the router."""
-    units = units_of(circuit)
+def place(circuit, rules: dict, max_conflicts: int | None = None, exclude: list[list[Column]] | None = None,
+          limits: dict[str, int] | None = None) -> Placement:
+    """Order the gate columns of both rows. `exclude` lists placements already refused by the router; LIMITS
+    are the widest fingers of each row, past which a device is folded."""
+    units = units_of(circuit, limits)
+    if max_conflicts is None:
+        max_conflicts = MAX_CONFLICTS if len(units) <= LARGE else LARGE_CONFLICTS
     if not units:
         raise FlowError(f"{circuit.name}: no transistors to place")
     for u in units:
@@ -314,6 +340,26 @@ def place(circuit, rules: dict, max_conflicts: int = MAX_CONFLICTS, exclude: lis
             m.Add(density >= sum(covers))
     wirelength = sum(span_hi[n] - span_lo[n] for n in routed)
 
+    # twins (pair=) are mirror images about the middle of the used columns: finger k of one opposite finger
+    # n-1-k of the other, each one's left net the rail swap of the other's right net
+    pairing = circuit_mod.check_pairs(circuit)
+    ncols = sum(used)
+    for pair in pairing.pairs:
+        first = [u for u in units if u.device == pair.first]
+        second = [u for u in units if u.device == pair.second]
+        for ua, ub in zip(first, reversed(second)):
+            m.Add(sum(j * x[ua.name, j] for j in range(K)) + sum(j * x[ub.name, j] for j in range(K)) == ncols - 1)
+            for fa in (0, 1):
+                ends_a = (ua.d, ua.s) if fa else (ua.s, ua.d)
+                image = [pairing.nets.get(net, net) for net in ends_a]
+                allowed = [fb for fb in (0, 1) if ([ub.s, ub.d] if fb else [ub.d, ub.s]) == image]
+                if not allowed:
+                    raise FlowError(f"{circuit.name}: {ua.name} and {ub.name} cannot face each other as mirror "
+                                    f"images: no flip of {ub.name} ends in the rail swap of {ua.name}'s nets")
+                if len(allowed) == 1:
+                    fa_lit = flip[ua.name] if fa else flip[ua.name].Not()
+                    m.AddImplication(fa_lit, flip[ub.name] if allowed[0] else flip[ub.name].Not())
+
     # a refused placement's column order is excluded whatever the flips, and whichever finger of a device
     # takes a column, so that the next try is another order of devices
     for prev in exclude or []:
@@ -344,8 +390,10 @@ def place(circuit, rules: dict, max_conflicts: int = MAX_CONFLICTS, exclude: lis
     BIG_W = 10 ** 6
     BIG_T = 10 ** 3
     m.Minimize(width * BIG_W + density * BIG_T + wirelength)
+    # no LP relaxation: it made each conflict about five times slower and ended no search sooner
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
+    solver.parameters.linearization_level = 0
     solver.parameters.random_seed = SEED
     solver.parameters.max_number_of_conflicts = max_conflicts
     status = solver.Solve(m)
@@ -361,8 +409,17 @@ def place(circuit, rules: dict, max_conflicts: int = MAX_CONFLICTS, exclude: lis
             continue
         columns.append(Column(pu, nu, bool(pu and solver.Value(flip[pu.name])),
                               bool(nu and solver.Value(flip[nu.name]))))
+    breaks = count_breaks(columns)
+    cost = {"width_nm": int(solver.Value(width)), "tracks": int(solver.Value(density)),
+            "wirelength": int(solver.Value(wirelength))}
+    return Placement(circuit.name, columns, trails, breaks, name, int(solver.ObjectiveValue()),
+                     int(solver.BestObjectiveBound()), cost)
+
+
+def count_breaks(columns: list[Column]) -> dict[str, int]:
+    """Diffusion breaks of each row: a finger that does not share its left net with the one just before."""
     breaks = {}
-    for r in rows:
+    for r in ("p", "n"):
         b = 0
         prev = None
         for col in columns:
@@ -373,10 +430,7 @@ def place(circuit, rules: dict, max_conflicts: int = MAX_CONFLICTS, exclude: lis
                 b += 1
             prev = (col_index(columns, col), col.right(r))
         breaks[r] = b
-    cost = {"width_nm": int(solver.Value(width)), "tracks": int(solver.Value(density)),
-            "wirelength": int(solver.Value(wirelength))}
-    return Placement(circuit.name, columns, trails, breaks, name, int(solver.ObjectiveValue()),
-                     int(solver.BestObjectiveBound()), cost)
+    return breaks
 
 
 def col_index(columns, col):

@@ -115,6 +115,11 @@ class Frame:
         return max(self.nwell_y[0] + r["NW_c"], self.psd_pmos[0] + r["pSD_i"], self.psd_pmos[0] + r["pSD_c"])
 
     @property
+    def finger_limits(self) -> dict[str, int]:
+        """The widest finger each row holds, in nm."""
+        return {"n": self.n_top_max - self.n_base, "p": self.p_top - self.p_bot_min}
+
+    @property
     def edge(self):
         """Least distance from the cell edge to Activ: half the Activ space, and a PMOS Activ's derived pSD
         (grown by pSD_c) stays inside the template's band overhang."""

@@ -93,3 +93,48 @@ def test_width_that_does_not_split_into_its_fingers_fails(tmp_path):
     path.write_text(text.replace(old, "w=1.12u l=0.13u ng=3"))
     with pytest.raises(FlowError, match=r"^inv: XMP1: w=1120 nm does not split into 3 fingers on the grid"):
         place.place(circuit.read(path), TABLE)
+
+
+# --- Folding ---------------------------------------------------------------------------------------------
+
+WIDE = CASES / "wide_inv.sp"
+
+
+@pytest.mark.parametrize("w,limit,fingers", [(960, 960, [960]), (965, 960, [485, 480]), (2000, 740, [670, 665, 665])],
+                         ids=["at the limit", "5 nm over", "three"])
+def test_fold_splits_into_the_fewest_fingers_on_the_grid(w, limit, fingers):
+    assert place.fold(w, limit) == fingers
+    assert sum(fingers) == w
+
+
+def test_a_device_just_over_its_rows_limit_is_folded_and_one_at_it_is_not():
+    c = circuit.read(WIDE)                       # XMN1 0.965u, XMP1 1.24u, both ng=1
+    units = place.units_of(c, {"n": 960, "p": 1240})
+    n = [u for u in units if u.kind == "n"]
+    assert [(u.name, u.w, u.s, u.d) for u in n] == [("XMN1/0", 485, "VSS", "Y"), ("XMN1/1", 480, "Y", "VSS")]
+    assert [(u.name, u.w) for u in units if u.kind == "p"] == [("XMP1", 1240)]
+
+
+def test_the_circuits_own_ng_is_kept_where_its_fingers_fit():
+    c = circuit.read(REPO / "cells" / "async_c2_2.sp")     # ng=2 fingers of 0.74u and 1.12u
+    assert [u.w for u in place.units_of(c, {"n": 960, "p": 1240})] == [u.w for u in place.units_of(c)]
+
+
+def test_a_folded_device_is_placed_finger_by_finger():
+    pl = place.place(circuit.read(WIDE), TABLE, limits={"n": 960, "p": 1240})
+    assert sorted(c.n.name for c in pl.columns if c.n) == ["XMN1/0", "XMN1/1"]
+
+
+# --- Twins as mirror images ------------------------------------------------------------------------------
+
+def test_a_paired_xor2_is_placed_as_the_hand_drawn_mirror():
+    # Hand drawing: the unpaired A fingers at the two ends, each twin opposite its partner about the middle
+    # of the eight columns (XMP1 and XMP2 at 1 and 6, XMN3 and XMN4 at 2 and 5, XMN5 and XMN6 at 3 and 4),
+    # each one's left net the rail swap of the other's right net (a1, a0 and the supplies map to themselves).
+    pl = place.place(circuit.read(CASES / "xor2_pairs.sp"), TABLE)
+    drawn = [(None, ("VSS", "XMN1", "a1")), (("VDD", "XMP1", "X_T"), None), (None, ("a1", "XMN3", "X_T")),
+             (None, ("X_T", "XMN5", "a0")), (None, ("a0", "XMN6", "X_F")), (None, ("X_F", "XMN4", "a1")),
+             (("X_F", "XMP2", "VDD"), None), (None, ("a0", "XMN2", "VSS"))]
+    got = [tuple(c.unit(r) and (c.left(r), c.unit(r).name, c.right(r)) for r in ("p", "n")) for c in pl.columns]
+    assert got == drawn
+    assert pl.status == "OPTIMAL"

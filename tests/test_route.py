@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 from absent_clock.errors import FlowError
-from absent_clock import build, circuit, place, route, rules, template
+from absent_clock import build, circuit, place, route, rules, stored, template
 
 REPO = Path(__file__).resolve().parents[1]
 RULES = REPO / "tech" / "sg13g2_rules.json"
@@ -169,9 +169,9 @@ def test_a_contact_beside_a_narrower_finger_lands_on_widened_activ(name, finger)
 # --- A place for the block router's Via1 on every pin ---------------------------------------------------
 
 def test_a_routing_whose_metal2_covers_a_pin_is_refused_with_the_reason():
-    # the doubled stack's first placement: every routing runs X's Metal2 over B's only pad
+    # a stored placement of the doubled stack whose every routing runs X's Metal2 over B's only pad
     c = circuit.read(REPO / "tests" / "cases" / "route" / "c2_doubled_stack.sp")
-    pl = place.place(c, TABLE)
+    pl = stored.read(REPO / "tests" / "cases" / "route" / "c2_doubled_stack_refused.place", c)
     with pytest.raises(route.RouteError, match=r"^c2_doubled_stack: in each of \d+ routings a pin has no place "
                                                r"for a Via1 from above \(first: B\): another net's Metal2 covers it$"):
         route.route(pl, c, TABLE, TEMPLATE, AREAS)

@@ -13,9 +13,11 @@ from absent_clock import circuit, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "synth"
 TABLE = tomllib.loads((CASES / "cells.toml").read_text(encoding="utf-8"))
-NAMES = sorted(TABLE)
+NAMES = sorted(name for name in TABLE if "statetable" in TABLE[name])
+BLOCKS = sorted(name for name in TABLE if "evaluate" in TABLE[name])
 VDD = 1.2
 STEP_PS = 1000
+PHASE_PS = STEP_PS    # a precharge or an evaluation, one step of pwl
 EDGE_PS = 20
 SETTLED = 0.9  # share of the step after its edge where the output is read
 LOAD = "5f"
@@ -101,16 +103,16 @@ def pwl(values: list[int]) -> str:
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(cell: str, inputs: list[str], steps) -> str:
+def header(cell: str, title: str) -> tuple[list[str], list[str]]:
+    """The cell's ports, and a deck's first lines: title, models, the circuit and the supply."""
     path = CASES / f"{cell}.sp"
-    ports = circuit.read(path).ports
-    lines = [
-        f"{cell}: statetable walk, {len(steps)} steps of {STEP_PS} ps",
-        ".temp 25",
-        spice.models("tt").rstrip("\n"),
-        f".include {path}",
-        f"VDD vdd 0 {VDD:g}",
-    ]
+    lines = [f"{cell}: {title}", ".temp 25", spice.models("tt").rstrip("\n"), f".include {path}",
+             f"VDD vdd 0 {VDD:g}"]
+    return circuit.read(path).ports, lines
+
+
+def deck(cell: str, inputs: list[str], steps) -> str:
+    ports, lines = header(cell, f"statetable walk, {len(steps)} steps of {STEP_PS} ps")
     for i, name in enumerate(inputs):
         lines.append(f"V{name} {name.lower()} 0 {pwl([vector[i] for vector, _, _ in steps])}")
     lines.append("Xdut " + " ".join(SUPPLIES.get(port, port.lower()) for port in ports) + f" {cell}")
@@ -139,4 +141,47 @@ def test_statetable_walk(cell, tmp_path):
         if seen != following:
             wrong.append(f"step {k}: {dict(zip(inputs, vector))} Q={present} wants Q+={following}, "
                          f"Q at {level:.2f} vdd")
+    assert not wrong, f"{cell}:\n" + "\n".join(wrong)
+
+
+# --- Dual-rail N-blocks ----------------------------------------------------------------------------------
+
+def evaluate_deck(cell: str, inputs: list[str], outputs: list[str], codes: list[tuple[int, ...]]) -> str:
+    """Each code in turn: precharge with CTRL low and every rail low, then the code's rails and CTRL high."""
+    ports, lines = header(cell, f"evaluate every input code, {len(codes)} cycles of {2 * PHASE_PS} ps")
+    phases = [value for code in codes for value in (0, 1)]
+    lines.append(f"VCTRL ctrl 0 {pwl(phases)}")
+    for i, name in enumerate(inputs):
+        for rail, level in (("T", 1), ("F", 0)):
+            values = [int(phase and code[i] == level) for code in codes for phase in (0, 1)]
+            lines.append(f"V{name}_{rail} {name.lower()}_{rail.lower()} 0 {pwl(values)}")
+    lines.append("Xdut " + " ".join(SUPPLIES.get(port, port.lower()) for port in ports) + f" {cell}")
+    for out in outputs:
+        lines.append(f"C{out} {out.lower()} 0 {LOAD}")
+    lines.append(f".tran 5p {len(codes) * 2 * PHASE_PS}p")
+    for k in range(len(codes)):
+        at = (2 * k + 2) * PHASE_PS - EDGE_PS
+        for out in outputs:
+            lines.append(f".meas tran {out.lower()}_{k} find v({out.lower()}) at={at}p")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("cell", BLOCKS)
+def test_n_block_evaluates_every_code(cell, tmp_path):
+    entry = TABLE[cell]["evaluate"]
+    inputs, outputs = entry["inputs"], entry["outputs"]
+    codes = [tuple(row[:len(inputs)]) for row in entry["rows"]]
+    assert sorted(codes) == sorted(itertools.product((0, 1), repeat=len(inputs))), f"{cell}: codes missing"
+    print(f"{cell}: {len(codes)} codes")
+    figures = spice.run(evaluate_deck(cell, inputs, outputs, codes), tmp_path / "run")
+
+    # Read every output at the end of each evaluation
+    wrong = []
+    for k, row in enumerate(entry["rows"]):
+        for out, want in zip(outputs, row[len(inputs):]):
+            level = figures[f"{out.lower()}_{k}"] / VDD
+            seen = 1 if level > 0.9 else 0 if level < 0.1 else None
+            if seen != want:
+                wrong.append(f"code {row[:len(inputs)]}: {out} wants {want}, at {level:.2f} vdd")
     assert not wrong, f"{cell}:\n" + "\n".join(wrong)

@@ -129,20 +129,28 @@ eight stages (tb/async_top_tb.v reports the capacity), as two-phase signalling a
 2. Add `[CELL]` to cells/cells.toml: `ports` (input, output or inout for each port), `function`, `drive` and,
    for a cell with state, a `statetable`.
 3. Add CELL to `CELLS` in the Makefile and to `cells` in signoff/absent_clock.toml.
-4. Run `make cells views`, then copy build/cdl/CELL.cdl and build/lef/CELL.lef to views/cdl and views/lef and
-   commit them with the circuit. signoff's `rebuilt` check compares each committed view with the one just
-   built.
-5. Run `make`. The last line must be `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure listed in
+4. Run `python3 -m absent_clock.build CELL --store`, which places the cell and writes cells/CELL.place. The
+   build loads that placement from then on, so a change to the placer leaves the cell as it is, and a circuit
+   changed since fails with the finger that differs. Commit it with the circuit.
+5. Run `make cells views`, then copy build/cdl/CELL.cdl and build/lef/CELL.lef to views/cdl and views/lef and
+   commit them. signoff's `rebuilt` check compares each committed view with the one just built.
+6. Run `make`. The last line must be `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure listed in
    signoff/pending.
 
 A circuit that only tests the synthesiser goes to tests/cases/synth with its entry in that folder's
-cells.toml, `CASES` in the Makefile and signoff/cases.toml.
+cells.toml, `CASES` in the Makefile and signoff/cases.toml. One that the synthesiser cannot build yet goes
+to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its refusal.
 
 ## The synthesiser's limits
 
 - Two rows only: one PMOS row under VDD and one NMOS row over VSS, at the kit's 3.78 um height.
-- A finger must fit its row. A device wider than the row is split by its own `ng`; the synthesiser does not
-  fold it.
+- A finger must fit its row: 0.96 um of NMOS and 1.24 um of PMOS at the kit's height. A device whose fingers
+  are wider is folded into the fewest fingers that fit, as equal as the 5 nm grid allows, the circuit's w
+  their total. The circuit's own `ng` stands where its fingers fit.
+- Twins named with `pair=` are placed as mirror images about the middle of the cell, each one's left net the
+  rail swap of the other's right net. Each placement prints the zero-bias junction capacitance at tt of
+  every precharge node, from the kit's PSP junction parameters and the placement's diffusion, and a routed
+  cell's report adds the figure from its drawn diffusion.
 - The channel between the rows holds two Metal1 tracks at the kit's height. Where they cannot hold a cell's
   nets without a crossing, a net whose contacts all lie in one row runs on Metal2 along that row, and a
   channel net may run on Metal2 over the others' strips. In the LEF a pin holds its own Metal2 and Via1, and
@@ -154,8 +162,10 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   for.
 - A contact beside a finger narrower than a contact's landing (Cnt_a + 2 Cnt_c, 0.30 um) lands on Activ
   widened around it.
-- Placement is one CP-SAT worker with a conflict limit. A placement of a cell of about ten devices takes up
-  to 20 s (`make bench-synth`), and a cell that needs two takes up to 41 s. Larger cells were not measured.
+- Placement is one CP-SAT worker without an LP relaxation, stopped at 200,000 conflicts up to 16 fingers and
+  at 20,000 above. Past 16 fingers it seldom proves its best.
+- The channel cannot wire a dual-rail N-block. The four N-block test circuits (tests/cases/synth,
+  case_dcvsl_*) need 11 to 19 channel nets in 2 or 3 tracks, and every placement is refused.
 
 ## Targets
 
@@ -173,10 +183,12 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   on cores 0 and 1 of this machine, `make bench-char` makes 48 ngspice runs with 408 transients at 0.524 s
   each, 112 s for both C-elements at both corners. Ten cells like these project to 8.9 min. Ring 1's latches
   and N-blocks have more arcs than a C-element, and the projection holds only until they are measured.
-- The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine:
-  async_c2_1 0.5 s, async_c2_2 40.7 s (two placements), and the test circuits case_c2_stack2 36.1 s (two),
-  case_c2_narrow_keeper 0.6 s, case_c2_reset 1.2 s and case_th23_hyst 23.3 s (two). async_c2_2 and
-  case_c2_stack2 miss it.
+- The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine, with the
+  placer rather than the stored placements: async_c2_1 0.6 s, async_c2_2 16.7 s (two placements), and the
+  test circuits case_c2_stack2 15.7 s (two), case_c2_narrow_keeper 0.5 s, case_c2_reset 1.0 s and
+  case_th23_hyst 4.8 s. A placement of the 17-device N-blocks takes 7.5 to 9.2 s (case_dcvsl_or2,
+  case_dcvsl_and2), of the 20-device XOR2 8.9 s and of the 30-device full adder 27.0 s, each stopped at its
+  conflict limit (CP-SAT FEASIBLE). None of them routes.
 - The routed block through ORFS within 6 minutes on 2 cores (architecture section 9): 47 s
   (`make bench-block`).
 
@@ -191,9 +203,11 @@ cells.toml, `CASES` in the Makefile and signoff/cases.toml.
   delay of the precharge node's keeper inverter from both sides (doc/circuits.md section 4).
 - The kit-gate comparison runs on the kit's schematic netlist, which has no wiring between its three cells,
   while ours is extracted: the comparison favours the kit's figures by that wiring.
-- The synthesiser's 30 s a cell: async_c2_2 takes 40.7 s and case_c2_stack2 36.1 s on two cores. The
-  first placement of each leaves pin B under another net's Metal2 in every routing, and a second placement
-  costs as much as the first.
+- The dual-rail N-block test circuits (case_dcvsl_or2, _and2, _xor2 and _fa) have no layout: the channel
+  cannot hold their 11 to 19 nets. They evaluate every input code in ngspice before layout
+  (tests/test_synth_cases.py).
+- The placer reports the precharge nodes' junction capacitance but does not yet balance the nodes of
+  unpaired trees: 2.0% apart in the OR2 and AND2, 53.6% in the full adder as first placed.
 - The block's testbench runs the routed netlist with the cells' Liberty delays and the kit's zero-delay
   models. No SDF of the routed wires is read, and the handshake replay against ngspice is not built.
 - Everything else on signoff/pending: a `brief:` row for each cell, block, bench and fault of the plan not
