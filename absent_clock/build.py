@@ -66,6 +66,8 @@ def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cel
         print(f"{cell}: placement stored in {store}: routed, tracks {lay.tracks}", flush=True)
         return circ, pl, lay, 0, {"read": t_read, "place": b - a, "route": time.perf_counter() - b}
 
+    nodes = junction.precharge_nodes(circ)
+    params = junction.kit_junction() if nodes else None
     refused = []
     t_place = t_route = 0.0
     for attempt_no in range(1, tries + 1):
@@ -75,9 +77,7 @@ def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cel
         t_place += b - a
         attempt = (f"{cell}: placement {attempt_no} ({b - a:.1f} s): CP-SAT {pl.status}, objective {pl.objective}, "
                    f"bound {pl.bound}, channel density {pl.cost.get('tracks', '?')} tracks")
-        nodes = junction.precharge_nodes(circ)
         if nodes:
-            params = junction.kit_junction()
             caps = {net: junction.capacitance(junction.placed_diffusion(pl, net, table), params) for net in nodes}
             attempt += f", precharge nodes as placed {junction.compare(caps)}"
         try:
