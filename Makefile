@@ -11,6 +11,7 @@
 #   make block      async_top through OpenROAD-flow-scripts (blocks/async_top), then its testbench on the
 #                   structural and the routed netlist
 #   make bench-block  ORFS on two cores: wall time, peak memory, cells placed, utilisation, wire length
+#   make penalty    the extraction penalty of async_c2_1: extracted over circuit delay, each arc, both corners
 #
 # Every step reads only what the step before wrote and stops on the first failure. Committed views are
 # never written in place: each is written to build/ and signoff's [[rebuilt]] compares the two.
@@ -40,7 +41,7 @@ CASES_DIR := tests/cases/synth
 CASES_CONFIG := signoff/cases.toml
 
 .PHONY: all test unit tech cells views extract char verilog kit-char datasheets block block-tb signoff cases \
-	signoff-cases pending bench-synth bench-char bench-block clean
+	signoff-cases pending bench-synth bench-char bench-block penalty clean
 
 all: signoff pending
 
@@ -175,6 +176,17 @@ pending:
 	@echo "signoff/pending (every unmet figure and every part of the plan not built yet):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.txt
+
+# Printed, not a timed test: the extraction penalty p of the handshake study's target (doc/circuits.md section
+# 4), async_c2_1's Liberty from its extracted netlist (views/lib) over the same characteriser on its circuit.
+penalty:
+	$(START)
+	rm -rf build/penalty && mkdir -p build/penalty/netlist
+	cp cells/async_c2_1.sp build/penalty/netlist/async_c2_1.spice
+	$(PYTHON) -m absent_clock.char async_c2_1 --extracted build/penalty/netlist --lef views/lef \
+	  --out build/penalty/lib --build build/penalty/char
+	$(PYTHON) -m absent_clock.penalty
+	$(TOOK)
 
 # Printed, not a timed test. The target is under 30 s a cell on 2 cores: the run is pinned to two cores.
 bench-synth:

@@ -6,6 +6,7 @@ import argparse
 import math
 import random
 import re
+import resource
 import shutil
 import sys
 import threading
@@ -32,19 +33,126 @@ PERIOD_COUNT = 12       # .. PERIOD_FROM + PERIOD_COUNT (1-based delivery number
 MIDDLE_STAGE = 4        # second reading of the period: CTRL rises of this stage
 PERIOD_AGREE = 0.05     # the two readings may differ by this share of the period
 CHARGE_AGREE = 0.01     # the supply charge integrated here against ngspice's own integral
+RAIL_SHARE = 0.1        # a latch has regenerated once its output is within this share of vdd of its rail
 RESET_END = 0.5e-9      # reset released from here, over RESET_EDGE
 RESET_EDGE = 20e-12
-EXTRACTION_PENALTY = 0.15   # p until the characteriser measures it on the drawn C-elements
 WORKERS = 8
-TSTOP = {                   # run length by run kind and process
-    ("stream", "tt"): 20e-9, ("stream", "ss"): 32e-9,
-    ("stall", "tt"): 8e-9, ("stall", "ss"): 12e-9,
-    ("short", "tt"): 5e-9, ("short", "ss"): 8e-9,
-}
+
+# Pre-layout target without wiring: the DFF period over 1 + p, p the extraction penalty of async_c2_1, its
+# extracted delay over its circuit's on the worst arc at 96.6 ps and 5 fF (`make penalty`). A run with H7's
+# wiring is held to the DFF period itself, so that the wiring is not counted twice.
+EXTRACTION_PENALTY = {"tt": 0.0142, "ss": 0.0315}
+
+# Run lengths at a fast corner without wiring; a slow corner (ss, 1.08 V or 125 C) and wiring stretch them.
+TSTOP = {"stream": 20e-9, "stall": 8e-9, "short": 5e-9}
+SLOW_STRETCH = 1.6
+WIRED_STRETCH = 1.4
 RUN_KINDS = ("stream", "stall", "short")
 # Some runs that stopped on a round figure failed there with "Timestep too small"; the stop is moved past it.
 STOP_OFFSET = 1.3e-12
+# A run whose FIFO still moves this close to its end is reported as too short.
+QUIET_TAIL = 0.05
 
+
+# ---------------------------------------------------------------------------------------------- corners
+
+# H6: every process corner at three supplies and temperatures, beside the lock's two Liberty corners.
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+H6_SUPPLIES = ((1.08, 125.0), (1.20, 125.0), (1.32, -40.0))
+_CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(\d)p(\d\d)V_(m?)(\d+)C$")
+
+
+def corner_name(process: str, vdd: float, temp: float) -> str:
+    volts = f"{vdd:.2f}".replace(".", "p")
+    return f"{process}_{volts}V_{'m' if temp < 0 else ''}{abs(temp):g}C"
+
+
+def parse_corner(name: str) -> loop.Corner:
+    """A corner from its name, such as sf_1p20V_125C or ff_1p32V_m40C."""
+    match = _CORNER_NAME.match(name)
+    if not match:
+        raise FlowError(f"corner {name!r} is not PROCESS_XpYYV_TC (process one of {PROCESSES}, m for minus)")
+    process, whole, hundredths, minus, degrees = match.groups()
+    temp = -float(degrees) if minus else float(degrees)
+    return loop.Corner(name, process, float(f"{whole}.{hundredths}"), temp)
+
+
+def h6_corners(lock: list[loop.Corner]) -> list[loop.Corner]:
+    """The lock's corners, then every H6 corner not at the same process, vdd and temperature as one of them."""
+    out = list(lock)
+    for process in PROCESSES:
+        for vdd, temp in H6_SUPPLIES:
+            if not any((c.process, c.vdd, c.temp) == (process, vdd, temp) for c in out):
+                out.append(loop.Corner(corner_name(process, vdd, temp), process, vdd, temp))
+    return out
+
+
+def corners_of(spec: str, lock: list[loop.Corner]) -> list[loop.Corner]:
+    """lock, h6, or names (the lock's or PROCESS_XpYYV_TC), comma-separated."""
+    if spec == "lock":
+        return list(lock)
+    if spec == "h6":
+        return h6_corners(lock)
+    named = {c.name: c for c in lock}
+    return [named[name] if name in named else parse_corner(name) for name in spec.split(",") if name]
+
+
+def is_slow(corner: loop.Corner) -> bool:
+    return corner.process == "ss" or corner.vdd < 1.15 or corner.temp > 100
+
+
+# ---------------------------------------------------------------------------------------------- loads
+
+@dataclass(frozen=True)
+class Load:
+    """Wiring added to the FIFO: a capacitor to VSS on nets inside each stage and on the nets between."""
+    name: str
+    inside: float = 0.0         # F on each net inside a stage
+    between: float = 0.0        # F on each net between stages
+    nodes: tuple = ()           # (net, F) on nets inside a stage, named; the larger of this and INSIDE
+
+
+BARE = Load("bare")
+H7 = Load("h7", inside=2e-15, between=5e-15)
+_NODE_LOAD = re.compile(r"^([A-Za-z]\w*(?:\+[A-Za-z]\w*)*)=(\d+(?:\.\d+)?)f$")
+
+
+def parse_load(spec: str) -> Load:
+    """bare, h7, or NET+NET=CAPf (femtofarads on the named nets inside each stage)."""
+    if spec == "bare":
+        return BARE
+    if spec == "h7":
+        return H7
+    match = _NODE_LOAD.match(spec)
+    if not match:
+        raise FlowError(f"load {spec!r} is not bare, h7 or NET+NET=CAPf (such as kt+kf=2f)")
+    cap = float(match.group(2)) * 1e-15
+    return Load(spec, nodes=tuple((net.lower(), cap) for net in match.group(1).split("+")))
+
+
+@dataclass(frozen=True)
+class Case:
+    """One corner, wiring and mismatch sample of a FIFO run."""
+    corner: loop.Corner
+    load: Load = BARE
+    seed: int = 0               # the mismatch sample's `.options seed`; 0 for the corner's nominal models
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner.name} {self.load.name}" + (f" seed {self.seed}" if self.seed else "")
+
+    @property
+    def tag(self) -> str:
+        text = f"{self.corner.name}_{self.load.name}" + (f"_seed{self.seed}" if self.seed else "")
+        return re.sub(r"[^\w.]+", "_", text)
+
+
+def run_length(run: str, case: Case) -> float:
+    stretch = (SLOW_STRETCH if is_slow(case.corner) else 1.0) * (WIRED_STRETCH if case.load != BARE else 1.0)
+    return TSTOP[run] * stretch
+
+
+# ---------------------------------------------------------------------------------------------- candidates
 
 @dataclass(frozen=True)
 class Candidate:
@@ -58,7 +166,26 @@ class Candidate:
     extra: tuple = ("xs{i}.g",)         # internal nodes recorded in every stage
     params: dict = field(default_factory=dict)   # .param overrides (levers)
     lever_of: str = ""
+    capacity: int = STAGES + 1          # tokens an 8-stage FIFO holds with its sink stopped, by the protocol
+    inverter: tuple = ("{wqop}", "{wqon}")   # PMOS and NMOS widths of the inverter the storage node drives
 
+
+@dataclass(frozen=True)
+class Latch:
+    """Where a candidate's latch stores a rail and when its set window opens and closes."""
+    store: str                          # storage node template
+    active: str                         # the storage node's edge when it stores: "f" or "r"
+    opens: tuple                        # (node, edge) that opens the set window
+    closes: tuple                       # (node, edge) that closes it
+    output: str = "q{r}{b}"             # the latch output, high when the rail is held
+
+
+LATCHES = {
+    # active-low storage set through NMOS on CB and the evaluated node's keeper output
+    "s": Latch("xs{b}.s{r}", "f", ("cb{b}", "r"), ("xs{b}.k{r}", "f")),
+    # the output itself stores, set from CTRL's fall until the evaluated node has precharged
+    "q": Latch("q{r}{b}", "r", ("ctrl{b}", "f"), ("n{r}{b}", "r")),
+}
 
 # Neighbour loops, node templates: {b} producer stage, {c} consumer stage, {r} the rail of the token.
 LOOP_CLEAR_DONE = (("ctrl{b}", "f", "capture"), ("q{r}{b}", "r", "latch set"), ("n{r}{c}", "f", "consumer evaluate"),
@@ -82,19 +209,20 @@ LOOP_REF = (("done{c}", "r", "consumer completion"), ("ctrl{b}", "f", "C-element
             ("ctrl{b}", "r", "C-element"), ("n{r}{b}", "f", "evaluate"), ("ctrl{c}", "r", "consumer C-element"),
             ("n{r}{c}", "f", "consumer evaluate"), ("done{c}", "r", "consumer completion"))
 
+
 CANDIDATES = [
     Candidate("ref", "stage_ref.sp", "ref", "the paper's coupling, CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), the "
               "producer's precharge nodes in the stack; the latch holds a code", "q", LOOP_REF, ("capture",),
-              extra=("xs{i}.x",)),
+              extra=("xs{i}.x",), capacity=STAGES // 2, inverter=("0.15u", "0.42u")),
     Candidate("fb_arch", "stage_fb_arch.sp", "rtz", "full buffer as the architecture words it: one stack node "
               "with every condition in series, latch set through three PMOS", "q", LOOP_ARCH, ("capture",),
-              extra=("xs{i}.x",)),
+              extra=("xs{i}.x",), inverter=("0.3u", "0.15u")),
     Candidate("fb_clear_ctrl", "stage_fb_clear_ctrl.sp", "rtz", "full buffer, DONE = NAND of the nodes, CTRL "
               "falls on DONE and G; the consumer clears while its CTRL and DONE are high", "q", LOOP_CLEAR_DONE,
-              ("capture", "clear")),
+              ("capture", "clear"), inverter=("{wqip}", "{wqin}")),
     Candidate("fb_clear_done", "stage_fb_clear_done.sp", "rtz", "as fb_clear_ctrl, but the consumer clears "
               "while its DONE is high, and G waits for the consumer's DONE to fall", "q", LOOP_CLEAR_DONE,
-              ("capture", "clear")),
+              ("capture", "clear"), inverter=("{wqip}", "{wqin}")),
     Candidate("fb_nodes", "stage_fb_nodes.sp", "rtz", "full buffer with an active-low latch set by NMOS on "
               "!CTRL and the node's keeper output; cleared while a consumer node is low; G waits for the "
               "consumer's DONE to fall", "s", LOOP_NODES, ("capture", "set_before_clear", "clear")),
@@ -105,9 +233,12 @@ CANDIDATES = [
               "holds its rail, so the set cannot lose to the precharge", "s", LOOP_LOOKAHEAD,
               ("capture", "set_before_clear", "clear", "set_after_clear", "hold")),
 ]
-CHOSEN = "fb_look"
+# The protocol whose signal timeline the report gives. fb_look was the first study's choice and is withdrawn
+# (doc/circuits.md section 4); its timeline stays as the record of how it fails.
+TIMELINE_OF = "fb_look"
 
-# The chosen protocol's signal timeline: stage {b} and its neighbours around one token, each event the
+
+# The signal timeline of TIMELINE_OF: stage {b} and its neighbours around one token, each event the
 # first after CTRL_{b} falls.
 TIMELINE = (
     ("ctrl{b}", "f", "CTRL_i falls: stage i captures and starts its precharge"),
@@ -142,10 +273,10 @@ def timeline(ev: Events, producer: int, t_from: float) -> list[tuple[float, str]
 
 
 def candidate(name: str) -> Candidate:
-    for c in CANDIDATES:
+    for c in CANDIDATES + LEVERS:
         if c.name == name:
             return c
-    raise FlowError(f"unknown candidate {name!r}: one of {[c.name for c in CANDIDATES]}")
+    raise FlowError(f"unknown candidate {name!r}: one of {[c.name for c in CANDIDATES + LEVERS]}")
 
 
 def codes(count: int = TOKENS, seed: int = SEED) -> list[int]:
@@ -179,6 +310,18 @@ def bench_text(name: str) -> str:
     if not path.is_file():
         raise FlowError(f"bench {path} does not exist")
     return path.read_text()
+
+
+NBLOCK_PARAMS = ("wpre", "wpd", "wfoot", "wkp", "wkn", "lkeep")
+
+
+def circuits(cand: Candidate) -> tuple[str, str]:
+    """The candidate's N-block and stage texts, with its .param overrides."""
+    nblock = override(bench_text("nblock.sp"), {k: v for k, v in cand.params.items() if k in NBLOCK_PARAMS},
+                      "nblock.sp")
+    stage = override(bench_text(cand.stage), {k: v for k, v in cand.params.items() if k not in NBLOCK_PARAMS},
+                     cand.stage)
+    return nblock, stage
 
 
 def source_states(kind: str, sent: list[int]) -> str:
@@ -246,29 +389,87 @@ def power_up(cand: Candidate, vdd: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def fifo_deck(cand: Candidate, corner: loop.Corner, run: str, sent: list[int]) -> str:
-    """The 8-stage FIFO deck of one candidate, run kind and corner."""
+SUPPLIES = {"vdd", "vss", "0"}
+
+
+def instance_nets(line: str, source: str) -> list[str]:
+    """The nets of one instance, capacitor or resistor line of a subcircuit."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind in "cr":
+        return words[1:3]
+    if kind != "x":
+        raise FlowError(f"{source}: wiring takes x, c and r lines only, not {line.strip()!r}")
+    named = [k for k, w in enumerate(words) if "=" in w]
+    last = named[0] if named else len(words)
+    return words[1:last - 1]
+
+
+def wired(text: str, load: Load, source: str) -> tuple[str, set[str]]:
+    """TEXT with a capacitor to VSS on each inner net of each subcircuit (LOAD's inside figure or its named
+    net's, whichever is larger), and the named nets it found."""
+    out, found = [], set()
+    ports: list[str] | None = None
+    nets: dict[str, str] = {}
+    named = dict(load.nodes)
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            ports, nets = [w.lower() for w in words[2:]], {}
+        elif head == ".ends":
+            if ports is None:
+                raise FlowError(f"{source}: .ends without .subckt")
+            for k, (low, net) in enumerate(sorted(nets.items())):
+                if low in ports or low in SUPPLIES:
+                    continue
+                cap = max(load.inside, named.get(low, 0.0))
+                if low in named:
+                    found.add(low)
+                if cap > 0:
+                    out.append(f"cwire{k} {net} VSS {cap:.4g}")
+            ports = None
+        elif ports is not None and head and not head.startswith(("*", ".")):
+            for net in instance_nets(line, source):
+                nets.setdefault(net.lower(), net)
+        out.append(line)
+    return "\n".join(out) + "\n", found
+
+
+def wires_part(bench: str, load: Load) -> str:
+    """A capacitor of LOAD's between figure on each net of the stage instances in BENCH, but the supplies and
+    the reset lines."""
+    if load.between <= 0:
+        return "* no wiring between stages\n"
+    nets: list[str] = []
+    for line in bench_text(bench).splitlines():
+        if re.match(r"^\s*xs\d", line, re.I):
+            nets += [n for n in instance_nets(line, bench) if n.lower() not in SUPPLIES | {"rst", "rstb"}]
+    unique = list(dict.fromkeys(nets))
+    return "\n".join(f"cbetween_{net} {net} vss {load.between:.4g}" for net in unique) + "\n"
+
+
+def fifo_deck(cand: Candidate, case: Case, run: str, sent: list[int]) -> str:
+    """The 8-stage FIFO deck of one candidate, run kind and case."""
     if run not in RUN_KINDS:
         raise FlowError(f"unknown run kind {run!r}: one of {RUN_KINDS}")
-    tstop = TSTOP[(run, corner.process)] + STOP_OFFSET
-    params = {k: v for k, v in cand.params.items()}
-    nblock = override(bench_text("nblock.sp"), {k: v for k, v in params.items() if k in NBLOCK_PARAMS},
-                      "nblock.sp")
-    stage = override(bench_text(cand.stage), {k: v for k, v in params.items() if k not in NBLOCK_PARAMS},
-                     cand.stage)
+    tstop = run_length(run, case) + STOP_OFFSET
+    nblock, stage = circuits(cand)
+    nblock, in_nblock = wired(nblock, case.load, "nblock.sp")
+    stage, in_stage = wired(stage, case.load, cand.stage)
+    missing = sorted(set(dict(case.load.nodes)) - in_nblock - in_stage)
+    if missing:
+        raise FlowError(f"load {case.load.name}: {cand.stage} has no inner net {missing[0]!r}")
     sink = f"sink_{cand.env}{'_stall' if run == 'stall' else ''}.sp"
     measure = [f".tran 1p {tstop:.6e} 0 {TMAX:.3e}",
                f".meas tran charge integ i(vvdd) from={RESET_END + RESET_EDGE:.6e} to={tstop:.6e}",
                ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
                "wrdata waves.txt " + " ".join(f"v({n})" for n in recorded(cand)) + " i(vvdd)", ".endc"]
     return loop.fill(BENCHES / "fifo8.sp", {
-        "kit": loop.kit_part(corner), "corner": loop.corner_part(corner),
-        "nblock": nblock, "stage": stage,
+        "kit": loop.kit_part(case.corner, case.seed), "corner": loop.corner_part(case.corner, case.seed),
+        "nblock": nblock, "stage": stage, "wires": wires_part("fifo8.sp", case.load),
         "source": bench_text(f"source_{cand.env}.sp"), "sink": bench_text(sink),
-        "start": power_up(cand, corner.vdd), "measure": "\n".join(measure) + "\n"})
-
-
-NBLOCK_PARAMS = ("wpre", "wpd", "wfoot", "wkp", "wkn", "lkeep")
+        "start": power_up(cand, case.corner.vdd), "measure": "\n".join(measure) + "\n"})
 
 
 # ---------------------------------------------------------------------------------------------- waves
@@ -277,8 +478,8 @@ Waves = dict[str, list[float]]
 
 
 def read_waves(path: Path, names: list[str]) -> Waves:
-    """ngspice's wrdata table (one time column, then each vector): every row complete and numeric,
-    times increasing, every NAME present; FlowError otherwise."""
+    """ngspice's wrdata table (one time column, then each vector): every row complete, every value a finite
+    number, times increasing, every NAME present; FlowError otherwise."""
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"waveform table {path} does not exist")
@@ -302,6 +503,9 @@ def read_waves(path: Path, names: list[str]) -> Waves:
             values = [float(c) for c in cells]
         except ValueError as error:
             raise FlowError(f"{path}:{number}: not a number: {error}") from error
+        bad = [columns[k] for k, value in enumerate(values) if not math.isfinite(value)]
+        if bad:
+            raise FlowError(f"{path}:{number}: {bad[0]} is {values[columns.index(bad[0])]!r}, not a finite number")
         if last is not None and not values[0] > last:
             raise FlowError(f"{path}:{number}: time {values[0]!r} does not increase")
         last = values[0]
@@ -366,6 +570,12 @@ def level_at(ev: Events, node: str, t: float, initial: int) -> int:
             break
         level = 1 if d == "r" else 0
     return level
+
+
+def start_levels(waves: Waves, vdd: float, after: float) -> dict[str, int]:
+    """The digital level of every recorded node at AFTER, the start of the compared events."""
+    t = waves["time"]
+    return {name: int(value_at(t, v, after) > vdd / 2) for name, v in waves.items() if name != "time"}
 
 
 # ---------------------------------------------------------------------------------------------- checks
@@ -436,20 +646,36 @@ def check_drain(sent: list[int], delivered: list[int]) -> list[str]:
     return []
 
 
-def check_boundary(ev: Events, latch: int, consumer: int, env: str, initial: tuple[int, int]) -> list[str]:
-    """H1 and H4 at the consumer's input (latch LATCH read by stage CONSUMER): no (1, 1); no change from one
-    valid code to the other while the consumer's foot is on (never, for a latch that returns to NULL); a
-    NULL-to-valid change only while the consumer holds no evaluated token; a token leaves only after a
-    consumer precharge node has fallen since it arrived."""
+def check_capacity(held: int, capacity: int) -> list[str]:
+    """The stall run: the tokens the FIFO took with its sink stopped are those its protocol holds."""
+    if held != capacity:
+        return [f"capacity: the FIFO took {held} tokens with the sink stopped; the protocol holds {capacity}"]
+    return []
+
+
+def consumer_nodes(consumer: int) -> tuple[str, str, str]:
+    """CTRL and the two precharge nodes of stage CONSUMER; the sink's after the last stage."""
+    if consumer == STAGES + 1:
+        return f"ctrl{consumer}", "snt", "snf"
+    return f"ctrl{consumer}", f"nt{consumer}", f"nf{consumer}"
+
+
+def check_boundary(ev: Events, start: dict[str, int], latch: int, consumer: int, env: str,
+                   initial: tuple[int, int]) -> list[str]:
+    """H1 and H4 at the consumer's input (latch LATCH read by stage CONSUMER, the sink after the last): no
+    (1, 1); no change from one valid code to the other while the consumer's foot is on (never, for a latch
+    that returns to NULL); a NULL-to-valid change only while the consumer holds no evaluated token; a token
+    leaves only after a consumer precharge node has fallen since it arrived. START gives each node's level
+    before its first crossing."""
     failures = []
-    ctrl, nt, nf = f"ctrl{consumer}", f"nt{consumer}", f"nf{consumer}"
+    ctrl, nt, nf = consumer_nodes(consumer)
     falls = sorted([x for x, d in ev[nt] if d == "f"] + [x for x, d in ev[nf] if d == "f"])
     previous = initial
     arrived = None
     for x, code in latch_codes(ev, latch, initial):
         name = f"latch {latch} at {x * 1e12:.1f} ps"
-        foot_on = level_at(ev, ctrl, x, 0) == 1
-        evaluated = level_at(ev, nt, x, 1) == 0 or level_at(ev, nf, x, 1) == 0
+        foot_on = level_at(ev, ctrl, x, start[ctrl]) == 1
+        evaluated = level_at(ev, nt, x, start[nt]) == 0 or level_at(ev, nf, x, start[nf]) == 0
         if code == (1, 1):
             failures.append(f"H1 {name}: both rails high")
         valid_before = previous in ((1, 0), (0, 1))
@@ -468,6 +694,25 @@ def check_boundary(ev: Events, latch: int, consumer: int, env: str, initial: tup
             arrived = x
         previous = code
     return failures
+
+
+def check_precharge(levels: list[tuple[float, str]], vdd: float, vtp: float) -> list[str]:
+    """H2 and HR6: at each CTRL rise the lower precharge node stands above vdd - |Vtp|, where the completion
+    PMOS is off. One failure names the lowest and counts the rest."""
+    off = vdd - vtp
+    low = sorted(v for v in levels if not v[0] > off)
+    if not low:
+        return []
+    value, where = low[0]
+    return [f"H2 {where}: the lower precharge node is at {value:.3f} V when CTRL rises, not above "
+            f"vdd - |Vtp| = {off:.3f} V ({len(low)} CTRL rises so)"]
+
+
+def check_agreement(what: str, value: float, reference: float, share: float) -> list[str]:
+    """VALUE within SHARE of REFERENCE; a NaN never agrees."""
+    if abs(value - reference) <= share * abs(reference):
+        return []
+    return [f"{what}: {value:.6g} and {reference:.6g} differ by more than {share:.0%}"]
 
 
 # ---------------------------------------------------------------------------------------------- figures
@@ -542,45 +787,109 @@ def precharge_levels(waves: Waves, ev: Events, vdd: float) -> list[tuple[float, 
 
 
 def window_margins(ev: Events, anchor: tuple[str, str], done: tuple[str, str], cut: tuple[str, str],
-                   label: str, only: set[float] | None = None) -> list[tuple[float, str]]:
+                   label: str) -> list[tuple[float, str]]:
     """For each ANCHOR event (node, edge) that opens a window: the time from the first DONE event after it
-    to the first CUT event after it. Negative when the window was cut before the action was done; an action
-    never done before the run's end is a failure with no value."""
+    to the first CUT event after it. Negative when the window was cut before the action was done. An action
+    never done is minus infinity, whether its window was cut or is still open at the end of the run; an
+    action done in a window still open gives no figure."""
     out = []
-    for node, edge in [anchor]:
-        for x, d in ev.get(node, []):
-            if d != edge or (only is not None and x not in only):
-                continue
-            done_at = [y for y, dd in ev.get(done[0], []) if dd == done[1] and y > x]
-            cut_at = [y for y, dd in ev.get(cut[0], []) if dd == cut[1] and y > x]
-            if not cut_at:
-                continue            # the window is still open at the end of the run
-            if not done_at:
-                out.append((float("-inf"), f"{label} {node} at {x * 1e12:.1f} ps: never done"))
-                continue
-            out.append((cut_at[0] - done_at[0], f"{label} {node} at {x * 1e12:.1f} ps"))
+    node, edge = anchor
+    for x, d in ev.get(node, []):
+        if d != edge:
+            continue
+        done_at = [y for y, dd in ev.get(done[0], []) if dd == done[1] and y > x]
+        cut_at = [y for y, dd in ev.get(cut[0], []) if dd == cut[1] and y > x]
+        where = f"{label} {node} at {x * 1e12:.1f} ps"
+        if not done_at:
+            out.append((float("-inf"), f"{where}: never done" + ("" if cut_at else ", open at the end")))
+        elif cut_at:
+            out.append((cut_at[0] - done_at[0], where))
     return out
 
 
-def margins(cand: Candidate, waves: Waves, ev: Events) -> dict[str, tuple[float, str]]:
-    """The least of each relative-timing margin the candidate relies on, in seconds."""
+def past(value: float, level: float, edge: str) -> bool:
+    """VALUE lies beyond LEVEL in the direction of EDGE ('f': below it, 'r': above it)."""
+    return value < level if edge == "f" else value > level
+
+
+def stage_captures(cand: Candidate, waves: Waves, ev: Events, b: int, vdd: float,
+                   switch: float) -> tuple[list[tuple[float, str]], list[str]]:
+    """H8 at every capture window of stage B, lost ones included: (margin, where) for each window that
+    closed, and the failures. The rail is the precharge node low when CTRL fell. The margin runs from the
+    storage node passing the switching point SWITCH of the inverter it drives to the window's close (minus
+    infinity when it never passed). At the close the node must be past SWITCH, and the latch must then
+    regenerate with the set off: its output reaches its rail (within RAIL_SHARE of vdd) before the storage
+    node goes back past SWITCH. The output is judged, not the storage node, because the node's long-L keeper
+    brings it to its rail only after the consumer has cleared a good capture."""
+    latch = LATCHES[cand.storage]
+    t = waves["time"]
+    full = (1 - RAIL_SHARE) * vdd
+    back = "r" if latch.active == "f" else "f"
+    values, failures = [], []
+    opens = latch.opens[0].format(b=b)
+    for x, d in ev.get(opens, []):
+        if d != latch.opens[1]:
+            continue
+        fell = [y for y, dd in ev[f"ctrl{b}"] if dd == "f" and y <= x]
+        if not fell:
+            failures.append(f"H8 stage {b} at {x * 1e12:.1f} ps: the capture window opened before CTRL fell")
+            continue
+        low = [r for r in ("t", "f") if value_at(t, waves[f"n{r}{b}"], fell[-1]) < vdd / 2]
+        if len(low) != 1:
+            failures.append(f"H8 stage {b}: CTRL fell at {fell[-1] * 1e12:.1f} ps with {len(low)} precharge "
+                            f"nodes evaluated")
+            continue
+        r = low[0]
+        node = latch.store.format(b=b, r=r)
+        output = latch.output.format(b=b, r=r)
+        where = f"capture {node} at {x * 1e12:.1f} ps"
+        store = waves[node]
+        stored = [y for y, dd in crossings(t, store, switch) if dd == latch.active and y > x]
+        closes = latch.closes[0].format(b=b, r=r)
+        closed = [y for y, dd in ev[closes] if dd == latch.closes[1] and y > x]
+        if not closed:
+            if not stored:
+                values.append((float("-inf"), f"{where}: never stored, open at the end"))
+            continue
+        close = closed[0]
+        values.append((close - stored[0] if stored else float("-inf"), where + ("" if stored else ": never stored")))
+        level = value_at(t, store, close)
+        if not past(level, switch, latch.active):
+            failures.append(f"H8 {where}: {node} at {level:.3f} V when the window closed at "
+                            f"{close * 1e12:.1f} ps, not past the switching point {switch:.3f} V")
+            continue
+        if value_at(t, waves[output], close) > full:
+            continue
+        regenerated = [y for y, dd in crossings(t, waves[output], full) if dd == "r" and y > close]
+        went_back = [y for y, dd in crossings(t, store, switch) if dd == back and y > close]
+        if not regenerated or (went_back and went_back[0] < regenerated[0]):
+            failures.append(f"H8 {where}: {output} did not reach {full:.3f} V after the close at "
+                            f"{close * 1e12:.1f} ps before {node} went back past the switching point "
+                            f"{switch:.3f} V" + ("" if went_back else " or the run ended"))
+    return values, failures
+
+
+def captures(cand: Candidate, waves: Waves, ev: Events, vdd: float,
+             switch: float) -> tuple[list[tuple[float, str]], list[str]]:
+    """stage_captures of every stage."""
+    values, failures = [], []
+    for b in range(1, STAGES + 1):
+        v, f = stage_captures(cand, waves, ev, b, vdd, switch)
+        values += v
+        failures += f
+    return values, failures
+
+
+def margins(cand: Candidate, ev: Events, captured: list[tuple[float, str]]) -> dict[str, tuple[float, str]]:
+    """The least of each relative-timing margin the candidate relies on, in seconds; CAPTURED is the capture
+    margins that `captures` found."""
     out = {}
     for name in cand.margins:
-        values = []
+        values = list(captured) if name == "capture" else []
         for b in range(1, STAGES + 1):
             c = b + 1
             for r in ("t", "f"):
-                if name == "capture":
-                    # from the capture clock with this rail evaluated: the latch stores the rail before its set
-                    # path closes (the keeper output falls; for a P-latch, the node precharges)
-                    if cand.storage == "s":
-                        opens, stored, closes = (f"cb{b}", "r"), (f"xs{b}.s{r}", "f"), (f"xs{b}.k{r}", "f")
-                    else:
-                        opens, stored, closes = (f"ctrl{b}", "f"), (f"q{r}{b}", "r"), (f"n{r}{b}", "r")
-                    evaluated = {x for x, d in ev.get(opens[0], []) if d == opens[1]
-                                 and level_at(ev, f"n{r}{b}", x, 1) == 0}
-                    values += [m for m in window_margins(ev, opens, stored, closes, "capture", evaluated)]
-                elif name == "clear" and c <= STAGES:
+                if name == "clear" and c <= STAGES:
                     # from the consumer's evaluation: the latch is empty before the clear is cut off
                     cut = {"fb_clear_ctrl": (f"ctrl{c}", "f"), "fb_clear_done": (f"done{c}", "f"),
                            "fb_nodes": (f"n{r}{c}", "r")}.get(cand.lever_of or cand.name, (f"cb{c}", "r"))
@@ -594,9 +903,8 @@ def margins(cand: Candidate, waves: Waves, ev: Events) -> dict[str, tuple[float,
                     # from the latch's set: the evaluated node is precharged before the consumer clears the rail
                     values += window_margins(ev, (f"xs{b}.s{r}", "f"), (f"n{r}{b}", "r"), (f"xs{b}.s{r}", "r"),
                                              "hold")
-            if name == "set_after_clear" and c <= STAGES:
-                # from the consumer's evaluation: its clear is off before the producer's next capture clock rises
-                for r in ("t", "f"):
+                elif name == "set_after_clear" and c <= STAGES:
+                    # from the consumer's evaluation: its clear is off before the producer's next capture clock
                     values += window_margins(ev, (f"n{r}{c}", "f"), (f"cb{c}", "r"), (f"cb{b}", "r"),
                                              "set after clear")
         out[name] = worst(values) if values else (float("nan"), "no event")
@@ -646,36 +954,43 @@ class Runs:
         return figures, folder
 
 
-def fifo_run(runs: Runs, cand: Candidate, corner: loop.Corner, run: str) -> dict:
+@dataclass(frozen=True)
+class Limits:
+    """The levels of a corner that the checks compare with, in volts."""
+    vtp: float                  # |Vtp| of the completion PMOS: it is off above vdd - vtp
+    switch: float               # switching point of the inverter that the latch's storage node drives
+
+
+def fifo_run(runs: Runs, cand: Candidate, case: Case, run: str, limits: Limits) -> dict:
     sent = codes(SHORT_TOKENS if run == "short" else TOKENS)
-    deck = fifo_deck(cand, corner, run, sent)
-    tag = f"{cand.name}_{run}_{corner.process}"
     try:
-        figures, folder = runs.run_in(tag, deck, {"source.txt": source_states(cand.env, sent)})
-    except FlowError as error:
-        return {"candidate": cand, "corner": corner, "run": run, "error": str(error)}
-    try:
+        deck = fifo_deck(cand, case, run, sent)
+        figures, folder = runs.run_in(f"{cand.name}_{run}_{case.tag}", deck,
+                                      {"source.txt": source_states(cand.env, sent)})
         waves = read_waves(folder / "waves.txt", recorded(cand) + ["i(vvdd)"])
-        return analyse(cand, corner, run, sent, waves, figures)
+        return analyse(cand, case, run, sent, waves, figures, limits)
     except FlowError as error:
-        return {"candidate": cand, "corner": corner, "run": run, "error": f"{folder}: {error}"}
+        return {"candidate": cand, "case": case, "run": run, "error": str(error)}
 
 
-def analyse(cand: Candidate, corner: loop.Corner, run: str, sent: list[int], waves: Waves, figures: dict) -> dict:
-    vdd = corner.vdd
+def analyse(cand: Candidate, case: Case, run: str, sent: list[int], waves: Waves, figures: dict,
+            limits: Limits) -> dict:
+    """Every check of one run; result["failures"] lists each one failed."""
+    vdd = case.corner.vdd
     after = RESET_END + RESET_EDGE
     ev = events(waves, vdd / 2, after)
-    result = {"candidate": cand, "corner": corner, "run": run, "sent": len(sent), "failures": []}
-    initial_out = (0, 0) if cand.env == "rtz" else (0, 1)
-    initial = {}
-    for i in range(0, STAGES + 1):
-        qt, qf = waves[f"qt{i}"], waves[f"qf{i}"]
-        initial[i] = (int(value_at(waves["time"], qt, after) > vdd / 2),
-                      int(value_at(waves["time"], qf, after) > vdd / 2))
+    start = start_levels(waves, vdd, after)
+    result = {"candidate": cand, "case": case, "run": run, "sent": len(sent), "failures": []}
+    failures = result["failures"]
+
     # H5: after the release every latch holds what the protocol's reset state says
+    initial_out = (0, 0) if cand.env == "rtz" else (0, 1)
+    initial = {i: (start[f"qt{i}"], start[f"qf{i}"]) for i in range(0, STAGES + 1)}
     for i in range(1, STAGES + 1):
         if initial[i] != initial_out:
-            result["failures"].append(f"H5 latch {i} holds {initial[i]} after the release, not {initial_out}")
+            failures.append(f"H5 latch {i} holds {initial[i]} after the release, not {initial_out}")
+
+    # H1 identity and order, H3 drain, capacity
     stages = {i: [code for _, code in evaluations(ev, i)] for i in range(1, STAGES + 1)}
     delivered = deliveries(ev, cand.env, initial[STAGES])
     result["delivered"] = len(delivered)
@@ -687,45 +1002,59 @@ def analyse(cand: Candidate, corner: loop.Corner, run: str, sent: list[int], wav
                 [c for _, c in delivered[reset_tokens:]] != sent[:len(delivered) - reset_tokens]:
             reset_tokens += 1
         if reset_tokens:
-            result["failures"].append(f"H5: {reset_tokens} tokens of reset content reached the output first")
-    real = delivered[reset_tokens:]
-    if run != "stall":
-        result["failures"] += check_identity(sent, stages, [c for _, c in real])
-        result["failures"] += check_drain(sent, [c for _, c in real])
-    for latch in range(0, STAGES):
-        result["failures"] += check_boundary(ev, latch, latch + 1, cand.env, initial[latch] if latch else (0, 0))
+            failures.append(f"H5: {reset_tokens} tokens of reset content reached the output first")
+    real = [c for _, c in delivered[reset_tokens:]]
+    failures += check_identity(sent, stages, real)
     if run == "stall":
         result["held"] = len(stages[1])
+        failures += check_capacity(result["held"], cand.capacity)
+    else:
+        failures += check_drain(sent, real)
+
+    # H1 and H4 at every latch, the source's and the one the sink reads included
+    for latch in range(0, STAGES + 1):
+        failures += check_boundary(ev, start, latch, latch + 1, cand.env, initial[latch])
+
+    # H8 at every capture, H2 at every CTRL rise
+    captured, lost = captures(cand, waves, ev, vdd, limits.switch)
+    failures += lost
+    levels = precharge_levels(waves, ev, vdd)
+    if levels:
+        result["precharge"] = worst(levels)
+    else:
+        failures.append("H2: no CTRL rose after the release")
+    failures += check_precharge(levels, vdd, limits.vtp)
+
+    # a FIFO still moving at the end: the run is too short, or the FIFO never settles
+    end = waves["time"][-1]
+    moving = [x for i in range(1, STAGES + 1) for x, _ in ev[f"ctrl{i}"] if x > end - QUIET_TAIL * (end - after)]
+    if moving:
+        failures.append(f"quiet: CTRL still switched at {max(moving) * 1e12:.1f} ps, in the last "
+                        f"{QUIET_TAIL:.0%} of the run")
+
     if run == "stream":
+        result["margins"] = margins(cand, ev, captured)
+        failures += margin_failures(result["margins"])
         times = [x for x, _ in delivered]
         try:
-            period = token_period(times)
-            result["period"] = period
-            result["period_ctrl"] = ctrl_period(ev, MIDDLE_STAGE, times[PERIOD_FROM - 1],
-                                                times[PERIOD_FROM + PERIOD_COUNT - 1])
-            split = level_split(ev, cand.levels, MIDDLE_STAGE, times[PERIOD_FROM - 1])
-            result["levels"] = split
-            if cand.name == CHOSEN or cand.lever_of == CHOSEN:
-                result["timeline"] = timeline(ev, MIDDLE_STAGE, times[PERIOD_FROM - 1])
-        except FlowError as error:
-            result["failures"].append(f"period: {error}")
-        result["precharge"] = worst(precharge_levels(waves, ev, vdd))
-        result["margins"] = margins(cand, waves, ev)
-        result["failures"] += margin_failures(result["margins"])
-        if "period" in result and "period_ctrl" in result:
+            result["period"] = token_period(times)
             t0, t1 = times[PERIOD_FROM - 1], times[PERIOD_FROM + PERIOD_COUNT - 1]
+            result["period_ctrl"] = ctrl_period(ev, MIDDLE_STAGE, t0, t1)
+            result["levels"] = level_split(ev, cand.levels, MIDDLE_STAGE, t0)
+            if cand.name == TIMELINE_OF or cand.lever_of == TIMELINE_OF:
+                result["timeline"] = timeline(ev, MIDDLE_STAGE, t0)
+        except FlowError as error:
+            failures.append(f"period: {error}")
+        if "period" in result and "period_ctrl" in result:
+            failures += check_agreement(f"period: the output reading and stage {MIDDLE_STAGE}'s CTRL reading",
+                                        result["period_ctrl"], result["period"], PERIOD_AGREE)
             result["energy_per_token"] = -vdd * integral(waves["time"], waves["i(vvdd)"], t0, t1) / PERIOD_COUNT
-            whole = integral(waves["time"], waves["i(vvdd)"], after, waves["time"][-1])
+            whole = integral(waves["time"], waves["i(vvdd)"], after, end)
             if "charge" not in figures:
-                result["failures"].append("energy: ngspice printed no charge figure")
-            elif abs(whole - figures["charge"]) > CHARGE_AGREE * abs(figures["charge"]):
-                result["failures"].append(f"energy: the supply charge {whole:.4e} C integrated here and "
-                                          f"ngspice's {figures['charge']:.4e} C differ by more than "
-                                          f"{CHARGE_AGREE:.0%}")
-            if abs(result["period"] - result["period_ctrl"]) > PERIOD_AGREE * result["period"]:
-                result["failures"].append(f"period: the output reading {ps(result['period'])} ps and stage "
-                                          f"{MIDDLE_STAGE}'s CTRL reading {ps(result['period_ctrl'])} ps differ "
-                                          f"by more than {PERIOD_AGREE:.0%}")
+                failures.append("energy: ngspice printed no charge figure")
+            else:
+                failures += check_agreement("energy: the supply charge integrated here and ngspice's", whole,
+                                            figures["charge"], CHARGE_AGREE)
     return result
 
 
@@ -739,76 +1068,226 @@ def vtp(runs: Runs, corner: loop.Corner) -> float:
         ".dc vg {vdd} 0 -1m",
         f".meas dc vg_on find v(g) when i(vd)={0.1e-6 * 1.12 / 0.13:.6e}",
         ".end"])
-    figures = runs.run(f"vtp_{corner.process}", deck)
+    figures = runs.run(f"vtp_{corner.name}", deck)
     if "vg_on" not in figures:
         raise FlowError(f"vtp {corner.name}: no vg_on figure")
     return corner.vdd - figures["vg_on"]
 
 
-def own_loop(runs: Runs, corner: loop.Corner) -> dict:
+def inverter_deck(cand: Candidate, corner: loop.Corner, analysis: list[str]) -> str:
+    """The inverter that the candidate's storage node drives, alone, with the stage's sizes."""
+    nblock, stage = circuits(cand)
+    params = [line for line in (nblock + stage).splitlines() if _PARAM.match(line)]
+    wp, wn = cand.inverter
+    return "\n".join([
+        f"* switch: the inverter that a storage node of {cand.name} drives",
+        loop.kit_part(corner).rstrip(), loop.corner_part(corner).rstrip(), *params,
+        "vs vdd 0 {vdd}",
+        f"xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1",
+        f"xn out in 0 0 sg13_lv_nmos w={wn} l=0.13u ng=1", *analysis, ".end"])
+
+
+def switch_point(runs: Runs, cand: Candidate, corner: loop.Corner) -> float:
+    """The input level at which that inverter's output equals its input."""
+    deck = inverter_deck(cand, corner, ["vi in 0 0", ".dc vi 0 {vdd} 0.5m",
+                                        ".meas dc switch find v(in) when v(out)=v(in)"])
+    figures = runs.run(f"switch_{cand.name}_{corner.name}", deck)
+    if "switch" not in figures:
+        raise FlowError(f"switch {cand.name} {corner.name}: no switch figure")
+    return figures["switch"]
+
+
+def limits_of(runs: Runs, cand: Candidate, corner: loop.Corner) -> Limits:
+    return Limits(vtp(runs, corner), switch_point(runs, cand, corner))
+
+
+# ---------------------------------------------------------------------------------------------- own loop
+
+# The own loop's sizes: the first cut is own_loop.sp's .param line. SIZED came from `--size-own-loop` on the
+# wired loop (its trail is in doc/circuits.md section 4).
+OWN_LOOP_SIZED = {"wxn": "2.890u", "wxp": "3.500u", "wdp": "5.470u", "wdn": "4.510u", "wpre": "2.560u"}
+OWN_LOOP_WIRED = {"cwin": "2f", "cwout": "5f"}      # H7's least loads
+OWN_LOOP_STEPS = (0.8, 1.25)                        # the search's steps on one width
+OWN_LOOP_ROUNDS = 6                                 # passes over every width at most
+# The stack, the CTRL driver and the precharge PMOS. The pulldowns are left out: their gates load the
+# producer's latch output, which this bench does not have, so the bench would widen them for nothing.
+OWN_LOOP_WIDTHS = ("wxn", "wxp", "wdp", "wdn", "wpre")
+
+
+def own_loop(runs: Runs, corner: loop.Corner, params: dict[str, str] | None = None, tag: str = "") -> dict:
     """One stage oscillating on its own completion: the CTRL period, the slower data code."""
     periods = {}
+    bench = override(bench_text("own_loop.sp"), params or {}, "own_loop.sp")
     for code in (0, 1):
         measure = [f".param code={code}", ".tran 1p 8n 0 2e-12"]
         measure += [f".meas tran r{k} when v(ctrl)={corner.vdd / 2:g} rise={k}" for k in range(1, 13)]
-        deck = loop.fill(BENCHES / "own_loop.sp", {"kit": loop.kit_part(corner), "corner": loop.corner_part(corner),
-                                                   "measure": "\n".join(measure) + "\n"})
-        figures = runs.run(f"own_loop_{code}_{corner.process}", deck)
-        rises = [figures[f"r{k}"] for k in range(1, 13)]
+        parts = {"kit": loop.kit_part(corner), "corner": loop.corner_part(corner),
+                 "measure": "\n".join(measure) + "\n"}
+        deck = loop.fill_text(bench, "own_loop.sp", parts)
+        figures = runs.run(f"own_loop{tag}_{code}_{corner.name}", deck)
+        rises = [figures[f"r{k}"] for k in range(1, 13) if f"r{k}" in figures]
+        if len(rises) < 12:
+            raise FlowError(f"own loop {corner.name} code {code}: {len(rises)} CTRL rises of 12")
         periods[code] = loop.steady_period(rises, 3, f"own loop code {code}")[0]
     return {"corner": corner, "periods": periods, "period": max(periods.values())}
 
 
+def scaled(value: str, factor: float) -> str:
+    """A width such as 1.48u times FACTOR, on the 5 nm grid."""
+    match = re.match(r"^(\d+(?:\.\d+)?)u$", value)
+    if not match:
+        raise FlowError(f"width {value!r} is not a number of micrometres")
+    return f"{max(0.15, round(float(match.group(1)) * factor / 0.005) * 0.005):.3f}u"
+
+
+def own_loop_defaults() -> dict[str, str]:
+    line = next(line for line in bench_text("own_loop.sp").splitlines() if _PARAM.match(line))
+    return dict(re.findall(r"(\w+)\s*=\s*(\S+)", _PARAM.match(line).group(1)))
+
+
+def size_own_loop(runs: Runs, corners: list[loop.Corner], dff: dict[str, dict]) -> tuple[dict, list[str]]:
+    """A coordinate search over the own loop's widths, wired: each width in turn is scaled by each step and
+    kept where the worst ratio of loop period to DFF period over CORNERS falls. At most OWN_LOOP_ROUNDS
+    rounds, and none after a round that kept nothing."""
+    defaults = own_loop_defaults()
+    sizes = {k: defaults[k] for k in OWN_LOOP_WIDTHS}
+
+    def cost(trial: dict) -> float:
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            jobs = [pool.submit(own_loop, runs, c, {**trial, **OWN_LOOP_WIRED}, "_search") for c in corners]
+            return max(j.result()["period"] / dff[c.name]["hi"] for j, c in zip(jobs, corners))
+
+    best = cost(sizes)
+    trail = [f"first cut: worst loop / DFF {best:.4f}"]
+    for round_number in range(1, OWN_LOOP_ROUNDS + 1):
+        start = best
+        for width in OWN_LOOP_WIDTHS:
+            for step in OWN_LOOP_STEPS:
+                trial = {**sizes, width: scaled(sizes[width], step)}
+                value = cost(trial)
+                kept = value < best
+                trail.append(f"round {round_number}: {width} {sizes[width]} -> {trial[width]}: {value:.4f}"
+                             + (" kept" if kept else ""))
+                if kept:
+                    sizes, best = trial, value
+                    break
+        if best == start:
+            trail.append(f"round {round_number} kept nothing: the search stops")
+            break
+    return sizes, trail
+
+
 # ---------------------------------------------------------------------------------------------- report
+
+MARGIN_NAMES = ("capture", "set_before_clear", "clear", "set_after_clear", "hold")
+
 
 def ps(seconds: float) -> str:
     return f"{seconds * 1e12:.1f}"
 
 
-def report(dff: dict, own: dict, results: list[dict], vt: dict, runs: Runs) -> str:
-    out = ["# handshake study, written by python3 -m absent_clock.handshake", ""]
-    for process, res in dff.items():
-        target = res["hi"] / (1 + EXTRACTION_PENALTY)
-        out.append(f"dff_{process}_period = {ps(res['hi'])}  * ps; target {ps(target)} ps "
-                   f"(DFF period / {1 + EXTRACTION_PENALTY:g})")
-    for process, res in own.items():
-        out.append(f"own_loop_{process}_period = {ps(res['period'])}  * ps, codes 0 / 1: "
-                   f"{ps(res['periods'][0])} / {ps(res['periods'][1])}")
-    for process, value in vt.items():
-        out.append(f"vtp_{process} = {value * 1e3:.0f}  * mV, the completion PMOS is off above vdd - vtp")
-    out.append("")
-    out.append("| candidate | corner | period (ps) | CTRL reading (ps) | DFF / period | drain | capacity | "
-               "lowest node at CTRL rise (V) | margins (ps) | checks |")
-    out.append("|---|---|---|---|---|---|---|---|---|---|")
-    by_key = {(r["candidate"].name, r["corner"].process, r["run"]): r for r in results}
-    seen = []
-    for cand in [r["candidate"] for r in results if r["run"] == "stream"]:
-        if cand.name in seen:
-            continue
-        seen.append(cand.name)
-        for process in dff:
-            stream = by_key.get((cand.name, process, "stream"))
-            if stream is None:
-                continue
-            stall = by_key.get((cand.name, process, "stall"), {})
-            short = by_key.get((cand.name, process, "short"), {})
-            if "error" in stream:
-                out.append(f"| {cand.name} | {process} | run failed | | | | | | | {stream['error'][:120]} |")
-                continue
-            period = stream.get("period")
-            ratio = f"{dff[process]['hi'] / period:.3f}" if period else ""
-            drain = "yes" if not [f for f in stream["failures"] + short.get("failures", []) if f.startswith("H3")] \
-                and "error" not in short else "no"
-            mar = "; ".join(f"{k} {ps(v[0])}" for k, v in stream.get("margins", {}).items())
-            fails = stream["failures"] + short.get("failures", []) + stall.get("failures", [])
-            kinds = sorted({f.split()[0] for f in fails})
-            out.append(f"| {cand.name} | {process} | {ps(period) if period else 'none'} | "
-                       f"{ps(stream['period_ctrl']) if 'period_ctrl' in stream else ''} | {ratio} | {drain} | "
-                       f"{stall.get('held', '')} | {stream['precharge'][0]:.3f} | {mar} | "
-                       f"{'pass' if not fails else 'FAIL ' + ', '.join(kinds)} |")
-    out.append("")
+def study_period(results: list[dict], name: str, lock: list[loop.Corner]) -> tuple[float, Case] | None:
+    """The period the study reports for candidate NAME: the slowest stream period without wiring or
+    mismatch over the H6 corners at 1.2 V and the lock's corners (None when one of them has none)."""
+    slowest = None
     for r in results:
-        name = f"{r['candidate'].name} {r['run']} {r['corner'].process}"
+        case = r["case"]
+        if r["candidate"].name != name or r["run"] != "stream" or case.load != BARE or case.seed:
+            continue
+        if not (case.corner.vdd == 1.2 or case.corner in lock):
+            continue
+        if "period" not in r:
+            return None
+        if slowest is None or r["period"] > slowest[0]:
+            slowest = (r["period"], case)
+    return slowest
+
+
+def failing(r: dict) -> bool:
+    return "error" in r or bool(r["failures"])
+
+
+def verdict(results: list[dict], dff: dict) -> int:
+    """The exit status: 1 when any run of any candidate or lever fails, or the DFF chain's period does."""
+    return 1 if any(failing(r) for r in results) or loop.dff_failures(dff) else 0
+
+
+def report(dff: dict, own: list[dict], results: list[dict], limits: dict, runs: Runs, lock: list[loop.Corner],
+           command: str) -> str:
+    out = [f"# handshake study, written by {command}", ""]
+    for name, res in dff.items():
+        line = f"dff_{name}_period = {ps(res['hi'])}  * ps"
+        process = res["corner"].process
+        if res["corner"] in lock and process in EXTRACTION_PENALTY:
+            line += (f"; target without wiring {ps(res['hi'] / (1 + EXTRACTION_PENALTY[process]))} ps "
+                     f"(DFF period / {1 + EXTRACTION_PENALTY[process]:g}), with wiring the DFF period")
+        out.append(line + ("" if res["check_hi"] else "; FAILS at the fine step"))
+    for (cand, corner), lim in limits.items():
+        out.append(f"levels_{cand}_{corner} = vtp {lim.vtp * 1e3:.0f} mV, switch {lim.switch * 1e3:.0f} mV")
+    for row in own:
+        corner = row["corner"]
+        ratio = f"; DFF / period {dff[corner.name]['hi'] / row['period']:.3f}" if corner.name in dff else ""
+        out.append(f"own_loop_{row['sizes']}_{row['load']}_{corner.name}_period = {ps(row['period'])}  * ps, "
+                   f"codes 0 / 1: {ps(row['periods'][0])} / {ps(row['periods'][1])}{ratio}")
+    if results:
+        out += ["", *table(dff, results)]
+        out.append("")
+        for name in dict.fromkeys(r["candidate"].name for r in results):
+            slowest = study_period(results, name, lock)
+            runs_of = [r for r in results if r["candidate"].name == name]
+            bad = [r for r in runs_of if failing(r)]
+            line = f"* {name}: {len(bad)} of {len(runs_of)} runs fail"
+            if slowest and not bad:
+                period, case = slowest
+                line += (f"; slowest period at 1.2 V and the lock's corners {ps(period)} ps at "
+                         f"{case.corner.name}, DFF / period {dff[case.corner.name]['hi'] / period:.3f}")
+            out.append(line)
+        out.append("")
+        out += details(results)
+    total = sum(s for _, s in runs.times)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out.append(f"* {len(runs.times)} ngspice runs, {total:.0f} s of ngspice wall time, "
+               f"{usage.ru_utime + usage.ru_stime:.0f} CPU-seconds of child processes")
+    return "\n".join(out) + "\n"
+
+
+def table(dff: dict, results: list[dict]) -> list[str]:
+    """One row a candidate and case: the stream run's figures, the short run's drain, the stall run's
+    capacity."""
+    names = [m for m in MARGIN_NAMES if any(m in r["candidate"].margins for r in results)]
+    out = ["| candidate | corner | load | seed | delivered | period (ps) | DFF / period | "
+           + " | ".join(f"{m.replace('_', ' ')} (ps)" for m in names)
+           + " | lowest node at CTRL rise (V) | drain | capacity | checks |",
+           "|" + "---|" * (11 + len(names))]
+    by_key = {(r["candidate"].name, r["case"], r["run"]): r for r in results}
+    for (name, case) in dict.fromkeys((r["candidate"].name, r["case"]) for r in results):
+        runs_of = {run: by_key.get((name, case, run)) for run in RUN_KINDS}
+        stream = runs_of["stream"] or {}
+        short, stall = runs_of["short"] or {}, runs_of["stall"] or {}
+        period = stream.get("period")
+        ratio = f"{dff[case.corner.name]['hi'] / period:.3f}" if period and case.corner.name in dff else ""
+        marg = stream.get("margins", {})
+        cells = [ps(marg[m][0]) if m in marg else "" for m in names]
+        kinds = [r for r in runs_of.values() if r]
+        fails = sorted({f.split()[0].rstrip(":") for r in kinds for f in r.get("failures", [])}
+                       | ({"error"} if any("error" in r for r in kinds) else set()))
+        drained = [r.get("delivered") == r.get("sent") and not any(f.startswith(("H3", "H1 output"))
+                                                                    for f in r["failures"])
+                   for r in (stream, short) if r and "error" not in r]
+        errors = any("error" in r for r in (stream, short) if r)
+        drain = "" if not drained and not errors else ("yes" if all(drained) and not errors else "no")
+        low = f"{stream['precharge'][0]:.3f}" if "precharge" in stream else ""
+        out.append(f"| {name} | {case.corner.name} | {case.load.name} | {case.seed or ''} | "
+                   f"{stream.get('delivered', '')} | {ps(period) if period else 'none'} | {ratio} | "
+                   + " | ".join(cells) + f" | {low} | {drain} | {stall.get('held', '')} | "
+                   f"{'pass' if not fails else 'FAIL ' + ', '.join(fails)} |")
+    return out
+
+
+def details(results: list[dict]) -> list[str]:
+    out = []
+    for r in results:
+        name = f"{r['candidate'].name} {r['run']} {r['case'].label}"
         if "error" in r:
             out.append(f"* {name}: run failed: {r['error']}")
             continue
@@ -824,9 +1303,43 @@ def report(dff: dict, own: dict, results: list[dict], vt: dict, runs: Runs) -> s
             out.append(f"* {name}: {f}")
         if len(r["failures"]) > 6:
             out.append(f"* {name}: {len(r['failures']) - 6} more failures")
-    total = sum(s for _, s in runs.times)
-    out.append(f"* {len(runs.times)} ngspice runs, {total:.0f} s of ngspice time")
-    return "\n".join(out) + "\n"
+    return out
+
+
+# ---------------------------------------------------------------------------------------------- main
+
+# The full H6 to H8 pass of one candidate: every H6 corner bare and with H7's wiring, 50 mismatch samples at
+# the slow Liberty corner, and the wiring of failing case 3 at typ.
+PASSES = {
+    "h6h8": {"corners": "h6", "loads": "bare,h7", "mismatch": "slow_1p08V_125C:50",
+             "extra": ("typ_1p20V_25C/kt+kf+st+sf=1f", "typ_1p20V_25C/kt+kf=2f")},
+}
+LEVER_RUNS = ("stream", "short")
+
+
+def cases_of(corners: list[loop.Corner], loads: list[Load], mismatch: str, extra: tuple,
+             lock: list[loop.Corner]) -> list[Case]:
+    cases = [Case(c, load) for c in corners for load in loads]
+    if mismatch:
+        name, _, count = mismatch.partition(":")
+        if not count.isdigit() or int(count) < 1:
+            raise FlowError(f"--mismatch {mismatch}: not CORNER:COUNT")
+        corner = corners_of(name, lock)[0]
+        cases += [Case(corner, BARE, seed) for seed in range(1, int(count) + 1)]
+    for spec in extra:
+        name, _, load = spec.partition("/")
+        cases.append(Case(corners_of(name, lock)[0], parse_load(load)))
+    return list(dict.fromkeys(cases))
+
+
+def runs_for(cand: Candidate, case: Case) -> tuple[str, ...]:
+    """Every run kind without wiring or mismatch; the stall run's capacity is the protocol's, so wired and
+    mismatch cases leave it out, and a mismatch sample runs the stream only."""
+    if case.seed:
+        return ("stream",)
+    if cand.lever_of or case.load != BARE:
+        return LEVER_RUNS
+    return RUN_KINDS
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -834,40 +1347,86 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--limits", default=str(LIMITS), help="the lock's corner table")
     parser.add_argument("--build", default=str(BUILD), help="build folder (emptied first)")
     parser.add_argument("--only", default="", help="candidates, comma-separated (default: all and levers)")
+    parser.add_argument("--corners", default="lock", help="lock, h6 or corner names, comma-separated")
+    parser.add_argument("--loads", default="bare", help="bare, h7 or NET+NET=CAPf, comma-separated")
+    parser.add_argument("--mismatch", default="", help="CORNER:COUNT mismatch samples, seeds 1 to COUNT")
+    parser.add_argument("--pass", dest="pass_", choices=sorted(PASSES), help="a named set of the three above")
+    parser.add_argument("--own-loop", action="store_true", help="the own loop only, first cut and sized")
+    parser.add_argument("--size-own-loop", action="store_true", help="search the own loop's widths, wired")
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
-    corners = loop.read_corners(args.limits)
-    chosen = CANDIDATES + LEVERS
-    if args.only:
-        chosen = [c for c in chosen if c.name in args.only.split(",")]
-        if not chosen:
-            raise FlowError(f"--only {args.only}: no such candidate")
+    command = "python3 -m absent_clock.handshake " + " ".join(argv if argv is not None else sys.argv[1:])
+    lock = loop.read_corners(args.limits)
     build = Path(args.build)
     if build.exists():
         shutil.rmtree(build)
     build.mkdir(parents=True)
     runs = Runs(build, args.workers)
-    with ThreadPoolExecutor(max_workers=64) as pool:
-        dff_jobs = {c.process: pool.submit(loop.dff_task, runs, c) for c in corners}
-        own_jobs = {c.process: pool.submit(own_loop, runs, c) for c in corners}
-        vt_jobs = {c.process: pool.submit(vtp, runs, c) for c in corners}
-        fifo_jobs = [pool.submit(fifo_run, runs, cand, c, run) for cand in chosen for c in corners
-                     for run in (LEVER_RUNS if cand.lever_of else RUN_KINDS)]
-        dff = {k: j.result() for k, j in dff_jobs.items()}
-        own = {k: j.result() for k, j in own_jobs.items()}
-        vt = {k: j.result() for k, j in vt_jobs.items()}
+
+    if args.own_loop or args.size_own_loop:
+        return own_loop_main(runs, lock, build, args.size_own_loop, command)
+
+    chosen = CANDIDATES + LEVERS
+    if args.only:
+        chosen = [c for c in chosen if c.name in args.only.split(",")]
+        if not chosen:
+            raise FlowError(f"--only {args.only}: no such candidate")
+    named = PASSES.get(args.pass_, {})
+    corners = corners_of(named.get("corners", args.corners), lock)
+    loads = [parse_load(spec) for spec in named.get("loads", args.loads).split(",")]
+    cases = cases_of(corners, loads, named.get("mismatch", args.mismatch), named.get("extra", ()), lock)
+    every_corner = list(dict.fromkeys(case.corner for case in cases))
+
+    with ThreadPoolExecutor(max_workers=512) as pool:
+        dff_jobs = {c.name: pool.submit(loop.dff_task, runs, c) for c in every_corner}
+        limit_jobs = {(cand.name, c.name): pool.submit(limits_of, runs, cand, c)
+                      for cand in chosen for c in every_corner}
+        limits = {k: j.result() for k, j in limit_jobs.items()}
+        fifo_jobs = [pool.submit(fifo_run, runs, cand, case, run, limits[(cand.name, case.corner.name)])
+                     for case in cases for cand in chosen for run in runs_for(cand, case)]
         results = [j.result() for j in fifo_jobs]
-    text = report(dff, own, results, vt, runs)
+        dff = {k: j.result() for k, j in dff_jobs.items()}
+    text = report(dff, [], results, limits, runs, lock, command)
     (build / "report.txt").write_text(text)
     sys.stdout.write(text)
-    failed = [r for r in results if r["candidate"].name == CHOSEN and ("error" in r or r["failures"])]
-    return 1 if failed else 0
+    failed = [r for r in results if failing(r)]
+    for failure in loop.dff_failures(dff):
+        sys.stderr.write(f"absent_clock.handshake: {failure}\n")
+    if failed:
+        sys.stderr.write(f"absent_clock.handshake: {len(failed)} of {len(results)} runs fail (see the report)\n")
+    return verdict(results, dff)
 
+
+def own_loop_main(runs: Runs, lock: list[loop.Corner], build: Path, search: bool, command: str) -> int:
+    """The own loop, first cut and sized, bare and with H7's wiring, beside the DFF chain at each corner of
+    the lock; with SEARCH, the search for the sized widths first."""
+    with ThreadPoolExecutor(max_workers=64) as pool:
+        dff = {name: job.result() for name, job in
+               {c.name: pool.submit(loop.dff_task, runs, c) for c in lock}.items()}
+        trail: list[str] = []
+        sized = OWN_LOOP_SIZED
+        if search:
+            sized, trail = size_own_loop(runs, lock, dff)
+        variants = [("first_cut", {}), ("sized", sized)]
+        jobs = [(name, load, pool.submit(own_loop, runs, c, {**sizes, **wiring}, f"_{name}_{load}"))
+                for c in lock for name, sizes in variants
+                for load, wiring in (("bare", {}), ("h7", OWN_LOOP_WIRED))]
+        own = [{**job.result(), "sizes": name, "load": load} for name, load, job in jobs]
+    text = report(dff, own, [], {}, runs, lock, command)
+    if search:
+        text += "".join(f"* search {line}\n" for line in trail)
+        text += "* sized widths: " + " ".join(f"{k}={v}" for k, v in sized.items()) + "\n"
+    (build / "report.txt").write_text(text)
+    sys.stdout.write(text)
+    for failure in loop.dff_failures(dff):
+        sys.stderr.write(f"absent_clock.handshake: {failure}\n")
+    return 1 if loop.dff_failures(dff) else 0
 
 
 def lever(name: str, base: str, about: str, params: dict[str, str]) -> Candidate:
-    b = candidate(base)
-    return Candidate(name, b.stage, b.env, about, b.storage, b.levels, b.margins, b.extra, params, base)
+    b = next(c for c in CANDIDATES if c.name == base)
+    return Candidate(name, b.stage, b.env, about, b.storage, b.levels, b.margins, b.extra, params, base,
+                     b.capacity, b.inverter)
 
 
 # Sizes beyond the first cut, each on the level the split names; the values came from a coordinate search
@@ -880,7 +1439,6 @@ LEVERS: list[Candidate] = [
           {"wpd": "1.04u", "wfoot": "1.96u", "wgp": "1.65u", "wgn": "0.2u", "wcbp": "1.57u", "wclrp": "1.18u",
            "wdonen": "1.04u"}),
 ]
-LEVER_RUNS = ("stream", "short")
 
 
 if __name__ == "__main__":

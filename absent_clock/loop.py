@@ -1,22 +1,4 @@
-"""Second review of the plan, case 4: the stage loop against the DFF chain, pre-layout.
-
-Two benches at each corner of the lock's [[corner]] table (signoff/absent_clock.limits.toml):
-
-* benches/prelayout/dff_chain.sp: 8 sg13g2_dfrbp_1 in a shift chain from the kit's transistor netlist, clock
-  through sg13g2_buf_4; the shortest working period by a 12-step bisection between DFF_LO and DFF_HI, a
-  period working when every bit of a fixed-seed pattern arrives right at the chain's end.
-* benches/prelayout/loop_fifo8.sp: the plan's 8-stage FIFO loop (stages of loop_stage.sp, C-element from
-  cells/async_c2_1.sp, inverted input as an inverter "inv" or folded into the stack "fold") with
-  environments that never limit; the steady token period from the CTRL rises of every stage, and the loop's
-  level-by-level budget (DONE_4 up ... DONE_4 up through stage 5) from the same run's threshold crossings.
-* benches/prelayout/inv_ring.sp: a ring of 11 sg13g2_inv_1; one level's delay at fan-out 1, the floor of a
-  gate level in the budget.
-
-    python3 -m absent_clock.loop [--limits PATH] [--build DIR] [--only dff|loop|ring]
-
-Every run is one ngspice process (absent_clock.spice.run: its own new folder, one thread); up to WORKERS run
-at once. The report goes to stdout and to BUILD/report.txt.
-"""
+"""Loop budget of the plan's FIFO against the DFF chain"""
 
 from __future__ import annotations
 
@@ -107,8 +89,13 @@ def fill(bench: Path, parts: dict[str, str]) -> str:
     """The bench's text with each `.include NAME.inc` line replaced by parts[NAME]; every part used once."""
     if not bench.is_file():
         raise FlowError(f"bench {bench} does not exist")
+    return fill_text(bench.read_text(), bench, parts)
+
+
+def fill_text(text: str, bench: Path | str, parts: dict[str, str]) -> str:
+    """fill() on the text of BENCH."""
     out, used = [], []
-    for number, line in enumerate(bench.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         match = _INCLUDE.match(line)
         if not match:
             out.append(line)
@@ -127,15 +114,18 @@ def fill(bench: Path, parts: dict[str, str]) -> str:
     return "\n".join(out) + "\n"
 
 
-def kit_part(corner: Corner) -> str:
+def kit_part(corner: Corner, seed: int = 0) -> str:
+    """The kit's models at the corner (its mismatch section when SEED is not 0) and standard cells."""
     cells = spice.kit_root() / STDCELL_SPICE
     if not cells.is_file():
         raise FlowError(f"the kit's standard-cell netlist {cells} does not exist")
-    return spice.models(corner.process) + f".include {cells}\n"
+    return spice.models(corner.process, mismatch=bool(seed)) + f".include {cells}\n"
 
 
-def corner_part(corner: Corner) -> str:
-    return f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n"
+def corner_part(corner: Corner, seed: int = 0) -> str:
+    """Temperature and vdd; for a mismatch sample, the seed of its draws."""
+    text = f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n"
+    return text + (f".options seed={seed}\n" if seed else "")
 
 
 def fmt(seconds: float) -> str:
@@ -232,7 +222,7 @@ def dff_task(runs: Runs, corner: Corner) -> dict:
     trail = []
 
     def works(period: float, tmax: float = DFF_TMAX) -> bool:
-        figures = runs.run(f"dff_{corner.process}_{period * 1e12:.3f}ps", dff_deck(corner, period, bits, tmax))
+        figures = runs.run(f"dff_{corner.name}_{period * 1e12:.3f}ps", dff_deck(corner, period, bits, tmax))
         ok, margin = dff_works(figures, bits, corner.vdd)
         trail.append((period, tmax, ok, margin))
         return ok
@@ -242,6 +232,13 @@ def dff_task(runs: Runs, corner: Corner) -> dict:
     check_lo = works(lo, DFF_TMAX_CHECK)
     return {"corner": corner, "lo": lo, "hi": hi, "check_hi": check_hi, "check_lo": check_lo,
             "trail": trail, "bits": bits}
+
+
+def dff_failures(dff: dict[str, dict]) -> list[str]:
+    """The DFF period is the floor: a shortest working period that fails at the fine step is a failure. The
+    longest failing period working there only says that the boundary is known to the fine step."""
+    return [f"DFF chain {res['corner'].name}: the shortest working period {res['hi'] * 1e12:.2f} ps fails at "
+            f"a {DFF_TMAX_CHECK * 1e12:g} ps step" for res in dff.values() if not res["check_hi"]]
 
 
 # ---------------------------------------------------------------------------------------------- loop
@@ -639,8 +636,9 @@ def main(argv: list[str] | None = None) -> int:
     failed = [f"loop_{v}_{p}" for (v, p), res in loops.items() if "error" in res]
     if failed:
         sys.stderr.write(f"absent_clock.loop: no token period from {', '.join(failed)} (see the report)\n")
-        return 1
-    return 0
+    for failure in dff_failures(dff):
+        sys.stderr.write(f"absent_clock.loop: {failure}\n")
+    return 1 if failed or dff_failures(dff) else 0
 
 
 if __name__ == "__main__":

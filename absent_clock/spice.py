@@ -16,7 +16,8 @@ from absent_clock.errors import FlowError
 KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
 
-# The kit's MOS corner library and its sections (libs.tech/ngspice/models/cornerMOSlv.lib).
+# The kit's MOS corner library and its sections (libs.tech/ngspice/models/cornerMOSlv.lib). Each corner has
+# a mismatch section as well, whose draws a deck fixes with `.options seed=N`.
 MOS_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 MOS_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
@@ -63,8 +64,9 @@ def kit_root(kit: str = KIT) -> Path:
     return path.resolve()
 
 
-def models(corner: str, kit: str = KIT) -> str:
-    """The deck lines that load the kit's MOS models at CORNER (tt ss ff sf fs) by absolute path."""
+def models(corner: str, kit: str = KIT, mismatch: bool = False) -> str:
+    """The deck lines that load the kit's MOS models at CORNER (tt ss ff sf fs) by absolute path, from the
+    corner's mismatch section when MISMATCH is set."""
     if corner not in MOS_SECTIONS:
         raise FlowError(f"unknown MOS corner {corner!r}: the kit's {MOS_LIB} gives {sorted(MOS_SECTIONS)}")
     lib = kit_root(kit) / MOS_LIB
@@ -72,7 +74,7 @@ def models(corner: str, kit: str = KIT) -> str:
         raise FlowError(f"MOS corner library {lib} does not exist")
     if re.search(r"\s", str(lib)):
         raise FlowError(f"MOS corner library path {lib} holds white space, which a .lib line cannot take")
-    section = MOS_SECTIONS[corner]
+    section = MOS_SECTIONS[corner] + ("_mismatch" if mismatch else "")
     found = re.search(rf"^\s*\.lib\s+{section}\s*$", lib.read_text(errors="replace"), re.I | re.M)
     if not found:
         raise FlowError(f"{lib} has no section .LIB {section} (corner {corner})")
@@ -106,12 +108,12 @@ def osdi_files(kit: str = KIT) -> list[Path]:
 
 
 def write_spiceinit(folder: Path | str, kit: str = KIT) -> Path:
-    """Write FOLDER/.spiceinit: the kit's OSDI files by absolute path, one thread, a fixed seed."""
+    """Write FOLDER/.spiceinit: the kit's OSDI files by absolute path, one thread."""
     folder = Path(folder)
+    # No `set rndseed` here: it does not fix the kit's mismatch draws, which `.options seed=N` in a deck does.
     lines = [
         f"* written by absent_clock.spice.write_spiceinit from $PDK_ROOT/{kit}/{KIT_SPICEINIT}",
         "set num_threads=1",
-        "set rndseed=1",
     ]
     lines += [f"osdi '{path}'" for path in osdi_files(kit)]
     target = folder / ".spiceinit"

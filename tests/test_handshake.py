@@ -1,6 +1,10 @@
 """Handshake study runner"""
 
+import json
+import lzma
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +13,12 @@ from absent_clock import loop, spice
 from absent_clock.errors import FlowError
 
 PS = 1e-12
+CASES = Path(__file__).resolve().parent / "cases" / "handshake"
+RECORDS = json.loads((CASES / "record.json").read_text())["records"]
+FB_LOOK = hs.candidate("fb_look")
+LOCK = loop.read_corners()
+TYP = hs.Case(LOCK[0])
+VDD = 1.2
 
 
 def ev_of(**nodes):
@@ -16,7 +26,271 @@ def ev_of(**nodes):
     return {name: [(t * PS, d) for t, d in changes] for name, changes in nodes.items()}
 
 
-# identity, order and drain
+# ---------------------------------------------------------------------------------------------- recorded runs
+
+@pytest.fixture(scope="module")
+def typ_table(tmp_path_factory):
+    """fb_look's recorded tt stream run (record.py): every node of the 8-stage FIFO."""
+    path = tmp_path_factory.mktemp("recorded") / "fb_look_stream_typ.txt"
+    path.write_bytes(lzma.decompress((CASES / "fb_look_stream_typ.txt.xz").read_bytes()))
+    return hs.read_waves(path, hs.recorded(FB_LOOK) + ["i(vvdd)"])
+
+
+@pytest.fixture
+def typ(typ_table):
+    """A copy of the recorded run, for a test to write a fault into."""
+    return {name: list(values) for name, values in typ_table.items()}
+
+
+def typ_limits() -> hs.Limits:
+    record = RECORDS["fb_look_stream_typ"]
+    return hs.Limits(record["vtp_V"], record["switch_V"])
+
+
+def analyse_typ(waves, run="stream", figures=None):
+    if figures is None:
+        figures = {"charge": RECORDS["fb_look_stream_typ"]["charge_C"]}
+    return hs.analyse(FB_LOOK, TYP, run, hs.codes(), waves, figures, typ_limits())
+
+
+def typ_events(waves):
+    return hs.events(waves, VDD / 2, hs.RESET_END + hs.RESET_EDGE)
+
+
+def set_between(waves, node, t0, t1, value):
+    """Write a fault: NODE held at VALUE from T0 to T1."""
+    waves[node] = [value if t0 <= t <= t1 else v for t, v in zip(waves["time"], waves[node])]
+
+
+def cut_after(waves, t_end):
+    """Write a fault: the run stops at T_END."""
+    keep = sum(1 for t in waves["time"] if t <= t_end)
+    for name in waves:
+        waves[name] = waves[name][:keep]
+
+
+def test_the_recorded_typ_run_passes_every_check(typ):
+    result = analyse_typ(typ)
+    assert result["failures"] == []
+    assert result["delivered"] == hs.TOKENS
+    assert 400 * PS < result["period"] < 700 * PS
+    assert set(result["margins"]) == set(FB_LOOK.margins)
+
+
+def first_below(t, v, level, after):
+    """A second reading of a falling crossing: the first sample under LEVEL after AFTER, interpolated with
+    the sample before it."""
+    for k in range(1, len(t)):
+        if t[k] > after and v[k] < level <= v[k - 1]:
+            return t[k - 1] + (v[k - 1] - level) * (t[k] - t[k - 1]) / (v[k - 1] - v[k])
+    raise AssertionError("no crossing")
+
+
+def test_the_least_capture_margin_against_a_second_reading_of_the_table(typ):
+    result = analyse_typ(typ)
+    margin, where = result["margins"]["capture"]
+    match = re.match(r"capture xs(\d)\.s([tf]) at ([\d.]+) ps", where)
+    stage, rail, opened = int(match.group(1)), match.group(2), float(match.group(3)) * PS
+    t = typ["time"]
+    stored = first_below(t, typ[f"xs{stage}.s{rail}"], typ_limits().switch, opened)
+    closed = first_below(t, typ[f"xs{stage}.k{rail}"], VDD / 2, opened)
+    assert margin == pytest.approx(closed - stored, abs=0.2 * PS)
+    assert 10 * PS < margin < 60 * PS
+
+
+def test_a_good_capture_that_closes_near_0p3_v_passes_h8(typ):
+    ev = typ_events(typ)
+    near = []
+    for b in range(1, hs.STAGES + 1):
+        values, failures = hs.stage_captures(FB_LOOK, typ, ev, b, VDD, typ_limits().switch)
+        assert failures == []
+        for x, d in ev[f"xs{b}.kt"] + ev[f"xs{b}.kf"]:
+            if d == "f":
+                level = min(hs.value_at(typ["time"], typ[f"xs{b}.s{r}"], x) for r in "tf")
+                near += [level] if 0.2 < level < 0.35 else []
+    assert len(near) > 10
+
+
+def excerpt(name):
+    record = RECORDS[name]
+    waves = hs.read_waves(CASES / f"{name}.txt", [])
+    vdd = hs.corners_of(record["corner"], LOCK)[0].vdd
+    return waves, hs.events(waves, vdd / 2, waves["time"][0]), vdd, record
+
+
+def test_the_seed7_latch_hung_near_half_vdd_fails_h8():
+    waves, ev, vdd, record = excerpt("fb_look_seed7_stage3")
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 3, vdd, record["switch_V"])
+    hung = [f for f in failures if f.startswith("H8 capture xs3.st at 3749.8 ps")]
+    assert hung and "qt3 did not reach 0.972 V" in hung[0]
+    # past the switching point at the close, so the regeneration is what fails
+    close = float(re.search(r"close at ([\d.]+) ps", hung[0]).group(1)) * PS
+    assert 0.45 < hs.value_at(waves["time"], waves["xs3.st"], close) < record["switch_V"]
+
+
+def test_a_capture_whose_node_precharged_before_cb_rose_is_counted_and_fails():
+    # failing case 4: at sf 125 C stage 4's node is back above vdd/2 when CB rises; the capture is lost
+    waves, ev, vdd, record = excerpt("fb_look_sf125_stage4")
+    cb_rise = 2860.9 * PS
+    assert hs.value_at(waves["time"], waves["nt4"], cb_rise) > vdd / 2
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 4, vdd, record["switch_V"])
+    assert any(where.startswith("capture xs4.st at 2860.9 ps") for _, where in values)
+    assert any(f.startswith("H8 capture xs4.st at 2860.9 ps") for f in failures)
+
+
+# faults written into copies of the recorded run
+
+def test_a_stage_evaluating_the_wrong_rail_fails_identity(typ):
+    typ["nt5"], typ["nf5"] = typ["nf5"], typ["nt5"]
+    failures = analyse_typ(typ)["failures"]
+    assert any(f.startswith("H1 stage 5: evaluation 1") for f in failures)
+
+
+def test_tokens_left_in_the_fifo_fail_the_drain(typ):
+    ev = typ_events(typ)
+    deliveries = hs.deliveries(ev, "rtz", (0, 0))
+    cut_after(typ, deliveries[19][0] + 50 * PS)
+    failures = analyse_typ(typ)["failures"]
+    assert "H3: 20 of 24 tokens reached the output; 4 stay in the FIFO" in failures
+
+
+def test_a_lost_capture_gives_a_failing_capture_margin(typ):
+    ev = typ_events(typ)
+    opened = [x for x, d in ev["cb4"] if d == "r"][5]
+    fell = max(x for x, d in ev["ctrl4"] if d == "f" and x < opened)
+    rail = "t" if hs.value_at(typ["time"], typ["nt4"], fell) < VDD / 2 else "f"
+    set_between(typ, f"xs4.s{rail}", opened, typ["time"][-1], VDD)
+    captured, _ = hs.captures(FB_LOOK, typ, typ_events(typ), VDD, typ_limits().switch)
+    found = hs.margins(FB_LOOK, typ_events(typ), captured)
+    assert found["capture"][0] == float("-inf") and "never stored" in found["capture"][1]
+    assert any(f.startswith("margin capture: -inf ps") for f in hs.margin_failures(found))
+
+
+@pytest.mark.parametrize("offset, fails", [(-1e-3, True), (1e-3, False)])
+def test_a_precharge_node_just_under_vdd_minus_vtp_at_ctrl_rise_fails(typ, offset, fails):
+    ev = typ_events(typ)
+    rise = [x for x, d in ev["ctrl2"] if d == "r"][4]
+    level = VDD - typ_limits().vtp + offset
+    set_between(typ, "nt2", rise - 10 * PS, rise + 10 * PS, level)
+    failures = [f for f in analyse_typ(typ)["failures"] if f.startswith("H2")]
+    assert bool(failures) == fails
+    if fails:
+        assert f"{level:.3f} V" in failures[0]
+
+
+def test_both_rails_high_on_the_latch_the_sink_reads_fails(typ):
+    ev = typ_events(typ)
+    rise = [x for x, d in ev["qt8"] if d == "r"][3]
+    set_between(typ, "qf8", rise + 10 * PS, rise + 70 * PS, VDD)
+    failures = analyse_typ(typ)["failures"]
+    assert any(f.startswith("H1 latch 8") and "both rails high" in f for f in failures)
+
+
+def test_the_source_latch_is_judged_from_its_state_at_the_release(typ):
+    # latch 0 holds F at the release and T arrives before F leaves: judged from (0, 0), nothing would fail
+    ev = typ_events(typ)
+    first = [x for x, d in ev["qt0"] if d == "r"][0]
+    set_between(typ, "qf0", 0.0, first + 5 * PS, VDD)
+    failures = analyse_typ(typ)["failures"]
+    assert any(f.startswith("H1 latch 0") and "both rails high" in f for f in failures)
+
+
+def test_the_stall_run_judges_capacity_and_identity(typ):
+    failures = analyse_typ(typ, run="stall")["failures"]
+    assert "capacity: the FIFO took 24 tokens with the sink stopped; the protocol holds 9" in failures
+    typ["nt5"], typ["nf5"] = typ["nf5"], typ["nt5"]
+    assert any(f.startswith("H1 stage 5") for f in analyse_typ(typ, run="stall")["failures"])
+
+
+@pytest.mark.parametrize("share, fails", [(0.0103, True), (0.0097, False), (-0.0103, True), (-0.0097, False)])
+def test_the_supply_charge_just_past_one_percent_fails(typ, share, fails):
+    whole = hs.integral(typ["time"], typ["i(vvdd)"], hs.RESET_END + hs.RESET_EDGE, typ["time"][-1])
+    failures = analyse_typ(typ, figures={"charge": whole * (1 + share)})["failures"]
+    assert any(f.startswith("energy:") for f in failures) == fails
+
+
+def test_a_fifo_whose_ctrl_never_rises_fails_and_does_not_crash(typ):
+    for i in range(1, hs.STAGES + 1):
+        typ[f"ctrl{i}"] = [0.0] * len(typ["time"])
+    assert "H2: no CTRL rose after the release" in analyse_typ(typ, run="stall")["failures"]
+
+
+def test_no_charge_figure_fails(typ):
+    assert "energy: ngspice printed no charge figure" in analyse_typ(typ, figures={})["failures"]
+
+
+# ---------------------------------------------------------------------------------------------- H8 by hand
+
+def latch_waves(store, output, close_at=200.0):
+    """One stage-1 capture on a 1 ps grid: CTRL falls at 50 ps with NT evaluated, CB rises at 80, the keeper
+    output closes the window at CLOSE_AT; STORE and OUTPUT are (time in ps, volts) corners of xs1.st, qt1."""
+    t = [k * PS for k in range(0, 801)]
+
+    def pwl(points):
+        out = []
+        for x in range(0, 801):
+            for (x0, v0), (x1, v1) in zip(points, points[1:]):
+                if x0 <= x <= x1:
+                    out.append(v0 + (v1 - v0) * (x - x0) / (x1 - x0) if x1 > x0 else v1)
+                    break
+        return out
+
+    waves = {"time": t, "ctrl1": pwl([(0, VDD), (40, VDD), (60, 0), (800, 0)]),
+             "cb1": pwl([(0, 0), (70, 0), (90, VDD), (800, VDD)]),
+             "nt1": pwl([(0, 0), (150, 0), (170, VDD), (800, VDD)]), "nf1": pwl([(0, VDD), (800, VDD)]),
+             "xs1.kt": pwl([(0, VDD), (close_at - 10, VDD), (close_at + 10, 0), (800, 0)]),
+             "xs1.kf": pwl([(0, 0), (800, 0)]), "xs1.st": pwl(store), "xs1.sf": pwl([(0, VDD), (800, VDD)]),
+             "qt1": pwl(output), "qf1": pwl([(0, 0), (800, 0)])}
+    return waves, hs.events(waves, VDD / 2, 0.0)
+
+
+SWITCH = 0.6
+
+
+@pytest.mark.parametrize("level, passes", [(SWITCH - 1e-3, True), (SWITCH + 1e-3, False)])
+def test_h8_storage_node_just_either_side_of_the_switching_point_at_the_close(level, passes):
+    store = [(0, VDD), (100, VDD), (190, level), (500, level), (520, 0), (800, 0)]
+    output = [(0, 0), (190, 0), (300, VDD), (800, VDD)]
+    waves, ev = latch_waves(store, output)
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 1, VDD, SWITCH)
+    assert (failures == []) == passes
+    if not passes:
+        assert "not past the switching point 0.600 V" in failures[0]
+
+
+@pytest.mark.parametrize("peak, passes", [(0.9 * VDD + 1e-3, True), (0.9 * VDD - 1e-3, False)])
+def test_h8_output_just_either_side_of_its_rail_before_the_node_goes_back(peak, passes):
+    store = [(0, VDD), (100, VDD), (190, 0.3), (400, 0.3), (420, VDD), (800, VDD)]
+    output = [(0, 0), (190, 0), (300, peak), (410, peak), (430, 0), (800, 0)]
+    waves, ev = latch_waves(store, output)
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 1, VDD, SWITCH)
+    assert (failures == []) == passes
+    if not passes:
+        assert "qt1 did not reach 1.080 V" in failures[0]
+
+
+def test_h8_margin_is_the_close_less_the_switching_point_crossing():
+    # the node passes 0.6 V at 160 ps (VDD to 0.3 V from 100 to 190 ps); the keeper output crosses 0.6 V at 200
+    store = [(0, VDD), (100, VDD), (190, 0.3), (800, 0.3)]
+    output = [(0, 0), (190, 0), (300, VDD), (800, VDD)]
+    waves, ev = latch_waves(store, output)
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 1, VDD, SWITCH)
+    assert failures == [] and [round(v / PS, 6) for v, _ in values] == [40.0]
+    # a set that comes after the close gives a negative margin
+    waves, ev = latch_waves(store, output, close_at=120.0)
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 1, VDD, SWITCH)
+    assert [round(v / PS, 6) for v, _ in values] == [-40.0] and failures
+
+
+def test_h8_a_window_with_both_nodes_evaluated_fails():
+    store = [(0, VDD), (100, VDD), (190, 0.3), (800, 0.3)]
+    waves, ev = latch_waves(store, [(0, 0), (190, 0), (300, VDD), (800, VDD)])
+    waves["nf1"] = list(waves["nt1"])
+    values, failures = hs.stage_captures(FB_LOOK, waves, hs.events(waves, VDD / 2, 0.0), 1, VDD, SWITCH)
+    assert failures == ["H8 stage 1: CTRL fell at 50.0 ps with 2 precharge nodes evaluated"]
+
+
+# ---------------------------------------------------------------------------------------------- checks
 
 def test_identity_passes_a_prefix_in_order():
     sent = [0, 1, 1, 0]
@@ -39,11 +313,17 @@ def test_drain_one_token_short_fails_and_all_pass():
     assert hs.check_drain([0, 1, 1], [0, 1]) == ["H3: 2 of 3 tokens reached the output; 1 stay in the FIFO"]
 
 
+@pytest.mark.parametrize("held, fails", [(9, False), (8, True), (10, True)])
+def test_capacity_one_either_side_fails(held, fails):
+    assert bool(hs.check_capacity(held, 9)) == fails
+
+
 # H1 and H4 at a consumer input
 
-def boundary(qt, qf, ctrl=(), nt=(), nf=(), env="rtz"):
+def boundary(qt, qf, ctrl=(), nt=(), nf=(), env="rtz", start=None):
     ev = ev_of(qt3=qt, qf3=qf, ctrl4=ctrl, nt4=nt, nf4=nf)
-    return hs.check_boundary(ev, 3, 4, env, (0, 0))
+    levels = {"ctrl4": 0, "nt4": 1, "nf4": 1, **(start or {})}
+    return hs.check_boundary(ev, levels, 3, 4, env, (0, 0))
 
 
 def test_boundary_clean_token():
@@ -75,6 +355,13 @@ def test_boundary_null_to_valid_on_an_evaluated_consumer_fails_just_past_the_lim
                     nt=[(120, "f"), (200, "r")]) == []
 
 
+def test_boundary_takes_the_consumers_levels_at_the_release():
+    # CTRL high from the start (no crossing), the node evaluated from the start: the arrival is refused
+    failures = boundary(qt=[(100, "r")], qf=[], start={"ctrl4": 1, "nt4": 0})
+    assert any("NULL to valid while stage 4 holds an evaluated token" in f for f in failures)
+    assert boundary(qt=[(100, "r")], qf=[], start={"ctrl4": 1, "nt4": 1}) == []
+
+
 def test_boundary_token_leaving_before_the_consumer_evaluated_fails():
     failures = boundary(qt=[(100, "r"), (300, "f")], qf=[], ctrl=[(50, "r")], nt=[(301, "f")])
     assert any(f.startswith("H4") for f in failures)
@@ -84,12 +371,61 @@ def test_boundary_token_leaving_before_the_consumer_evaluated_fails():
 def test_boundary_ref_allows_a_code_change_only_with_the_foot_off():
     ev = ev_of(qt3=[(101, "r")], qf3=[(100, "f")], ctrl4=[(50, "r"), (90, "f")], nt4=[(60, "f"), (95, "r")],
                nf4=[])
-    assert hs.check_boundary(ev, 3, 4, "ref", (0, 1)) == []
+    levels = {"ctrl4": 0, "nt4": 1, "nf4": 1}
+    assert hs.check_boundary(ev, levels, 3, 4, "ref", (0, 1)) == []
     ev["ctrl4"] = [(50 * PS, "r")]
-    assert any("foot is on" in f for f in hs.check_boundary(ev, 3, 4, "ref", (0, 1)))
+    assert any("foot is on" in f for f in hs.check_boundary(ev, levels, 3, 4, "ref", (0, 1)))
 
 
-# worst, margins and levels
+def test_the_sinks_nodes_stand_for_the_consumer_of_the_last_latch():
+    assert hs.consumer_nodes(hs.STAGES + 1) == ("ctrl9", "snt", "snf")
+    assert hs.consumer_nodes(4) == ("ctrl4", "nt4", "nf4")
+
+
+# H2, agreement, verdict
+
+@pytest.mark.parametrize("levels", [[(0.80, "stage 2"), (0.81, "stage 5")], [(0.81, "stage 5"), (0.80, "stage 2")]])
+def test_precharge_below_the_off_level_names_the_lowest_in_either_order(levels):
+    failures = hs.check_precharge(levels, 1.2, 0.383)
+    assert len(failures) == 1 and failures[0].startswith("H2 stage 2") and "(2 CTRL rises so)" in failures[0]
+
+
+def test_precharge_just_past_the_off_level():
+    assert hs.check_precharge([(0.818, "x")], 1.2, 0.383) == []
+    assert hs.check_precharge([(0.817, "x")], 1.2, 0.383)
+
+
+@pytest.mark.parametrize("value, fails", [(1.0499, False), (1.0501, True), (0.9501, False), (0.9499, True),
+                                          (float("nan"), True)])
+def test_agreement_just_past_five_percent_and_a_nan(value, fails):
+    assert bool(hs.check_agreement("period", value, 1.0, hs.PERIOD_AGREE)) == fails
+
+
+def result_of(name, failures=(), error=None, lever_of=""):
+    cand = hs.Candidate(name, "stage_fb_look.sp", "rtz", "", "s", (), lever_of=lever_of)
+    out = {"candidate": cand, "case": TYP, "run": "stream", "failures": list(failures)}
+    return {**out, "error": error} if error else out
+
+
+def dff_of(check_hi=True):
+    return {"typ_1p20V_25C": {"corner": LOCK[0], "hi": 326.8e-12, "lo": 326.5e-12, "check_hi": check_hi}}
+
+
+def test_the_verdict_counts_every_candidate_and_lever_and_the_dff_chain():
+    passing = [result_of("fb_look")]
+    assert hs.verdict(passing, dff_of()) == 0
+    assert hs.verdict(passing + [result_of("fb_look_g", ["H3: x"], lever_of="fb_look")], dff_of()) == 1
+    assert hs.verdict(passing + [result_of("ref", error="ngspice failed")], dff_of()) == 1
+    assert hs.verdict(passing, dff_of(check_hi=False)) == 1
+
+
+def test_the_dff_chain_failing_at_the_fine_step_is_a_failure():
+    assert loop.dff_failures(dff_of()) == []
+    assert loop.dff_failures(dff_of(check_hi=False)) == [
+        "DFF chain typ_1p20V_25C: the shortest working period 326.80 ps fails at a 2 ps step"]
+
+
+# ---------------------------------------------------------------------------------------------- figures
 
 @pytest.mark.parametrize("values", [[(1.0, "a"), (2.0, "b")], [(2.0, "b"), (1.0, "a")]])
 def test_worst_takes_the_least_in_either_order(values):
@@ -110,16 +446,16 @@ def test_window_margin_in_both_orders():
     assert hs.worst(got)[0] == pytest.approx(-10 * PS)
 
 
-def test_window_never_done_is_minus_infinity_and_an_open_window_gives_nothing():
+def test_a_window_never_done_fails_whether_cut_or_open_at_the_end():
     ev = ev_of(a=[(0, "r"), (500, "r")], s=[], k=[(130, "f")])
     got = hs.window_margins(ev, ("a", "r"), ("s", "f"), ("k", "f"), "capture")
-    assert len(got) == 1 and got[0][0] == float("-inf")
+    assert [m for m, _ in got] == [float("-inf"), float("-inf")]
+    assert got[1][1].endswith("never done, open at the end")
 
 
-def test_window_only_at_the_anchors_given():
-    ev = ev_of(a=[(0, "r"), (300, "r")], s=[(100, "f"), (360, "f")], k=[(130, "f"), (350, "f")])
-    got = hs.window_margins(ev, ("a", "r"), ("s", "f"), ("k", "f"), "capture", {300 * PS})
-    assert [round(m / PS, 6) for m, _ in got] == [-10]
+def test_a_window_done_and_still_open_gives_no_figure():
+    ev = ev_of(a=[(0, "r")], s=[(100, "f")], k=[])
+    assert hs.window_margins(ev, ("a", "r"), ("s", "f"), ("k", "f"), "capture") == []
 
 
 def test_a_negative_or_unmeasured_margin_fails_and_zero_passes():
@@ -159,8 +495,6 @@ def test_level_split_without_a_token_fails():
         hs.level_split(ev_of(ctrl4=[(100, "f")], qt4=[], qf4=[]), (("ctrl{b}", "f", "c"),), 4, 0.0)
 
 
-# the token period and its second reading
-
 def test_period_and_ctrl_reading_agree_on_a_steady_fifo():
     period = 400 * PS
     deliveries = [1000 * PS + k * period for k in range(30)]
@@ -185,7 +519,23 @@ def test_period_needs_its_count_of_deliveries():
     hs.token_period(times + [1.0])
 
 
-# waveform tables
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_study_period_is_the_slowest_at_1p2_v_and_the_lock_corners(order):
+    tt125, ss132 = hs.parse_corner("tt_1p20V_125C"), hs.parse_corner("ss_1p32V_m40C")
+    rows = [{"candidate": FB_LOOK, "case": hs.Case(tt125), "run": "stream", "period": 600 * PS},
+            {"candidate": FB_LOOK, "case": hs.Case(LOCK[1]), "run": "stream", "period": 500 * PS}]
+    rows = [rows[k] for k in order]
+    # a 1.32 V corner, a wired case and a mismatch sample are not part of it
+    rows += [{"candidate": FB_LOOK, "case": hs.Case(ss132), "run": "stream", "period": 900 * PS},
+             {"candidate": FB_LOOK, "case": hs.Case(LOCK[1], hs.H7), "run": "stream", "period": 900 * PS},
+             {"candidate": FB_LOOK, "case": hs.Case(LOCK[1], hs.BARE, 3), "run": "stream", "period": 900 * PS}]
+    period, case = hs.study_period(rows, "fb_look", LOCK)
+    assert period == 600 * PS and case.corner == tt125
+    rows.append({"candidate": FB_LOOK, "case": hs.Case(LOCK[0]), "run": "stream"})
+    assert hs.study_period(rows, "fb_look", LOCK) is None
+
+
+# ---------------------------------------------------------------------------------------------- waveform tables
 
 def table(tmp_path, text):
     path = tmp_path / "waves.txt"
@@ -206,6 +556,8 @@ def test_read_waves(tmp_path):
     " time v(a)\n 0 0\n 0 1\n",                   # time does not increase
     " time v(b)\n 0 0\n 1e-12 1\n",               # missing column
     " time v(a)\n 0 0\n",                         # one time point
+    " time v(a) i(vvdd)\n 0 0 0\n 1e-12 1 nan\n",  # not a number the float reader takes
+    " time v(a)\n 0 0\n 1e-12 inf\n",             # infinite
 ])
 def test_read_waves_refuses_a_garbled_table(tmp_path, text):
     with pytest.raises(FlowError):
@@ -222,7 +574,58 @@ def test_crossings_interpolate_both_edges():
     assert got == [(5.0, "r"), (15.0, "f")]
 
 
-# decks
+# ---------------------------------------------------------------------------------------------- corners, loads, decks
+
+def test_the_h6_corners_follow_the_lock_and_leave_out_its_duplicate():
+    corners = hs.h6_corners(LOCK)
+    names = [c.name for c in corners]
+    assert names[:2] == [c.name for c in LOCK] and len(corners) == 16 and "ss_1p08V_125C" not in names
+    assert hs.parse_corner("ff_1p32V_m40C") == loop.Corner("ff_1p32V_m40C", "ff", 1.32, -40.0)
+    assert hs.corner_name("sf", 1.2, 125.0) == "sf_1p20V_125C"
+
+
+@pytest.mark.parametrize("name", ["nokit_1p20V_25C", "tt_1p2V_25C", "tt_1p20V_25", "tt_1p20_25C", ""])
+def test_a_garbled_corner_name_fails(name):
+    with pytest.raises(FlowError):
+        hs.parse_corner(name)
+
+
+@pytest.mark.parametrize("spec", ["h8", "kt=2", "kt+=1f", "=1f", "kt=1pf", "kt=-1f"])
+def test_a_garbled_load_fails(spec):
+    with pytest.raises(FlowError):
+        hs.parse_load(spec)
+
+
+def test_run_length_stretches_for_a_slow_corner_and_for_wiring():
+    assert hs.run_length("stream", TYP) == hs.TSTOP["stream"]
+    assert hs.run_length("stream", hs.Case(hs.parse_corner("tt_1p20V_125C"))) == pytest.approx(32e-9)
+    assert hs.run_length("stream", hs.Case(LOCK[1], hs.H7)) == pytest.approx(32e-9 * hs.WIRED_STRETCH)
+
+
+def test_h7_puts_two_femtofarads_inside_each_stage_and_five_between():
+    deck = hs.fifo_deck(FB_LOOK, hs.Case(LOCK[0], hs.H7), "stream", hs.codes())
+    inner = re.findall(r"^cwire\d+ (\S+) VSS 2e-15$", deck, re.M)
+    between = re.findall(r"^cbetween_\w+ (\S+) vss 5e-15$", deck, re.M)
+    assert {"foot", "KT", "KF", "sT", "sF", "G", "m1", "eT", "wT"} <= set(inner)
+    assert not {"CTRL", "NT", "QT", "VDD", "VSS"} & set(inner)
+    assert {"ctrl4", "done4", "nt4", "qt4", "cb4", "snt"} <= set(between) and "rstb" not in between
+    assert len(between) == len(set(between))
+
+
+def test_a_named_load_lands_on_its_nets_only_and_an_unknown_net_fails():
+    deck = hs.fifo_deck(FB_LOOK, hs.Case(LOCK[0], hs.parse_load("kt+kf=2f")), "stream", hs.codes())
+    assert sorted(re.findall(r"^cwire\d+ (\S+) VSS (\S+)$", deck, re.M)) == [("KF", "2e-15"), ("KT", "2e-15")]
+    assert "cbetween" not in deck
+    with pytest.raises(FlowError, match="has no inner net 'nokit'"):
+        hs.fifo_deck(FB_LOOK, hs.Case(LOCK[0], hs.parse_load("nokit=1f")), "stream", hs.codes())
+
+
+def test_a_mismatch_sample_takes_the_mismatch_section_and_its_seed():
+    deck = hs.fifo_deck(FB_LOOK, hs.Case(LOCK[1], hs.BARE, 7), "stream", hs.codes())
+    assert re.search(r"^\.lib \S+ mos_ss_mismatch$", deck, re.M) and ".options seed=7" in deck.splitlines()
+    nominal = hs.fifo_deck(FB_LOOK, hs.Case(LOCK[1]), "stream", hs.codes())
+    assert not re.search(r"^\.lib \S+ mos_ss_mismatch$", nominal, re.M) and ".options seed" not in nominal
+
 
 def test_override_replaces_a_named_param_and_refuses_an_unknown_one():
     text = ".param wa=1u wb=2u\nx a b\n"
@@ -233,16 +636,14 @@ def test_override_replaces_a_named_param_and_refuses_an_unknown_one():
 
 @pytest.mark.parametrize("cand", hs.CANDIDATES + hs.LEVERS, ids=lambda c: c.name)
 def test_every_candidate_deck_assembles(cand):
-    corner = loop.read_corners()[0]
-    deck = hs.fifo_deck(cand, corner, "stream", hs.codes())
+    deck = hs.fifo_deck(cand, TYP, "stream", hs.codes())
     assert ".include" not in deck.replace(".include " + str(spice.kit_root()), "")
     assert deck.count("hs_stage") >= hs.STAGES + 2
 
 
 def test_unknown_run_kind_and_candidate_fail():
-    corner = loop.read_corners()[0]
     with pytest.raises(FlowError):
-        hs.fifo_deck(hs.candidate("fb_look"), corner, "burst", hs.codes())
+        hs.fifo_deck(FB_LOOK, TYP, "burst", hs.codes())
     with pytest.raises(FlowError):
         hs.candidate("nokit")
 
@@ -262,10 +663,42 @@ def test_run_folder_files_must_be_plain_names(tmp_path):
         spice.run("* t\n.end\n", tmp_path / "run", files={"../x": ""})
 
 
-# one ngspice run: the own loop at tt, the figure of the stage study
+# ---------------------------------------------------------------------------------------------- ngspice runs
 
-def test_own_loop_at_tt(tmp_path):
+def seed_deck(seed):
+    corner = LOCK[0]
+    return "\n".join(["* mismatch seed", loop.kit_part(corner, seed).rstrip(),
+                      loop.corner_part(corner, seed).rstrip(),
+                      "vd d 0 1.2", "vg g 0 1.2", "xn1 d g 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1",
+                      "xn2 d g 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1", ".op", ".control", "run",
+                      "let current=-i(vd)", "print current", ".endc", ".end"])
+
+
+def test_one_mismatch_seed_repeats_and_two_seeds_differ(tmp_path):
+    got = [spice.run(seed_deck(seed), tmp_path / f"run{k}")["current"] for k, seed in enumerate((7, 7, 11))]
+    print(f"mismatch: seed 7 {got[0]:.6e} A twice {got[1]:.6e} A, seed 11 {got[2]:.6e} A")
+    assert got[0] == got[1] and abs(got[2] - got[0]) > 1e-3 * got[0]
+
+
+def test_the_switching_point_against_two_operating_points(tmp_path):
+    corner = LOCK[0]
     runs = hs.Runs(tmp_path, 2)
-    res = hs.own_loop(runs, [c for c in loop.read_corners() if c.process == "tt"][0])
-    assert res["period"] == pytest.approx(320.2e-12, abs=1e-12)
-    assert not math.isnan(res["periods"][0])
+    switch = hs.switch_point(runs, FB_LOOK, corner)
+    print(f"switch: {switch:.4f} V")
+    for k, (offset, side) in enumerate(((-5e-3, 1), (5e-3, -1))):
+        deck = hs.inverter_deck(FB_LOOK, corner, [f"vi in 0 {switch + offset:.6f}", ".op", ".control", "run",
+                                                  "let diff=v(out)-v(in)", "print diff", ".endc"])
+        diff = spice.run(deck, tmp_path / f"op{k}")["diff"]
+        assert diff * side > 0
+    assert 0.4 * corner.vdd < switch < 0.6 * corner.vdd
+
+
+def test_own_loop_at_tt_bare_and_wired(tmp_path):
+    runs = hs.Runs(tmp_path, 2)
+    corner = LOCK[0]
+    bare = hs.own_loop(runs, corner)
+    wired = hs.own_loop(runs, corner, hs.OWN_LOOP_WIRED, "_wired")
+    print(f"own loop at tt: {bare['period'] * 1e12:.1f} ps bare, {wired['period'] * 1e12:.1f} ps wired")
+    assert bare["period"] == pytest.approx(320.2e-12, abs=1e-12)
+    assert wired["period"] == pytest.approx(393.8e-12, abs=1e-12)
+    assert not math.isnan(bare["periods"][0])

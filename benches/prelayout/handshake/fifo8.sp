@@ -1,7 +1,8 @@
 * fifo8.sp: 8-stage FIFO of one handshake candidate, pre-layout
 * The runner (python3 -m absent_clock.handshake) writes each part: kit (the kit's models and cells),
-* corner (.temp, vdd), nblock and stage (the candidate's circuits), source and sink (the environment),
-* start (reset and power-up states) and measure. The source reads its state table from source.txt.
+* corner (.temp, vdd, the mismatch seed), nblock and stage (the candidate's circuits, with their inner
+* wiring), wires (wiring on the nets between stages), source and sink (the environment), start (reset and
+* power-up states) and measure. The source reads its state table from source.txt.
 .include kit.inc
 .include corner.inc
 .include nblock.inc
@@ -31,6 +32,7 @@ xs5 qt4 qf4 ctrl5 nt5 nf5 done5 qt5 qf5 cb5 ctrl6 done6 nt6 nf6 cb6 nt4 nf4 rst 
 xs6 qt5 qf5 ctrl6 nt6 nf6 done6 qt6 qf6 cb6 ctrl7 done7 nt7 nf7 cb7 nt5 nf5 rst rstb vdd vss hs_stage
 xs7 qt6 qf6 ctrl7 nt7 nf7 done7 qt7 qf7 cb7 ctrl8 done8 nt8 nf8 cb8 nt6 nf6 rst rstb vdd vss hs_stage
 xs8 qt7 qf7 ctrl8 nt8 nf8 done8 qt8 qf8 cb8 ctrl9 done9 snt snf scb nt7 nf7 rst rstb vdd vss hs_stage
+.include wires.inc
 
 .include start.inc
 .include measure.inc
