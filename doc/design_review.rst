@@ -33,8 +33,9 @@ The review graded all eleven findings serious.
      - ``python3 -m absent_clock.loop`` (doc/circuits.md, section 2): the plan's loop moves a token every
        1078 ps at tt and 1676 ps at ss, 0.30 and 0.32 of the DFF chain's rate. Spec row
        ``fifo_over_dff_chain``.
-     - open: the floor is unmet. The chosen handshake reaches 0.652 (tt) and 0.668 (ss) of it before layout
-       (``python3 -m absent_clock.handshake``, doc/circuits.md, section 4;
+     - open: the floor is unmet, and no stage protocol is chosen. The stage's own loop, sized, takes 0.965
+       (tt) and 0.982 (ss) of the DFF chain's rate with H7's wiring before any neighbour condition
+       (``python3 -m absent_clock.handshake --own-loop``, doc/circuits.md, section 4;
        ``absent_clock:spec:fifo_over_dff_chain``)
    * - DR2
      - A hold row at ss with NULL inputs passes a precharge node without its keeper, because the off
@@ -145,11 +146,13 @@ shows it. The review gave them no grade. They are graded here by their effect on
      - With CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), an 8-stage FIFO keeps its last four tokens once the source
        stops.
      - serious
-     - The paper's coupling is replaced by fb_look, a full buffer whose latch returns to NULL.
+     - The paper's coupling is replaced by a full buffer whose latch returns to NULL. fb_look, the first
+       study's choice, is withdrawn (HS1 to HS3), and the protocol is chosen again.
      - ``tb/run_plan_drain.sh`` and tests/test_plan_drain.py (doc/circuits.md, section 3): of 12 tokens
        sent, tokens 1 to 8 arrive and 9 to 12 stay in stages 1, 3, 5 and 7.
-     - open: fb_look drains in every pre-layout run (``python3 -m absent_clock.handshake``, 200 seeds of
-       tb/fifo_handshake.v); the extracted drain row is ``brief:bench:drain``
+     - open: fb_look drains at the lock's corners and in 200 seeds of tb/fifo_handshake.v, and fails to at
+       8 of the H6 corners (``python3 -m absent_clock.handshake --only fb_look --pass h6h8``); the extracted
+       drain row is ``brief:bench:drain``
    * - R2-2
      - DONE senses only the precharge nodes, so the next stage can evaluate a latch output that has not
        settled.
@@ -171,7 +174,7 @@ shows it. The review gave them no grade. They are graded here by their effect on
      - The handshake is redesigned with the completion merged into the stage's C-element.
      - ``python3 -m absent_clock.loop`` (doc/circuits.md, section 2): 0.30 (tt) and 0.32 (ss) of the floor;
        18 levels at the FO1 inverter's delay would give 0.69 and 0.70. ``python3 -m absent_clock.handshake``
-       (section 4): fb_look, 8 levels, gives 0.652 and 0.668.
+       (section 4): fb_look, 8 levels, gives 0.655 and 0.671 at the lock's corners and is withdrawn.
      - open: the floor is still unmet (``absent_clock:spec:fifo_over_dff_chain``)
 
 Review of the handshake change
@@ -196,8 +199,10 @@ The review graded HR1 to HR4 serious, HR5 minor, and kept HR6 as a suspicion.
      - The target is the DFF period over (1 + p), with p the extraction penalty (0.15 until measured:
        284.1 ps at tt, 460.5 ps at ss). The study also works the levers beyond the protocol.
      - ``python3 -m absent_clock.handshake``: the candidate table at tt and ss beside the DFF chain in the
-       same run (doc/circuits.md, section 4). No candidate meets the target; the best passing one gives
-       501.4 ps and 792.3 ps. p is still 0.15.
+       same run (doc/circuits.md, section 4). ``make penalty`` measures p on async_c2_1: 1.42% at tt and
+       3.15% at ss, a target of 322.2 ps and 513.4 ps without wiring; a wired run is held to the DFF period.
+       No candidate meets the target. At the lock's corners the fastest run that passes is fb_look_eval, a
+       sizing of the withdrawn fb_look, at 482.2 ps and 752.6 ps; it has not had the H6 to H8 pass.
      - open: the target is unmet (``absent_clock:spec:fifo_over_dff_chain``)
    * - HR2
      - In the full-buffer candidate the latch output returns to NULL while its consumer is still in
@@ -238,3 +243,139 @@ The review graded HR1 to HR4 serious, HR5 minor, and kept HR6 as a suspicion.
        level. Before layout it is 1.105 V against 0.817 V at tt and 1.004 V against 0.704 V at ss
        (``python3 -m absent_clock.handshake``).
      - open: measured before layout; the extracted row is ``brief:margin:precharge_level``
+
+Review of the robustness conditions and the grid router (third round)
+---------------------------------------------------------------------
+
+The review graded TR1 to TR4 serious and TR5 medium.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - TR1
+     - Grid nodes lie closer than a legal spacing, so two nets on neighbouring nodes break M1.b.
+     - serious
+     - Each grid node carries a conflict set from the rule table, and using one is overuse.
+     - Router tests and signoff drc on the N-block cases.
+     - not yet applicable: the grid router is not built (``cases:drc:case_dcvsl_*``)
+   * - TR2
+     - A hard channel-density bound of 6 leaves case_dcvsl_fa without a placement.
+     - serious
+     - Density is a cost ranked ahead of width, not a bound.
+     - ``make bench-synth`` row for case_dcvsl_fa, placed and routed.
+     - not yet applicable: the grid router is not built (``cases:drc:case_dcvsl_*``)
+   * - TR3
+     - With H7's wiring no protocol of this family reaches the floor at the study's sizes: the stage's own
+       loop takes 384.6 ps at tt and 609.9 ps at ss wired, above the DFF period before any neighbour
+       condition.
+     - serious
+     - Runs with H7's wiring are held to the DFF period itself, and the own loop is sized against H7's
+       loads before the protocols are compared.
+     - ``python3 -m absent_clock.handshake --own-loop`` (doc/circuits.md section 4): the own loop first cut
+       and sized, bare and wired, at tt and ss beside the DFF chain.
+     - open: sized, the own loop takes 338.6 ps at tt and 539.3 ps at ss with H7's wiring, 0.965 and 0.982 of
+       the DFF chain's rate, before any neighbour condition (``absent_clock:spec:fifo_over_dff_chain``)
+   * - TR4
+     - The extracted margin rows ran at typ and slow only, with mismatch at typ, where fb_look passes.
+     - serious
+     - The study records each margin's least corner. CI's extracted margin rows run the two Liberty
+       corners and those corners, with 10 seeds at the worst.
+     - Spec rows per margin naming their corners.
+     - not yet applicable: no protocol is chosen and no stage is drawn (``brief:margin:*``)
+   * - TR5
+     - H8 as first written (10% and 90% levels at the close) fails every good capture of fb_look.
+     - medium
+     - A capture counts when the storage node is past the switching point of the inverter it drives at
+       the close, and the latch then regenerates with the set off.
+     - tests/test_handshake.py::test_a_good_capture_that_closes_near_0p3_v_passes_h8 and
+       ::test_the_seed7_latch_hung_near_half_vdd_fails_h8.
+     - covered
+
+Failing cases of the handshake study
+------------------------------------
+
+Each case was run with the study's own decks, checks and margins on fb_look, the first study's choice, in
+the 8-stage FIFO. They are graded here by their effect on the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - HS1
+     - At 1.2 V and 125 C (sf, tt and fs) a capture is lost and a token arrives with the wrong code.
+     - serious
+     - fb_look is withdrawn as the choice. The runner takes the H6 corners (``--corners h6``), and the
+       protocol is chosen again on it.
+     - ``python3 -m absent_clock.handshake --only fb_look --pass h6h8`` (doc/circuits.md section 4);
+       tests/test_handshake.py::test_a_capture_whose_node_precharged_before_cb_rose_is_counted_and_fails.
+     - open: fb_look fails; no protocol is chosen yet (``brief:study:protocol``)
+   * - HS2
+     - At ss, 2 of 20 mismatch samples (seeds 7 and 11) corrupt a token.
+     - serious
+     - As HS1. The runner takes mismatch samples (``--mismatch CORNER:COUNT``) through ``.options seed``.
+     - The same run, 50 seeds at slow_1p08V_125C;
+       tests/test_handshake.py::test_the_seed7_latch_hung_near_half_vdd_fails_h8.
+     - open: fb_look fails; no protocol is chosen yet (``brief:study:protocol``)
+   * - HS3
+     - At tt, 1 fF on each of KT, KF, sT and sF loses a capture, and 2 fF on KT and KF stops it.
+     - serious
+     - As HS1. The runner takes H7's wiring and named loads (``--loads h7,kt+kf=2f``).
+     - The same run, both loads at typ and H7 at every H6 corner;
+       tests/test_handshake.py::test_h7_puts_two_femtofarads_inside_each_stage_and_five_between.
+     - open: fb_look fails; no protocol is chosen yet (``brief:study:protocol``)
+   * - HS4
+     - The capture margin counted only captures whose node was still low when CB rose, so lost captures
+       read as positive margins.
+     - serious
+     - Every capture window is counted. Its rail is the node that was low when CTRL fell.
+     - tests/test_handshake.py::test_a_capture_whose_node_precharged_before_cb_rose_is_counted_and_fails.
+     - covered
+   * - HS5
+     - A vdd/2 crossing of the storage node counted as stored, while the seed-7 latch hung near 0.5 V.
+     - serious
+     - H8: at the close the node is past the switching point of the inverter it drives, and the latch
+       output then reaches 90% of its rail before the node goes back.
+     - tests/test_handshake.py::test_the_seed7_latch_hung_near_half_vdd_fails_h8 and the H8 cases just
+       past each limit.
+     - covered
+   * - HS6
+     - ``set rndseed=1`` in the .spiceinit does not fix the kit's mismatch draws.
+     - medium
+     - Mismatch draws are fixed by ``.options seed`` in the deck. The line is gone from the .spiceinit.
+     - tests/test_handshake.py::test_one_mismatch_seed_repeats_and_two_seeds_differ.
+     - covered
+   * - HS7
+     - Eight checks could not fail: the precharge level was never compared, latch 8 had no H1 or H4 check,
+       a NaN passed the charge check, a window never done and never cut was dropped, the stall run judged
+       no capacity or identity, the exit status counted only fb_look, the DFF chain's fine-step check was
+       not judged, and latch 0 was judged from (0, 0).
+     - serious
+     - Each is judged: H2 against vdd - |Vtp|, every latch with the sink's nodes as latch 8's consumer,
+       finite values only, a never-done window as minus infinity, capacity and identity in the stall run,
+       every run in the exit status, the DFF chain's failure, and latch 0 from its level at the release.
+     - tests/test_handshake.py, one test a check, each with a fault written into a copy of the recorded
+       tt run or a case just past its limit.
+     - covered
+   * - HS8
+     - ``margins()`` and ``analyse()`` had no test, and the 5% and 1% agreement limits no case just past
+       them.
+     - serious
+     - Tests of both on the recorded tt run (tests/cases/handshake, written by record.py), with faults
+       written into copies, and cases just past each limit.
+     - tests/test_handshake.py. Applied to copies of the code, a ``margins()`` that returns +1.0 for every
+       margin fails 2 tests, and an ``analyse()`` that drops its identity or its drain failures fails 2
+       and 1.
+     - covered

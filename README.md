@@ -32,7 +32,9 @@ checks them and installs the rest).
 bound, and the seconds for place, route and Magic, on two cores. `make bench-char` prints the
 characterisation's transients, the cost of one and the total on two workers, with the projection for the ten
 cells of ring 1. `make bench-block` runs the routed block through ORFS on two cores and prints its wall
-time, peak memory, cells, utilisation and wire length. `make datasheets` writes build/doc/cells/CELL.md and a
+time, peak memory, cells, utilisation and wire length. `make penalty` prints async_c2_1's extracted delay
+over its circuit's delay, each arc at both corners, the extraction penalty of the handshake study's
+target. `make datasheets` writes build/doc/cells/CELL.md and a
 picture of the layout; signoff's `rebuilt` holds doc/cells/CELL.md to it. Each make target prints its wall
 time.
 
@@ -172,9 +174,12 @@ to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its
 - The specification's floor (signoff spec `fifo_over_dff_chain`): the 8-stage FIFO, extracted, moves at
   least one token per clock period of a chain of eight sg13g2_dfrbp_1, at typ_1p20V_25C and
   slow_1p08V_125C.
-- The handshake study: a pre-layout token period of at most the DFF period over 1.15 (284.1 ps at tt,
-  460.5 ps at ss), with a FIFO that drains and passes every check (`python3 -m absent_clock.handshake`;
-  doc/circuits.md section 4).
+- The handshake study: a FIFO that delivers every token and drains under the plan's conditions H6 to H8
+  (every process corner at 1.08 V 125 C, 1.20 V 125 C and 1.32 V -40 C and the two Liberty corners, 50
+  mismatch samples, H7's wiring), at a pre-layout token period of at most the DFF period over 1 + p without
+  wiring (322.2 ps at tt and 513.4 ps at ss) and at most the DFF period with wiring. p, the extraction
+  penalty, is async_c2_1's extracted delay over its circuit's on the worst arc: 1.42% at tt and 3.15% at ss
+  (`make penalty`). `python3 -m absent_clock.handshake`, doc/circuits.md section 4.
 - The keeper fight: the last input flips the C-element's inner node before it has travelled 0.7 of its
   swing, on the extracted cells at sf and fs (25 C and 125 C) and in 30 mismatch samples at typ (signoff
   spec rows fight_* and hold_*, doc/circuits.md section 1). It is met. The worst figures are 0.646
@@ -194,13 +199,17 @@ to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its
 
 ## Listed misses
 
-- `fifo_over_dff_chain`: the chosen handshake, fb_look, moves a token every 501.4 ps at tt and 792.3 ps at ss
-  before layout, 0.652 and 0.668 of the DFF chain's rate (326.8 ps and 529.6 ps in the same run). The study's
-  pre-layout target, the DFF period over 1.15, is 284.1 ps and 460.5 ps. The fastest sizing tried reaches
-  0.773 and 0.808 but fails a timing margin at ss. `python3 -m absent_clock.handshake`, doc/circuits.md
-  section 4.
-- fb_look relies on four relative-timing margins, measured only before layout so far. Two of them bound the
-  delay of the precharge node's keeper inverter from both sides (doc/circuits.md section 4).
+- `fifo_over_dff_chain`: no stage protocol is chosen. fb_look, the first study's choice, is withdrawn: it
+  corrupts or loses tokens at 8 of the 16 H6 corners without wiring, in 8 of 50 mismatch samples at
+  slow_1p08V_125C and with 1 fF of wiring on its keeper and storage nodes
+  (`python3 -m absent_clock.handshake --only fb_look --pass h6h8`, doc/circuits.md section 4).
+- The stage's own loop, the bound under every protocol of this family, sized against H7's wiring, takes
+  338.6 ps at tt and 539.3 ps at ss with that wiring, 0.965 and 0.982 of the DFF chain's rate, before any
+  neighbour condition (`python3 -m absent_clock.handshake --own-loop`). So no protocol on it reaches the
+  floor once wired.
+- The handshake runner's ideal sink drops its DONE as soon as the last latch's output is back below vdd/2,
+  where a stage holds it until it precharges. The two candidates whose clear lasts while the consumer's
+  DONE is high (fb_clear_ctrl and fb_clear_done) fail at the last latch on that account.
 - The kit-gate comparison runs on the kit's schematic netlist, which has no wiring between its three cells,
   while ours is extracted: the comparison favours the kit's figures by that wiring.
 - The dual-rail N-block test circuits (case_dcvsl_or2, _and2, _xor2 and _fa) have no layout: the channel

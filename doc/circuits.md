@@ -410,51 +410,298 @@ unknown reset state each fail with absent_clock.errors.FlowError.
 
 The FIFO stage keeps the paper's parts: a footed dual-rail DCVSL N-block whose precharge nodes give
 completion, a latch, and the stage's own control signal CTRL. This section chooses what CTRL listens to.
-Each candidate was simulated as a whole 8-stage FIFO before layout, beside the DFF chain, at tt and ss.
-The chosen protocol is **fb_look**. It drains, passes every check, and moves a token every 501.4 ps at tt
-and 792.3 ps at ss, which is 0.652 and 0.668 of the DFF chain's rate. That misses the study's target
-(284.1 ps and 460.5 ps) and the floor. The misses are listed in the README.
+Each candidate is simulated as a whole 8-stage FIFO before layout, beside the DFF chain in the same run.
 
-Every figure in this section comes from one run of `python3 -m absent_clock.handshake` (report in
-build/handshake/report.txt), 92 ngspice runs of one thread each, 8 at a time, with a largest step of 2 ps.
-The circuits are in benches/prelayout/handshake/.
+**No protocol is chosen at present.** The first study chose fb_look, at 0.652 and 0.668 of the DFF chain's
+rate at tt and ss. **fb_look is withdrawn as the choice.** Under conditions H6 to H8 of the plan it
+corrupts or loses tokens at 8 of the 16 corners without wiring, in 8 of 50 mismatch samples at
+slow_1p08V_125C, and with 1 fF of wiring on its keeper outputs and storage nodes at typ. The protocol is
+chosen again on the runner described below. fb_look's circuit and figures stay in this section as the
+record of what failed.
 
-### The runs
+The circuits are in benches/prelayout/handshake/, and the runner is `python3 -m absent_clock.handshake`.
+
+### The runner
 
 Each candidate is an 8-stage FIFO (fifo8.sp) between an ideal source and an ideal sink. The source and
-sink are XSPICE state machines that answer at once, so they never limit the FIFO, and they draw nothing
-from VDD. Three runs are made at each corner:
+sink are XSPICE state machines that draw nothing from VDD. Three runs are made for each corner:
 
 | run | tokens | sink | what it gives |
 |---|---|---|---|
-| stream | 24, codes from `random.Random(1)` | always ready | token period, identity and order, H1 and H4 at every latch, drain, margins, level split, energy |
+| stream | 24, codes from `random.Random(1)` | always ready | token period, identity and order, H1 and H4 at every latch, H8 at every capture, drain, margins, level split, energy |
 | short | 3 | always ready | drain of a few tokens |
 | stall | 24 | never takes a token | capacity: the tokens the source could hand in |
 
+The sink takes a rail of the last latch as high once it has passed 0.9 vdd, and as low again once it has
+fallen below vdd/2 (an XSPICE hysteresis block). Its DONE then rises and its precharge nodes, which clear
+that latch, fall. A sink that took the rail at vdd/2 would clear the latch 21 ps later, before its output
+had settled and sooner than any stage evaluates, and the last latch's captures would fail H8. With the
+hysteresis fb_look moves a token every 499.2 ps at tt (501.4 ps in the first study, whose sink took the
+rail at vdd/2), and fb_nodes every 568.3 ps (568.4 ps). The sink drops its DONE as soon as the rail is
+back below vdd/2. A stage holds its DONE until it precharges, so for the two candidates whose clear lasts
+while the consumer's DONE is high (fb_clear_ctrl and fb_clear_done) the sink ends the last latch's clear
+early, and their failures at latch 8 come from the sink (signoff/pending, study:sink_done).
+
 Every run starts in reset with the latches powered up at (1, 1) in stages 3 and 6 and at a valid code in
-the others (`.ic`). Events are compared only after the release at 520 ps.
+the others (`.ic`). Events are compared only after the release at 520 ps. The token period is the mean
+interval between output tokens 6 and 18. A second reading, the mean interval of stage 4's CTRL rises over
+the same span, must agree within 5%. The supply energy is integrated over the same span, and the runner
+checks its integral of the whole run against ngspice's own `.meas integ` (within 1%).
 
-The token period is the mean interval between output tokens 6 and 18. A second reading, the mean
-interval of stage 4's CTRL rises over the same span, must agree within 5%. For fb_look it gives 494.0 ps
-at tt against 501.4 ps. The supply energy is integrated over the same span, and the runner checks its
-integral against ngspice's own `.meas integ` over the whole run (within 1%).
+These options set where the FIFO runs:
 
-### Candidates
+| option | values | what it runs |
+|---|---|---|
+| `--corners` | `lock` (the default), `h6`, or names such as `sf_1p20V_125C` and `ff_1p32V_m40C` | `h6`: the lock's two corners, then every process corner (tt, ss, ff, sf, fs) at 1.08 V 125 C, 1.20 V 125 C and 1.32 V -40 C, 16 corners in all |
+| `--loads` | `bare` (the default), `h7`, or named nets such as `kt+kf=2f` | `h7`: 2 fF to VSS on every net inside a stage and 5 fF on every net between stages; a named load puts its capacitance on those nets inside every stage |
+| `--mismatch` | `CORNER:COUNT` | stream runs with the kit's mismatch models at the corner, seeds 1 to COUNT |
+| `--pass h6h8` | | the full H6 to H8 pass: `h6` corners, `bare` and `h7`, 50 mismatch samples at slow_1p08V_125C, and the two loads of design review case HS3 at typ |
+| `--only` | candidate names | |
 
-| candidate | protocol | tt period (ps) | tt DFF / period | ss period (ps) | ss DFF / period | gate levels in the neighbour loop | capacity | drain | checks |
-|---|---|---|---|---|---|---|---|---|---|
-| ref | the paper's coupling, CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), producer nodes in the stack | none | | none | | not counted | 0 | no | fail: the latch as drawn never completes a change from F to T, and 8 reset tokens come out first |
-| fb_arch | full buffer as the architecture words it: one stack node with every condition in series | none | | none | | 6 | 16 | no | fail: the 3-deep latch set loses every capture |
-| fb_clear_ctrl | full buffer, DONE = NAND of the nodes, consumer clears while its CTRL and DONE are high | 468.4 | 0.698 | 731.1 | 0.724 | 6 | 3 | no | fail: the clear loses its one-level race, tokens repeat and are lost |
-| fb_clear_done | as above, the clear held while the consumer's DONE is high | 633.3 | 0.516 | 1024.1 | 0.517 | 8 | 9 | yes | pass |
-| fb_nodes | active-low latch set by NMOS, cleared by the consumer's precharge nodes | 568.4 | 0.575 | 889.2 | 0.596 | 10 | 9 | yes | pass |
-| **fb_look** | as fb_nodes, the clear stopped by the consumer's CTRL, lookahead on it | **501.4** | **0.652** | **792.3** | **0.668** | 8 | 9 | yes | pass |
-| fb_hold | as fb_look, each node precharged only once its rail is stored | 645.8 | 0.506 | 1006.5 | 0.526 | 8 | 2 | yes | fail: the hold opens before the latch has flipped, and a half-set latch corrupts token 3 |
+A run with wiring or mismatch leaves out the stall run, and a mismatch sample runs the stream only. The
+DFF chain runs at every corner in the same invocation, with the bench and bisection of section 2. A
+mismatch sample takes the corner's `mos_*_mismatch` section of the kit and fixes its draws with
+`.options seed=N` in the deck. `set rndseed` in the .spiceinit does not fix these draws (two runs of one
+seed differ), so absent_clock.spice no longer writes it.
 
-The DFF chain in the same run gives 326.8 ps at tt and 529.6 ps at ss, as in section 2. The lowest
-precharge node at a CTRL rise, against the completion PMOS's off level (vdd - |Vtp|, |Vtp| = 383 mV at
-tt and 376 mV at ss), is 1.105 V against 0.817 V at tt and 1.004 V against 0.704 V at ss for fb_look
-(H2 and HR6).
+### What a run is checked for
+
+A run passes only if every check below passes. The runner exits with 1 when any run of any candidate or
+lever fails, or when the DFF chain's shortest working period fails at the 2 ps step.
+
+| check | a run fails when |
+|---|---|
+| H5 | a latch does not read NULL after the release |
+| H1 identity | a stage evaluates a token out of order, twice or with the wrong code, or the sink takes one so; in every run kind |
+| H3 | fewer tokens reach the output than were sent (stream and short runs) |
+| capacity | with the sink stopped, the FIFO takes a count of tokens other than its protocol holds (9 for fb_look: one in each N-block and one in the last latch) |
+| H1 and H4 at every latch | both rails are high, a code changes to the other without NULL, NULL turns valid while the consumer holds an evaluated token, or a token leaves before a precharge node of its consumer fell. Latch 0 is judged from its level at the release, and latch 8 with the sink's nodes as its consumer |
+| H2 | at a CTRL rise the lower precharge node is not above vdd - \|Vtp\|, where the completion PMOS turns on |
+| H8 | at the close of a capture window the storage node is not past the switching point of the inverter it drives, or the latch output does not then reach 0.9 vdd before the node goes back past that point |
+| margins | a relative-timing margin is negative, or an action was never done in its window, whether the window closed or not |
+| period, energy | the two readings of the period differ by more than 5%, or the two supply charges by more than 1% |
+| quiet | CTRL still switches in the last 5% of the run (the run is too short, or the FIFO never settles) |
+
+Every capture window is counted, lost ones included. Its rail is the precharge node that was low when
+CTRL fell. The first runner counted only windows whose node was still low when CB rose, so at sf 125 C a
+lost capture read as a margin of +16.5 ps (design review HS4). H8 judges the regeneration at the latch
+output, not at the storage node. fb_look's long-L keeper brings the node to its rail only after the
+consumer has cleared a good capture. In the recorded tt stream run the 192 captures close with the node at
+0.19 to 0.32 V, and before the clear the node gets down to 0.15 to 0.25 V, never within 10% of vdd. |Vtp| and the switching point are measured by DC runs
+at each corner (|Vtp| by constant current at 0.1 uA x W/L; the switching point where the output equals the
+input). At typ they are 383 mV and 606 mV.
+
+tests/test_handshake.py runs each check on fb_look's recorded tt stream run, with a fault written into a
+copy of it for each check, on one stage of two failing runs (the seed-7 sample and sf 1.2 V 125 C), and on
+hand-made cases just past each limit. The recorded runs are in tests/cases/handshake, written by
+record.py there.
+
+### fb_look under H6 to H8
+
+All figures of this part come from one run, `python3 -m absent_clock.handshake --only fb_look --pass h6h8
+--workers 5`. It made 422 ngspice runs (134 FIFO runs, the DFF chain's bisection at 16 corners, and the DC
+runs) in 64 min 47 s of wall time and 19,300 CPU-seconds of ngspice. 40 of the 134 FIFO runs fail.
+
+| where | result |
+|---|---|
+| the lock's two corners, bare and with H7's wiring | pass |
+| every process corner at 1.32 V -40 C, bare and with H7's wiring | pass |
+| 125 C, bare | fail at tt, ff, sf and fs, at 1.08 V and at 1.20 V; ss passes |
+| 125 C, with H7's wiring | fail at ff, at 1.08 V and at 1.20 V; tt, ss, sf and fs pass |
+| 50 mismatch samples at slow_1p08V_125C | 8 fail: seeds 4, 7, 11, 25, 29, 38, 45 and 50 |
+| typ, 1 fF on KT, KF, sT and sF / 2 fF on KT and KF | fail: 19 and 20 of 24 tokens delivered |
+
+Each failing case of the design review (HS1 to HS3) fails in this run:
+- At 1.2 V 125 C, tt delivers 21 of 24 tokens with token 3 corrupted, sf delivers 17 with token 4
+  corrupted, and fs delivers 21 with token 4 corrupted.
+- Seeds 7 and 11 corrupt token 4 (22 and 20 of 24 delivered). Seed 38 lets CTRL rise with a precharge
+  node at 0.120 V (H2). Seeds 4, 25 and 29 deliver every token, but one latch each hangs until it is
+  cleared (H8).
+- Both loads at typ lose captures.
+
+fb_look depends on the delay of the keeper inverter that closes its set window, from both sides: the
+capture margin and the set-before-clear margin. Any corner or load that moves that inverter against the
+set breaks it. tt, sf and fs at 125 C pass with H7's wiring and fail without it. The wiring slows the
+keeper inverter as well as the set, and these runs do not separate the two.
+
+Over the runs that pass, the least margins are capture 18.6 ps (ff_1p32V_m40C), set before clear 28.5 ps
+(fs_1p32V_m40C), clear 58.4 ps (fs_1p32V_m40C) and set after clear 81.0 ps (ff_1p32V_m40C), all without
+wiring. fb_look has no study period. The study reports the slowest period over the H6 corners at 1.2 V and
+the lock's corners, and ff and sf at 1.2 V 125 C deliver too few tokens for one.
+
+In the table, DFF / period is against the DFF chain at the same corner in the same run. With wiring, the
+DFF period itself is the target. The runner's report names each failure.
+
+| corner | load | seed | delivered | period (ps) | DFF / period | capture (ps) | set before clear (ps) | clear (ps) | set after clear (ps) | checks |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | bare |  | 24 | 499.2 | 0.655 | 33.0 | 49.8 | 86.9 | 130.8 | pass |
+| typ_1p20V_25C | h7 |  | 24 | 707.2 | 0.462 | 45.8 | 81.3 | 122.9 | 160.3 | pass |
+| slow_1p08V_125C | bare |  | 24 | 789.2 | 0.671 | 48.4 | 90.6 | 134.1 | 198.3 | pass |
+| slow_1p08V_125C | h7 |  | 24 | 1122.9 | 0.472 | 67.5 | 137.3 | 195.9 | 248.2 | pass |
+| tt_1p08V_125C | bare |  | 19 | 881.6 | 0.470 | -905.0 | 87.7 | 114.0 | -165.7 | FAIL H1, H3, H8, capacity, margin, period |
+| tt_1p08V_125C | h7 |  | 24 | 895.8 | 0.463 | 35.1 | 127.7 | 173.4 | 183.3 | pass |
+| tt_1p20V_125C | bare |  | 21 | 590.5 | 0.564 | -829.9 | 64.5 | 91.4 | -42.7 | FAIL H1, H3, H8, capacity, margin, period |
+| tt_1p20V_125C | h7 |  | 24 | 711.7 | 0.468 | 28.0 | 93.3 | 149.4 | 145.6 | pass |
+| tt_1p32V_m40C | bare |  | 24 | 399.4 | 0.651 | 29.5 | 35.0 | 65.0 | 110.4 | pass |
+| tt_1p32V_m40C | h7 |  | 24 | 565.4 | 0.460 | 41.4 | 60.5 | 94.5 | 132.5 | pass |
+| ss_1p20V_125C | bare |  | 24 | 614.6 | 0.671 | 37.0 | 65.9 | 113.7 | 153.1 | pass |
+| ss_1p20V_125C | h7 |  | 24 | 872.7 | 0.473 | 53.6 | 99.6 | 164.9 | 190.3 | pass |
+| ss_1p32V_m40C | bare |  | 24 | 469.1 | 0.664 | 39.1 | 32.7 | 69.7 | 141.6 | pass |
+| ss_1p32V_m40C | h7 |  | 24 | 670.9 | 0.464 | 57.4 | 61.8 | 105.8 | 169.9 | pass |
+| ff_1p08V_125C | bare |  | 10 | none |  | -inf | -inf | 88.6 | -285.9 | FAIL H1, H2, H3, H8, capacity, margin, period |
+| ff_1p08V_125C | h7 |  | 20 | 945.4 | 0.348 | -1372.8 | 105.7 | 120.8 | 127.9 | FAIL H1, H3, H8, margin, period |
+| ff_1p20V_125C | bare |  | 9 | none |  | -inf | -inf | -669.8 | -1570.8 | FAIL H1, H2, H3, H4, H8, capacity, margin, period |
+| ff_1p20V_125C | h7 |  | 20 | 722.2 | 0.376 | -1317.3 | -961.8 | 93.4 | -185.4 | FAIL H1, H3, H8, margin, period |
+| ff_1p32V_m40C | bare |  | 24 | 336.2 | 0.637 | 18.6 | 39.1 | 61.2 | 81.0 | pass |
+| ff_1p32V_m40C | h7 |  | 24 | 465.1 | 0.460 | 26.9 | 59.3 | 84.9 | 100.3 | pass |
+| sf_1p08V_125C | bare |  | 17 | none |  | -1219.3 | -inf | 84.0 | -944.4 | FAIL H1, H2, H3, H4, H8, capacity, margin, period |
+| sf_1p08V_125C | h7 |  | 24 | 877.9 | 0.472 | 40.6 | 139.6 | 171.2 | 176.2 | pass |
+| sf_1p20V_125C | bare |  | 17 | none |  | -inf | -inf | -557.5 | -278.5 | FAIL H1, H2, H3, H4, H8, capacity, margin, period |
+| sf_1p20V_125C | h7 |  | 24 | 691.6 | 0.481 | 35.3 | 97.5 | 142.0 | 141.0 | pass |
+| sf_1p32V_m40C | bare |  | 24 | 387.3 | 0.667 | 30.4 | 40.8 | 69.8 | 98.6 | pass |
+| sf_1p32V_m40C | h7 |  | 24 | 546.2 | 0.473 | 43.3 | 63.9 | 96.4 | 121.3 | pass |
+| fs_1p08V_125C | bare |  | 23 | 718.4 | 0.580 | -1.3 | 76.4 | 119.5 | 157.6 | FAIL H1, H3, H4, H8, margin |
+| fs_1p08V_125C | h7 |  | 24 | 921.7 | 0.452 | 28.6 | 116.3 | 177.0 | 192.1 | pass |
+| fs_1p20V_125C | bare |  | 21 | 598.1 | 0.560 | -646.1 | 59.2 | 97.5 | -240.1 | FAIL H1, H3, H8, capacity, margin, period |
+| fs_1p20V_125C | h7 |  | 24 | 735.6 | 0.455 | 21.1 | 89.1 | 148.7 | 153.8 | pass |
+| fs_1p32V_m40C | bare |  | 24 | 411.8 | 0.632 | 28.8 | 28.5 | 58.4 | 121.9 | pass |
+| fs_1p32V_m40C | h7 |  | 24 | 581.7 | 0.448 | 41.4 | 55.7 | 90.4 | 147.0 | pass |
+| slow_1p08V_125C | bare | 1 | 24 | 795.4 | 0.666 | 31.8 | 56.3 | 133.5 | 192.5 | pass |
+| slow_1p08V_125C | bare | 2 | 24 | 804.2 | 0.659 | 42.4 | 42.7 | 121.8 | 190.5 | pass |
+| slow_1p08V_125C | bare | 3 | 24 | 823.9 | 0.643 | 28.9 | 52.7 | 128.5 | 191.4 | pass |
+| slow_1p08V_125C | bare | 4 | 24 | 806.9 | 0.656 | 28.0 | 78.7 | 141.1 | 187.5 | FAIL H8 |
+| slow_1p08V_125C | bare | 5 | 24 | 786.3 | 0.673 | 40.1 | 60.1 | 118.1 | 194.5 | pass |
+| slow_1p08V_125C | bare | 6 | 24 | 805.4 | 0.658 | 32.3 | 74.9 | 113.5 | 191.0 | pass |
+| slow_1p08V_125C | bare | 7 | 22 | 909.0 | 0.583 | -4.6 | 52.9 | 124.6 | -220.4 | FAIL H1, H3, H8, margin |
+| slow_1p08V_125C | bare | 8 | 24 | 794.2 | 0.667 | 38.7 | 63.9 | 115.2 | 203.0 | pass |
+| slow_1p08V_125C | bare | 9 | 24 | 806.3 | 0.657 | 39.8 | 40.7 | 134.4 | 189.0 | pass |
+| slow_1p08V_125C | bare | 10 | 24 | 809.2 | 0.654 | 36.9 | 63.3 | 123.7 | 191.5 | pass |
+| slow_1p08V_125C | bare | 11 | 20 | 1021.8 | 0.518 | -1553.8 | -inf | 138.4 | -298.1 | FAIL H1, H3, H8, margin, period |
+| slow_1p08V_125C | bare | 12 | 24 | 799.2 | 0.663 | 40.1 | 47.3 | 126.6 | 193.4 | pass |
+| slow_1p08V_125C | bare | 13 | 24 | 838.9 | 0.631 | 34.4 | 69.0 | 133.5 | 190.5 | pass |
+| slow_1p08V_125C | bare | 14 | 24 | 809.5 | 0.654 | 34.8 | 50.0 | 125.2 | 190.0 | pass |
+| slow_1p08V_125C | bare | 15 | 24 | 817.5 | 0.648 | 39.8 | 71.3 | 131.8 | 193.2 | pass |
+| slow_1p08V_125C | bare | 16 | 24 | 807.6 | 0.656 | 41.4 | 74.7 | 122.0 | 194.1 | pass |
+| slow_1p08V_125C | bare | 17 | 24 | 800.1 | 0.662 | 46.4 | 53.3 | 128.4 | 191.9 | pass |
+| slow_1p08V_125C | bare | 18 | 24 | 815.1 | 0.650 | 34.5 | 53.7 | 128.5 | 192.2 | pass |
+| slow_1p08V_125C | bare | 19 | 24 | 801.7 | 0.661 | 43.3 | 54.0 | 121.2 | 189.5 | pass |
+| slow_1p08V_125C | bare | 20 | 24 | 810.9 | 0.653 | 32.1 | 81.5 | 132.8 | 189.6 | pass |
+| slow_1p08V_125C | bare | 21 | 24 | 790.4 | 0.670 | 40.5 | 51.4 | 127.6 | 201.2 | pass |
+| slow_1p08V_125C | bare | 22 | 24 | 793.8 | 0.667 | 43.1 | 73.7 | 125.9 | 195.9 | pass |
+| slow_1p08V_125C | bare | 23 | 24 | 826.6 | 0.641 | 30.7 | 57.6 | 118.3 | 197.8 | pass |
+| slow_1p08V_125C | bare | 24 | 24 | 780.2 | 0.679 | 49.6 | 44.2 | 114.1 | 201.3 | pass |
+| slow_1p08V_125C | bare | 25 | 24 | 825.9 | 0.641 | 25.3 | 62.9 | 127.6 | 189.9 | FAIL H8 |
+| slow_1p08V_125C | bare | 26 | 24 | 821.5 | 0.645 | 39.8 | 75.3 | 134.0 | 191.2 | pass |
+| slow_1p08V_125C | bare | 27 | 24 | 815.2 | 0.650 | 40.9 | 74.6 | 132.1 | 189.9 | pass |
+| slow_1p08V_125C | bare | 28 | 24 | 805.8 | 0.657 | 26.8 | 56.2 | 126.2 | 187.7 | pass |
+| slow_1p08V_125C | bare | 29 | 24 | 832.8 | 0.636 | 27.5 | 43.1 | 119.6 | 189.9 | FAIL H8 |
+| slow_1p08V_125C | bare | 30 | 24 | 803.2 | 0.659 | 38.8 | 58.5 | 136.7 | 188.0 | pass |
+| slow_1p08V_125C | bare | 31 | 24 | 805.7 | 0.657 | 38.1 | 58.3 | 123.0 | 191.0 | pass |
+| slow_1p08V_125C | bare | 32 | 24 | 812.3 | 0.652 | 38.7 | 66.0 | 124.4 | 199.4 | pass |
+| slow_1p08V_125C | bare | 33 | 24 | 808.5 | 0.655 | 43.5 | 65.5 | 124.7 | 193.8 | pass |
+| slow_1p08V_125C | bare | 34 | 24 | 787.4 | 0.673 | 43.0 | 65.8 | 131.7 | 188.7 | pass |
+| slow_1p08V_125C | bare | 35 | 24 | 794.0 | 0.667 | 41.1 | 66.8 | 122.7 | 190.1 | pass |
+| slow_1p08V_125C | bare | 36 | 24 | 820.8 | 0.645 | 35.0 | 54.2 | 131.8 | 195.7 | pass |
+| slow_1p08V_125C | bare | 37 | 24 | 847.8 | 0.625 | 34.8 | 63.4 | 123.7 | 192.8 | pass |
+| slow_1p08V_125C | bare | 38 | 23 | 880.5 | 0.601 | 14.9 | 58.9 | 126.2 | -163.9 | FAIL H1, H2, H3, H8, margin |
+| slow_1p08V_125C | bare | 39 | 24 | 810.9 | 0.653 | 37.0 | 64.6 | 130.6 | 188.2 | pass |
+| slow_1p08V_125C | bare | 40 | 24 | 800.2 | 0.662 | 41.5 | 72.6 | 134.4 | 193.2 | pass |
+| slow_1p08V_125C | bare | 41 | 24 | 822.0 | 0.644 | 34.4 | 64.5 | 118.4 | 206.2 | pass |
+| slow_1p08V_125C | bare | 42 | 24 | 815.6 | 0.649 | 39.0 | 58.6 | 124.0 | 188.3 | pass |
+| slow_1p08V_125C | bare | 43 | 24 | 813.5 | 0.651 | 36.5 | 54.8 | 127.4 | 196.6 | pass |
+| slow_1p08V_125C | bare | 44 | 24 | 830.9 | 0.637 | 30.6 | 70.2 | 133.8 | 190.2 | pass |
+| slow_1p08V_125C | bare | 45 | 23 | 848.0 | 0.624 | 17.6 | 68.3 | 139.9 | 192.7 | FAIL H1, H3, H4, H8 |
+| slow_1p08V_125C | bare | 46 | 24 | 843.3 | 0.628 | 39.3 | 66.5 | 118.1 | 192.3 | pass |
+| slow_1p08V_125C | bare | 47 | 24 | 842.4 | 0.629 | 32.2 | 61.0 | 121.2 | 187.9 | pass |
+| slow_1p08V_125C | bare | 48 | 24 | 793.3 | 0.668 | 30.6 | 63.6 | 128.3 | 183.1 | pass |
+| slow_1p08V_125C | bare | 49 | 24 | 842.6 | 0.628 | 23.4 | 63.3 | 135.4 | 186.7 | pass |
+| slow_1p08V_125C | bare | 50 | 19 | 1054.2 | 0.502 | -inf | -7.6 | 78.2 | -268.5 | FAIL H1, H3, H4, H8, margin |
+| typ_1p20V_25C | kt+kf+st+sf=1f |  | 19 | 653.9 | 0.500 | -937.9 | -inf | 51.0 | 122.9 | FAIL H1, H3, H8, margin, period |
+| typ_1p20V_25C | kt+kf=2f |  | 20 | 669.2 | 0.488 | -979.9 | 30.1 | 65.7 | 122.9 | FAIL H1, H3, H8, margin, period |
+
+### The target and the stage's own loop
+
+The floor needs the extracted FIFO at no more than the DFF period. A run with H7's wiring is held to the
+DFF period itself. A run without wiring is held to the DFF period over 1 + p, where p is the extraction
+penalty: a drawn cell's extracted delay over its circuit's delay at the same load. The penalty is not
+counted twice on a wired run.
+
+`make penalty` characterises the circuit of async_c2_1 (cells/async_c2_1.sp) with the project's
+characteriser and compares each arc with the Liberty from its extracted netlist (views/lib), at an input
+slew of 96.6 ps and a load of 5 fF:
+
+| arc of Q | extracted over circuit, tt | ss |
+|---|---|---|
+| A rising, B high | 1.0126 | 1.0285 |
+| A falling, B low | 0.9825 | 0.9983 |
+| B rising, A high | 1.0142 | 1.0315 |
+| B falling, A low | 1.0109 | 1.0292 |
+
+The study takes the largest: p is 1.42% at tt and 3.15% at ss, and the target without wiring is 322.2 ps at
+tt and 513.4 ps at ss. The plan's 1.1% and 2.9% are the B-falling arc. Until p was measured the study used
+0.15 (284.1 ps and 460.5 ps).
+
+The stage's own loop bounds every protocol from below. In benches/prelayout/handshake/own_loop.sp one
+stage oscillates on its own completion: the generalized C-element's stack on the precharge nodes, its CTRL
+driver, the N-block, and the loads of the loop bench, with no neighbour condition. The bench's wiring puts
+2 fF on every node inside the stage (the stack node X and its series node, both precharge nodes, both
+keeper outputs and the foot) and 5 fF on CTRL and DONE. The plan's wired figures (384.6 ps and 609.9 ps)
+name no load on X and its series node. With those loaded too, the first cut takes 393.8 ps and 623.9 ps.
+
+`python3 -m absent_clock.handshake --size-own-loop` sized the stack, the CTRL driver and the precharge
+PMOS on the wired loop. Each width in turn is scaled by 0.8 and then by 1.25, and kept where the worse of
+the two ratios of loop period to DFF period (tt and ss) falls, for at most 6 rounds. The search ran all 6
+rounds, and its last round gained 0.2%. The pulldowns are left out, because their gates load the
+producer's latch, which this bench does not have. A first search that included them and the foot widened
+every one of its seven widths in each of its three rounds.
+
+| device | first cut (um) | sized (um) |
+|---|---|---|
+| stack NMOS, each of 2 in series | 1.48 | 2.89 |
+| stack PMOS, each of 2 in parallel | 2.24 | 3.50 |
+| CTRL driver PMOS, 2 fingers | 2.24 | 5.47 |
+| CTRL driver NMOS, 2 fingers | 1.48 | 4.51 |
+| precharge PMOS, each node | 0.84 | 2.56 |
+
+From one run of `python3 -m absent_clock.handshake --own-loop`, with the DFF chain in the same run (the
+slower data code each):
+
+| own loop | tt (ps) | DFF / loop | ss (ps) | DFF / loop |
+|---|---|---|---|---|
+| first cut, no wiring | 320.2 | 1.020 | 504.9 | 1.049 |
+| first cut, H7's wiring | 393.8 | 0.830 | 623.9 | 0.849 |
+| sized, no wiring | 300.2 | 1.089 | 476.9 | 1.110 |
+| sized, H7's wiring | 338.6 | 0.965 | 539.3 | 0.982 |
+| DFF chain | 326.8 | | 529.6 | |
+| target without wiring, DFF period / (1 + p) | 322.2 | | 513.4 | |
+
+Without wiring the sized loop is under its target at both corners. With H7's wiring it misses the DFF
+period by 3.6% at tt and 1.8% at ss before any neighbour condition is added. So no protocol on this loop
+reaches the floor once wired, and the throughput row of signoff/pending gives these figures. The bench
+does not weigh what the sized widths cost. The CTRL driver is wider than sg13g2_inv_4 (4.48 and 2.96 um),
+each precharge PMOS has three times the first cut's width, and both add to CTRL's load and to the energy
+of a token.
+
+### Candidates at the lock's corners
+
+Every figure of this part comes from one run of the repaired runner, `python3 -m absent_clock.handshake
+--workers 3` (all candidates and levers, the lock's two corners, no wiring), with the DFF chain at 326.8 ps
+at tt and 529.6 ps at ss in the same run. It is a first screen only: no candidate has had the full H6 to H8
+pass but fb_look.
+
+| candidate | protocol | tt period (ps) | tt DFF / period | ss period (ps) | ss DFF / period | gate levels in the neighbour loop | capacity | result |
+|---|---|---|---|---|---|---|---|---|
+| ref | the paper's coupling, CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), producer nodes in the stack | none | | none | | not counted | 0 | fail: the latch as drawn never completes a change from F to T, and 8 reset tokens come out first |
+| fb_arch | full buffer as the architecture words it: one stack node with every condition in series | none | | none | | 6 | 16 | fail: the 3-deep latch set loses every capture |
+| fb_clear_ctrl | full buffer, DONE = NAND of the nodes, the consumer clears while its CTRL and DONE are high | | | | | 6 | 3 | fail: the clear loses its one-level race, and tokens repeat and are lost from stage 2 on |
+| fb_clear_done | as above, the clear held while the consumer's DONE is high | | | | | 8 | 9 | fail at the output only: latch 8 toggles (94 and 115 deliveries), because the sink ends its clear early; in the first study 633.3 ps and 1024.1 ps |
+| fb_nodes | active-low latch set by NMOS, cleared by the consumer's precharge nodes | 568.3 | 0.575 | 889.2 | 0.596 | 10 | 9 | pass |
+| fb_look | as fb_nodes, the clear stopped by the consumer's CTRL, lookahead on it | 499.2 | 0.655 | 789.2 | 0.671 | 8 | 9 | pass here; withdrawn, it fails H6 to H8 |
+| fb_hold | as fb_look, each node precharged only once its rail is stored | | | | | 8 | 2 | fail: the hold opens before the latch has flipped, and a half-set latch corrupts tokens |
+
+A failing candidate's period is left out, because tokens that repeat or glitch make it meaningless. The
+lowest precharge node at a CTRL rise is 1.105 V at tt and 1.004 V at ss for fb_look and for fb_nodes,
+against vdd - |Vtp| of 0.817 V and 0.704 V (H2 and HR6).
 
 Two circuits in the table fail for reasons of their first cut, not of their protocol. The reference's
 latch needs its cross-coupled pull-downs sized against the set, and the run did not size them. Its
@@ -464,23 +711,22 @@ is the same as fb_look's in its conditions, but its stack node rises through fou
 
 ### Levers beyond the protocol
 
-Each lever is fb_look with some widths changed, each aimed at a level of the split below.
+Each lever is fb_look with some widths changed, each aimed at a level of the split below. The figures
+come from the same run.
 
 | lever | change | tt period (ps) | tt DFF / period | ss period (ps) | ss DFF / period | least margin (ps) |
 |---|---|---|---|---|---|---|
-| fb_look | first cut | 501.4 | 0.652 | 792.3 | 0.668 | capture 32.7 (tt) |
-| fb_look_eval | evaluate level: pulldowns 1.04u, foot 1.96u | 482.0 | 0.678 | 754.6 | 0.702 | set before clear 30.1 (tt) |
-| fb_look_g | G level: PMOS 1.65u, NMOS 0.2u | 472.9 | 0.691 | 742.6 | 0.713 | capture 31.3 (tt) |
-| fb_look_sized | both, capture clock 1.57u, clear 1.18u, completion NMOS 1.04u | 422.7 | 0.773 | 655.5 | 0.808 | set after clear -60.0 (ss): fails |
+| fb_look | first cut | 499.2 | 0.655 | 789.2 | 0.671 | capture 33.0 (tt) |
+| fb_look_eval | evaluate level: pulldowns 1.04u, foot 1.96u | 482.2 | 0.678 | 752.6 | 0.704 | set before clear 30.1 (tt) |
+| fb_look_g | G level: PMOS 1.65u, NMOS 0.2u | 470.5 | 0.694 | none | | fails at ss: 17 of 24 delivered, CTRL rises with a precharge node at 0.111 V |
+| fb_look_sized | both, capture clock 1.57u, clear 1.18u, completion NMOS 1.04u | 422.1 | 0.774 | 654.2 | 0.809 | set after clear -57.5 (ss): fails |
 
-The widths came from a coordinate search over the stage's widths outside the runner. The runs above are
+The widths came from a coordinate search over the stage's widths outside the runner, and these runs are
 their record. fb_look_sized is the fastest, but its producer sets the next token before the consumer's
-clear is off at ss, so it is not a usable sizing. The loads (the latch output's inverter, the keeper
-inverters and the precharge PMOS) were in the same search and moved the period by less than 2%. The
-relative-timing shortcut is fb_look itself: its clear stops when the consumer's CTRL falls, without
-sensing the end of the clear, and four margins below measure what that relies on.
+clear is off at ss. fb_look_g passed at ss in the first study (742.6 ps). With this runner's sink and
+checks it delivers 17 of 24 tokens there.
 
-### The chosen protocol: fb_look
+### fb_look, the first study's choice (withdrawn)
 
 Circuit: benches/prelayout/handshake/stage_fb_look.sp and nblock.sp.
 
@@ -500,54 +746,54 @@ evaluated node has precharged and its keeper output has fallen. The consumer cle
 has evaluated the token, and stops clearing when its own CTRL falls. The stage therefore never waits for
 its consumer to precharge. An idle stage rests in evaluate with its inputs NULL.
 
-Timeline at tt and ss of one token through stage 4 (stage i) into stage 5, from the run's stream run:
+Timeline of one token through stage 4 (stage i) into stage 5, from the stream runs of the candidate run:
 
 | event | tt (ps) | ss (ps) |
 |---|---|---|
 | CTRL_i falls: stage i captures and starts its precharge | 0 | 0 |
-| CB_i rises: the set of latch i opens | 44.5 | 69.0 |
+| CB_i rises: the set of latch i opens | 44.5 | 69.1 |
 | stage i's evaluated node precharged | 57.7 | 85.6 |
-| latch i stores the rail (s low) | 92.3 | 144.0 |
-| DONE_i falls | 130.1 | 198.9 |
+| latch i stores the rail (s low) | 92.3 | 144.1 |
+| DONE_i falls | 130.1 | 199.0 |
 | the keeper output falls: the set of latch i closes | 130.5 | 202.2 |
 | latch i output valid at stage i+1's input | 143.1 | 229.1 |
 | CTRL_i rises: stage i waits in evaluate for its next token | 183.8 | 283.1 |
 | stage i+1 evaluates the token | 207.1 | 335.9 |
 | stage i+1 clears latch i (s high) | 282.6 | 445.1 |
-| DONE_i+1 rises | 283.1 | 455.8 |
-| CTRL_i+1 falls: stage i+1 captures | 338.7 | 546.7 |
-| latch i output NULL | 348.2 | 545.9 |
-| CB_i+1 rises: the clear of latch i is off | 383.1 | 615.5 |
-| G_i rises: latch i empty and stage i+1 free | 429.7 | 676.4 |
-| CTRL_i falls for the next token | 485.4 | 765.2 |
+| DONE_i+1 rises | 283.0 | 455.7 |
+| CTRL_i+1 falls: stage i+1 captures | 339.8 | 549.1 |
+| latch i output NULL | 348.2 | 546.0 |
+| CB_i+1 rises: the clear of latch i is off | 384.2 | 618.0 |
+| G_i rises: latch i empty and stage i+1 free | 429.9 | 676.9 |
+| CTRL_i falls for the next token | 485.6 | 765.7 |
 
-The critical loop is this neighbour loop of 8 levels. Its split at tt (ss): capture clock 44.5 (69.0),
-latch set 47.8 (75.0), latch output 50.8 (85.0), consumer evaluate 64.0 (106.9), consumer completion 76.0
-(119.9), consumer CTRL 55.6 (90.9), G 91.1 (129.8), CTRL 55.7 (88.8); 485.4 ps (765.2 ps). The stage's
+The critical loop is this neighbour loop of 8 levels. Its split at tt (ss): capture clock 44.5 (69.1),
+latch set 47.8 (75.0), latch output 50.8 (85.0), consumer evaluate 64.0 (106.9), consumer completion 75.8
+(119.7), consumer CTRL 56.8 (93.5), G 90.2 (127.8), CTRL 55.7 (88.8); 485.6 ps (765.7 ps). The stage's
 own loop (precharge, DONE, CTRL, evaluate, DONE, CTRL) has 6 levels and is not critical. G, a 3-deep PMOS
 series driving CTRL's pull-down, is the slowest level.
 
 **Relative-timing margins.** The protocol relies on four orders of events. Each is measured in every
-stream run, from the event that opens its window; a negative or unmeasured margin fails the run.
+stream run from the event that opens its window, and a negative or unmeasured margin fails the run.
 
 | margin | order | tt (ps) | ss (ps) |
 |---|---|---|---|
-| capture | after CB rises, the latch stores the evaluated rail before that node's keeper output falls | 32.7 | 47.9 |
-| set before clear | the keeper output falls (the set closes) before the consumer evaluates the token | 47.7 | 89.1 |
-| clear | after the consumer evaluates, the latch is empty before the consumer's CB rises | 68.7 | 120.0 |
-| set after clear | the consumer's CB rises before the producer's next capture clock | 131.0 | 198.5 |
+| capture | after CB rises, the latch's storage node passes the switching point of its output inverter before the evaluated node's keeper output falls | 33.0 | 48.4 |
+| set before clear | the keeper output falls (the set closes) before the consumer evaluates the token | 49.8 | 90.6 |
+| clear | after the consumer evaluates, the latch is empty before the consumer's CB rises | 86.9 | 134.1 |
+| set after clear | the consumer's CB rises before the producer's next capture clock | 130.8 | 198.3 |
 
 The first two bound the delay of the node's keeper inverter from both sides. The set wins the capture
 only because that inverter (0.3u / 0.15u) is slow, and it must close before the consumer starts to clear.
 The Icarus model (below) finds both bounds. With all gates at 2 to 3 units, the capture holds for every
 draw only when the keeper output takes at least 5 units, and the set-clear order holds only when it
-takes at most 5. Each margin is a row to measure after extraction, at both corners and over mismatch.
+takes at most 5. The H6 to H8 pass above shows the same two-sided bound failing at corners.
 
 **Capacity.** An 8-stage fb_look FIFO holds 9 tokens with the sink stopped: one evaluated in each
 N-block and one in the last latch. G keeps stage i from capturing while stage i+1 holds an evaluated
 token, so the latches of stages 1 to 7 stay empty.
 
-**Energy.** fb_look takes 948.4 fJ a token for all 8 stages at tt (118.6 fJ a stage) and 730.4 fJ at ss.
+**Energy.** fb_look takes 947.3 fJ a token for all 8 stages at tt (118.4 fJ a stage) and 730.7 fJ at ss.
 The plan's figure for the DFF chain, measured outside the project, is 46 to 51 fJ a bit shift; this run
 did not measure it.
 
@@ -571,7 +817,8 @@ level split gives the same count.
 RESET_B low (RST high) holds every CTRL low and every DONE high, and pulls both storage nodes of every
 latch high (NULL). The N-blocks precharge. On release each DONE falls and each CTRL rises, so every stage
 waits in evaluate with NULL inputs. The runs power the latches up at (1, 1) and at each valid code, and
-every latch reads NULL after the release (the H5 check). The cells that carry reset:
+every latch reads NULL after the release (the H5 check). The chosen protocol will need the same. For
+fb_look the cells that carry reset were:
 
 | cell | reset |
 |---|---|
@@ -585,9 +832,9 @@ then the producer's K and CB and the consumer's CTRL, DONE, QT and QF, all drive
 
 ### The Icarus model: tb/fifo_handshake.v
 
-tb/fifo_handshake.v models fb_look at the gate level with a fixed-seed random delay for each change of
-each gate. Ordinary gates take 2 to 3 units and the keeper outputs 5. It starts from reset with the
-latches powered up at (1, 1) and at valid codes. It checks H1 at every latch, token identity and order at
+tb/fifo_handshake.v models fb_look at the gate level, with a fixed-seed random delay for each change of
+each gate. It stays as the record of the withdrawn protocol. Ordinary gates take 2 to 3 units and the
+keeper outputs 5. It starts from reset with the latches powered up at (1, 1) and at valid codes. It checks H1 at every latch, token identity and order at
 every stage and at the sink, the drain, set-clear conflicts and the two windows. tests/test_fifo_handshake.py
 runs it:
 
@@ -605,10 +852,8 @@ sizes, not from the protocol.
 
 ### Not covered
 
-Wires and extraction, mismatch, the sf and fs corners, the hold of idle nodes, the consumer's input
-loads beyond one N-block, and data functions other than the buffer (AND2, XOR2, the adder) were not run.
-The own loop of the reference bench (benches/prelayout/handshake/own_loop.sp: one stage oscillating on
-its own completion, stack at twice async_c2_1's, CTRL from an inv_2-sized driver, the loop bench's
-loads) takes 320.2 ps at tt and 504.9 ps at ss with the DONE NAND on the nodes. Without the NAND it takes
-295.6 ps and 465.2 ps. The probe outside the project gave 282.2 ps and 442.5 ps; its netlist is not in
-the project, so the rest of the difference is not explained.
+Extraction, the hold of idle nodes, the consumer's input loads beyond one N-block, and data functions
+other than the buffer (AND2, XOR2, the adder) were not run. The ideal sink ends its DONE as soon as the
+last latch's output is below vdd/2, which a stage does only after it precharges (signoff/pending,
+study:sink_done). The probe outside the project gave 282.2 ps and 442.5 ps for the bare own loop against
+the runner's 320.2 ps and 504.9 ps. Its netlist is not in the project, so the difference is not explained.
