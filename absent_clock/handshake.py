@@ -846,13 +846,17 @@ def stage_captures(cand: Candidate, waves: Waves, ev: Events, b: int, vdd: float
         store = waves[node]
         stored = [y for y, dd in crossings(t, store, switch) if dd == latch.active and y > x]
         closes = latch.closes[0].format(b=b, r=r)
-        closed = [y for y, dd in ev[closes] if dd == latch.closes[1] and y > x]
+        # the close that ends this capture is the first after CTRL fell, even one before the window opened
+        closed = [y for y, dd in ev[closes] if dd == latch.closes[1] and y > fell[-1]]
         if not closed:
             if not stored:
                 values.append((float("-inf"), f"{where}: never stored, open at the end"))
             continue
         close = closed[0]
         values.append((close - stored[0] if stored else float("-inf"), where + ("" if stored else ": never stored")))
+        if close < x:
+            failures.append(f"H8 {where}: the window closed at {close * 1e12:.1f} ps, before it opened")
+            continue
         level = value_at(t, store, close)
         if not past(level, switch, latch.active):
             failures.append(f"H8 {where}: {node} at {level:.3f} V when the window closed at "

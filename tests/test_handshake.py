@@ -282,6 +282,15 @@ def test_h8_margin_is_the_close_less_the_switching_point_crossing():
     assert [round(v / PS, 6) for v, _ in values] == [-40.0] and failures
 
 
+def test_h8_a_window_that_closed_before_it_opened_fails():
+    # the keeper output falls at 75 ps, before CB rises at 80: the set never had a window
+    store = [(0, VDD), (100, VDD), (190, 0.3), (800, 0.3)]
+    waves, ev = latch_waves(store, [(0, 0), (190, 0), (300, VDD), (800, VDD)], close_at=75.0)
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 1, VDD, SWITCH)
+    assert [round(v / PS, 6) for v, _ in values] == [-85.0]
+    assert failures == ["H8 capture xs1.st at 80.0 ps: the window closed at 75.0 ps, before it opened"]
+
+
 def test_h8_a_window_with_both_nodes_evaluated_fails():
     store = [(0, VDD), (100, VDD), (190, 0.3), (800, 0.3)]
     waves, ev = latch_waves(store, [(0, 0), (190, 0), (300, VDD), (800, VDD)])

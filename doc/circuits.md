@@ -500,7 +500,9 @@ record.py there.
 
 All figures of this part come from one run, `python3 -m absent_clock.handshake --only fb_look --pass h6h8
 --workers 5`. It made 422 ngspice runs (134 FIFO runs, the DFF chain's bisection at 16 corners, and the DC
-runs) in 64 min 47 s of wall time and 19,300 CPU-seconds of ngspice. 40 of the 134 FIFO runs fail.
+runs) in 64 min 47 s of wall time and 19,300 CPU-seconds of ngspice. 40 of the 134 FIFO runs fail. The
+runner was fixed after this run: a capture window's close is now the first after CTRL fell, so a window
+that closed before it opened fails. Judging every run's waveforms again with the fix changes no verdict.
 
 | where | result |
 |---|---|
@@ -687,7 +689,7 @@ of a token.
 Every figure of this part comes from one run of the repaired runner, `python3 -m absent_clock.handshake
 --workers 3` (all candidates and levers, the lock's two corners, no wiring), with the DFF chain at 326.8 ps
 at tt and 529.6 ps at ss in the same run. It is a first screen only: no candidate has had the full H6 to H8
-pass but fb_look.
+pass but fb_look. Judging its waveforms again with the fix above changes no verdict.
 
 | candidate | protocol | tt period (ps) | tt DFF / period | ss period (ps) | ss DFF / period | gate levels in the neighbour loop | capacity | result |
 |---|---|---|---|---|---|---|---|---|
