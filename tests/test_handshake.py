@@ -215,6 +215,16 @@ def test_a_fifo_whose_ctrl_never_rises_fails_and_does_not_crash(typ):
     assert "H2: no CTRL rose after the release" in analyse_typ(typ, run="stall")["failures"]
 
 
+@pytest.mark.parametrize("share, fails", [(0.04, True), (0.06, False)])
+def test_ctrl_switching_just_inside_the_quiet_tail_fails(typ, share, fails):
+    t = typ["time"]
+    after = hs.RESET_END + hs.RESET_EDGE
+    at = t[-1] - share * (t[-1] - after)
+    set_between(typ, "ctrl3", at, at + 5 * PS, 0.0)
+    failures = analyse_typ(typ)["failures"]
+    assert any(f.startswith("quiet:") for f in failures) == fails
+
+
 def test_no_charge_figure_fails(typ):
     assert "energy: ngspice printed no charge figure" in analyse_typ(typ, figures={})["failures"]
 
@@ -603,6 +613,23 @@ def test_a_garbled_corner_name_fails(name):
 def test_a_garbled_load_fails(spec):
     with pytest.raises(FlowError):
         hs.parse_load(spec)
+
+
+def test_the_cases_of_a_pass_and_garbled_mismatch_specs():
+    cases = hs.cases_of(LOCK, [hs.BARE, hs.H7], "slow_1p08V_125C:3", ("typ_1p20V_25C/kt+kf=2f",), LOCK)
+    assert len(cases) == 2 * 2 + 3 + 1
+    assert [c.seed for c in cases if c.seed] == [1, 2, 3] and cases[-1].load.name == "kt+kf=2f"
+    for spec in ("slow_1p08V_125C:0", "slow_1p08V_125C:x", "slow_1p08V_125C", "nokit_1p20V_25C:3"):
+        with pytest.raises(FlowError):
+            hs.cases_of(LOCK, [hs.BARE], spec, (), LOCK)
+
+
+@pytest.mark.parametrize("delivered, drain", [(24, "yes"), (23, "no"), (25, "no")])
+def test_the_drain_column_says_yes_only_for_the_tokens_sent(delivered, drain):
+    row = {"candidate": FB_LOOK, "case": TYP, "run": "stream", "sent": 24, "delivered": delivered,
+           "failures": []}
+    line = hs.table({}, [row])[2]
+    assert [c.strip() for c in line.split("|")][-4] == drain
 
 
 def test_run_length_stretches_for_a_slow_corner_and_for_wiring():
