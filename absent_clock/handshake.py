@@ -363,7 +363,10 @@ def source_states(kind: str, sent: list[int]) -> str:
 
 
 def recorded(cand: Candidate) -> list[str]:
-    nodes = ["qt0", "qf0", "done9", "ctrl9", "snt", "snf"]
+    """The nodes each run writes: the source's latch, every node of stages 1 to 8 that a check reads, and
+    the nodes of latch 8's consumer (the ninth stage, or the stalled sink that stands in for it)."""
+    consumer = STAGES + 1
+    nodes = ["qt0", "qf0"] + [f"{node}{consumer}" for node in ("ctrl", "done", "nt", "nf", "cb")]
     for i in range(1, STAGES + 1):
         nodes += [f"ctrl{i}", f"done{i}", f"qt{i}", f"qf{i}", f"nt{i}", f"nf{i}", f"cb{i}"]
         nodes += [n.format(i=i) for n in cand.extra]
@@ -374,12 +377,13 @@ def recorded(cand: Candidate) -> list[str]:
     return nodes
 
 
-def power_up(cand: Candidate, vdd: float) -> str:
-    """Reset until RESET_END, and .ic on every latch: stages 3 and 6 at (1, 1), the others at a valid code."""
+def power_up(cand: Candidate, vdd: float, stages: int = STAGES + 1) -> str:
+    """Reset until RESET_END, and .ic on the latch of each of STAGES stages: stages 3, 6 and 9 at (1, 1),
+    the others at a valid code."""
     end, edge = RESET_END, RESET_END + RESET_EDGE
     lines = [f"vrst rst 0 pwl(0 {vdd:g} {end:.4e} {vdd:g} {edge:.4e} 0)",
              f"vrstb rstb 0 pwl(0 0 {end:.4e} 0 {edge:.4e} {vdd:g})"]
-    for i in range(1, STAGES + 1):
+    for i in range(1, stages + 1):
         t, f = [(1, 1), (1, 0), (0, 1)][i % 3]
         if cand.storage == "s":
             lines.append(f".ic v(xs{i}.st)={(1 - t) * vdd:g} v(xs{i}.sf)={(1 - f) * vdd:g}")
@@ -389,7 +393,7 @@ def power_up(cand: Candidate, vdd: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-SUPPLIES = {"vdd", "vss", "0"}
+SUPPLIES = {"vdd", "vdd9", "vss", "0"}
 
 
 def instance_nets(line: str, source: str) -> list[str]:
@@ -436,40 +440,49 @@ def wired(text: str, load: Load, source: str) -> tuple[str, set[str]]:
     return "\n".join(out) + "\n", found
 
 
-def wires_part(bench: str, load: Load) -> str:
-    """A capacitor of LOAD's between figure on each net of the stage instances in BENCH, but the supplies and
-    the reset lines."""
+def wires_part(benches: list[str], load: Load) -> str:
+    """A capacitor of LOAD's between figure on each net of the stage instances in BENCHES, but the supplies
+    and the reset lines."""
     if load.between <= 0:
         return "* no wiring between stages\n"
     nets: list[str] = []
-    for line in bench_text(bench).splitlines():
-        if re.match(r"^\s*xs\d", line, re.I):
-            nets += [n for n in instance_nets(line, bench) if n.lower() not in SUPPLIES | {"rst", "rstb"}]
+    for bench in benches:
+        for line in bench_text(bench).splitlines():
+            if re.match(r"^\s*xs\d", line, re.I):
+                nets += [n for n in instance_nets(line, bench) if n.lower() not in SUPPLIES | {"rst", "rstb"}]
     unique = list(dict.fromkeys(nets))
     return "\n".join(f"cbetween_{net} {net} vss {load.between:.4g}" for net in unique) + "\n"
 
 
-def fifo_deck(cand: Candidate, case: Case, run: str, sent: list[int]) -> str:
-    """The 8-stage FIFO deck of one candidate, run kind and case."""
+def fifo_deck(cand: Candidate, case: Case, run: str, sent: list[int], stop: float = 0.0) -> str:
+    """The 8-stage FIFO deck of one candidate, run kind and case; STOP, when given, ends the run sooner."""
     if run not in RUN_KINDS:
         raise FlowError(f"unknown run kind {run!r}: one of {RUN_KINDS}")
-    tstop = run_length(run, case) + STOP_OFFSET
+    if not 0.0 <= stop <= run_length(run, case):
+        raise FlowError(f"stop {stop!r} s lies outside the {run} run (0 .. {run_length(run, case):g} s)")
+    tstop = (stop or run_length(run, case)) + STOP_OFFSET
     nblock, stage = circuits(cand)
     nblock, in_nblock = wired(nblock, case.load, "nblock.sp")
     stage, in_stage = wired(stage, case.load, cand.stage)
     missing = sorted(set(dict(case.load.nodes)) - in_nblock - in_stage)
     if missing:
         raise FlowError(f"load {case.load.name}: {cand.stage} has no inner net {missing[0]!r}")
-    sink = f"sink_{cand.env}{'_stall' if run == 'stall' else ''}.sp"
+    # the capacity run stops at latch 8; the others take its tokens into a ninth stage
+    stall = run == "stall"
+    sink = f"sink_{cand.env}{'_stall' if stall else ''}.sp"
+    consumer = "* no ninth stage: the stalled sink stands in for the consumer of latch 8\n" if stall \
+        else bench_text("consumer.sp")
+    stages = STAGES if stall else STAGES + 1
     measure = [f".tran 1p {tstop:.6e} 0 {TMAX:.3e}",
                f".meas tran charge integ i(vvdd) from={RESET_END + RESET_EDGE:.6e} to={tstop:.6e}",
                ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
                "wrdata waves.txt " + " ".join(f"v({n})" for n in recorded(cand)) + " i(vvdd)", ".endc"]
     return loop.fill(BENCHES / "fifo8.sp", {
         "kit": loop.kit_part(case.corner, case.seed), "corner": loop.corner_part(case.corner, case.seed),
-        "nblock": nblock, "stage": stage, "wires": wires_part("fifo8.sp", case.load),
-        "source": bench_text(f"source_{cand.env}.sp"), "sink": bench_text(sink),
-        "start": power_up(cand, case.corner.vdd), "measure": "\n".join(measure) + "\n"})
+        "nblock": nblock, "stage": stage,
+        "wires": wires_part(["fifo8.sp"] + ([] if stall else ["consumer.sp"]), case.load),
+        "source": bench_text(f"source_{cand.env}.sp"), "sink": bench_text(sink), "consumer": consumer,
+        "start": power_up(cand, case.corner.vdd, stages), "measure": "\n".join(measure) + "\n"})
 
 
 # ---------------------------------------------------------------------------------------------- waves
@@ -598,8 +611,8 @@ def latch_codes(ev: Events, latch: int, initial: tuple[int, int]) -> list[tuple[
 
 
 def deliveries(ev: Events, env: str, initial: tuple[int, int]) -> list[tuple[float, int]]:
-    """(time, code) of each token the sink takes: rtz, each NULL-to-valid change of the last latch;
-    ref, the last latch's code at each rise of the sink's DONE."""
+    """(time, code) of each token the FIFO delivers to its ninth stage: rtz, each NULL-to-valid change of the
+    last latch; ref, the last latch's code at each rise of the ninth stage's DONE."""
     last = STAGES
     if env == "rtz":
         out, previous = [], initial
@@ -614,16 +627,32 @@ def deliveries(ev: Events, env: str, initial: tuple[int, int]) -> list[tuple[flo
             if d == "r":
                 qt, qf = level_at(ev, f"qt{last}", x, initial[0]), level_at(ev, f"qf{last}", x, initial[1])
                 if (qt, qf) not in ((1, 0), (0, 1)):
-                    raise FlowError(f"the sink took latch {last} at {x * 1e12:.1f} ps holding ({qt}, {qf}), "
+                    raise FlowError(f"stage {last + 1} took latch {last} at {x * 1e12:.1f} ps holding ({qt}, {qf}), "
                                     f"not a valid code")
                 out.append((x, qt))
         return out
     raise FlowError(f"unknown environment {env!r}")
 
 
+def reset_state(env: str) -> tuple[int, int]:
+    """(QT, QF) of every latch after the release: NULL where the latch returns to NULL, F where it holds
+    a code."""
+    states = {"rtz": (0, 0), "ref": (0, 1)}
+    if env not in states:
+        raise FlowError(f"unknown environment {env!r}")
+    return states[env]
+
+
+def check_reset(initial: dict[int, tuple[int, int]], env: str) -> list[str]:
+    """H5: latches 1 to 8 hold the reset state at the release."""
+    state = reset_state(env)
+    return [f"H5 latch {i} holds {initial[i]} after the release, not {state}"
+            for i in range(1, STAGES + 1) if initial[i] != state]
+
+
 def check_identity(sent: list[int], stages: dict[int, list[int]], delivered: list[int]) -> list[str]:
     """H1, identity and order: each stage evaluates a prefix of the tokens sent, each once, in order with
-    its code, and the sink takes a prefix of them."""
+    its code, and the output delivers a prefix of them."""
     failures = []
     for stage, seq in sorted(stages.items()):
         if seq != sent[:len(seq)]:
@@ -654,15 +683,13 @@ def check_capacity(held: int, capacity: int) -> list[str]:
 
 
 def consumer_nodes(consumer: int) -> tuple[str, str, str]:
-    """CTRL and the two precharge nodes of stage CONSUMER; the sink's after the last stage."""
-    if consumer == STAGES + 1:
-        return f"ctrl{consumer}", "snt", "snf"
+    """CTRL and the two precharge nodes of stage CONSUMER, the ninth stage after the last."""
     return f"ctrl{consumer}", f"nt{consumer}", f"nf{consumer}"
 
 
 def check_boundary(ev: Events, start: dict[str, int], latch: int, consumer: int, env: str,
                    initial: tuple[int, int]) -> list[str]:
-    """H1 and H4 at the consumer's input (latch LATCH read by stage CONSUMER, the sink after the last): no
+    """H1 and H4 at the consumer's input (latch LATCH read by stage CONSUMER, the ninth after the last): no
     (1, 1); no change from one valid code to the other while the consumer's foot is on (never, for a latch
     that returns to NULL); a NULL-to-valid change only while the consumer holds no evaluated token; a token
     leaves only after a consumer precharge node has fallen since it arrived. START gives each node's level
@@ -717,13 +744,19 @@ def check_agreement(what: str, value: float, reference: float, share: float) -> 
 
 # ---------------------------------------------------------------------------------------------- figures
 
-def token_period(times: list[float], first: int = PERIOD_FROM, count: int = PERIOD_COUNT) -> float:
-    """Mean interval between deliveries FIRST and FIRST + COUNT (1-based)."""
+def period_window(times: list[float], first: int = PERIOD_FROM, count: int = PERIOD_COUNT) -> tuple[float, float]:
+    """The times of deliveries FIRST and FIRST + COUNT (1-based)."""
     if count < 1:
         raise FlowError("the period needs at least one interval")
     if len(times) < first + count:
         raise FlowError(f"{len(times)} deliveries, the period needs {first + count}")
-    return (times[first + count - 1] - times[first - 1]) / count
+    return times[first - 1], times[first + count - 1]
+
+
+def token_period(times: list[float], first: int = PERIOD_FROM, count: int = PERIOD_COUNT) -> float:
+    """Mean interval between deliveries FIRST and FIRST + COUNT (1-based)."""
+    t0, t1 = period_window(times, first, count)
+    return (t1 - t0) / count
 
 
 def ctrl_period(ev: Events, stage: int, t_from: float, t_to: float) -> float:
@@ -874,43 +907,61 @@ def stage_captures(cand: Candidate, waves: Waves, ev: Events, b: int, vdd: float
 
 
 def captures(cand: Candidate, waves: Waves, ev: Events, vdd: float,
-             switch: float) -> tuple[list[tuple[float, str]], list[str]]:
-    """stage_captures of every stage."""
+             switch: float) -> tuple[list[tuple[int, float, str]], list[str]]:
+    """stage_captures of every stage: (stage, margin, where) of each window that closed, and the failures."""
     values, failures = [], []
     for b in range(1, STAGES + 1):
         v, f = stage_captures(cand, waves, ev, b, vdd, switch)
-        values += v
+        values += [(b, value, where) for value, where in v]
         failures += f
     return values, failures
 
 
-def margins(cand: Candidate, ev: Events, captured: list[tuple[float, str]]) -> dict[str, tuple[float, str]]:
-    """The least of each relative-timing margin the candidate relies on, in seconds; CAPTURED is the capture
-    margins that `captures` found."""
-    out = {}
+Window = tuple[str, int, int, float, str]
+
+
+def margin_windows(cand: Candidate, ev: Events, captured: list[tuple[int, float, str]]) -> list[Window]:
+    """(margin, producer, consumer, value, where) of every window of each relative-timing margin the
+    candidate relies on, over the eight stage pairs, the ninth stage the consumer of the eighth. CAPTURED is
+    what `captures` found."""
+    out: list[Window] = []
     for name in cand.margins:
-        values = list(captured) if name == "capture" else []
         for b in range(1, STAGES + 1):
             c = b + 1
+            if name == "capture":
+                out += [(name, b, c, value, where) for stage, value, where in captured if stage == b]
+                continue
             for r in ("t", "f"):
-                if name == "clear" and c <= STAGES:
+                if name == "clear":
                     # from the consumer's evaluation: the latch is empty before the clear is cut off
                     cut = {"fb_clear_ctrl": (f"ctrl{c}", "f"), "fb_clear_done": (f"done{c}", "f"),
                            "fb_nodes": (f"n{r}{c}", "r")}.get(cand.lever_of or cand.name, (f"cb{c}", "r"))
                     emptied = (f"xs{b}.s{r}", "r") if cand.storage == "s" else (f"q{r}{b}", "f")
-                    values += window_margins(ev, (f"n{r}{c}", "f"), emptied, cut, "clear")
-                elif name == "set_before_clear" and c <= STAGES:
+                    values = window_margins(ev, (f"n{r}{c}", "f"), emptied, cut, "clear")
+                elif name == "set_before_clear":
                     # from the latch's set: its set path closes before the consumer evaluates and clears it
-                    values += window_margins(ev, (f"xs{b}.s{r}", "f"), (f"xs{b}.k{r}", "f"), (f"n{r}{c}", "f"),
-                                             "set before clear")
+                    values = window_margins(ev, (f"xs{b}.s{r}", "f"), (f"xs{b}.k{r}", "f"), (f"n{r}{c}", "f"),
+                                            "set before clear")
                 elif name == "hold":
                     # from the latch's set: the evaluated node is precharged before the consumer clears the rail
-                    values += window_margins(ev, (f"xs{b}.s{r}", "f"), (f"n{r}{b}", "r"), (f"xs{b}.s{r}", "r"),
-                                             "hold")
-                elif name == "set_after_clear" and c <= STAGES:
+                    values = window_margins(ev, (f"xs{b}.s{r}", "f"), (f"n{r}{b}", "r"), (f"xs{b}.s{r}", "r"),
+                                            "hold")
+                elif name == "set_after_clear":
                     # from the consumer's evaluation: its clear is off before the producer's next capture clock
-                    values += window_margins(ev, (f"n{r}{c}", "f"), (f"cb{c}", "r"), (f"cb{b}", "r"),
-                                             "set after clear")
+                    values = window_margins(ev, (f"n{r}{c}", "f"), (f"cb{c}", "r"), (f"cb{b}", "r"),
+                                            "set after clear")
+                else:
+                    raise FlowError(f"{cand.name}: unknown margin {name!r}")
+                out += [(name, b, c, value, where) for value, where in values]
+    return out
+
+
+def margins(cand: Candidate, ev: Events, captured: list[tuple[int, float, str]]) -> dict[str, tuple[float, str]]:
+    """The least of each relative-timing margin the candidate relies on, in seconds."""
+    windows = margin_windows(cand, ev, captured)
+    out = {}
+    for name in cand.margins:
+        values = [(value, where) for margin, _, _, value, where in windows if margin == name]
         out[name] = worst(values) if values else (float("nan"), "no event")
     return out
 
@@ -928,11 +979,17 @@ def margin_failures(found: dict[str, tuple[float, str]]) -> list[str]:
 
 # ---------------------------------------------------------------------------------------------- runs
 
-class Runs:
-    """New run folders under BUILD, at most WORKERS ngspice processes at once, each timed."""
+def progress(text: str) -> None:
+    print(text, flush=True)
 
-    def __init__(self, build: Path, workers: int):
+
+class Runs:
+    """New run folders under BUILD, at most WORKERS ngspice processes at once, each timed and reported
+    through SAY."""
+
+    def __init__(self, build: Path, workers: int, say=progress):
         self.build = build
+        self.say = say
         self.count = 0
         self.lock = threading.Lock()
         self.slots = threading.Semaphore(workers)
@@ -954,7 +1011,7 @@ class Runs:
             seconds = time.monotonic() - start
         with self.lock:
             self.times.append((tag, seconds))
-        print(f"handshake: {tag}: {seconds:.1f} s", flush=True)
+        self.say(f"handshake: {tag}: {seconds:.1f} s")
         return figures, folder
 
 
@@ -965,13 +1022,18 @@ class Limits:
     switch: float               # switching point of the inverter that the latch's storage node drives
 
 
-def fifo_run(runs: Runs, cand: Candidate, case: Case, run: str, limits: Limits) -> dict:
+def simulate(runs: Runs, cand: Candidate, case: Case, run: str, stop: float = 0.0) -> tuple[list[int], Waves, dict]:
+    """One FIFO run: the codes sent, its waveform table and ngspice's figures."""
     sent = codes(SHORT_TOKENS if run == "short" else TOKENS)
+    deck = fifo_deck(cand, case, run, sent, stop)
+    figures, folder = runs.run_in(f"{cand.name}_{run}_{case.tag}", deck,
+                                  {"source.txt": source_states(cand.env, sent)})
+    return sent, read_waves(folder / "waves.txt", recorded(cand) + ["i(vvdd)"]), figures
+
+
+def fifo_run(runs: Runs, cand: Candidate, case: Case, run: str, limits: Limits) -> dict:
     try:
-        deck = fifo_deck(cand, case, run, sent)
-        figures, folder = runs.run_in(f"{cand.name}_{run}_{case.tag}", deck,
-                                      {"source.txt": source_states(cand.env, sent)})
-        waves = read_waves(folder / "waves.txt", recorded(cand) + ["i(vvdd)"])
+        sent, waves, figures = simulate(runs, cand, case, run)
         return analyse(cand, case, run, sent, waves, figures, limits)
     except FlowError as error:
         return {"candidate": cand, "case": case, "run": run, "error": str(error)}
@@ -988,11 +1050,8 @@ def analyse(cand: Candidate, case: Case, run: str, sent: list[int], waves: Waves
     failures = result["failures"]
 
     # H5: after the release every latch holds what the protocol's reset state says
-    initial_out = (0, 0) if cand.env == "rtz" else (0, 1)
     initial = {i: (start[f"qt{i}"], start[f"qf{i}"]) for i in range(0, STAGES + 1)}
-    for i in range(1, STAGES + 1):
-        if initial[i] != initial_out:
-            failures.append(f"H5 latch {i} holds {initial[i]} after the release, not {initial_out}")
+    failures += check_reset(initial, cand.env)
 
     # H1 identity and order, H3 drain, capacity
     stages = {i: [code for _, code in evaluations(ev, i)] for i in range(1, STAGES + 1)}
@@ -1001,7 +1060,7 @@ def analyse(cand: Candidate, case: Case, run: str, sent: list[int], waves: Waves
     result["accepted"] = len(stages[1])
     reset_tokens = 0
     if cand.env == "ref":
-        # tokens of reset content reach the sink first; they are counted and left out of the comparison
+        # tokens of reset content reach the output first; they are counted and left out of the comparison
         while reset_tokens < len(delivered) and reset_tokens < STAGES and \
                 [c for _, c in delivered[reset_tokens:]] != sent[:len(delivered) - reset_tokens]:
             reset_tokens += 1
@@ -1015,7 +1074,7 @@ def analyse(cand: Candidate, case: Case, run: str, sent: list[int], waves: Waves
     else:
         failures += check_drain(sent, real)
 
-    # H1 and H4 at every latch, the source's and the one the sink reads included
+    # H1 and H4 at every latch, the source's and the one the ninth stage reads included
     for latch in range(0, STAGES + 1):
         failures += check_boundary(ev, start, latch, latch + 1, cand.env, initial[latch])
 
@@ -1042,7 +1101,7 @@ def analyse(cand: Candidate, case: Case, run: str, sent: list[int], waves: Waves
         times = [x for x, _ in delivered]
         try:
             result["period"] = token_period(times)
-            t0, t1 = times[PERIOD_FROM - 1], times[PERIOD_FROM + PERIOD_COUNT - 1]
+            t0, t1 = period_window(times)
             result["period_ctrl"] = ctrl_period(ev, MIDDLE_STAGE, t0, t1)
             result["levels"] = level_split(ev, cand.levels, MIDDLE_STAGE, t0)
             if cand.name == TIMELINE_OF or cand.lever_of == TIMELINE_OF:
@@ -1321,6 +1380,18 @@ PASSES = {
 LEVER_RUNS = ("stream", "short")
 
 
+def select(only: str) -> list[Candidate]:
+    """The candidates and levers named in ONLY (comma-separated), in the study's order; all when empty."""
+    every = CANDIDATES + LEVERS
+    if not only:
+        return every
+    names = only.split(",")
+    unknown = [name for name in names if name not in {c.name for c in every}]
+    if unknown:
+        raise FlowError(f"--only {only}: no candidate {unknown[0]!r}")
+    return [c for c in every if c.name in names]
+
+
 def cases_of(corners: list[loop.Corner], loads: list[Load], mismatch: str, extra: tuple,
              lock: list[loop.Corner]) -> list[Case]:
     cases = [Case(c, load) for c in corners for load in loads]
@@ -1370,11 +1441,7 @@ def main(argv: list[str] | None = None) -> int:
     if args.own_loop or args.size_own_loop:
         return own_loop_main(runs, lock, build, args.size_own_loop, command)
 
-    chosen = CANDIDATES + LEVERS
-    if args.only:
-        chosen = [c for c in chosen if c.name in args.only.split(",")]
-        if not chosen:
-            raise FlowError(f"--only {args.only}: no such candidate")
+    chosen = select(args.only)
     named = PASSES.get(args.pass_, {})
     corners = corners_of(named.get("corners", args.corners), lock)
     loads = [parse_load(spec) for spec in named.get("loads", args.loads).split(",")]

@@ -1,10 +1,7 @@
 """Handshake study runner"""
 
-import json
-import lzma
 import math
 import re
-from pathlib import Path
 
 import pytest
 
@@ -13,8 +10,7 @@ from absent_clock import loop, spice
 from absent_clock.errors import FlowError
 
 PS = 1e-12
-CASES = Path(__file__).resolve().parent / "cases" / "handshake"
-RECORDS = json.loads((CASES / "record.json").read_text())["records"]
+AFTER = hs.RESET_END + hs.RESET_EDGE
 FB_LOOK = hs.candidate("fb_look")
 LOCK = loop.read_corners()
 TYP = hs.Case(LOCK[0])
@@ -26,35 +22,36 @@ def ev_of(**nodes):
     return {name: [(t * PS, d) for t, d in changes] for name, changes in nodes.items()}
 
 
-# ---------------------------------------------------------------------------------------------- recorded runs
+# ---------------------------------------------------------------------------------------------- FIFO runs
 
-@pytest.fixture(scope="module")
-def typ_table(tmp_path_factory):
-    """fb_look's recorded tt stream run (record.py): every node of the 8-stage FIFO."""
-    path = tmp_path_factory.mktemp("recorded") / "fb_look_stream_typ.txt"
-    path.write_bytes(lzma.decompress((CASES / "fb_look_stream_typ.txt.xz").read_bytes()))
-    return hs.read_waves(path, hs.recorded(FB_LOOK) + ["i(vvdd)"])
+@pytest.fixture(scope="session")
+def typ_run(handshake_runs):
+    """fb_look's tt stream run (tests/cases/handshake/runs.toml): every recorded node of the FIFO."""
+    return handshake_runs.get("fb_look_stream_typ")
 
 
 @pytest.fixture
-def typ(typ_table):
-    """A copy of the recorded run, for a test to write a fault into."""
-    return {name: list(values) for name, values in typ_table.items()}
+def typ(typ_run):
+    """A copy of the tt run's waveforms, for a test to write a fault into."""
+    return {name: list(values) for name, values in typ_run["waves"].items()}
 
 
-def typ_limits() -> hs.Limits:
-    record = RECORDS["fb_look_stream_typ"]
-    return hs.Limits(record["vtp_V"], record["switch_V"])
+@pytest.fixture
+def typ_limits(typ_run):
+    return typ_run["limits"]
 
 
-def analyse_typ(waves, run="stream", figures=None):
-    if figures is None:
-        figures = {"charge": RECORDS["fb_look_stream_typ"]["charge_C"]}
-    return hs.analyse(FB_LOOK, TYP, run, hs.codes(), waves, figures, typ_limits())
+@pytest.fixture
+def analyse_typ(typ_run):
+    """analyse() of fb_look at typ on WAVES, with the tt run's limits and, unless given, its figures."""
+    def analyse(waves, run="stream", figures=None):
+        figures = typ_run["figures"] if figures is None else figures
+        return hs.analyse(FB_LOOK, TYP, run, hs.codes(), waves, figures, typ_run["limits"])
+    return analyse
 
 
 def typ_events(waves):
-    return hs.events(waves, VDD / 2, hs.RESET_END + hs.RESET_EDGE)
+    return hs.events(waves, VDD / 2, AFTER)
 
 
 def set_between(waves, node, t0, t1, value):
@@ -69,12 +66,35 @@ def cut_after(waves, t_end):
         waves[name] = waves[name][:keep]
 
 
-def test_the_recorded_typ_run_passes_every_check(typ):
+def test_the_typ_run_passes_every_check(typ, analyse_typ):
     result = analyse_typ(typ)
     assert result["failures"] == []
     assert result["delivered"] == hs.TOKENS
     assert 400 * PS < result["period"] < 700 * PS
     assert set(result["margins"]) == set(FB_LOOK.margins)
+
+
+def test_each_margin_is_taken_over_every_stage_pair_the_ninth_stage_included(typ, typ_limits):
+    ev = typ_events(typ)
+    captured, _ = hs.captures(FB_LOOK, typ, ev, VDD, typ_limits.switch)
+    windows = hs.margin_windows(FB_LOOK, ev, captured)
+    pairs = {(b, b + 1) for b in range(1, hs.STAGES + 1)}
+    assert {(m, b, c) for m, b, c, _, _ in windows} == {(m, b, c) for m in FB_LOOK.margins for b, c in pairs}
+    # every token is captured once at every stage, and every window between stages is counted
+    assert sum(1 for m, *_ in windows if m == "capture") == hs.STAGES * hs.TOKENS
+    # the last token's set after clear is still open at the end: no capture of the producer follows it
+    for name, count in (("set_before_clear", hs.TOKENS), ("clear", hs.TOKENS), ("set_after_clear", hs.TOKENS - 1)):
+        per_pair = {b: sum(1 for m, p, *_ in windows if m == name and p == b) for b in range(1, hs.STAGES + 1)}
+        assert set(per_pair.values()) == {count}, (name, per_pair)
+
+
+def test_the_ctrl_reading_spans_deliveries_6_to_18(typ, analyse_typ):
+    result = analyse_typ(typ)
+    times = [x for x, _ in hs.deliveries(typ_events(typ), "rtz", (0, 0))]
+    assert hs.period_window(times) == (times[5], times[17])
+    rises = [x for x, d in typ_events(typ)["ctrl4"] if d == "r" and times[5] <= x <= times[17]]
+    assert result["period_ctrl"] == pytest.approx((rises[-1] - rises[0]) / (len(rises) - 1), rel=1e-12)
+    assert result["period"] == pytest.approx((times[17] - times[5]) / 12, rel=1e-12)
 
 
 def first_below(t, v, level, after):
@@ -86,23 +106,23 @@ def first_below(t, v, level, after):
     raise AssertionError("no crossing")
 
 
-def test_the_least_capture_margin_against_a_second_reading_of_the_table(typ):
+def test_the_least_capture_margin_against_a_second_reading_of_the_table(typ, analyse_typ, typ_limits):
     result = analyse_typ(typ)
     margin, where = result["margins"]["capture"]
     match = re.match(r"capture xs(\d)\.s([tf]) at ([\d.]+) ps", where)
     stage, rail, opened = int(match.group(1)), match.group(2), float(match.group(3)) * PS
     t = typ["time"]
-    stored = first_below(t, typ[f"xs{stage}.s{rail}"], typ_limits().switch, opened)
+    stored = first_below(t, typ[f"xs{stage}.s{rail}"], typ_limits.switch, opened)
     closed = first_below(t, typ[f"xs{stage}.k{rail}"], VDD / 2, opened)
     assert margin == pytest.approx(closed - stored, abs=0.2 * PS)
     assert 10 * PS < margin < 60 * PS
 
 
-def test_a_good_capture_that_closes_near_0p3_v_passes_h8(typ):
+def test_a_good_capture_that_closes_near_0p3_v_passes_h8(typ, typ_limits):
     ev = typ_events(typ)
     near = []
     for b in range(1, hs.STAGES + 1):
-        values, failures = hs.stage_captures(FB_LOOK, typ, ev, b, VDD, typ_limits().switch)
+        values, failures = hs.stage_captures(FB_LOOK, typ, ev, b, VDD, typ_limits.switch)
         assert failures == []
         for x, d in ev[f"xs{b}.kt"] + ev[f"xs{b}.kf"]:
             if d == "f":
@@ -111,42 +131,57 @@ def test_a_good_capture_that_closes_near_0p3_v_passes_h8(typ):
     assert len(near) > 10
 
 
-def excerpt(name):
-    record = RECORDS[name]
-    waves = hs.read_waves(CASES / f"{name}.txt", [])
-    vdd = hs.corners_of(record["corner"], LOCK)[0].vdd
-    return waves, hs.events(waves, vdd / 2, waves["time"][0]), vdd, record
+def test_the_run_table_reads_and_a_garbled_one_fails(tmp_path):
+    import conftest
+
+    assert set(conftest.read_runs(conftest.RUNS_TOML)) == {"fb_look_stream_typ", "fb_look_seed7", "fb_look_sf125"}
+    row = 'candidate = "fb_look"\ncorner = "typ_1p20V_25C"\nseed = 0\nstop_ns = 0.0\n'
+    for text in ("", "[a]\n" + row.replace("seed = 0\n", ""), "[a]\n" + row + "extra = 1\n",
+                 "[a]\n" + row.replace("seed = 0", 'seed = "0"'), "[a]\n" + row.replace("0.0", "0"),
+                 "[a]\n" + row.replace("seed = 0", "seed = true"), "[a\n"):
+        (tmp_path / "runs.toml").write_text(text)
+        with pytest.raises(FlowError):
+            conftest.read_runs(tmp_path / "runs.toml")
+    with pytest.raises(FlowError):
+        conftest.read_runs(tmp_path / "none.toml")
 
 
-def test_the_seed7_latch_hung_near_half_vdd_fails_h8():
-    waves, ev, vdd, record = excerpt("fb_look_seed7_stage3")
-    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 3, vdd, record["switch_V"])
+def short_run(handshake_runs, name):
+    """A short run of runs.toml: its waveforms, events, vdd and the switching point."""
+    run = handshake_runs.get(name)
+    vdd = run["case"].corner.vdd
+    return run["waves"], hs.events(run["waves"], vdd / 2, AFTER), vdd, run["limits"].switch
+
+
+def test_the_seed7_latch_hung_near_half_vdd_fails_h8(handshake_runs):
+    waves, ev, vdd, switch = short_run(handshake_runs, "fb_look_seed7")
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 3, vdd, switch)
     hung = [f for f in failures if f.startswith("H8 capture xs3.st at 3749.8 ps")]
     assert hung and "qt3 did not reach 0.972 V" in hung[0]
     # past the switching point at the close, so the regeneration is what fails
     close = float(re.search(r"close at ([\d.]+) ps", hung[0]).group(1)) * PS
-    assert 0.45 < hs.value_at(waves["time"], waves["xs3.st"], close) < record["switch_V"]
+    assert 0.45 < hs.value_at(waves["time"], waves["xs3.st"], close) < switch
 
 
-def test_a_capture_whose_node_precharged_before_cb_rose_is_counted_and_fails():
+def test_a_capture_whose_node_precharged_before_cb_rose_is_counted_and_fails(handshake_runs):
     # failing case 4: at sf 125 C stage 4's node is back above vdd/2 when CB rises; the capture is lost
-    waves, ev, vdd, record = excerpt("fb_look_sf125_stage4")
+    waves, ev, vdd, switch = short_run(handshake_runs, "fb_look_sf125")
     cb_rise = 2860.9 * PS
     assert hs.value_at(waves["time"], waves["nt4"], cb_rise) > vdd / 2
-    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 4, vdd, record["switch_V"])
+    values, failures = hs.stage_captures(FB_LOOK, waves, ev, 4, vdd, switch)
     assert any(where.startswith("capture xs4.st at 2860.9 ps") for _, where in values)
     assert any(f.startswith("H8 capture xs4.st at 2860.9 ps") for f in failures)
 
 
-# faults written into copies of the recorded run
+# faults written into copies of the tt run
 
-def test_a_stage_evaluating_the_wrong_rail_fails_identity(typ):
+def test_a_stage_evaluating_the_wrong_rail_fails_identity(typ, analyse_typ):
     typ["nt5"], typ["nf5"] = typ["nf5"], typ["nt5"]
     failures = analyse_typ(typ)["failures"]
     assert any(f.startswith("H1 stage 5: evaluation 1") for f in failures)
 
 
-def test_tokens_left_in_the_fifo_fail_the_drain(typ):
+def test_tokens_left_in_the_fifo_fail_the_drain(typ, analyse_typ):
     ev = typ_events(typ)
     deliveries = hs.deliveries(ev, "rtz", (0, 0))
     cut_after(typ, deliveries[19][0] + 50 * PS)
@@ -154,23 +189,24 @@ def test_tokens_left_in_the_fifo_fail_the_drain(typ):
     assert "H3: 20 of 24 tokens reached the output; 4 stay in the FIFO" in failures
 
 
-def test_a_lost_capture_gives_a_failing_capture_margin(typ):
+def test_a_lost_capture_gives_a_failing_capture_margin(typ, typ_limits):
     ev = typ_events(typ)
     opened = [x for x, d in ev["cb4"] if d == "r"][5]
     fell = max(x for x, d in ev["ctrl4"] if d == "f" and x < opened)
     rail = "t" if hs.value_at(typ["time"], typ["nt4"], fell) < VDD / 2 else "f"
     set_between(typ, f"xs4.s{rail}", opened, typ["time"][-1], VDD)
-    captured, _ = hs.captures(FB_LOOK, typ, typ_events(typ), VDD, typ_limits().switch)
+    captured, _ = hs.captures(FB_LOOK, typ, typ_events(typ), VDD, typ_limits.switch)
     found = hs.margins(FB_LOOK, typ_events(typ), captured)
     assert found["capture"][0] == float("-inf") and "never stored" in found["capture"][1]
     assert any(f.startswith("margin capture: -inf ps") for f in hs.margin_failures(found))
 
 
 @pytest.mark.parametrize("offset, fails", [(-1e-3, True), (1e-3, False)])
-def test_a_precharge_node_just_under_vdd_minus_vtp_at_ctrl_rise_fails(typ, offset, fails):
+def test_a_precharge_node_just_under_vdd_minus_vtp_at_ctrl_rise_fails(typ, offset, fails, analyse_typ,
+                                                                     typ_limits):
     ev = typ_events(typ)
     rise = [x for x, d in ev["ctrl2"] if d == "r"][4]
-    level = VDD - typ_limits().vtp + offset
+    level = VDD - typ_limits.vtp + offset
     set_between(typ, "nt2", rise - 10 * PS, rise + 10 * PS, level)
     failures = [f for f in analyse_typ(typ)["failures"] if f.startswith("H2")]
     assert bool(failures) == fails
@@ -178,7 +214,7 @@ def test_a_precharge_node_just_under_vdd_minus_vtp_at_ctrl_rise_fails(typ, offse
         assert f"{level:.3f} V" in failures[0]
 
 
-def test_both_rails_high_on_the_latch_the_sink_reads_fails(typ):
+def test_both_rails_high_on_the_latch_the_sink_reads_fails(typ, analyse_typ):
     ev = typ_events(typ)
     rise = [x for x, d in ev["qt8"] if d == "r"][3]
     set_between(typ, "qf8", rise + 10 * PS, rise + 70 * PS, VDD)
@@ -186,7 +222,7 @@ def test_both_rails_high_on_the_latch_the_sink_reads_fails(typ):
     assert any(f.startswith("H1 latch 8") and "both rails high" in f for f in failures)
 
 
-def test_the_source_latch_is_judged_from_its_state_at_the_release(typ):
+def test_the_source_latch_is_judged_from_its_state_at_the_release(typ, analyse_typ):
     # latch 0 holds F at the release and T arrives before F leaves: judged from (0, 0), nothing would fail
     ev = typ_events(typ)
     first = [x for x, d in ev["qt0"] if d == "r"][0]
@@ -195,7 +231,7 @@ def test_the_source_latch_is_judged_from_its_state_at_the_release(typ):
     assert any(f.startswith("H1 latch 0") and "both rails high" in f for f in failures)
 
 
-def test_the_stall_run_judges_capacity_and_identity(typ):
+def test_the_stall_run_judges_capacity_and_identity(typ, analyse_typ):
     failures = analyse_typ(typ, run="stall")["failures"]
     assert "capacity: the FIFO took 24 tokens with the sink stopped; the protocol holds 9" in failures
     typ["nt5"], typ["nf5"] = typ["nf5"], typ["nt5"]
@@ -203,29 +239,34 @@ def test_the_stall_run_judges_capacity_and_identity(typ):
 
 
 @pytest.mark.parametrize("share, fails", [(0.0103, True), (0.0097, False), (-0.0103, True), (-0.0097, False)])
-def test_the_supply_charge_just_past_one_percent_fails(typ, share, fails):
+def test_the_supply_charge_just_past_one_percent_fails(typ, share, fails, analyse_typ):
     whole = hs.integral(typ["time"], typ["i(vvdd)"], hs.RESET_END + hs.RESET_EDGE, typ["time"][-1])
     failures = analyse_typ(typ, figures={"charge": whole * (1 + share)})["failures"]
     assert any(f.startswith("energy:") for f in failures) == fails
 
 
-def test_a_fifo_whose_ctrl_never_rises_fails_and_does_not_crash(typ):
+def test_a_fifo_whose_ctrl_never_rises_fails_and_does_not_crash(typ, analyse_typ):
     for i in range(1, hs.STAGES + 1):
         typ[f"ctrl{i}"] = [0.0] * len(typ["time"])
     assert "H2: no CTRL rose after the release" in analyse_typ(typ, run="stall")["failures"]
 
 
 @pytest.mark.parametrize("share, fails", [(0.04, True), (0.06, False)])
-def test_ctrl_switching_just_inside_the_quiet_tail_fails(typ, share, fails):
+def test_ctrl_switching_just_inside_the_quiet_tail_fails(typ, share, fails, analyse_typ):
     t = typ["time"]
-    after = hs.RESET_END + hs.RESET_EDGE
-    at = t[-1] - share * (t[-1] - after)
+    at = t[-1] - share * (t[-1] - AFTER)
     set_between(typ, "ctrl3", at, at + 5 * PS, 0.0)
-    failures = analyse_typ(typ)["failures"]
-    assert any(f.startswith("quiet:") for f in failures) == fails
+    failures = [f for f in analyse_typ(typ)["failures"] if f.startswith("quiet:")]
+    assert bool(failures) == fails
+    if fails:
+        # the time shown is the last crossing, CTRL coming back up between the pulse's last sample and the next
+        match = re.fullmatch(r"quiet: CTRL still switched at ([\d.]+) ps, in the last 5% of the run", failures[0])
+        shown = float(match.group(1)) * PS
+        last = max(x for x in t if x <= at + 5 * PS)
+        assert last - 0.05 * PS <= shown <= min(x for x in t if x > last) + 0.05 * PS
 
 
-def test_no_charge_figure_fails(typ):
+def test_no_charge_figure_fails(typ, analyse_typ):
     assert "energy: ngspice printed no charge figure" in analyse_typ(typ, figures={})["failures"]
 
 
@@ -316,15 +357,42 @@ def test_identity_passes_a_prefix_in_order():
     assert hs.check_identity(sent, {1: [0, 1, 1, 0], 2: [0, 1, 1]}, [0, 1]) == []
 
 
-@pytest.mark.parametrize("seq", [[0, 1, 0], [0, 0, 1], [1], [0, 1, 1, 0, 1]])
-def test_identity_fails_a_wrong_code_a_duplicate_or_an_extra_token(seq):
-    failures = hs.check_identity([0, 1, 1, 0], {3: seq}, [])
-    assert len(failures) == 1 and failures[0].startswith("H1 stage 3")
+@pytest.mark.parametrize("seq, message", [
+    ([0, 1, 0], "evaluation 3 has code 0, token 3 was sent as 1"),
+    ([0, 0, 1], "evaluation 2 has code 0, token 2 was sent as 1"),
+    ([1], "evaluation 1 has code 1, token 1 was sent as 0"),
+    ([0, 1, 1, 0, 1], "evaluation 5 has code 1, token 5 was sent as nothing (more evaluations than tokens)"),
+])
+def test_identity_fails_a_wrong_code_a_duplicate_or_an_extra_token(seq, message):
+    assert hs.check_identity([0, 1, 1, 0], {3: seq}, []) == [f"H1 stage 3: {message}"]
 
 
 def test_identity_fails_a_wrong_output():
     failures = hs.check_identity([0, 1, 1], {}, [0, 1, 0])
     assert failures == ["H1 output: delivery 3 has code 0, token 3 was sent as 1"]
+
+
+@pytest.mark.parametrize("env, state, other", [("rtz", (0, 0), (0, 1)), ("ref", (0, 1), (0, 0))])
+def test_h5_each_environment_has_its_reset_state(env, state, other):
+    assert hs.reset_state(env) == state
+    initial = {i: state for i in range(0, hs.STAGES + 1)}
+    assert hs.check_reset(initial, env) == []
+    initial[hs.STAGES] = other
+    assert hs.check_reset(initial, env) == [f"H5 latch 8 holds {other} after the release, not {state}"]
+    with pytest.raises(FlowError):
+        hs.reset_state("nokit")
+
+
+def test_power_up_states_of_both_storage_kinds():
+    s_storage = [line for line in hs.power_up(FB_LOOK, 1.2).splitlines() if line.startswith(".ic v(xs")]
+    q_storage = [line for line in hs.power_up(hs.candidate("fb_clear_done"), 1.2, hs.STAGES).splitlines()
+                 if line.startswith(".ic v(q")]
+    # stages 3, 6 and 9 power up at (1, 1), the others at T and F in turn; s stores active-low
+    assert s_storage[:3] == [".ic v(xs1.st)=0 v(xs1.sf)=1.2", ".ic v(xs2.st)=1.2 v(xs2.sf)=0",
+                             ".ic v(xs3.st)=0 v(xs3.sf)=0"]
+    assert len(s_storage) == hs.STAGES + 1 and s_storage[8] == ".ic v(xs9.st)=0 v(xs9.sf)=0"
+    assert q_storage[:3] == [".ic v(qt1)=1.2 v(qf1)=0", ".ic v(qt2)=0 v(qf2)=1.2", ".ic v(qt3)=1.2 v(qf3)=1.2"]
+    assert len(q_storage) == hs.STAGES
 
 
 def test_drain_one_token_short_fails_and_all_pass():
@@ -396,9 +464,26 @@ def test_boundary_ref_allows_a_code_change_only_with_the_foot_off():
     assert any("foot is on" in f for f in hs.check_boundary(ev, levels, 3, 4, "ref", (0, 1)))
 
 
-def test_the_sinks_nodes_stand_for_the_consumer_of_the_last_latch():
-    assert hs.consumer_nodes(hs.STAGES + 1) == ("ctrl9", "snt", "snf")
+def test_the_ninth_stage_is_the_consumer_of_the_last_latch():
+    assert hs.consumer_nodes(hs.STAGES + 1) == ("ctrl9", "nt9", "nf9")
     assert hs.consumer_nodes(4) == ("ctrl4", "nt4", "nf4")
+
+
+@pytest.mark.parametrize("cand", [FB_LOOK, hs.candidate("ref")], ids=lambda c: c.name)
+def test_the_stream_and_short_runs_take_latch_8_into_a_ninth_stage_and_the_stall_run_does_not(cand):
+    stage9 = re.compile(r"^xs9 qt8 qf8 ctrl9 nt9 nf9 done9 qt9 qf9 cb9 ctrl10 done10 snt snf scb nt8 nf8 "
+                        r"rst rstb vdd9 vss hs_stage$", re.M)
+    for run in ("stream", "short"):
+        deck = hs.fifo_deck(cand, TYP, run, hs.codes())
+        assert stage9.search(deck) and re.search(r"^xlt lt qt9 ", deck, re.M)
+        # its own supply: the energy read from vvdd is that of stages 1 to 8
+        assert re.search(r"^vvdd9 vdd9 0 \{vdd\}$", deck, re.M) and " i(vvdd9)" not in deck
+        # the sink comes before stage 1 and the ninth stage after stage 8: a seed draws alike for stages 1 to 8
+        assert deck.index("xlt lt") < deck.index("\nxs1 ") < deck.index("\nxs8 ") < deck.index("\nxs9 ")
+        assert f"v({'xs9.st' if cand.storage == 's' else 'qt9'})=" in deck
+    stall = hs.fifo_deck(cand, TYP, "stall", hs.codes())
+    assert not stage9.search(stall) and re.search(r"^xlt lt qt8 ", stall, re.M)
+    assert re.search(r"^vnt9 nt9 0 ", stall, re.M) and "xs9" not in stall and "qt9" not in stall
 
 
 # H2, agreement, verdict
@@ -428,6 +513,39 @@ def result_of(name, failures=(), error=None, lever_of=""):
 
 def dff_of(check_hi=True):
     return {"typ_1p20V_25C": {"corner": LOCK[0], "hi": 326.8e-12, "lo": 326.5e-12, "check_hi": check_hi}}
+
+
+def dff_row(corner, period):
+    return {"corner": corner, "hi": period, "lo": period - 0.3 * PS, "check_hi": True}
+
+
+def test_the_report_gives_the_target_without_wiring_as_the_dff_period_over_1_plus_p(tmp_path):
+    # by hand: 326.8 / 1.0142 = 322.22 ps and 529.6 / 1.0315 = 513.43 ps; a corner off the lock has no target
+    tt125 = hs.parse_corner("tt_1p20V_125C")
+    dff = {"typ_1p20V_25C": dff_row(LOCK[0], 326.8 * PS), "slow_1p08V_125C": dff_row(LOCK[1], 529.6 * PS),
+           tt125.name: dff_row(tt125, 400.0 * PS)}
+    lines = hs.report(dff, [], [], {}, hs.Runs(tmp_path, 1), LOCK, "test").splitlines()
+    assert lines[2:5] == [
+        "dff_typ_1p20V_25C_period = 326.8  * ps; target without wiring 322.2 ps (DFF period / 1.0142), "
+        "with wiring the DFF period",
+        "dff_slow_1p08V_125C_period = 529.6  * ps; target without wiring 513.4 ps (DFF period / 1.0315), "
+        "with wiring the DFF period",
+        "dff_tt_1p20V_125C_period = 400.0  * ps"]
+
+
+def test_the_detail_lines_of_a_run_that_failed_to_run_and_of_one_that_ran():
+    name = "fb_look stream typ_1p20V_25C bare"
+    failed = {"candidate": FB_LOOK, "case": TYP, "run": "stream", "error": "ngspice exited with 1"}
+    ran = {"candidate": FB_LOOK, "case": TYP, "run": "stream", "failures": [f"H1 stage {i}: x" for i in range(1, 9)],
+           "levels": [("capture", 10e-12), ("CTRL", 20.5e-12)], "timeline": [(5e-12, "CB_i rises")],
+           "energy_per_token": 41.3e-15}
+    assert hs.details([failed]) == [f"* {name}: run failed: ngspice exited with 1"]
+    assert hs.details([ran]) == [
+        f"* {name}: levels capture 10.0, CTRL 20.5; sum 30.5 ps",
+        f"*   {name} timeline:     5.0 ps  CB_i rises",
+        f"* {name}: supply energy per token, all 8 stages, over the period's 12 intervals: 41.3 fJ",
+        *[f"* {name}: H1 stage {i}: x" for i in range(1, 7)],
+        f"* {name}: 2 more failures"]
 
 
 def test_the_verdict_counts_every_candidate_and_lever_and_the_dff_chain():
@@ -583,6 +701,16 @@ def test_read_waves_refuses_a_garbled_table(tmp_path, text):
         hs.read_waves(table(tmp_path, text), ["a"])
 
 
+@pytest.mark.parametrize("text", [
+    " time v(a)\n 0 -3\n 1e-12 -2\n 1e-12 -1\n",      # time repeats
+    " time v(a)\n 0 -3\n 2e-12 -2\n 1e-12 -1\n",      # time goes back
+])
+def test_read_waves_refuses_a_time_that_repeats_or_goes_back_on_its_own_line(tmp_path, text):
+    # the voltages fall below every time and rise along each table, so that only the time column can fail
+    with pytest.raises(FlowError, match=r"waves\.txt:4: time 1e-12 does not increase"):
+        hs.read_waves(table(tmp_path, text), ["a"])
+
+
 def test_read_waves_missing_file(tmp_path):
     with pytest.raises(FlowError):
         hs.read_waves(tmp_path / "none.txt", ["a"])
@@ -644,7 +772,8 @@ def test_h7_puts_two_femtofarads_inside_each_stage_and_five_between():
     between = re.findall(r"^cbetween_\w+ (\S+) vss 5e-15$", deck, re.M)
     assert {"foot", "KT", "KF", "sT", "sF", "G", "m1", "eT", "wT"} <= set(inner)
     assert not {"CTRL", "NT", "QT", "VDD", "VSS"} & set(inner)
-    assert {"ctrl4", "done4", "nt4", "qt4", "cb4", "snt"} <= set(between) and "rstb" not in between
+    assert {"ctrl4", "done4", "nt4", "qt4", "cb4", "nt9", "qt9", "ctrl10", "snt"} <= set(between)
+    assert "rstb" not in between
     assert len(between) == len(set(between))
 
 
@@ -677,6 +806,39 @@ def test_every_candidate_deck_assembles(cand):
     assert deck.count("hs_stage") >= hs.STAGES + 2
 
 
+@pytest.mark.parametrize("only, names", [
+    ("fb_nodes", ["fb_nodes"]),
+    ("fb_look_g,ref", ["ref", "fb_look_g"]),
+    ("", [c.name for c in hs.CANDIDATES + hs.LEVERS]),
+])
+def test_only_selects_exactly_the_named_candidates(only, names):
+    assert [c.name for c in hs.select(only)] == names
+
+
+@pytest.mark.parametrize("only", ["nokit", "fb_nodes,nokit", ","])
+def test_only_refuses_a_name_of_no_candidate(only):
+    with pytest.raises(FlowError):
+        hs.select(only)
+
+
+@pytest.mark.parametrize("stop, fails", [(0.0, False), (4e-9, False), (20e-9, False), (20.001e-9, True),
+                                         (-1e-12, True)])
+def test_a_run_stopped_sooner_ends_where_asked_and_a_stop_past_the_run_fails(stop, fails):
+    if fails:
+        with pytest.raises(FlowError):
+            hs.fifo_deck(FB_LOOK, TYP, "stream", hs.codes(), stop)
+        return
+    deck = hs.fifo_deck(FB_LOOK, TYP, "stream", hs.codes(), stop)
+    tran = re.search(r"^\.tran 1p (\S+) 0 ", deck, re.M)
+    assert float(tran.group(1)) == pytest.approx((stop or hs.TSTOP["stream"]) + hs.STOP_OFFSET)
+
+
+def test_a_margin_of_no_known_kind_fails():
+    cand = hs.Candidate("nokit", "stage_fb_look.sp", "rtz", "", "s", (), margins=("nokit",))
+    with pytest.raises(FlowError, match="unknown margin 'nokit'"):
+        hs.margin_windows(cand, {}, [])
+
+
 def test_unknown_run_kind_and_candidate_fail():
     with pytest.raises(FlowError):
         hs.fifo_deck(FB_LOOK, TYP, "burst", hs.codes())
@@ -692,6 +854,102 @@ def test_source_table_rtz_holds_every_token_and_stops_null():
     assert {line[-1] for line in lines if line[0] == "4"} == {"4"}
     with pytest.raises(FlowError):
         hs.source_states("pulse", [1])
+
+
+def state_table(text, outputs, inputs):
+    """A d_state table as {(state, inputs): next} and {state: outputs}; every row complete, no row twice."""
+    step, out = {}, {}
+    assert text.startswith("* source of ")
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        assert len(words) == 1 + outputs + inputs + 2 and words[-2] == "->", line
+        state, levels = words[0], tuple(int(w.rstrip("s")) for w in words[1:1 + outputs])
+        key = (state, tuple(int(w) for w in words[1 + outputs:1 + outputs + inputs]))
+        assert key not in step and out.setdefault(state, levels) == levels, line
+        step[key] = words[-1]
+    return step, out
+
+
+def walk_rtz(text, limit=200):
+    """Stage 1 as a four-phase consumer of the rtz source: from reset (CTRL_1 low, DONE_1 high) it
+    precharges (DONE_1 falls), enters evaluate (CTRL_1 rises), evaluates a valid code (DONE_1 rises) and
+    captures (CTRL_1 falls), and waits in evaluate for a code that never comes. The source steps on every
+    change. Returns the codes evaluated; AssertionError on a break of the four-phase rules."""
+    step, out = state_table(text, 2, 2)
+    state, ctrl, done = "0", 0, 1
+    tokens = []
+
+    def change(c, d):
+        nonlocal state, ctrl, done
+        ctrl, done = c, d
+        assert (state, (c, d)) in step, f"no row for state {state} with CTRL_1 {c}, DONE_1 {d}"
+        before = out[state]
+        state = step[(state, (c, d))]
+        after = out[state]
+        assert after != (1, 1), f"state {state}: both rails high"
+        assert not (before != (0, 0) and after != before and after != (0, 0)), "a code changed without NULL"
+        if before == (0, 0) and after != (0, 0):
+            assert ctrl == 0 or done == 0, f"state {state}: a code arrived while stage 1 holds an evaluated one"
+        if before != (0, 0) and after == (0, 0):
+            assert done == 1, f"state {state}: the code left before stage 1 evaluated it"
+
+    change(0, 1)                # the release
+    for _ in range(limit):
+        change(0, 0)            # precharged
+        change(1, 0)            # evaluate
+        if out[state] == (0, 0):
+            return tokens
+        tokens.append(out[state][0])
+        change(1, 1)            # evaluated
+        change(0, 1)            # captured
+    raise AssertionError(f"the source still sends after {limit} tokens")
+
+
+def walk_ref(text, count):
+    """Stage 1 of the paper's coupling as the ref source's consumer: from reset (DONE_1 low) it evaluates the
+    latched code (DONE_1 rises) and precharges (DONE_1 falls), COUNT + 1 times. Returns the codes read at
+    each DONE_1 rise; AssertionError where the precharge nodes, NT0 and NF0, do not show the code the latch
+    takes next."""
+    step, out = state_table(text, 4, 1)
+    state = "0"
+
+    def change(d):
+        nonlocal state
+        assert (state, (d,)) in step, f"no row for state {state} with DONE_1 {d}"
+        state = step[(state, (d,))]
+
+    change(0)                   # the release
+    tokens = []
+    for _ in range(count + 1):
+        nt, nf, qt, qf = out[state]
+        assert (nt, nf) == (1, 1) and (qt, qf) in ((1, 0), (0, 1)), f"state {state}: {out[state]}"
+        tokens.append(qt)
+        change(1)
+        nt, nf, _, _ = out[state]
+        change(0)
+        if (nt, nf) != (1, 1):
+            assert (nt, nf) in ((0, 1), (1, 0)) and out[state][2] == (1 if nt == 0 else 0), f"state {state}"
+    return tokens
+
+
+@pytest.mark.parametrize("sent", [[1, 0, 0, 1, 1], hs.codes()], ids=["five", "stream"])
+def test_the_rtz_source_walked_through_its_handshake_sends_exactly_the_tokens(sent):
+    assert walk_rtz(hs.source_states("rtz", sent)) == sent
+
+
+@pytest.mark.parametrize("sent", [[1, 0, 0, 1, 1], hs.codes()], ids=["five", "stream"])
+def test_the_ref_source_walked_through_its_handshake_sends_exactly_the_tokens_then_holds(sent):
+    # the source stops after the last token, so a consumer reads it again
+    assert walk_ref(hs.source_states("ref", sent), len(sent)) == sent + sent[-1:]
+
+
+def test_the_walks_refuse_a_table_with_a_row_left_out():
+    text = hs.source_states("rtz", [1, 0])
+    with pytest.raises(AssertionError, match="no row for state 2"):
+        walk_rtz("\n".join(line for line in text.splitlines() if not line.startswith("2 0s 0s 0 1")))
+    text = hs.source_states("ref", [1, 0])
+    with pytest.raises(AssertionError, match="no row for state 1"):
+        walk_ref("\n".join(line for line in text.splitlines() if line != "1 1s 0s 1s 0s 0 -> 2"), 2)
 
 
 def test_run_folder_files_must_be_plain_names(tmp_path):

@@ -1,8 +1,11 @@
 * fifo8.sp: 8-stage FIFO of one handshake candidate, pre-layout
 * The runner (python3 -m absent_clock.handshake) writes each part: kit (the kit's models and cells),
 * corner (.temp, vdd, the mismatch seed), nblock and stage (the candidate's circuits, with their inner
-* wiring), wires (wiring on the nets between stages), source and sink (the environment), start (reset and
-* power-up states) and measure. The source reads its state table from source.txt.
+* wiring), wires (wiring on the nets between stages), source and sink (the environment), consumer (a ninth
+* stage of the candidate's circuit, which consumes latch 8, or none in the capacity run), start (reset and
+* power-up states) and measure. The source reads its state table from source.txt. The sink comes before
+* the stages and the ninth stage after them, so that a mismatch seed draws the same values for stages 1 to 8
+* with and without the ninth.
 .include kit.inc
 .include corner.inc
 .include nblock.inc
@@ -31,7 +34,8 @@ xs4 qt3 qf3 ctrl4 nt4 nf4 done4 qt4 qf4 cb4 ctrl5 done5 nt5 nf5 cb5 nt3 nf3 rst 
 xs5 qt4 qf4 ctrl5 nt5 nf5 done5 qt5 qf5 cb5 ctrl6 done6 nt6 nf6 cb6 nt4 nf4 rst rstb vdd vss hs_stage
 xs6 qt5 qf5 ctrl6 nt6 nf6 done6 qt6 qf6 cb6 ctrl7 done7 nt7 nf7 cb7 nt5 nf5 rst rstb vdd vss hs_stage
 xs7 qt6 qf6 ctrl7 nt7 nf7 done7 qt7 qf7 cb7 ctrl8 done8 nt8 nf8 cb8 nt6 nf6 rst rstb vdd vss hs_stage
-xs8 qt7 qf7 ctrl8 nt8 nf8 done8 qt8 qf8 cb8 ctrl9 done9 snt snf scb nt7 nf7 rst rstb vdd vss hs_stage
+xs8 qt7 qf7 ctrl8 nt8 nf8 done8 qt8 qf8 cb8 ctrl9 done9 nt9 nf9 cb9 nt7 nf7 rst rstb vdd vss hs_stage
+.include consumer.inc
 .include wires.inc
 
 .include start.inc

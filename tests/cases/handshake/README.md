@@ -1,12 +1,20 @@
-# Recorded handshake runs
+# Handshake test runs
 
-Every file here but record.py is written by record.py from fb_look stream runs of the handshake study's
-own decks, and read by tests/test_handshake.py. Rerun `PDK=ihp-sg13g2 python3 tests/cases/handshake/record.py`
-after a change to the decks, the sink or the kit.
+tests/test_handshake.py checks the handshake runner on three FIFO runs that the test session makes from
+the study's own decks (benches/prelayout/handshake). runs.toml lists them. No waveform is kept in the
+repository.
 
-| file | what it holds |
-|---|---|
-| fb_look_stream_typ.txt.xz | the whole waveform table of the typ_1p20V_25C run, every recorded node, voltages to 1 mV |
-| fb_look_seed7_stage3.txt | stage 3's nodes from 3.6 to 4.8 ns of the slow_1p08V_125C run with mismatch seed 7 |
-| fb_look_sf125_stage4.txt | stage 4's nodes from 2.6 to 3.6 ns of the sf_1p20V_125C run |
-| record.json | each run's corner, seed, ngspice's supply charge and the corner's \|Vtp\| and switching point |
+| run | corner | seed | length | what its tests read |
+|---|---|---|---|---|
+| fb_look_stream_typ | typ_1p20V_25C | | the whole stream run, 20 ns | every check, with a fault written into a copy for each |
+| fb_look_seed7 | slow_1p08V_125C | 7 | 5 ns | stage 3's latch hanging near vdd/2 (H8) |
+| fb_look_sf125 | sf_1p20V_125C | | 4 ns | stage 4's lost capture (H8) |
+
+tests/conftest.py starts the three runs when the session collects a test that needs one, each in a thread
+of its own with one ngspice thread, in build/tests/handshake. Those tests run last, so the rest of the
+suite runs beside the simulations. Each run also makes the two DC runs of its corner (|Vtp| and the
+switching point). The session prints each run's time at its end.
+
+On this machine, with other work on the cores, the runs took 138 s (tt), 45 s (seed 7) and 38 s (sf), and
+`python3 -m pytest tests/test_handshake.py` took 153 s of wall time and 227 s of CPU time. The tt run
+sets the wall time.
