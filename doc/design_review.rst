@@ -174,7 +174,7 @@ shows it. The review gave them no grade. They are graded here by their effect on
      - The handshake is redesigned with the completion merged into the stage's C-element.
      - ``python3 -m absent_clock.loop`` (doc/circuits.md, section 2): 0.30 (tt) and 0.32 (ss) of the floor;
        18 levels at the FO1 inverter's delay would give 0.69 and 0.70. ``python3 -m absent_clock.handshake``
-       (section 4): fb_look, 8 levels, gives 0.655 and 0.671 at the lock's corners and is withdrawn.
+       (section 4): fb_look, 8 levels, gives 0.648 and 0.671 at the lock's corners and is withdrawn.
      - open: the floor is still unmet (``absent_clock:spec:fifo_over_dff_chain``)
 
 Review of the handshake change
@@ -363,19 +363,51 @@ the 8-stage FIFO. They are graded here by their effect on the plan.
        no capacity or identity, the exit status counted only fb_look, the DFF chain's fine-step check was
        not judged, and latch 0 was judged from (0, 0).
      - serious
-     - Each is judged: H2 against vdd - |Vtp|, every latch with the sink's nodes as latch 8's consumer,
+     - Each is judged: H2 against vdd - |Vtp|, every latch with its consumer's nodes (a ninth stage's for
+       latch 8, HS9),
        finite values only, a never-done window as minus infinity, capacity and identity in the stall run,
        every run in the exit status, the DFF chain's failure, and latch 0 from its level at the release.
-     - tests/test_handshake.py, one test a check, each with a fault written into a copy of the recorded
-       tt run or a case just past its limit.
+     - tests/test_handshake.py, one test a check, each with a fault written into a copy of the tt run
+       or a case just past its limit.
      - covered
    * - HS8
      - ``margins()`` and ``analyse()`` had no test, and the 5% and 1% agreement limits no case just past
        them.
      - serious
-     - Tests of both on the recorded tt run (tests/cases/handshake, written by record.py), with faults
-       written into copies, and cases just past each limit.
+     - Tests of both on fb_look's tt stream run, which the test session makes (HS9), with faults written
+       into copies, and cases just past each limit.
      - tests/test_handshake.py. Applied to copies of the code, a ``margins()`` that returns +1.0 for every
        margin fails 2 tests, and an ``analyse()`` that drops its identity or its drain failures fails 2
        and 1.
+     - covered
+   * - HS9
+     - A draw of 30 one-site mutations of the runner, each applied to a copy and judged by
+       tests/test_handshake.py, caught 17. Those that lived hit the time check of the waveform reader,
+       which stage pairs each margin is taken over, the target line (DFF period times 1 + p passed),
+       ``--only`` inverted, the detail lines of a failed run, the source's state tables, the power-up level
+       of an active-low storage node, H5's reset state for the reference environment, and three details
+       (the H1 message's evaluation number, the quiet check's time, the end of the CTRL-period window).
+       The sink dropped its DONE once the last latch's rail was below vdd/2, where a stage holds DONE
+       until it precharges, so fb_clear_done failed at latch 8 on the sink. The tests read committed
+       ngspice waveforms (596 KB compressed).
+     - serious
+     - A test for each survivor. Latch 8 is consumed by a ninth stage of the candidate's own circuit, and
+       the sink reads latch 9 and holds its DONE until that latch is below 0.1 vdd. Every margin is taken
+       over all eight stage pairs. The test session makes its three FIFO runs from the committed decks
+       (tests/cases/handshake/runs.toml), and no waveform is committed.
+     - tests/test_handshake.py: ``test_read_waves_refuses_a_time_that_repeats_or_goes_back_on_its_own_line``,
+       ``test_each_margin_is_taken_over_every_stage_pair_the_ninth_stage_included``,
+       ``test_the_report_gives_the_target_without_wiring_as_the_dff_period_over_1_plus_p``,
+       ``test_only_selects_exactly_the_named_candidates``,
+       ``test_the_detail_lines_of_a_run_that_failed_to_run_and_of_one_that_ran``,
+       ``test_the_rtz_source_walked_through_its_handshake_sends_exactly_the_tokens`` and its ref twin,
+       ``test_power_up_states_of_both_storage_kinds``, ``test_h5_each_environment_has_its_reset_state``,
+       ``test_identity_fails_a_wrong_code_a_duplicate_or_an_extra_token``,
+       ``test_ctrl_switching_just_inside_the_quiet_tail_fails``,
+       ``test_the_ctrl_reading_spans_deliveries_6_to_18`` and
+       ``test_the_stream_and_short_runs_take_latch_8_into_a_ninth_stage_and_the_stall_run_does_not``.
+       20 one-site mutations, the survivors' where their site is still in the code and others at the new
+       code, were each applied to a copy, and the suite failed on every one.
+       ``python3 -m absent_clock.handshake --only fb_clear_ctrl,fb_clear_done``: fb_clear_done passes at
+       both lock corners, and fb_clear_ctrl fails H4 at latches 2 to 8 alike.
      - covered

@@ -28,6 +28,10 @@ checks them and installs the rest).
                   # test circuits through the drawn checks, then the open items (signoff/pending) and, last,
                   # the library's verdict
 
+The unit tests make three ngspice runs of the handshake study's FIFO (tests/cases/handshake/README.md):
+fb_look's whole tt stream run and two short runs that fail. They start when the session starts, run beside
+the other unit tests, and take about 220 CPU-seconds, most of it the tt run. No waveform is committed.
+
 `make bench-synth` prints, for every cell and test circuit, each placement tried with its CP-SAT status and
 bound, and the seconds for place, route and Magic, on two cores. `make bench-char` prints the
 characterisation's transients, the cost of one and the total on two workers, with the projection for the ten
@@ -207,9 +211,6 @@ to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its
   338.6 ps at tt and 539.3 ps at ss with that wiring, 0.965 and 0.982 of the DFF chain's rate, before any
   neighbour condition (`python3 -m absent_clock.handshake --own-loop`). So no protocol on it reaches the
   floor once wired.
-- The handshake runner's ideal sink drops its DONE as soon as the last latch's output is back below vdd/2,
-  where a stage holds it until it precharges. The two candidates whose clear lasts while the consumer's
-  DONE is high (fb_clear_ctrl and fb_clear_done) fail at the last latch on that account.
 - The kit-gate comparison runs on the kit's schematic netlist, which has no wiring between its three cells,
   while ours is extracted: the comparison favours the kit's figures by that wiring.
 - The dual-rail N-block test circuits (case_dcvsl_or2, _and2, _xor2 and _fa) have no layout: the channel

@@ -423,27 +423,35 @@ The circuits are in benches/prelayout/handshake/, and the runner is `python3 -m 
 
 ### The runner
 
-Each candidate is an 8-stage FIFO (fifo8.sp) between an ideal source and an ideal sink. The source and
-sink are XSPICE state machines that draw nothing from VDD. Three runs are made for each corner:
+Each candidate is an 8-stage FIFO (fifo8.sp) between an ideal source and a ninth stage of the candidate's
+own circuit (consumer.sp), whose latch an ideal sink reads. The source and sink are XSPICE state machines
+that draw nothing from VDD. The ninth stage has a supply of its own, so the supply energy is that of
+stages 1 to 8. Three runs are made for each corner:
 
-| run | tokens | sink | what it gives |
+| run | tokens | consumer of latch 8 | what it gives |
 |---|---|---|---|
-| stream | 24, codes from `random.Random(1)` | always ready | token period, identity and order, H1 and H4 at every latch, H8 at every capture, drain, margins, level split, energy |
-| short | 3 | always ready | drain of a few tokens |
-| stall | 24 | never takes a token | capacity: the tokens the source could hand in |
+| stream | 24, codes from `random.Random(1)` | the ninth stage, its sink always ready | token period, identity and order, H1 and H4 at every latch, H8 at every capture, drain, margins, level split, energy |
+| short | 3 | the same | drain of a few tokens |
+| stall | 24 | a sink that never takes a token, in place of the ninth stage | capacity: the tokens the source could hand in |
 
-The sink takes a rail of the last latch as high once it has passed 0.9 vdd, and as low again once it has
-fallen below vdd/2 (an XSPICE hysteresis block). Its DONE then rises and its precharge nodes, which clear
-that latch, fall. A sink that took the rail at vdd/2 would clear the latch 21 ps later, before its output
-had settled and sooner than any stage evaluates, and the last latch's captures would fail H8. With the
-hysteresis fb_look moves a token every 499.2 ps at tt (501.4 ps in the first study, whose sink took the
-rail at vdd/2), and fb_nodes every 568.3 ps (568.4 ps). The sink drops its DONE as soon as the rail is
-back below vdd/2. A stage holds its DONE until it precharges, so for the two candidates whose clear lasts
-while the consumer's DONE is high (fb_clear_ctrl and fb_clear_done) the sink ends the last latch's clear
-early, and their failures at latch 8 come from the sink (signoff/pending, study:sink_done).
+Latch 8 is judged against the ninth stage as every other latch is against its stage, and every margin is
+taken over the eight stage pairs from 1 and 2 to 8 and 9. The ninth stage and latch 9 belong to the
+environment and are not judged. The sink takes a rail of latch 9 as high once it has passed 0.9 vdd, and
+as low again only once it has fallen below 0.1 vdd (an XSPICE hysteresis block). Its DONE therefore stays
+high until the latch reads NULL, as a stage's DONE stays high until the stage precharges. In the deck the
+sink comes before stage 1 and the ninth stage after stage 8. A mismatch seed therefore draws the same
+values for stages 1 to 8 as in a deck without the ninth stage, and the seed-7 and sf 1.2 V 125 C runs fail
+at the same captures of stages 3 and 4 as before, to 0.1 ps.
 
-Every run starts in reset with the latches powered up at (1, 1) in stages 3 and 6 and at a valid code in
-the others (`.ic`). Events are compared only after the release at 520 ps. The token period is the mean
+The runner's first sink read latch 8 itself and dropped its DONE as soon as the rail was back below
+vdd/2. fb_clear_done, whose consumer clears while its DONE is high, failed at latch 8 on that account
+alone. With the ninth stage it passes at both lock corners (below), and fb_clear_ctrl fails H4 at latches 2
+to 8 alike, so its failure at latch 8 is its own. fb_look moves a token every 504.0 ps at tt with the
+ninth stage, against 499.2 ps with the first sink, which responded at once where a stage waits on its
+own latch and precharge.
+
+Every run starts in reset with the latches powered up at (1, 1) in stages 3, 6 and 9 and at a valid code
+in the others (`.ic`). Events are compared only after the release at 520 ps. The token period is the mean
 interval between output tokens 6 and 18. A second reading, the mean interval of stage 4's CTRL rises over
 the same span, must agree within 5%. The supply energy is integrated over the same span, and the runner
 checks its integral of the whole run against ngspice's own `.meas integ` (within 1%).
@@ -471,11 +479,11 @@ lever fails, or when the DFF chain's shortest working period fails at the 2 ps s
 
 | check | a run fails when |
 |---|---|
-| H5 | a latch does not read NULL after the release |
+| H5 | a latch of stages 1 to 8 does not hold its reset state after the release (NULL, or F for the paper's coupling) |
 | H1 identity | a stage evaluates a token out of order, twice or with the wrong code, or the sink takes one so; in every run kind |
 | H3 | fewer tokens reach the output than were sent (stream and short runs) |
 | capacity | with the sink stopped, the FIFO takes a count of tokens other than its protocol holds (9 for fb_look: one in each N-block and one in the last latch) |
-| H1 and H4 at every latch | both rails are high, a code changes to the other without NULL, NULL turns valid while the consumer holds an evaluated token, or a token leaves before a precharge node of its consumer fell. Latch 0 is judged from its level at the release, and latch 8 with the sink's nodes as its consumer |
+| H1 and H4 at every latch | both rails are high, a code changes to the other without NULL, NULL turns valid while the consumer holds an evaluated token, or a token leaves before a precharge node of its consumer fell. Latch 0 is judged from its level at the release, and latch 8 with the ninth stage as its consumer |
 | H2 | at a CTRL rise the lower precharge node is not above vdd - \|Vtp\|, where the completion PMOS turns on |
 | H8 | at the close of a capture window the storage node is not past the switching point of the inverter it drives, or the latch output does not then reach 0.9 vdd before the node goes back past that point |
 | margins | a relative-timing margin is negative, or an action was never done in its window, whether the window closed or not |
@@ -486,20 +494,22 @@ Every capture window is counted, lost ones included. Its rail is the precharge n
 CTRL fell. The first runner counted only windows whose node was still low when CB rose, so at sf 125 C a
 lost capture read as a margin of +16.5 ps (design review HS4). H8 judges the regeneration at the latch
 output, not at the storage node. fb_look's long-L keeper brings the node to its rail only after the
-consumer has cleared a good capture. In the recorded tt stream run the 192 captures close with the node at
-0.19 to 0.32 V, and before the clear the node gets down to 0.15 to 0.25 V, never within 10% of vdd. |Vtp| and the switching point are measured by DC runs
-at each corner (|Vtp| by constant current at 0.1 uA x W/L; the switching point where the output equals the
-input). At typ they are 383 mV and 606 mV.
+consumer has cleared a good capture. In the tests' tt stream run (fb_look_stream_typ) the 192 captures
+close with the node at 0.19 to 0.32 V, and before the clear the node gets down to 0.15 to 0.25 V, never
+within 10% of vdd. |Vtp| and the switching point are measured by DC runs at each corner (|Vtp| by constant
+current at 0.1 uA x W/L; the switching point where the output equals the input). At typ they are 383 mV
+and 606 mV.
 
-tests/test_handshake.py runs each check on fb_look's recorded tt stream run, with a fault written into a
-copy of it for each check, on one stage of two failing runs (the seed-7 sample and sf 1.2 V 125 C), and on
-hand-made cases just past each limit. The recorded runs are in tests/cases/handshake, written by
-record.py there.
+tests/test_handshake.py runs each check on fb_look's tt stream run, with a fault written into a copy of
+it for each check, on one stage of two failing runs (the seed-7 sample and sf 1.2 V 125 C), and on
+hand-made cases just past each limit. The test session makes the three runs from the committed decks
+(tests/cases/handshake/README.md), and no waveform is committed.
 
 ### fb_look under H6 to H8
 
 All figures of this part come from one run, `python3 -m absent_clock.handshake --only fb_look --pass h6h8
---workers 5`. It made 422 ngspice runs (134 FIFO runs, the DFF chain's bisection at 16 corners, and the DC
+--workers 5`, made at commit 8d4bcc8 with the first sink on latch 8. It was not repeated with the ninth
+stage; the lock-corner run below gives fb_look's figures with it. It made 422 ngspice runs (134 FIFO runs, the DFF chain's bisection at 16 corners, and the DC
 runs) in 64 min 47 s of wall time and 19,300 CPU-seconds of ngspice. 40 of the 134 FIFO runs fail. The
 runner was fixed after this run: a capture window's close is now the first after CTRL fell, so a window
 that closed before it opened fails. Judging every run's waveforms again with the fix changes no verdict.
@@ -686,24 +696,30 @@ of a token.
 
 ### Candidates at the lock's corners
 
-Every figure of this part comes from one run of the repaired runner, `python3 -m absent_clock.handshake
---workers 3` (all candidates and levers, the lock's two corners, no wiring), with the DFF chain at 326.8 ps
-at tt and 529.6 ps at ss in the same run. It is a first screen only: no candidate has had the full H6 to H8
-pass but fb_look. Judging its waveforms again with the fix above changes no verdict.
+Every figure of this part comes from one run of the runner with the ninth stage, `python3 -m
+absent_clock.handshake --workers 6` (all candidates and levers, the lock's two corners, no wiring), with the
+DFF chain at 326.8 ps at tt and 529.6 ps at ss in the same run. It made 126 ngspice runs in 15 min 30 s of
+wall time and 5,200 CPU-seconds. It is a first screen only: no candidate has had the full H6 to H8 pass but
+fb_look.
 
 | candidate | protocol | tt period (ps) | tt DFF / period | ss period (ps) | ss DFF / period | gate levels in the neighbour loop | capacity | result |
 |---|---|---|---|---|---|---|---|---|
 | ref | the paper's coupling, CTRL_i = C(!DONE_{i-1}, DONE_{i+1}), producer nodes in the stack | none | | none | | not counted | 0 | fail: the latch as drawn never completes a change from F to T, and 8 reset tokens come out first |
 | fb_arch | full buffer as the architecture words it: one stack node with every condition in series | none | | none | | 6 | 16 | fail: the 3-deep latch set loses every capture |
-| fb_clear_ctrl | full buffer, DONE = NAND of the nodes, the consumer clears while its CTRL and DONE are high | | | | | 6 | 3 | fail: the clear loses its one-level race, and tokens repeat and are lost from stage 2 on |
-| fb_clear_done | as above, the clear held while the consumer's DONE is high | | | | | 8 | 9 | fail at the output only: latch 8 toggles (94 and 115 deliveries), because the sink ends its clear early; in the first study 633.3 ps and 1024.1 ps |
-| fb_nodes | active-low latch set by NMOS, cleared by the consumer's precharge nodes | 568.3 | 0.575 | 889.2 | 0.596 | 10 | 9 | pass |
-| fb_look | as fb_nodes, the clear stopped by the consumer's CTRL, lookahead on it | 499.2 | 0.655 | 789.2 | 0.671 | 8 | 9 | pass here; withdrawn, it fails H6 to H8 |
+| fb_clear_ctrl | full buffer, DONE = NAND of the nodes, the consumer clears while its CTRL and DONE are high | | | | | 6 | 3 | fail: the clear loses its one-level race, and tokens repeat and are lost from stage 2 on (H4 at latches 2 to 8) |
+| fb_clear_done | as above, the clear held while the consumer's DONE is high | 632.8 | 0.516 | 1023.4 | 0.517 | 8 | 9 | pass |
+| fb_nodes | active-low latch set by NMOS, cleared by the consumer's precharge nodes | 566.8 | 0.576 | 886.7 | 0.597 | 10 | 9 | pass |
+| fb_look | as fb_nodes, the clear stopped by the consumer's CTRL, lookahead on it | 504.0 | 0.648 | 789.4 | 0.671 | 8 | 9 | pass here; withdrawn, it fails H6 to H8 |
 | fb_hold | as fb_look, each node precharged only once its rail is stored | | | | | 8 | 2 | fail: the hold opens before the latch has flipped, and a half-set latch corrupts tokens |
 
 A failing candidate's period is left out, because tokens that repeat or glitch make it meaningless. The
 lowest precharge node at a CTRL rise is 1.105 V at tt and 1.004 V at ss for fb_look and for fb_nodes,
 against vdd - |Vtp| of 0.817 V and 0.704 V (H2 and HR6).
+
+fb_clear_done failed in the first runner at latch 8 only, where the first sink ended its clear early (94
+and 115 deliveries). With the ninth stage it delivers every token at both corners, with a least capture
+margin of 23.6 ps at tt and 33.7 ps at ss and a least clear margin of 115.0 and 171.9 ps. It is the
+slowest of the three that pass.
 
 Two circuits in the table fail for reasons of their first cut, not of their protocol. The reference's
 latch needs its cross-coupled pull-downs sized against the set, and the run did not size them. Its
@@ -718,15 +734,15 @@ come from the same run.
 
 | lever | change | tt period (ps) | tt DFF / period | ss period (ps) | ss DFF / period | least margin (ps) |
 |---|---|---|---|---|---|---|
-| fb_look | first cut | 499.2 | 0.655 | 789.2 | 0.671 | capture 33.0 (tt) |
-| fb_look_eval | evaluate level: pulldowns 1.04u, foot 1.96u | 482.2 | 0.678 | 752.6 | 0.704 | set before clear 30.1 (tt) |
-| fb_look_g | G level: PMOS 1.65u, NMOS 0.2u | 470.5 | 0.694 | none | | fails at ss: 17 of 24 delivered, CTRL rises with a precharge node at 0.111 V |
-| fb_look_sized | both, capture clock 1.57u, clear 1.18u, completion NMOS 1.04u | 422.1 | 0.774 | 654.2 | 0.809 | set after clear -57.5 (ss): fails |
+| fb_look | first cut | 504.0 | 0.648 | 789.4 | 0.671 | capture 33.0 (tt) |
+| fb_look_eval | evaluate level: pulldowns 1.04u, foot 1.96u | 498.4 | 0.656 | 756.3 | 0.700 | set before clear 30.0 (tt) |
+| fb_look_g | G level: PMOS 1.65u, NMOS 0.2u | 472.6 | 0.691 | none | | fails at ss: 20 of 24 delivered, CTRL rises with a precharge node at 0.110 V |
+| fb_look_sized | both, capture clock 1.57u, clear 1.18u, completion NMOS 1.04u | 434.0 | 0.753 | 666.6 | 0.794 | set after clear -56.7 (ss): fails |
 
 The widths came from a coordinate search over the stage's widths outside the runner, and these runs are
 their record. fb_look_sized is the fastest, but its producer sets the next token before the consumer's
-clear is off at ss. fb_look_g passed at ss in the first study (742.6 ps). With this runner's sink and
-checks it delivers 17 of 24 tokens there.
+clear is off at ss. fb_look_g passed at ss in the first study (742.6 ps). With this runner's checks it
+delivers 20 of 24 tokens there.
 
 ### fb_look, the first study's choice (withdrawn)
 
@@ -748,42 +764,44 @@ evaluated node has precharged and its keeper output has fallen. The consumer cle
 has evaluated the token, and stops clearing when its own CTRL falls. The stage therefore never waits for
 its consumer to precharge. An idle stage rests in evaluate with its inputs NULL.
 
-Timeline of one token through stage 4 (stage i) into stage 5, from the stream runs of the candidate run:
+Timeline of one token through stage 4 (stage i) into stage 5, from the stream runs of the lock-corner run
+above:
 
 | event | tt (ps) | ss (ps) |
 |---|---|---|
 | CTRL_i falls: stage i captures and starts its precharge | 0 | 0 |
-| CB_i rises: the set of latch i opens | 44.5 | 69.1 |
-| stage i's evaluated node precharged | 57.7 | 85.6 |
-| latch i stores the rail (s low) | 92.3 | 144.1 |
-| DONE_i falls | 130.1 | 199.0 |
-| the keeper output falls: the set of latch i closes | 130.5 | 202.2 |
-| latch i output valid at stage i+1's input | 143.1 | 229.1 |
-| CTRL_i rises: stage i waits in evaluate for its next token | 183.8 | 283.1 |
-| stage i+1 evaluates the token | 207.1 | 335.9 |
-| stage i+1 clears latch i (s high) | 282.6 | 445.1 |
-| DONE_i+1 rises | 283.0 | 455.7 |
-| CTRL_i+1 falls: stage i+1 captures | 339.8 | 549.1 |
-| latch i output NULL | 348.2 | 546.0 |
-| CB_i+1 rises: the clear of latch i is off | 384.2 | 618.0 |
-| G_i rises: latch i empty and stage i+1 free | 429.9 | 676.9 |
-| CTRL_i falls for the next token | 485.6 | 765.7 |
+| CB_i rises: the set of latch i opens | 44.5 | 70.5 |
+| stage i's evaluated node precharged | 57.7 | 87.9 |
+| latch i stores the rail (s low) | 92.3 | 139.4 |
+| DONE_i falls | 130.1 | 203.3 |
+| the keeper output falls: the set of latch i closes | 130.5 | 205.5 |
+| latch i output valid at stage i+1's input | 143.1 | 216.1 |
+| CTRL_i rises: stage i waits in evaluate for its next token | 183.8 | 287.4 |
+| stage i+1 evaluates the token | 207.1 | 310.1 |
+| stage i+1 clears latch i (s high) | 282.6 | 427.0 |
+| DONE_i+1 rises | 282.9 | 429.2 |
+| CTRL_i+1 falls: stage i+1 captures | 340.1 | 552.6 |
+| latch i output NULL | 348.2 | 529.4 |
+| CB_i+1 rises: the clear of latch i is off | 384.6 | 623.0 |
+| G_i rises: latch i empty and stage i+1 free | 430.0 | 676.0 |
+| CTRL_i falls for the next token | 485.7 | 765.8 |
 
-The critical loop is this neighbour loop of 8 levels. Its split at tt (ss): capture clock 44.5 (69.1),
-latch set 47.8 (75.0), latch output 50.8 (85.0), consumer evaluate 64.0 (106.9), consumer completion 75.8
-(119.7), consumer CTRL 56.8 (93.5), G 90.2 (127.8), CTRL 55.7 (88.8); 485.6 ps (765.7 ps). The stage's
+The critical loop is this neighbour loop of 8 levels. Its split at tt (ss): capture clock 44.5 (70.5),
+latch set 47.8 (68.9), latch output 50.8 (76.7), consumer evaluate 64.0 (94.0), consumer completion 75.8
+(119.2), consumer CTRL 57.2 (123.4), G 89.9 (123.4), CTRL 55.7 (89.8); 485.7 ps (765.8 ps). The stage's
 own loop (precharge, DONE, CTRL, evaluate, DONE, CTRL) has 6 levels and is not critical. G, a 3-deep PMOS
 series driving CTRL's pull-down, is the slowest level.
 
 **Relative-timing margins.** The protocol relies on four orders of events. Each is measured in every
-stream run from the event that opens its window, and a negative or unmeasured margin fails the run.
+stream run from the event that opens its window, over the eight stage pairs, and a negative or
+unmeasured margin fails the run.
 
 | margin | order | tt (ps) | ss (ps) |
 |---|---|---|---|
 | capture | after CB rises, the latch's storage node passes the switching point of its output inverter before the evaluated node's keeper output falls | 33.0 | 48.4 |
 | set before clear | the keeper output falls (the set closes) before the consumer evaluates the token | 49.8 | 90.6 |
-| clear | after the consumer evaluates, the latch is empty before the consumer's CB rises | 86.9 | 134.1 |
-| set after clear | the consumer's CB rises before the producer's next capture clock | 130.8 | 198.3 |
+| clear | after the consumer evaluates, the latch is empty before the consumer's CB rises | 87.0 | 145.4 |
+| set after clear | the consumer's CB rises before the producer's next capture clock | 125.0 | 197.8 |
 
 The first two bound the delay of the node's keeper inverter from both sides. The set wins the capture
 only because that inverter (0.3u / 0.15u) is slow, and it must close before the consumer starts to clear.
@@ -795,7 +813,8 @@ takes at most 5. The H6 to H8 pass above shows the same two-sided bound failing 
 N-block and one in the last latch. G keeps stage i from capturing while stage i+1 holds an evaluated
 token, so the latches of stages 1 to 7 stay empty.
 
-**Energy.** fb_look takes 947.3 fJ a token for all 8 stages at tt (118.4 fJ a stage) and 730.7 fJ at ss.
+**Energy.** fb_look takes 954.1 fJ a token for all 8 stages at tt (119.3 fJ a stage) and 730.4 fJ at ss,
+in the lock-corner run above. The ninth stage's own supply is not counted.
 The plan's figure for the DFF chain, measured outside the project, is 46 to 51 fJ a bit shift; this run
 did not measure it.
 
@@ -855,7 +874,6 @@ sizes, not from the protocol.
 ### Not covered
 
 Extraction, the hold of idle nodes, the consumer's input loads beyond one N-block, and data functions
-other than the buffer (AND2, XOR2, the adder) were not run. The ideal sink ends its DONE as soon as the
-last latch's output is below vdd/2, which a stage does only after it precharges (signoff/pending,
-study:sink_done). The probe outside the project gave 282.2 ps and 442.5 ps for the bare own loop against
+other than the buffer (AND2, XOR2, the adder) were not run. The ninth stage and latch 9 are not judged,
+and the ideal sink that reads latch 9 responds faster than a stage. The probe outside the project gave 282.2 ps and 442.5 ps for the bare own loop against
 the runner's 320.2 ps and 504.9 ps. Its netlist is not in the project, so the difference is not explained.
