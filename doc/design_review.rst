@@ -363,10 +363,10 @@ the 8-stage FIFO. They are graded here by their effect on the plan.
        no capacity or identity, the exit status counted only fb_look, the DFF chain's fine-step check was
        not judged, and latch 0 was judged from (0, 0).
      - serious
-     - Each is judged: H2 against vdd - |Vtp|, every latch with its consumer's nodes (a ninth stage's for
-       latch 8, HS9),
-       finite values only, a never-done window as minus infinity, capacity and identity in the stall run,
-       every run in the exit status, the DFF chain's failure, and latch 0 from its level at the release.
+     - Each is judged: H2 against ``vdd - |Vtp|``, every latch with its consumer's nodes (a ninth stage's
+       for latch 8, HS9), finite values only, a never-done window as minus infinity, capacity and identity
+       in the stall run, every run in the exit status, the DFF chain's failure, and latch 0 from its level
+       at the release.
      - tests/test_handshake.py, one test a check, each with a fault written into a copy of the tt run
        or a case just past its limit.
      - covered
@@ -407,7 +407,8 @@ the 8-stage FIFO. They are graded here by their effect on the plan.
        ``test_the_ctrl_reading_spans_deliveries_6_to_18`` and
        ``test_the_stream_and_short_runs_take_latch_8_into_a_ninth_stage_and_the_stall_run_does_not``.
        20 one-site mutations, the survivors' where their site is still in the code and others at the new
-       code, were each applied to a copy, and the suite failed on every one.
-       ``python3 -m absent_clock.handshake --only fb_clear_ctrl,fb_clear_done``: fb_clear_done passes at
-       both lock corners, and fb_clear_ctrl fails H4 at latches 2 to 8 alike.
+       code, were each applied to a copy, and tests/test_handshake.py failed on every one (14 of them were
+       judged by the tests that need no FIFO run). ``python3 -m absent_clock.handshake`` at the lock's
+       corners (doc/circuits.md section 4): fb_clear_done passes at both, and fb_clear_ctrl fails H4 at
+       latches 2 to 8 alike.
      - covered

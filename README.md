@@ -29,8 +29,9 @@ checks them and installs the rest).
                   # the library's verdict
 
 The unit tests make three ngspice runs of the handshake study's FIFO (tests/cases/handshake/README.md):
-fb_look's whole tt stream run and two short runs that fail. They start when the session starts, run beside
-the other unit tests, and take about 220 CPU-seconds, most of it the tt run. No waveform is committed.
+fb_look's whole tt stream run and two short runs that fail. They start with the test session and run
+beside the other unit tests. They take about 180 CPU-seconds, two thirds of it the tt run, and on two
+cores `make unit` takes about 3 minutes with them. No waveform is committed.
 
 `make bench-synth` prints, for every cell and test circuit, each placement tried with its CP-SAT status and
 bound, and the seconds for place, route and Magic, on two cores. `make bench-char` prints the

@@ -464,7 +464,7 @@ These options set where the FIFO runs:
 | `--loads` | `bare` (the default), `h7`, or named nets such as `kt+kf=2f` | `h7`: 2 fF to VSS on every net inside a stage and 5 fF on every net between stages; a named load puts its capacitance on those nets inside every stage |
 | `--mismatch` | `CORNER:COUNT` | stream runs with the kit's mismatch models at the corner, seeds 1 to COUNT |
 | `--pass h6h8` | | the full H6 to H8 pass: `h6` corners, `bare` and `h7`, 50 mismatch samples at slow_1p08V_125C, and the two loads of design review case HS3 at typ |
-| `--only` | candidate names | |
+| `--only` | candidate and lever names, comma-separated | the named candidates only; a name of no candidate is refused |
 
 A run with wiring or mismatch leaves out the stall run, and a mismatch sample runs the stream only. The
 DFF chain runs at every corner in the same invocation, with the bench and bisection of section 2. A

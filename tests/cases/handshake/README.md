@@ -15,6 +15,7 @@ of its own with one ngspice thread, in build/tests/handshake. Those tests run la
 suite runs beside the simulations. Each run also makes the two DC runs of its corner (|Vtp| and the
 switching point). The session prints each run's time at its end.
 
-On this machine, with other work on the cores, the runs took 138 s (tt), 45 s (seed 7) and 38 s (sf), and
-`python3 -m pytest tests/test_handshake.py` took 153 s of wall time and 227 s of CPU time. The tt run
-sets the wall time.
+On an idle machine of 8 cores the runs took 119 s (tt), 33 s (seed 7) and 27 s (sf), and
+`python3 -m pytest tests/test_handshake.py` took 134 s of wall time and 202 s of CPU time. The tt run sets
+the wall time. In `.ci/run` on a clean clone pinned to two cores, `make unit` took 177 s, with the runs
+at 161, 77 and 67 s.
