@@ -377,7 +377,7 @@ def recorded(cand: Candidate) -> list[str]:
     return nodes
 
 
-def power_up(cand: Candidate, vdd: float, stages: int = STAGES + 1) -> str:
+def power_up(cand: Candidate, vdd: float, stages: int) -> str:
     """Reset until RESET_END, and .ic on the latch of each of STAGES stages: stages 3, 6 and 9 at (1, 1),
     the others at a valid code."""
     end, edge = RESET_END, RESET_END + RESET_EDGE

@@ -23,7 +23,8 @@ class HandshakeRuns:
     process each, started once a session and read by every test that needs one."""
 
     def __init__(self, path: Path = RUNS_TOML):
-        self.table = read_runs(path)
+        self.path = path
+        self.table: dict[str, dict] = {}
         self.jobs: dict[str, Future] = {}
         self.seconds: dict[str, float] = {}
         self.lines: list[str] = []
@@ -32,6 +33,7 @@ class HandshakeRuns:
     def start(self, build: Path = BUILD) -> None:
         if self.pool:
             return
+        self.table = read_runs(self.path)
         if build.exists():
             shutil.rmtree(build)
         build.mkdir(parents=True)
@@ -52,10 +54,10 @@ class HandshakeRuns:
                 "limits": limits}
 
     def get(self, name: str) -> dict:
-        if name not in self.table:
-            raise FlowError(f"{RUNS_TOML} has no run {name!r}")
+        if not self.pool:
+            raise FlowError(f"run {name!r}: the runs were not started, no selected test asked for one")
         if name not in self.jobs:
-            raise FlowError(f"run {name!r} was not started: no selected test asked for it at collection")
+            raise FlowError(f"{self.path} has no run {name!r}")
         return self.jobs[name].result()
 
     def stop(self) -> None:

@@ -90,9 +90,10 @@ def test_each_margin_is_taken_over_every_stage_pair_the_ninth_stage_included(typ
 
 def test_the_ctrl_reading_spans_deliveries_6_to_18(typ, analyse_typ):
     result = analyse_typ(typ)
-    times = [x for x, _ in hs.deliveries(typ_events(typ), "rtz", (0, 0))]
+    ev = typ_events(typ)
+    times = [x for x, _ in hs.deliveries(ev, "rtz", (0, 0))]
     assert hs.period_window(times) == (times[5], times[17])
-    rises = [x for x, d in typ_events(typ)["ctrl4"] if d == "r" and times[5] <= x <= times[17]]
+    rises = [x for x, d in ev["ctrl4"] if d == "r" and times[5] <= x <= times[17]]
     assert result["period_ctrl"] == pytest.approx((rises[-1] - rises[0]) / (len(rises) - 1), rel=1e-12)
     assert result["period"] == pytest.approx((times[17] - times[5]) / 12, rel=1e-12)
 
@@ -384,7 +385,7 @@ def test_h5_each_environment_has_its_reset_state(env, state, other):
 
 
 def test_power_up_states_of_both_storage_kinds():
-    s_storage = [line for line in hs.power_up(FB_LOOK, 1.2).splitlines() if line.startswith(".ic v(xs")]
+    s_storage = [line for line in hs.power_up(FB_LOOK, 1.2, hs.STAGES + 1).splitlines() if line.startswith(".ic v(xs")]
     q_storage = [line for line in hs.power_up(hs.candidate("fb_clear_done"), 1.2, hs.STAGES).splitlines()
                  if line.startswith(".ic v(q")]
     # stages 3, 6 and 9 power up at (1, 1), the others at T and F in turn; s stores active-low
