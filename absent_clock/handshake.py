@@ -118,7 +118,8 @@ _NODE_LOAD = re.compile(r"^([A-Za-z]\w*(?:\+[A-Za-z]\w*)*)=(\d+(?:\.\d+)?)f$")
 
 
 def parse_load(spec: str) -> Load:
-    """bare, h7, or NET+NET=CAPf (femtofarads on the named nets inside each stage)."""
+    """bare, h7, or NET+NET=CAPf (femtofarads on the named nets inside each stage); the net `storage` stands
+    for each candidate's storage nets (`load_for`)."""
     if spec == "bare":
         return BARE
     if spec == "h7":
@@ -128,6 +129,17 @@ def parse_load(spec: str) -> Load:
         raise FlowError(f"load {spec!r} is not bare, h7 or NET+NET=CAPf (such as kt+kf=2f)")
     cap = float(match.group(2)) * 1e-15
     return Load(spec, nodes=tuple((net.lower(), cap) for net in match.group(1).split("+")))
+
+
+def load_for(load: Load, storage_nets: tuple) -> Load:
+    """LOAD with its net `storage` replaced by STORAGE_NETS, at the same capacitance."""
+    named = dict(load.nodes)
+    if "storage" not in named:
+        return load
+    cap = named.pop("storage")
+    for net in storage_nets:
+        named[net] = max(named.get(net, 0.0), cap)
+    return Load(load.name, load.inside, load.between, tuple(named.items()))
 
 
 @dataclass(frozen=True)
@@ -147,8 +159,9 @@ class Case:
         return re.sub(r"[^\w.]+", "_", text)
 
 
-def run_length(run: str, case: Case) -> float:
-    stretch = (SLOW_STRETCH if is_slow(case.corner) else 1.0) * (WIRED_STRETCH if case.load != BARE else 1.0)
+def run_length(run: str, case: Case, stretch: float = 1.0) -> float:
+    """The run's length: TSTOP's, stretched at a slow corner, with wiring and by the candidate's STRETCH."""
+    stretch *= (SLOW_STRETCH if is_slow(case.corner) else 1.0) * (WIRED_STRETCH if case.load != BARE else 1.0)
     return TSTOP[run] * stretch
 
 
@@ -168,6 +181,13 @@ class Candidate:
     lever_of: str = ""
     capacity: int = STAGES + 1          # tokens an 8-stage FIFO holds with its sink stopped, by the protocol
     inverter: tuple = ("{wqop}", "{wqon}")   # PMOS and NMOS widths of the inverter the storage node drives
+    stretch: float = 1.0                # runs this much longer, for a protocol slower than the runs allow
+
+    @property
+    def storage_nets(self) -> tuple:
+        """The keeper outputs and, where the stage has a latch with storage nodes, those nodes: the nets
+        that the load `storage=CAPf` names."""
+        return ("kt", "kf") + (("st", "sf") if self.storage in ("s", "c") else ())
 
 
 @dataclass(frozen=True)
@@ -185,7 +205,12 @@ LATCHES = {
     "s": Latch("xs{b}.s{r}", "f", ("cb{b}", "r"), ("xs{b}.k{r}", "f")),
     # the output itself stores, set from CTRL's fall until the evaluated node has precharged
     "q": Latch("q{r}{b}", "r", ("ctrl{b}", "f"), ("n{r}{b}", "r")),
+    # active-low storage set through NMOS on the evaluated node's inverter, from the node's fall to its
+    # precharge; the window is the rail's own, and CTRL falls only once the latch holds
+    "c": Latch("xs{b}.s{r}", "f", ("xs{b}.k{r}", "r"), ("xs{b}.k{r}", "f")),
 }
+# A candidate whose storage is "none" has no latch: its precharge nodes' inverters are the consumer's input
+# rails, and it has no capture window.
 
 # Neighbour loops, node templates: {b} producer stage, {c} consumer stage, {r} the rail of the token.
 LOOP_CLEAR_DONE = (("ctrl{b}", "f", "capture"), ("q{r}{b}", "r", "latch set"), ("n{r}{c}", "f", "consumer evaluate"),
@@ -204,6 +229,18 @@ LOOP_NODES = (("ctrl{b}", "f", "capture"), ("cb{b}", "r", "capture clock"), ("xs
 LOOP_ARCH = (("ctrl{b}", "f", "capture"), ("q{r}{b}", "r", "latch set"), ("n{r}{c}", "f", "consumer evaluate"),
              ("done{c}", "r", "consumer completion"), ("q{r}{b}", "f", "clear"), ("xs{b}.x", "r", "stack"),
              ("ctrl{b}", "f", "CTRL"))
+LOOP_PS0 = (("ctrl{b}", "r", "CTRL"), ("n{r}{b}", "f", "evaluate"), ("q{r}{b}", "r", "output"),
+            ("n{r}{c}", "f", "consumer evaluate"), ("done{c}", "r", "consumer completion"),
+            ("ctrl{b}", "f", "CTRL"), ("n{r}{b}", "r", "precharge"), ("done{c}", "f", "consumer precharged"),
+            ("ctrl{b}", "r", "CTRL"))
+LOOP_LA = (("ctrl{b}", "r", "CTRL"), ("n{r}{b}", "f", "evaluate"), ("q{r}{b}", "r", "output"),
+           ("n{r}{c}", "f", "consumer evaluate"), ("xs{b}.x", "r", "X"), ("ctrl{b}", "f", "CTRL"),
+           ("n{r}{b}", "r", "precharge"), ("xs{b}.x", "f", "X, once the consumer's CTRL has fallen"),
+           ("ctrl{b}", "r", "CTRL"))
+LOOP_COMPLETE = (("ctrl{b}", "r", "CTRL"), ("n{r}{b}", "f", "evaluate"), ("xs{b}.k{r}", "r", "node inverter"),
+                 ("xs{b}.s{r}", "f", "latch set, once the consumer has precharged"),
+                 ("q{r}{b}", "r", "latch output"), ("n{r}{c}", "f", "consumer evaluate"),
+                 ("xs{b}.s{r}", "r", "clear"), ("xs{b}.x", "f", "X"), ("ctrl{b}", "r", "CTRL"))
 LOOP_REF = (("done{c}", "r", "consumer completion"), ("ctrl{b}", "f", "C-element"), ("n{r}{b}", "r", "precharge"),
             ("ctrl{c}", "f", "consumer C-element"), ("n{r}{c}", "r", "consumer precharge"),
             ("ctrl{b}", "r", "C-element"), ("n{r}{b}", "f", "evaluate"), ("ctrl{c}", "r", "consumer C-element"),
@@ -232,6 +269,21 @@ CANDIDATES = [
     Candidate("fb_hold", "stage_fb_hold.sp", "rtz", "as fb_look, but each node precharges only once the latch "
               "holds its rail, so the set cannot lose to the precharge", "s", LOOP_LOOKAHEAD,
               ("capture", "set_before_clear", "clear", "set_after_clear", "hold")),
+    Candidate("ps0", "stage_ps0.sp", "rtz", "Williams' PS0, the yardstick: no latch, the nodes' inverters "
+              "drive the consumer, CTRL the inverse of the consumer's DONE", "none", LOOP_PS0,
+              ("null_before_eval",), extra=(), params={"wpre": "1.68u"}, capacity=STAGES // 2),
+    Candidate("la_ctrl", "stage_la_ctrl.sp", "rtz", "lookahead on the own loop, no latch: evaluate again once "
+              "the consumer's CTRL has fallen, precharge once the consumer has evaluated", "none", LOOP_LA,
+              ("null_before_eval", "precharge_order"), extra=("xs{i}.x",), params={"wpre": "2.56u"},
+              capacity=STAGES // 2, stretch=1.3),
+    Candidate("lp31", "stage_lp31.sp", "rtz", "Singh and Nowick's LP3/1, no latch: CTRL = NAND(the "
+              "consumer's DONE, the consumer's CTRL), so the stage evaluates again once its consumer is told to "
+              "precharge", "none", LOOP_PS0, ("null_before_eval",), extra=(), params={"wpre": "2.56u"},
+              capacity=STAGES // 2),
+    Candidate("fb_complete", "stage_fb_complete.sp", "rtz", "full buffer on the own loop with the latch in "
+              "its completion: set by the node's full-size inverter once the consumer is precharged, CTRL "
+              "falls once the latch holds", "c", LOOP_COMPLETE, ("capture",), extra=("xs{i}.x",),
+              params={"wpre": "2.56u", "wkp": "1.12u", "wkn": "0.74u"}, capacity=STAGES, stretch=1.3),
 ]
 # The protocol whose signal timeline the report gives. fb_look was the first study's choice and is withdrawn
 # (doc/circuits.md section 4); its timeline stays as the record of how it fails.
@@ -370,7 +422,7 @@ def recorded(cand: Candidate) -> list[str]:
     for i in range(1, STAGES + 1):
         nodes += [f"ctrl{i}", f"done{i}", f"qt{i}", f"qf{i}", f"nt{i}", f"nf{i}", f"cb{i}"]
         nodes += [n.format(i=i) for n in cand.extra]
-        if cand.storage == "s":
+        if cand.storage in ("s", "c"):
             nodes += [f"xs{i}.st", f"xs{i}.sf", f"xs{i}.kt", f"xs{i}.kf"]
     if cand.env == "ref":
         nodes += ["nt0", "nf0"]
@@ -385,7 +437,7 @@ def power_up(cand: Candidate, vdd: float, stages: int) -> str:
              f"vrstb rstb 0 pwl(0 0 {end:.4e} 0 {edge:.4e} {vdd:g})"]
     for i in range(1, stages + 1):
         t, f = [(1, 1), (1, 0), (0, 1)][i % 3]
-        if cand.storage == "s":
+        if cand.storage in ("s", "c"):
             lines.append(f".ic v(xs{i}.st)={(1 - t) * vdd:g} v(xs{i}.sf)={(1 - f) * vdd:g}")
         else:
             lines.append(f".ic v(qt{i})={t * vdd:g} v(qf{i})={f * vdd:g}")
@@ -458,21 +510,23 @@ def fifo_deck(cand: Candidate, case: Case, run: str, sent: list[int], stop: floa
     """The 8-stage FIFO deck of one candidate, run kind and case; STOP, when given, ends the run sooner."""
     if run not in RUN_KINDS:
         raise FlowError(f"unknown run kind {run!r}: one of {RUN_KINDS}")
-    if not 0.0 <= stop <= run_length(run, case):
-        raise FlowError(f"stop {stop!r} s lies outside the {run} run (0 .. {run_length(run, case):g} s)")
-    tstop = (stop or run_length(run, case)) + STOP_OFFSET
+    length = run_length(run, case, cand.stretch)
+    if not 0.0 <= stop <= length:
+        raise FlowError(f"stop {stop!r} s lies outside the {run} run (0 .. {length:g} s)")
+    tstop = (stop or length) + STOP_OFFSET
     nblock, stage = circuits(cand)
-    nblock, in_nblock = wired(nblock, case.load, "nblock.sp")
-    stage, in_stage = wired(stage, case.load, cand.stage)
-    missing = sorted(set(dict(case.load.nodes)) - in_nblock - in_stage)
+    load = load_for(case.load, cand.storage_nets)
+    nblock, in_nblock = wired(nblock, load, "nblock.sp")
+    stage, in_stage = wired(stage, load, cand.stage)
+    missing = sorted(set(dict(load.nodes)) - in_nblock - in_stage)
     if missing:
         raise FlowError(f"load {case.load.name}: {cand.stage} has no inner net {missing[0]!r}")
-    # the capacity run stops at latch 8; the others take its tokens into a ninth stage
+    # the capacity run stops at latch 8; the others take its tokens into a ninth and a tenth stage
     stall = run == "stall"
     sink = f"sink_{cand.env}{'_stall' if stall else ''}.sp"
     consumer = "* no ninth stage: the stalled sink stands in for the consumer of latch 8\n" if stall \
         else bench_text("consumer.sp")
-    stages = STAGES if stall else STAGES + 1
+    stages = STAGES if stall else STAGES + 2
     measure = [f".tran 1p {tstop:.6e} 0 {TMAX:.3e}",
                f".meas tran charge integ i(vvdd) from={RESET_END + RESET_EDGE:.6e} to={tstop:.6e}",
                ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
@@ -667,6 +721,18 @@ def check_identity(sent: list[int], stages: dict[int, list[int]], delivered: lis
     return failures
 
 
+def latency(ev: Events, delivered: list[tuple[float, int]]) -> float:
+    """The forward latency of an empty FIFO: from the source's first valid rail (latch 0) to the first
+    delivery at latch 8; FlowError when either is missing."""
+    presented = sorted(x for name in ("qt0", "qf0") for x, d in ev.get(name, []) if d == "r")
+    if not presented or not delivered:
+        raise FlowError("latency: " + ("no token was presented" if not presented else "no token was delivered"))
+    if delivered[0][0] < presented[0]:
+        raise FlowError(f"latency: a delivery at {delivered[0][0] * 1e12:.1f} ps came before the first token "
+                        f"at {presented[0] * 1e12:.1f} ps")
+    return delivered[0][0] - presented[0]
+
+
 def check_drain(sent: list[int], delivered: list[int]) -> list[str]:
     """H3: every token sent reaches the output."""
     if len(delivered) < len(sent):
@@ -848,39 +914,27 @@ def past(value: float, level: float, edge: str) -> bool:
 def stage_captures(cand: Candidate, waves: Waves, ev: Events, b: int, vdd: float,
                    switch: float) -> tuple[list[tuple[float, str]], list[str]]:
     """H8 at every capture window of stage B, lost ones included: (margin, where) for each window that
-    closed, and the failures. The rail is the precharge node low when CTRL fell. The margin runs from the
+    closed, and the failures; `capture_windows` gives each window's rail and close. The margin runs from the
     storage node passing the switching point SWITCH of the inverter it drives to the window's close (minus
     infinity when it never passed). At the close the node must be past SWITCH, and the latch must then
     regenerate with the set off: its output reaches its rail (within RAIL_SHARE of vdd) before the storage
     node goes back past SWITCH. The output is judged, not the storage node, because the node's long-L keeper
     brings it to its rail only after the consumer has cleared a good capture."""
+    if cand.storage == "none":
+        return [], []
     latch = LATCHES[cand.storage]
     t = waves["time"]
     full = (1 - RAIL_SHARE) * vdd
     back = "r" if latch.active == "f" else "f"
     values, failures = [], []
-    opens = latch.opens[0].format(b=b)
-    for x, d in ev.get(opens, []):
-        if d != latch.opens[1]:
-            continue
-        fell = [y for y, dd in ev[f"ctrl{b}"] if dd == "f" and y <= x]
-        if not fell:
-            failures.append(f"H8 stage {b} at {x * 1e12:.1f} ps: the capture window opened before CTRL fell")
-            continue
-        low = [r for r in ("t", "f") if value_at(t, waves[f"n{r}{b}"], fell[-1]) < vdd / 2]
-        if len(low) != 1:
-            failures.append(f"H8 stage {b}: CTRL fell at {fell[-1] * 1e12:.1f} ps with {len(low)} precharge "
-                            f"nodes evaluated")
-            continue
-        r = low[0]
+    for x, r, after in capture_windows(latch, waves, ev, b, vdd, failures):
         node = latch.store.format(b=b, r=r)
         output = latch.output.format(b=b, r=r)
         where = f"capture {node} at {x * 1e12:.1f} ps"
         store = waves[node]
         stored = [y for y, dd in crossings(t, store, switch) if dd == latch.active and y > x]
         closes = latch.closes[0].format(b=b, r=r)
-        # the close that ends this capture is the first after CTRL fell, even one before the window opened
-        closed = [y for y, dd in ev[closes] if dd == latch.closes[1] and y > fell[-1]]
+        closed = [y for y, dd in ev[closes] if dd == latch.closes[1] and y > after]
         if not closed:
             if not stored:
                 values.append((float("-inf"), f"{where}: never stored, open at the end"))
@@ -904,6 +958,33 @@ def stage_captures(cand: Candidate, waves: Waves, ev: Events, b: int, vdd: float
                             f"{close * 1e12:.1f} ps before {node} went back past the switching point "
                             f"{switch:.3f} V" + ("" if went_back else " or the run ended"))
     return values, failures
+
+
+def capture_windows(latch: Latch, waves: Waves, ev: Events, b: int, vdd: float,
+                    failures: list[str]) -> list[tuple[float, str, float]]:
+    """(open, rail, from) of each capture window of stage B, in time order; the window's close is the first
+    after FROM. A window that opens on a rail's own node is that rail's, and its close the first after it
+    opened. Otherwise the rail is the precharge node low when CTRL last fell before the window opened, and
+    the close the first after that fall, even one before the window opened. FAILURES gains a window that
+    opened before CTRL fell, or when CTRL fell with other than one node evaluated."""
+    node, edge = latch.opens
+    if "{r}" in node:
+        return sorted((x, r, x) for r in ("t", "f") for x, d in ev.get(node.format(b=b, r=r), []) if d == edge)
+    out = []
+    for x, d in ev.get(node.format(b=b), []):
+        if d != edge:
+            continue
+        fell = [y for y, dd in ev[f"ctrl{b}"] if dd == "f" and y <= x]
+        if not fell:
+            failures.append(f"H8 stage {b} at {x * 1e12:.1f} ps: the capture window opened before CTRL fell")
+            continue
+        low = [r for r in ("t", "f") if value_at(waves["time"], waves[f"n{r}{b}"], fell[-1]) < vdd / 2]
+        if len(low) != 1:
+            failures.append(f"H8 stage {b}: CTRL fell at {fell[-1] * 1e12:.1f} ps with {len(low)} precharge "
+                            f"nodes evaluated")
+            continue
+        out.append((x, low[0], fell[-1]))
+    return out
 
 
 def captures(cand: Candidate, waves: Waves, ev: Events, vdd: float,
@@ -946,6 +1027,15 @@ def margin_windows(cand: Candidate, ev: Events, captured: list[tuple[int, float,
                     # from the latch's set: the evaluated node is precharged before the consumer clears the rail
                     values = window_margins(ev, (f"xs{b}.s{r}", "f"), (f"n{r}{b}", "r"), (f"xs{b}.s{r}", "r"),
                                             "hold")
+                elif name == "null_before_eval":
+                    # from the consumer's evaluation: the producer's rail is NULL before the consumer's
+                    # CTRL rises again
+                    values = window_margins(ev, (f"n{r}{c}", "f"), (f"q{r}{b}", "f"), (f"ctrl{c}", "r"),
+                                            "null before evaluate")
+                elif name == "precharge_order":
+                    # from the consumer's evaluation: the producer's CTRL falls before the consumer's does
+                    values = window_margins(ev, (f"n{r}{c}", "f"), (f"ctrl{b}", "f"), (f"ctrl{c}", "f"),
+                                            "precharge order")
                 elif name == "set_after_clear":
                     # from the consumer's evaluation: its clear is off before the producer's next capture clock
                     values = window_margins(ev, (f"n{r}{c}", "f"), (f"cb{c}", "r"), (f"cb{b}", "r"),
@@ -1068,6 +1158,11 @@ def analyse(cand: Candidate, case: Case, run: str, sent: list[int], waves: Waves
             failures.append(f"H5: {reset_tokens} tokens of reset content reached the output first")
     real = [c for _, c in delivered[reset_tokens:]]
     failures += check_identity(sent, stages, real)
+    if run == "short" and delivered:
+        try:
+            result["latency"] = latency(ev, delivered)
+        except FlowError as error:
+            failures.append(str(error))
     if run == "stall":
         result["held"] = len(stages[1])
         failures += check_capacity(result["held"], cand.capacity)
@@ -1242,7 +1337,8 @@ def size_own_loop(runs: Runs, corners: list[loop.Corner], dff: dict[str, dict]) 
 
 # ---------------------------------------------------------------------------------------------- report
 
-MARGIN_NAMES = ("capture", "set_before_clear", "clear", "set_after_clear", "hold")
+MARGIN_NAMES = ("capture", "set_before_clear", "clear", "set_after_clear", "hold", "null_before_eval",
+                "precharge_order")
 
 
 def ps(seconds: float) -> str:
@@ -1359,6 +1455,8 @@ def details(results: list[dict]) -> list[str]:
                        + f"; sum {ps(sum(d for _, d in r['levels']))} ps")
         for x, text in r.get("timeline", []):
             out.append(f"*   {name} timeline: {ps(x):>7} ps  {text}")
+        if "latency" in r:
+            out.append(f"* {name}: forward latency of the empty FIFO, latch 0 to latch 8: {ps(r['latency'])} ps")
         if "energy_per_token" in r:
             out.append(f"* {name}: supply energy per token, all 8 stages, over the period's "
                        f"{PERIOD_COUNT} intervals: {r['energy_per_token'] * 1e15:.1f} fJ")
@@ -1372,10 +1470,14 @@ def details(results: list[dict]) -> list[str]:
 # ---------------------------------------------------------------------------------------------- main
 
 # The full H6 to H8 pass of one candidate: every H6 corner bare and with H7's wiring, 50 mismatch samples at
-# the slow Liberty corner, and the wiring of failing case 3 at typ.
+# the slow Liberty corner, and 1 fF and 2 fF on the storage nets at typ. The screen: the lock's corners and
+# those where fb_look failed (1.20 V 125 C at tt, sf and fs, mismatch at slow, the storage loads at typ).
 PASSES = {
     "h6h8": {"corners": "h6", "loads": "bare,h7", "mismatch": "slow_1p08V_125C:50",
-             "extra": ("typ_1p20V_25C/kt+kf+st+sf=1f", "typ_1p20V_25C/kt+kf=2f")},
+             "extra": ("typ_1p20V_25C/storage=1f", "typ_1p20V_25C/storage=2f")},
+    "screen": {"corners": "typ_1p20V_25C,slow_1p08V_125C,tt_1p20V_125C,sf_1p20V_125C,fs_1p20V_125C",
+               "loads": "bare", "mismatch": "slow_1p08V_125C:5",
+               "extra": ("typ_1p20V_25C/storage=1f", "typ_1p20V_25C/storage=2f")},
 }
 LEVER_RUNS = ("stream", "short")
 
@@ -1509,6 +1611,9 @@ LEVERS: list[Candidate] = [
     lever("fb_look_sized", "fb_look", "every level sized: evaluate, G, capture clock, clear, completion",
           {"wpd": "1.04u", "wfoot": "1.96u", "wgp": "1.65u", "wgn": "0.2u", "wcbp": "1.57u", "wclrp": "1.18u",
            "wdonen": "1.04u"}),
+    lever("fb_set_inv", "fb_look", "set and window close by a full-size inverter of the node instead of the "
+          "keeper inverter, precharge at the sized own loop's width",
+          {"wkp": "1.12u", "wkn": "0.74u", "wpre": "2.56u"}),
 ]
 
 

@@ -150,9 +150,9 @@ shows it. The review gave them no grade. They are graded here by their effect on
        study's choice, is withdrawn (HS1 to HS3), and the protocol is chosen again.
      - ``tb/run_plan_drain.sh`` and tests/test_plan_drain.py (doc/circuits.md, section 3): of 12 tokens
        sent, tokens 1 to 8 arrive and 9 to 12 stay in stages 1, 3, 5 and 7.
-     - open: fb_look drains at the lock's corners and in 200 seeds of tb/fifo_handshake.v, and fails to at
-       8 of the H6 corners (``python3 -m absent_clock.handshake --only fb_look --pass h6h8``); the extracted
-       drain row is ``brief:bench:drain``
+     - open: la_ctrl, the protocol chosen again, drains in every run of ``python3 -m absent_clock.handshake --only la_ctrl --pass h6h8`` and in 198 of
+       200 seeds of tb/fifo_handshake.v (seeds 78 and 93 lose a token at the source,
+       ``study:model_source``); the extracted drain row is ``brief:bench:drain``
    * - R2-2
      - DONE senses only the precharge nodes, so the next stage can evaluate a latch output that has not
        settled.
@@ -287,8 +287,11 @@ The review graded TR1 to TR4 serious and TR5 medium.
      - serious
      - The study records each margin's least corner. CI's extracted margin rows run the two Liberty
        corners and those corners, with 10 seeds at the worst.
-     - Spec rows per margin naming their corners.
-     - not yet applicable: no protocol is chosen and no stage is drawn (``brief:margin:*``)
+     - Spec rows per margin naming their corners. ``python3 -m absent_clock.handshake --only la_ctrl --pass h6h8`` (doc/circuits.md section 4) gives
+       la_ctrl's least corners: null before evaluate and precharge order at ff_1p32V_m40C (150.1 and
+       91.4 ps), then sf_1p32V_m40C and ff_1p20V_125C; the precharge level at fs_1p08V_125C with H7's wiring.
+     - open: the corners are named; no stage is drawn, so the extracted rows do not exist
+       (``brief:margin:*``)
    * - TR5
      - H8 as first written (10% and 90% levels at the close) fails every good capture of fb_look.
      - medium
@@ -321,21 +324,24 @@ the 8-stage FIFO. They are graded here by their effect on the plan.
        protocol is chosen again on it.
      - ``python3 -m absent_clock.handshake --only fb_look --pass h6h8`` (doc/circuits.md section 4);
        tests/test_handshake.py::test_a_capture_whose_node_precharged_before_cb_rose_is_counted_and_fails.
-     - open: fb_look fails; no protocol is chosen yet (``brief:study:protocol``)
+     - covered: fb_look fails and is withdrawn; la_ctrl, chosen again, passes the same case in every
+       run of ``python3 -m absent_clock.handshake --only la_ctrl --pass h6h8``
    * - HS2
      - At ss, 2 of 20 mismatch samples (seeds 7 and 11) corrupt a token.
      - serious
      - As HS1. The runner takes mismatch samples (``--mismatch CORNER:COUNT``) through ``.options seed``.
      - The same run, 50 seeds at slow_1p08V_125C;
        tests/test_handshake.py::test_the_seed7_latch_hung_near_half_vdd_fails_h8.
-     - open: fb_look fails; no protocol is chosen yet (``brief:study:protocol``)
+     - covered: fb_look fails and is withdrawn; la_ctrl, chosen again, passes the same case in every
+       run of ``python3 -m absent_clock.handshake --only la_ctrl --pass h6h8``
    * - HS3
      - At tt, 1 fF on each of KT, KF, sT and sF loses a capture, and 2 fF on KT and KF stops it.
      - serious
      - As HS1. The runner takes H7's wiring and named loads (``--loads h7,kt+kf=2f``).
      - The same run, both loads at typ and H7 at every H6 corner;
        tests/test_handshake.py::test_h7_puts_two_femtofarads_inside_each_stage_and_five_between.
-     - open: fb_look fails; no protocol is chosen yet (``brief:study:protocol``)
+     - covered: fb_look fails and is withdrawn; la_ctrl, chosen again, passes the same case in every
+       run of ``python3 -m absent_clock.handshake --only la_ctrl --pass h6h8``
    * - HS4
      - The capture margin counted only captures whose node was still low when CB rose, so lost captures
        read as positive margins.
@@ -405,7 +411,7 @@ the 8-stage FIFO. They are graded here by their effect on the plan.
        ``test_identity_fails_a_wrong_code_a_duplicate_or_an_extra_token``,
        ``test_ctrl_switching_just_inside_the_quiet_tail_fails``,
        ``test_the_ctrl_reading_spans_deliveries_6_to_18`` and
-       ``test_the_stream_and_short_runs_take_latch_8_into_a_ninth_stage_and_the_stall_run_does_not``.
+       ``test_the_stream_and_short_runs_take_latch_8_into_a_ninth_and_a_tenth_stage_and_the_stall_run_does_not``.
        20 one-site mutations, the survivors' where their site is still in the code and others at the new
        code, were each applied to a copy, and tests/test_handshake.py failed on every one (14 of them were
        judged by the tests that need no FIFO run). ``python3 -m absent_clock.handshake`` at the lock's

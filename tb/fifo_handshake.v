@@ -1,25 +1,33 @@
 // Self-timed FIFO handshake model
 `timescale 1ns/1ps
 
+// la_ctrl, the stage protocol the handshake study chose (doc/circuits.md section 4), at the gate level: no
+// latch, the nodes' inverters drive the consumer, and X, the stage's generalized C-element, falls (CTRL
+// rises) when both nodes are high and the consumer is precharged or its CTRL is low, and rises (CTRL falls)
+// when a node is low, a consumer node is low and the consumer's CTRL is high.
 module fifo_handshake;
   localparam integer S = 8;
   localparam integer NMAX = 1024;
-  localparam integer RELEASE = 50;
-  localparam integer QUIET = 100;
-  // Fail a run still switching after this many units; NMAX tokens drain in about 28000 at 3 units a gate.
-  localparam integer LIMIT = 200000;
+  localparam integer RELEASE = 1000;
+  localparam integer QUIET = 500;
+  // Fail a run still switching after this many units; NMAX tokens drain in about 60000 at 13 units a gate.
+  localparam integer LIMIT = 400000;
+  // Gate delays in units: DMAX_DEFAULT / DMIN_DEFAULT is the ratio of the slowest to the fastest gate delay
+  // over the H6 corners (doc/circuits.md section 4)
+  localparam integer DMIN_DEFAULT = 10;
+  localparam integer DMAX_DEFAULT = 28;
 
-  integer seed, n_tokens, dmin, dmax, kmin, kmax, stall;
-  integer dmin_ticks, dmax_ticks, kmin_ticks, kmax_ticks;
+  integer seed, n_tokens, dmin, dmax, stall;
+  integer dmin_ticks, dmax_ticks;
   reg configured = 1'b0;
   reg rst = 1'b1;
   reg running = 1'b0;
   reg stall_on = 1'b0;
   reg bits [1:NMAX];
 
-  // Index stages 1..S with the sink at S+1, and latches 0..S with the source at 0
+  // Index stages 1..S with the sink at S+1, and the stages' outputs 0..S with the source at 0
   wire [S+1:1] ctrl, cb, nt, nf, done;
-  wire [S:1] kt, kf, g, st, sf;
+  wire [S:1] x;
   wire [S:0] qt, qf;
   reg src_t = 1'b0, src_f = 1'b0;
   integer src_state = 0;
@@ -28,7 +36,6 @@ module fifo_handshake;
   integer tag_l [0:S];
   integer tag_ev [1:S];
   integer last_ev [1:S];
-  integer last_cap [1:S];
   integer ev_count [1:S];
   integer sent, delivered, in_order;
 
@@ -37,12 +44,6 @@ module fifo_handshake;
   integer arrived [1:S+1];
   real t_null [1:S+1];
   reg fell [1:S+1];
-  reg set_open_t [1:S];
-  reg set_open_f [1:S];
-  reg clear_open [1:S];
-  real t_set_t [1:S];
-  real t_set_f [1:S];
-  real t_clear [1:S];
   real t_last;
 
   function [31:0] xorshift(input [31:0] x);
@@ -64,29 +65,22 @@ module fifo_handshake;
     reg [31:0] state;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("n=%d", n_tokens)) n_tokens = 24;
-    if (!$value$plusargs("dmin=%d", dmin)) dmin = 2;
-    if (!$value$plusargs("dmax=%d", dmax)) dmax = 3;
-    // Capture assumption (a): CB then s, at most 2*dmax, must finish before N then K, at least dmin + kmin
-    // Keep kmax at 5: the set lasts until dmax + kmax = 8, and the consumer can clear the latch from 4*dmin = 8.
-    if (!$value$plusargs("kmin=%d", kmin)) kmin = 5;
-    if (!$value$plusargs("kmax=%d", kmax)) kmax = 5;
+    if (!$value$plusargs("dmin=%d", dmin)) dmin = DMIN_DEFAULT;
+    if (!$value$plusargs("dmax=%d", dmax)) dmax = DMAX_DEFAULT;
     if (!$value$plusargs("stall=%d", stall)) stall = 0;
     if (seed < 1) $fatal(1, "fifo_handshake: +seed=%0d must be 1 or more", seed);
     if (n_tokens < 0 || n_tokens > NMAX) $fatal(1, "fifo_handshake: +n=%0d is not in 0..%0d", n_tokens, NMAX);
     if (dmin < 1 || dmax < dmin) $fatal(1, "fifo_handshake: +dmin=%0d +dmax=%0d must satisfy 1 <= dmin <= dmax", dmin, dmax);
-    if (kmin < 1 || kmax < kmin) $fatal(1, "fifo_handshake: +kmin=%0d +kmax=%0d must satisfy 1 <= kmin <= kmax", kmin, kmax);
     if (stall != 0 && stall != 1) $fatal(1, "fifo_handshake: +stall=%0d is not one of 0, 1", stall);
     stall_on = stall;
     dmin_ticks = dmin * 1000;
     dmax_ticks = dmax * 1000;
-    kmin_ticks = kmin * 1000;
-    kmax_ticks = kmax * 1000;
     state = seed * 32'h9E3779B1;
     for (k = 1; k <= n_tokens; k = k + 1) begin
       state = xorshift(state);
       bits[k] = state[31];
     end
-    $display("RUN seed=%0d n=%0d dmin=%0d dmax=%0d kmin=%0d kmax=%0d stall=%0d", seed, n_tokens, dmin, dmax, kmin, kmax, stall);
+    $display("RUN seed=%0d n=%0d dmin=%0d dmax=%0d stall=%0d", seed, n_tokens, dmin, dmax, stall);
     configured = 1'b1;
   end
 
@@ -94,44 +88,23 @@ module fifo_handshake;
   genvar i;
   generate
     for (i = 1; i <= S; i = i + 1) begin : stage
-      wire set_t = cb[i] & kt[i];
-      wire set_f = cb[i] & kf[i];
-      wire clear = ~cb[i+1] & (~nt[i+1] | ~nf[i+1]);
-
-      // Start from a mix of powered-up states: both rails, each code, empty
-      localparam [0:0] ST0 = (i % 4 == 1 || i % 4 == 2) ? 1'b0 : 1'b1;
-      localparam [0:0] SF0 = (i % 4 == 1 || i % 4 == 3) ? 1'b0 : 1'b1;
-      localparam [0:0] CTRL0 = i % 2;
+      // Start from a mix of powered-up states: nodes evaluated and precharged, CTRL high and low
       localparam [0:0] NT0 = (i % 3 == 0) ? 1'b0 : 1'b1;
+      localparam [0:0] NF0 = (i % 4 == 1) ? 1'b0 : 1'b1;
+      localparam [0:0] X0 = i % 2;
 
-      delay_node #(.ID(16*i+0), .INIT(NT0)) n_nt (.target(ctrl[i] ? (qt[i-1] ? 1'b0 : nt[i]) : 1'b1), .out(nt[i]));
-      delay_node #(.ID(16*i+1), .INIT(1'b1)) n_nf (.target(ctrl[i] ? (qf[i-1] ? 1'b0 : nf[i]) : 1'b1), .out(nf[i]));
-      delay_node #(.ID(16*i+2), .INIT(~NT0)) n_done (.target(rst | ~(nt[i] & nf[i])), .out(done[i]));
-      delay_node #(.ID(16*i+3), .INIT(~NT0), .KEEPER(1)) n_kt (.target(~nt[i]), .out(kt[i]));
-      delay_node #(.ID(16*i+4), .INIT(1'b0), .KEEPER(1)) n_kf (.target(~nf[i]), .out(kf[i]));
-      delay_node #(.ID(16*i+5), .INIT(~CTRL0)) n_cb (.target(~ctrl[i]), .out(cb[i]));
-      delay_node #(.ID(16*i+6), .INIT(1'b0)) n_g (.target(~(qt[i] | qf[i] | (ctrl[i+1] & done[i+1]))), .out(g[i]));
-      delay_node #(.ID(16*i+7), .INIT(CTRL0)) n_ctrl (.target(rst ? 1'b0 : (~done[i] ? 1'b1 : (g[i] ? 1'b0 : ctrl[i]))), .out(ctrl[i]));
-      delay_node #(.ID(16*i+8), .INIT(ST0)) n_st (.target(rst ? 1'b1 : (set_t ? 1'b0 : (clear ? 1'b1 : st[i]))), .out(st[i]));
-      delay_node #(.ID(16*i+9), .INIT(SF0)) n_sf (.target(rst ? 1'b1 : (set_f ? 1'b0 : (clear ? 1'b1 : sf[i]))), .out(sf[i]));
-      delay_node #(.ID(16*i+10), .INIT(~ST0)) n_qt (.target(~st[i]), .out(qt[i]));
-      delay_node #(.ID(16*i+11), .INIT(~SF0)) n_qf (.target(~sf[i]), .out(qf[i]));
+      wire x_fall = nt[i] & nf[i] & ((nt[i+1] & nf[i+1]) | cb[i+1]);
+      wire x_rise = (~nt[i] | ~nf[i]) & (~nt[i+1] | ~nf[i+1]) & ~cb[i+1];
 
-      // Check set against clear
-      always @(set_t or set_f or clear)
-        if (running && (set_t || set_f) && clear)
-          $fatal(1, "fifo_handshake: set-clear conflict on latch %0d at t=%0.3f: stage %0d sets token %0d while stage %0d clears token %0d",
-                 i, $realtime, i, tag_ev[i], i + 1, tag_l[i]);
-
-      // Check the capture window (a)
-      always @(set_t) if (running) capture_window(i, 1, set_t, st[i], kt[i]);
-      always @(set_f) if (running) capture_window(i, 0, set_f, sf[i], kf[i]);
-      always @(negedge st[i]) if (running) begin set_open_t[i] = 1'b0; capture(i, 1); end
-      always @(negedge sf[i]) if (running) begin set_open_f[i] = 1'b0; capture(i, 0); end
-
-      // Check the clear window (b)
-      always @(clear) if (running) clear_window(i, clear);
-      always @(st[i] or sf[i]) if (running && st[i] === 1'b1 && sf[i] === 1'b1) clear_open[i] = 1'b0;
+      // Precharged while CTRL is low or in reset; a node falls when CTRL is high and its input rail is high
+      delay_node #(.ID(16*i+0), .INIT(NT0)) n_nt (.target((rst | ~ctrl[i]) ? 1'b1 : (qt[i-1] ? 1'b0 : nt[i])), .out(nt[i]));
+      delay_node #(.ID(16*i+1), .INIT(NF0)) n_nf (.target((rst | ~ctrl[i]) ? 1'b1 : (qf[i-1] ? 1'b0 : nf[i])), .out(nf[i]));
+      delay_node #(.ID(16*i+2), .INIT(~(NT0 & NF0))) n_done (.target(~(nt[i] & nf[i])), .out(done[i]));
+      delay_node #(.ID(16*i+3), .INIT(~NT0)) n_qt (.target(~nt[i]), .out(qt[i]));
+      delay_node #(.ID(16*i+4), .INIT(~NF0)) n_qf (.target(~nf[i]), .out(qf[i]));
+      delay_node #(.ID(16*i+5), .INIT(X0)) n_x (.target(x_fall ? 1'b0 : (x_rise ? 1'b1 : x[i])), .out(x[i]));
+      delay_node #(.ID(16*i+6), .INIT(~X0)) n_ctrl (.target(~x[i]), .out(ctrl[i]));
+      delay_node #(.ID(16*i+7), .INIT(X0)) n_cb (.target(~ctrl[i]), .out(cb[i]));
 
       // Track evaluations
       always @(negedge nt[i]) if (running) evaluate(i, 1);
@@ -230,22 +203,9 @@ module fifo_handshake;
         $fatal(1, "fifo_handshake: stage %0d evaluated token %0d as %0d, sent as %0d, at t=%0.3f",
                i, token, rail, bits[token], $realtime);
       tag_ev[i] = token;
+      tag_l[i] = token;
       last_ev[i] = token;
       ev_count[i] = ev_count[i] + 1;
-    end
-  endtask
-
-  task automatic capture(input integer i, input rail);
-    integer token;
-    begin
-      token = tag_ev[i];
-      if (token != last_cap[i] + 1)
-        $fatal(1, "fifo_handshake: latch %0d captured token %0d after token %0d at t=%0.3f", i, token, last_cap[i], $realtime);
-      if (bits[token] !== rail)
-        $fatal(1, "fifo_handshake: latch %0d captured token %0d as %0d, sent as %0d, at t=%0.3f",
-               i, token, rail, bits[token], $realtime);
-      tag_l[i] = token;
-      last_cap[i] = token;
     end
   endtask
 
@@ -266,60 +226,19 @@ module fifo_handshake;
     end
   endtask
 
-  task automatic capture_window(input integer i, input rail, input cond, input s, input k);
-    string node, cause;
-    begin
-      if (rail ? set_open_t[i] : set_open_f[i]) begin
-        if (rail) node = $sformatf("sT_%0d", i);
-        else node = $sformatf("sF_%0d", i);
-        if (k === 1'b1) cause = $sformatf("CB_%0d fell", i);
-        else if (rail) cause = $sformatf("KT_%0d fell", i);
-        else cause = $sformatf("KF_%0d fell", i);
-        if (!cond && s !== 1'b0)
-          $fatal(1, "fifo_handshake: capture window (a) at stage %0d, token %0d: set of %s started at t=%0.3f, %s at t=%0.3f before %s reached 0",
-                 i, tag_ev[i], node, rail ? t_set_t[i] : t_set_f[i], cause, $realtime, node);
-      end
-      else if (cond && s === 1'b1) begin
-        if (rail) begin set_open_t[i] = 1'b1; t_set_t[i] = $realtime; end
-        else begin set_open_f[i] = 1'b1; t_set_f[i] = $realtime; end
-      end
-    end
-  endtask
-
-  task automatic clear_window(input integer i, input cond);
-    string cause;
-    begin
-      if (clear_open[i]) begin
-        if (cb[i+1] !== 1'b0) cause = $sformatf("CB_%0d rose", i + 1);
-        else cause = $sformatf("the nodes of stage %0d precharged", i + 1);
-        if (!cond && !(st[i] === 1'b1 && sf[i] === 1'b1))
-          $fatal(1, "fifo_handshake: clear window (b) at latch %0d, token %0d: clear started at t=%0.3f, %s at t=%0.3f before the latch emptied",
-                 i, tag_l[i], t_clear[i], cause, $realtime);
-      end
-      else if (cond && !(st[i] === 1'b1 && sf[i] === 1'b1)) begin
-        clear_open[i] = 1'b1;
-        t_clear[i] = $realtime;
-      end
-    end
-  endtask
-
-  // Release reset and check it cleared every latch
+  // Release reset and check it left every stage precharged and in evaluate, its outputs NULL
   initial begin : release_reset
     integer j;
     wait (configured === 1'b1);
     #(RELEASE);
     for (j = 1; j <= S; j = j + 1) begin
-      if (st[j] !== 1'b1 || sf[j] !== 1'b1 || qt[j] !== 1'b0 || qf[j] !== 1'b0 || ctrl[j] !== 1'b0)
-        $fatal(1, "fifo_handshake: reset left stage %0d with sT=%b sF=%b QT=%b QF=%b CTRL=%b at t=%0.3f",
-               j, st[j], sf[j], qt[j], qf[j], ctrl[j], $realtime);
+      if (nt[j] !== 1'b1 || nf[j] !== 1'b1 || qt[j] !== 1'b0 || qf[j] !== 1'b0 || ctrl[j] !== 1'b1)
+        $fatal(1, "fifo_handshake: reset left stage %0d with NT=%b NF=%b QT=%b QF=%b CTRL=%b at t=%0.3f",
+               j, nt[j], nf[j], qt[j], qf[j], ctrl[j], $realtime);
       tag_l[j] = -1;
       tag_ev[j] = -1;
       last_ev[j] = 0;
-      last_cap[j] = 0;
       ev_count[j] = 0;
-      set_open_t[j] = 1'b0;
-      set_open_f[j] = 1'b0;
-      clear_open[j] = 1'b0;
     end
     for (j = 1; j <= S + 1; j = j + 1) begin
       code_prev[j] = code(qt[j-1], qf[j-1]);
@@ -337,13 +256,12 @@ module fifo_handshake;
   end
 
   // Track activity and forbid X
-  always @(ctrl or cb or nt or nf or done or kt or kf or g or st or sf or qt or qf or rst) begin
+  always @(ctrl or cb or nt or nf or done or x or qt or qf or rst) begin
     if (running) begin
       t_last = $realtime;
       // Test each vector alone: Icarus 13 gave 1 for $isunknown of their concatenation with every bit known.
       if ($isunknown(ctrl) || $isunknown(cb) || $isunknown(nt) || $isunknown(nf) || $isunknown(done) ||
-          $isunknown(kt) || $isunknown(kf) || $isunknown(g) || $isunknown(st) || $isunknown(sf) ||
-          $isunknown(qt) || $isunknown(qf))
+          $isunknown(x) || $isunknown(qt) || $isunknown(qf))
         $fatal(1, "fifo_handshake: X on a handshake or data signal at t=%0.3f", $realtime);
     end
   end
@@ -362,7 +280,7 @@ module fifo_handshake;
     end
     $display("QUIET t=%0.3f", t_last);
 
-    // Count tokens held in latches and N-blocks
+    // Count tokens held in the stages' outputs and nodes
     seen = 0;
     held = 0;
     for (j = 1; j <= S; j = j + 1) begin
@@ -384,7 +302,7 @@ module fifo_handshake;
 endmodule
 
 // Gate output with inertial delay
-module delay_node #(parameter integer ID = 0, parameter [0:0] INIT = 1'b0, parameter [0:0] KEEPER = 1'b0) (
+module delay_node #(parameter integer ID = 0, parameter [0:0] INIT = 1'b0) (
   input wire target,
   output reg out
 );
@@ -397,8 +315,8 @@ module delay_node #(parameter integer ID = 0, parameter [0:0] INIT = 1'b0, param
     wait (fifo_handshake.configured === 1'b1);
     rng = (fifo_handshake.seed * 32'h9E3779B1) ^ (ID * 32'h85EBCA77);
     if (rng == 0) rng = 1;
-    low = KEEPER ? fifo_handshake.kmin_ticks : fifo_handshake.dmin_ticks;
-    high = KEEPER ? fifo_handshake.kmax_ticks : fifo_handshake.dmax_ticks;
+    low = fifo_handshake.dmin_ticks;
+    high = fifo_handshake.dmax_ticks;
     forever begin
       if (target === out) @(target);
       else begin

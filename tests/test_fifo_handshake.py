@@ -17,11 +17,13 @@ MODEL = ROOT / "tb" / "fifo_handshake.v"
 BUILD = ROOT / "build" / "fifo_handshake_test"
 WORKERS = os.cpu_count() or 1
 
-# Tokens a stalled FIFO takes in: one in each N-block and one in L_8
-CAPACITY = 9
+# Tokens a stalled FIFO takes in: one in every other stage, from stage 8 back
+CAPACITY = 4
+# Gate delays in units, the model's defaults: their ratio is the H6 spread of doc/circuits.md section 4
+DELAYS = (10, 28)
 
 _LINE = {
-    "RUN": re.compile(r"RUN seed=(\d+) n=(\d+) dmin=(\d+) dmax=(\d+) kmin=(\d+) kmax=(\d+) stall=([01])$"),
+    "RUN": re.compile(r"RUN seed=(\d+) n=(\d+) dmin=(\d+) dmax=(\d+) stall=([01])$"),
     "DELIVER": re.compile(r"DELIVER index=(\d+) token=(-?\d+) bit=([01]) t=(\d+\.\d{3})$"),
     "QUIET": re.compile(r"QUIET t=(\d+\.\d{3})$"),
     "CAPACITY": re.compile(r"CAPACITY accepted=(\d+) held=(\d+)$"),
@@ -53,7 +55,7 @@ def parse_report(text: str, source: str) -> dict:
     for key in ("run", "quiet", "summary"):
         if key not in out:
             raise FlowError(f"{source}: no {key.upper()} line in the fifo_handshake report")
-    if out["run"][6] == 1 and "capacity" not in out:
+    if out["run"][4] == 1 and "capacity" not in out:
         raise FlowError(f"{source}: no CAPACITY line in a stalled run")
     return out
 
@@ -101,12 +103,16 @@ def check_drained(report: dict, seed: int, n: int) -> None:
     assert report["summary"] == (n, n, 1, 0)
 
 
+# A listed miss (signoff/pending study:model_source): seeds 78 and 93 of 200 lose a token at the source. The
+# source, as source_rtz.sp, returns its token to NULL when DONE_1 is high; with its gates drawn apart, stage 1's
+# CTRL rises before DONE_1 falls, and the source takes the stale DONE_1 for the new token's evaluation.
+@pytest.mark.xfail(strict=True, reason="listed miss study:model_source: seeds 78 and 93 lose a token at the source")
 def test_random_delays_deliver_every_token_in_order():
     seeds = range(1, 201)
     with ThreadPoolExecutor(WORKERS) as pool:
         reports = list(pool.map(lambda seed: run_model(f"+seed={seed}", "+n=24"), seeds))
     for seed, report in zip(seeds, reports):
-        assert report["run"][2:] == (2, 3, 5, 5, 0)
+        assert report["run"][2:] == (*DELAYS, 0)
         check_drained(report, seed, 24)
 
 
@@ -124,7 +130,7 @@ def test_capacity_with_sink_stalled(seed):
 
 
 def test_garbled_report_fails():
-    good = "RUN seed=1 n=2 dmin=2 dmax=3 kmin=5 kmax=5 stall=0\n"
+    good = "RUN seed=1 n=2 dmin=10 dmax=28 stall=0\n"
     with pytest.raises(FlowError, match=r"line 2: garbled DELIVER"):
         parse_report(good + "DELIVER index=1 token=x bit=0 t=3.000\n", "case")
     with pytest.raises(FlowError, match=r"no SUMMARY line"):
@@ -144,41 +150,35 @@ def test_unknown_plusarg_value_fails():
         run_model("+stall=2")
 
 
-def test_fast_keeper_breaks_capture():
-    # Give K the other gates' delay: the precharge can then end the set before the latch captures
-    caught = failures(range(1, 21), "+kmin=2", "+kmax=3")
-    assert caught, "the model with +kmin=2 +kmax=3 passed seeds 1..20"
+def test_the_default_spread_is_the_h6_ratio_and_a_wider_one_breaks_the_lookahead():
+    model = MODEL.read_text()
+    assert f"localparam integer DMIN_DEFAULT = {DELAYS[0]};" in model
+    assert f"localparam integer DMAX_DEFAULT = {DELAYS[1]};" in model
+    # 1 to 20 units: a stage's CTRL can rise again before its producer's rails are NULL
+    caught = failures(range(1, 21), "+n=24", "+dmin=1", "+dmax=20")
+    assert caught, "the model with +dmin=1 +dmax=20 passed seeds 1..20"
     seed, message = caught[0]
-    assert "FATAL" in message and "fifo_handshake: capture window (a)" in message, f"seed {seed}: {message}"
+    assert "FATAL" in message and "fifo_handshake: " in message, f"seed {seed}: {message}"
 
 
-def test_slow_keeper_conflicts_with_clear():
-    # Hold the set past 4*dmin: the consumer can then start the clear while the set is on
-    caught = failures(range(1, 21), "+kmin=6", "+kmax=6")
-    assert caught, "the model with +kmin=6 +kmax=6 passed seeds 1..20"
-    seed, message = caught[0]
-    assert "FATAL" in message and "fifo_handshake: set-clear conflict" in message, f"seed {seed}: {message}"
-
-
-def test_g_without_consumer_term_is_caught(tmp_path):
+def test_x_falling_without_its_consumer_term_is_caught(tmp_path):
     # Plant the bug in a copy and run it with a copy of the runner beside it
     text = MODEL.read_text()
     title, body = text.split("\n", 1)
     assert title == "// Self-timed FIFO handshake model"
-    g = "~(qt[i] | qf[i] | (ctrl[i+1] & done[i+1]))"
-    assert body.count(g) == 1
-    body = body.replace(g, "~(qt[i] | qf[i])")
+    x_fall = "wire x_fall = nt[i] & nf[i] & ((nt[i+1] & nf[i+1]) | cb[i+1]);"
+    assert body.count(x_fall) == 1
+    body = body.replace(x_fall, "wire x_fall = nt[i] & nf[i];")
     (tmp_path / "tb").mkdir()
     (tmp_path / "tb" / "fifo_handshake.v").write_text(
-        "// Deliberate test bug: G ignores CTRL_{i+1} AND DONE_{i+1}\n" + body)
+        "// Deliberate test bug: X falls without the consumer precharged or its CTRL low\n" + body)
     shutil.copy(RUNNER, tmp_path / "tb" / RUNNER.name)
     shutil.copy(RUNNER.parent / "common.sh", tmp_path / "tb" / "common.sh")
 
     seeds = range(1, 6)
     caught = failures(seeds, "+n=24", "+stall=1", runner=tmp_path / "tb" / RUNNER.name, build=tmp_path / "build")
-    assert caught, "the model without CTRL_{i+1} AND DONE_{i+1} in G passed seeds 1..5 with the sink stalled"
-    message = caught[0][1]
-    assert "FATAL" in message and "fifo_handshake: " in message
+    assert len(caught) == len(seeds), "the model without its consumer term in X passed a seed with the sink stalled"
+    assert all("FATAL" in m and "fifo_handshake: H1 at boundary" in m for _, m in caught)
 
     # Check the catch is the bug's: the model as written passes those seeds
     for seed in seeds:

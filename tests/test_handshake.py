@@ -167,11 +167,11 @@ def test_the_seed7_latch_hung_near_half_vdd_fails_h8(handshake_runs):
 def test_a_capture_whose_node_precharged_before_cb_rose_is_counted_and_fails(handshake_runs):
     # failing case 4: at sf 125 C stage 4's node is back above vdd/2 when CB rises; the capture is lost
     waves, ev, vdd, switch = short_run(handshake_runs, "fb_look_sf125")
-    cb_rise = 2860.9 * PS
+    cb_rise = 2860.8 * PS
     assert hs.value_at(waves["time"], waves["nt4"], cb_rise) > vdd / 2
     values, failures = hs.stage_captures(FB_LOOK, waves, ev, 4, vdd, switch)
-    assert any(where.startswith("capture xs4.st at 2860.9 ps") for _, where in values)
-    assert any(f.startswith("H8 capture xs4.st at 2860.9 ps") for f in failures)
+    assert any(where.startswith("capture xs4.st at 2860.8 ps") for _, where in values)
+    assert any(f.startswith("H8 capture xs4.st at 2860.8 ps") for f in failures)
 
 
 # faults written into copies of the tt run
@@ -470,18 +470,22 @@ def test_the_ninth_stage_is_the_consumer_of_the_last_latch():
     assert hs.consumer_nodes(4) == ("ctrl4", "nt4", "nf4")
 
 
-@pytest.mark.parametrize("cand", [FB_LOOK, hs.candidate("ref")], ids=lambda c: c.name)
-def test_the_stream_and_short_runs_take_latch_8_into_a_ninth_stage_and_the_stall_run_does_not(cand):
-    stage9 = re.compile(r"^xs9 qt8 qf8 ctrl9 nt9 nf9 done9 qt9 qf9 cb9 ctrl10 done10 snt snf scb nt8 nf8 "
+@pytest.mark.parametrize("cand", [FB_LOOK, hs.candidate("ref"), hs.candidate("ps0")], ids=lambda c: c.name)
+def test_the_stream_and_short_runs_take_latch_8_into_a_ninth_and_a_tenth_stage_and_the_stall_run_does_not(cand):
+    stage9 = re.compile(r"^xs9 qt8 qf8 ctrl9 nt9 nf9 done9 qt9 qf9 cb9 ctrl10 done10 nt10 nf10 cb10 nt8 nf8 "
                         r"rst rstb vdd9 vss hs_stage$", re.M)
+    stage10 = re.compile(r"^xs10 qt9 qf9 ctrl10 nt10 nf10 done10 qt10 qf10 cb10 ctrl11 done11 snt snf scb nt9 "
+                         r"nf9 rst rstb vdd9 vss hs_stage$", re.M)
     for run in ("stream", "short"):
         deck = hs.fifo_deck(cand, TYP, run, hs.codes())
-        assert stage9.search(deck) and re.search(r"^xlt lt qt9 ", deck, re.M)
-        # its own supply: the energy read from vvdd is that of stages 1 to 8
+        assert stage9.search(deck) and stage10.search(deck) and re.search(r"^xlt lt qt10 ", deck, re.M)
+        # their own supply: the energy read from vvdd is that of stages 1 to 8
         assert re.search(r"^vvdd9 vdd9 0 \{vdd\}$", deck, re.M) and " i(vvdd9)" not in deck
-        # the sink comes before stage 1 and the ninth stage after stage 8: a seed draws alike for stages 1 to 8
-        assert deck.index("xlt lt") < deck.index("\nxs1 ") < deck.index("\nxs8 ") < deck.index("\nxs9 ")
-        assert f"v({'xs9.st' if cand.storage == 's' else 'qt9'})=" in deck
+        # the sink comes before stage 1 and stages 9 and 10 after stage 8: a seed draws alike for stages 1 to 8
+        assert deck.index("xlt lt") < deck.index("\nxs1 ") < deck.index("\nxs8 ") < deck.index("\nxs9 ") \
+            < deck.index("\nxs10 ")
+        for i in (9, 10):
+            assert f"v({f'xs{i}.st' if cand.storage == 's' else f'qt{i}'})=" in deck
     stall = hs.fifo_deck(cand, TYP, "stall", hs.codes())
     assert not stage9.search(stall) and re.search(r"^xlt lt qt8 ", stall, re.M)
     assert re.search(r"^vnt9 nt9 0 ", stall, re.M) and "xs9" not in stall and "qt9" not in stall
@@ -773,7 +777,8 @@ def test_h7_puts_two_femtofarads_inside_each_stage_and_five_between():
     between = re.findall(r"^cbetween_\w+ (\S+) vss 5e-15$", deck, re.M)
     assert {"foot", "KT", "KF", "sT", "sF", "G", "m1", "eT", "wT"} <= set(inner)
     assert not {"CTRL", "NT", "QT", "VDD", "VSS"} & set(inner)
-    assert {"ctrl4", "done4", "nt4", "qt4", "cb4", "nt9", "qt9", "ctrl10", "snt"} <= set(between)
+    assert {"ctrl4", "done4", "nt4", "qt4", "cb4", "nt9", "qt9", "ctrl10", "nt10", "qt10", "ctrl11",
+            "snt"} <= set(between)
     assert "rstb" not in between
     assert len(between) == len(set(between))
 
@@ -997,3 +1002,137 @@ def test_own_loop_at_tt_bare_and_wired(tmp_path):
     assert bare["period"] == pytest.approx(320.2e-12, abs=1e-12)
     assert wired["period"] == pytest.approx(393.8e-12, abs=1e-12)
     assert not math.isnan(bare["periods"][0])
+
+
+# ---------------------------------------------------------------------------------------------- second study
+
+PS0, LA_CTRL, LP31, FB_COMPLETE = (hs.candidate(n) for n in ("ps0", "la_ctrl", "lp31", "fb_complete"))
+
+
+def ramp_waves(points, names_levels):
+    """Waves on the times POINTS (ps): each NAME follows its (time in ps, volts) corners, held after the last."""
+    t = [x * PS for x in points]
+    waves = {"time": t}
+    for name, corners in names_levels.items():
+        corners = corners + [(points[-1], corners[-1][1])] if corners[-1][0] < points[-1] else corners
+        waves[name] = [hs.value_at([c[0] * PS for c in corners], [c[1] for c in corners], x) for x in t]
+    return waves
+
+
+@pytest.mark.parametrize("first", ["t", "f"])
+def test_a_rail_s_own_window_opens_on_its_own_inverter_in_time_order(first):
+    other = "f" if first == "t" else "t"
+    ev = ev_of(**{f"xs1.k{first}": [(100, "r"), (400, "f")], f"xs1.k{other}": [(700, "r"), (900, "f")],
+                  "ctrl1": [(300, "f")]})
+    failures = []
+    got = hs.capture_windows(hs.LATCHES["c"], {}, ev, 1, VDD, failures)
+    assert got == [(100 * PS, first, 100 * PS), (700 * PS, other, 700 * PS)] and failures == []
+
+
+def complete_waves(st_low):
+    """Stage 1 of fb_complete: KT rises at 100 ps and falls at 400 ps; sT falls from 150 ps to ST_LOW at
+    250 ps and stays; QT rises to vdd by 300 ps once sT is low."""
+    points = list(range(0, 1001, 5))
+    qt = [(0, 0.0), (200, 0.0), (300, VDD)] if st_low < 0.6 else [(0, 0.0)]
+    return ramp_waves(points, {"xs1.kt": [(0, 0.0), (90, 0.0), (110, VDD), (390, VDD), (410, 0.0)],
+                               "xs1.kf": [(0, 0.0)], "xs1.st": [(0, VDD), (150, VDD), (250, st_low)],
+                               "xs1.sf": [(0, VDD)], "qt1": qt, "qf1": [(0, 0.0)],
+                               "nt1": [(0, VDD)], "nf1": [(0, VDD)], "ctrl1": [(0, VDD)]})
+
+
+def test_a_completed_capture_margin_runs_from_the_store_to_the_inverter_s_fall():
+    waves = complete_waves(0.0)
+    ev = hs.events(waves, VDD / 2, 0.0)
+    values, failures = hs.stage_captures(FB_COMPLETE, waves, ev, 1, VDD, 0.6)
+    assert failures == []
+    # sT passes 0.6 V at 200 ps (halfway down from 1.2 V to 0), KT crosses vdd/2 at 400 ps
+    assert values == [(pytest.approx(200 * PS, abs=0.01 * PS), "capture xs1.st at 100.0 ps")]
+
+
+def test_a_completed_capture_whose_node_stops_short_of_the_switching_point_fails_h8():
+    waves = complete_waves(0.61)
+    ev = hs.events(waves, VDD / 2, 0.0)
+    values, failures = hs.stage_captures(FB_COMPLETE, waves, ev, 1, VDD, 0.6)
+    assert values == [(float("-inf"), "capture xs1.st at 100.0 ps: never stored")]
+    assert len(failures) == 1 and "not past the switching point 0.600 V" in failures[0]
+
+
+def test_a_stage_without_a_latch_has_no_capture_window():
+    waves = complete_waves(0.0)
+    assert hs.stage_captures(PS0, waves, hs.events(waves, VDD / 2, 0.0), 1, VDD, 0.6) == ([], [])
+    assert "capture" not in PS0.margins and "capture" in FB_COMPLETE.margins
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_the_producer_s_rail_returns_to_null_before_its_consumer_evaluates_again(late):
+    # stage 2 evaluates at 100 ps; latch 1's rail falls at 200 ps; CTRL_2 rises again at 300 ps, or at
+    # 199 ps, 1 ps too soon
+    rise = 199 if late else 300
+    ev = ev_of(nt2=[(100, "f")], qt1=[(200, "f")], ctrl2=[(150, "f"), (rise, "r")])
+    windows = hs.margin_windows(PS0, ev, [])
+    got = [(b, c, value) for name, b, c, value, _ in windows if name == "null_before_eval"]
+    assert got == [(1, 2, pytest.approx((rise - 200) * PS))]
+    found = hs.margins(PS0, ev, [])
+    assert bool(hs.margin_failures(found)) == late
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_the_producer_s_ctrl_falls_before_its_consumer_s(late):
+    fall = 139 if late else 160
+    ev = ev_of(nf3=[(100, "f")], ctrl2=[(140, "f")], ctrl3=[(fall, "f")], qf2=[(150, "f")])
+    found = hs.margins(LA_CTRL, ev, [])
+    assert found["precharge_order"][0] == pytest.approx((fall - 140) * PS)
+    assert any(f.startswith("margin precharge_order") for f in hs.margin_failures(found)) == late
+
+
+def test_the_storage_load_names_each_candidate_s_own_storage_nets():
+    load = hs.parse_load("storage=1f")
+    assert dict(hs.load_for(load, PS0.storage_nets).nodes) == {"kt": 1e-15, "kf": 1e-15}
+    assert dict(hs.load_for(load, FB_COMPLETE.storage_nets).nodes) == {n: 1e-15 for n in ("kt", "kf", "st", "sf")}
+    assert FB_LOOK.storage_nets == ("kt", "kf", "st", "sf")
+    # a larger figure on a named net stays
+    both = hs.Load("x", nodes=(("kt", 3e-15), ("storage", 1e-15)))
+    assert dict(hs.load_for(both, PS0.storage_nets).nodes) == {"kt": 3e-15, "kf": 1e-15}
+    deck = hs.fifo_deck(FB_COMPLETE, hs.Case(LOCK[0], load), "stream", hs.codes())
+    assert set(re.findall(r"^cwire\d+ (\S+) VSS 1e-15$", deck, re.M)) == {"KT", "KF", "sT", "sF"}
+    with pytest.raises(FlowError, match="has no inner net 'st'"):
+        hs.fifo_deck(PS0, hs.Case(LOCK[0], hs.parse_load("st=1f")), "stream", hs.codes())
+
+
+def test_every_candidate_of_the_second_study_writes_its_deck():
+    for cand in (PS0, LA_CTRL, LP31, FB_COMPLETE, hs.candidate("fb_set_inv")):
+        for run in hs.RUN_KINDS:
+            deck = hs.fifo_deck(cand, TYP, run, hs.codes())
+            assert ".subckt hs_stage " in deck
+        assert cand.capacity == (hs.STAGES // 2 if cand.storage == "none" else hs.STAGES if cand is FB_COMPLETE
+                                 else hs.STAGES + 1)
+
+
+def test_a_candidate_s_stretch_lengthens_its_runs():
+    assert hs.run_length("stream", TYP, 1.3) == pytest.approx(1.3 * hs.TSTOP["stream"])
+    assert LA_CTRL.stretch == 1.3 and PS0.stretch == 1.0
+    deck = hs.fifo_deck(LA_CTRL, TYP, "stream", hs.codes())
+    assert re.search(rf"^\.tran 1p {1.3 * hs.TSTOP['stream'] + hs.STOP_OFFSET:.6e} ", deck, re.M)
+
+
+def test_the_screen_runs_the_lock_corners_and_those_where_fb_look_failed():
+    named = hs.PASSES["screen"]
+    cases = hs.cases_of(hs.corners_of(named["corners"], LOCK), [hs.BARE], named["mismatch"], named["extra"], LOCK)
+    bare = [c.corner.name for c in cases if c.load == hs.BARE and not c.seed]
+    assert bare == [LOCK[0].name, LOCK[1].name, "tt_1p20V_125C", "sf_1p20V_125C", "fs_1p20V_125C"]
+    assert [c.seed for c in cases if c.seed] == [1, 2, 3, 4, 5]
+    assert {c.corner.name for c in cases if c.seed} == {"slow_1p08V_125C"}
+    assert [c.load.name for c in cases if c.load != hs.BARE] == ["storage=1f", "storage=2f"]
+
+
+def test_the_forward_latency_runs_from_the_first_token_presented_to_the_first_delivered():
+    ev = ev_of(qt0=[(600, "r"), (900, "f")], qf0=[(1500, "r")])
+    assert hs.latency(ev, [(2600 * PS, 1), (3100 * PS, 0)]) == pytest.approx(2000 * PS)
+    ev = ev_of(qt0=[(1500, "r")], qf0=[(600, "r")])
+    assert hs.latency(ev, [(2600 * PS, 0)]) == pytest.approx(2000 * PS)
+    with pytest.raises(FlowError, match="no token was presented"):
+        hs.latency(ev_of(qt0=[], qf0=[]), [(2600 * PS, 0)])
+    with pytest.raises(FlowError, match="no token was delivered"):
+        hs.latency(ev, [])
+    with pytest.raises(FlowError, match="came before the first token"):
+        hs.latency(ev, [(500 * PS, 0)])

@@ -2,10 +2,10 @@
 * The runner (python3 -m absent_clock.handshake) writes each part: kit (the kit's models and cells),
 * corner (.temp, vdd, the mismatch seed), nblock and stage (the candidate's circuits, with their inner
 * wiring), wires (wiring on the nets between stages), source and sink (the environment), consumer (a ninth
-* stage of the candidate's circuit, which consumes latch 8, or none in the capacity run), start (reset and
-* power-up states) and measure. The source reads its state table from source.txt. The sink comes before
-* the stages and the ninth stage after them, so that a mismatch seed draws the same values for stages 1 to 8
-* with and without the ninth.
+* and a tenth stage of the candidate's circuit, which consume latch 8, or none in the capacity run), start
+* (reset and power-up states) and measure. The source reads its state table from source.txt. The sink comes
+* before the stages and the ninth and tenth stages after them, so that a mismatch seed draws the same values
+* for stages 1 to 8 with and without them.
 .include kit.inc
 .include corner.inc
 .include nblock.inc

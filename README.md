@@ -204,14 +204,16 @@ to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its
 
 ## Listed misses
 
-- `fifo_over_dff_chain`: no stage protocol is chosen. fb_look, the first study's choice, is withdrawn: it
-  corrupts or loses tokens at 8 of the 16 H6 corners without wiring, in 8 of 50 mismatch samples at
-  slow_1p08V_125C and with 1 fF of wiring on its keeper and storage nodes
-  (`python3 -m absent_clock.handshake --only fb_look --pass h6h8`, doc/circuits.md section 4).
+- `fifo_over_dff_chain`: la_ctrl, the stage protocol chosen under H6 to H8, takes 768.9 ps at typ and
+  1215.7 ps at slow before layout, 0.425 and 0.436 of the DFF chain's rate, and 0.333 and 0.339 with H7's
+  wiring (`python3 -m absent_clock.handshake --only la_ctrl --pass h6h8`, doc/circuits.md section 4).
+  fb_look, the first study's choice, is withdrawn, and ps0 (Williams' PS0, 0.617 at typ) fails at slow.
 - The stage's own loop, the bound under every protocol of this family, sized against H7's wiring, takes
   338.6 ps at tt and 539.3 ps at ss with that wiring, 0.965 and 0.982 of the DFF chain's rate, before any
   neighbour condition (`python3 -m absent_clock.handshake --own-loop`). So no protocol on it reaches the
   floor once wired.
+- tb/fifo_handshake.v, la_ctrl's gate-level model: 2 of 200 seeds lose a token at the source
+  (`study:model_source`).
 - The kit-gate comparison runs on the kit's schematic netlist, which has no wiring between its three cells,
   while ours is extracted: the comparison favours the kit's figures by that wiring.
 - The dual-rail N-block test circuits (case_dcvsl_or2, _and2, _xor2 and _fa) have no layout: the channel

@@ -412,36 +412,40 @@ The FIFO stage keeps the paper's parts: a footed dual-rail DCVSL N-block whose p
 completion, a latch, and the stage's own control signal CTRL. This section chooses what CTRL listens to.
 Each candidate is simulated as a whole 8-stage FIFO before layout, beside the DFF chain in the same run.
 
-**No protocol is chosen at present.** The first study chose fb_look, at 0.652 and 0.668 of the DFF chain's
-rate at tt and ss. **fb_look is withdrawn as the choice.** Under conditions H6 to H8 of the plan it
-corrupts or loses tokens at 8 of the 16 corners without wiring, in 8 of 50 mismatch samples at
-slow_1p08V_125C, and with 1 fF of wiring on its keeper outputs and storage nodes at typ. The protocol is
-chosen again on the runner described below. fb_look's circuit and figures stay in this section as the
-record of what failed.
+**The chosen protocol is la_ctrl**, a lookahead stage without a latch on the sized own loop (below, "The
+protocol chosen again"). It delivers every token exactly in every run of its H6 to H8 pass, at 0.425 of
+the DFF chain's rate at typ and 0.436 at slow: it is far from the floor. The first study chose fb_look, at
+0.652 and 0.668 of the DFF chain's rate at tt and ss. **fb_look is withdrawn.** Under conditions H6 to H8
+of the plan it corrupts or loses tokens at 8 of the 16 corners without wiring, in 8 of 50 mismatch samples
+at slow_1p08V_125C, and with 1 fF of wiring on its keeper outputs and storage nodes at typ. fb_look's
+circuit and figures stay in this section as the record of what failed.
 
 The circuits are in benches/prelayout/handshake/, and the runner is `python3 -m absent_clock.handshake`.
 
 ### The runner
 
-Each candidate is an 8-stage FIFO (fifo8.sp) between an ideal source and a ninth stage of the candidate's
-own circuit (consumer.sp), whose latch an ideal sink reads. The source and sink are XSPICE state machines
-that draw nothing from VDD. The ninth stage has a supply of its own, so the supply energy is that of
-stages 1 to 8. Three runs are made for each corner:
+Each candidate is an 8-stage FIFO (fifo8.sp) between an ideal source and a ninth and a tenth stage of the
+candidate's own circuit (consumer.sp), whose last latch an ideal sink reads. The source and sink are XSPICE
+state machines that draw nothing from VDD. The ninth and tenth stages have a supply of their own, so the
+supply energy is that of stages 1 to 8. Three runs are made for each corner:
 
 | run | tokens | consumer of latch 8 | what it gives |
 |---|---|---|---|
-| stream | 24, codes from `random.Random(1)` | the ninth stage, its sink always ready | token period, identity and order, H1 and H4 at every latch, H8 at every capture, drain, margins, level split, energy |
-| short | 3 | the same | drain of a few tokens |
+| stream | 24, codes from `random.Random(1)` | the ninth stage, then the tenth, its sink always ready | token period, identity and order, H1 and H4 at every latch, H8 at every capture, drain, margins, level split, energy |
+| short | 3 | the same | drain of a few tokens, the forward latency of the empty FIFO |
 | stall | 24 | a sink that never takes a token, in place of the ninth stage | capacity: the tokens the source could hand in |
 
 Latch 8 is judged against the ninth stage as every other latch is against its stage, and every margin is
-taken over the eight stage pairs from 1 and 2 to 8 and 9. The ninth stage and latch 9 belong to the
-environment and are not judged. The sink takes a rail of latch 9 as high once it has passed 0.9 vdd, and
+taken over the eight stage pairs from 1 and 2 to 8 and 9. The ninth and tenth stages belong to the
+environment and are not judged. The tenth stage is there for protocols whose control looks at the stage
+after the consumer (PS0 and LP3/1 take a stage's precharge from its consumer's completion): with the sink
+on latch 9, the ninth stage precharged sooner than any stage of the FIFO does, and stage 8's precharge
+window closed before it opened. The sink takes a rail of latch 10 as high once it has passed 0.9 vdd, and
 as low again only once it has fallen below 0.1 vdd (an XSPICE hysteresis block). Its DONE therefore stays
 high until the latch reads NULL, as a stage's DONE stays high until the stage precharges. In the deck the
-sink comes before stage 1 and the ninth stage after stage 8. A mismatch seed therefore draws the same
-values for stages 1 to 8 as in a deck without the ninth stage, and the seed-7 and sf 1.2 V 125 C runs fail
-at the same captures of stages 3 and 4 as before, to 0.1 ps.
+sink comes before stage 1 and the ninth and tenth stages after stage 8. A mismatch seed therefore draws the
+same values for stages 1 to 8 as in a deck without them, and the seed-7 and sf 1.2 V 125 C runs of fb_look
+fail at the same captures of stages 3 and 4 as with the ninth stage alone, to 0.1 ps.
 
 The runner's first sink read latch 8 itself and dropped its DONE as soon as the rail was back below
 vdd/2. fb_clear_done, whose consumer clears while its DONE is high, failed at latch 8 on that account
@@ -461,9 +465,10 @@ These options set where the FIFO runs:
 | option | values | what it runs |
 |---|---|---|
 | `--corners` | `lock` (the default), `h6`, or names such as `sf_1p20V_125C` and `ff_1p32V_m40C` | `h6`: the lock's two corners, then every process corner (tt, ss, ff, sf, fs) at 1.08 V 125 C, 1.20 V 125 C and 1.32 V -40 C, 16 corners in all |
-| `--loads` | `bare` (the default), `h7`, or named nets such as `kt+kf=2f` | `h7`: 2 fF to VSS on every net inside a stage and 5 fF on every net between stages; a named load puts its capacitance on those nets inside every stage |
+| `--loads` | `bare` (the default), `h7`, or named nets such as `kt+kf=2f` | `h7`: 2 fF to VSS on every net inside a stage and 5 fF on every net between stages; a named load puts its capacitance on those nets inside every stage; the net `storage` stands for the candidate's keeper outputs and latch storage nodes (KT and KF, and sT and sF where it has a latch) |
 | `--mismatch` | `CORNER:COUNT` | stream runs with the kit's mismatch models at the corner, seeds 1 to COUNT |
-| `--pass h6h8` | | the full H6 to H8 pass: `h6` corners, `bare` and `h7`, 50 mismatch samples at slow_1p08V_125C, and the two loads of design review case HS3 at typ |
+| `--pass h6h8` | | the full H6 to H8 pass: `h6` corners, `bare` and `h7`, 50 mismatch samples at slow_1p08V_125C, and `storage=1f` and `storage=2f` at typ (the loads of design review case HS3) |
+| `--pass screen` | | the screen: the lock's corners and tt, sf and fs at 1.20 V 125 C, bare; 5 mismatch samples at slow_1p08V_125C; `storage=1f` and `storage=2f` at typ |
 | `--only` | candidate and lever names, comma-separated | the named candidates only; a name of no candidate is refused |
 
 A run with wiring or mismatch leaves out the stall run, and a mismatch sample runs the stream only. The
@@ -630,6 +635,121 @@ DFF period itself is the target. The runner's report names each failure.
 | slow_1p08V_125C | bare | 50 | 19 | 1054.2 | 0.502 | -inf | -7.6 | 78.2 | -268.5 | FAIL H1, H3, H4, H8, margin |
 | typ_1p20V_25C | kt+kf+st+sf=1f |  | 19 | 653.9 | 0.500 | -937.9 | -inf | 51.0 | 122.9 | FAIL H1, H3, H8, margin, period |
 | typ_1p20V_25C | kt+kf=2f |  | 20 | 669.2 | 0.488 | -979.9 | 30.1 | 65.7 | 122.9 | FAIL H1, H3, H8, margin, period |
+
+### The protocol chosen again
+
+Five candidates were added beside fb_look, each changing what sets the latch and what closes its window,
+or doing without the latch. Their circuits are in benches/prelayout/handshake/, and every one but ps0 and
+fb_set_inv is built on the sized own loop (the stack and CTRL driver widths above, precharge PMOS 2.56 um).
+
+| candidate | circuit | what sets and closes | precharge and evaluate |
+|---|---|---|---|
+| ps0 | stage_ps0.sp | no latch: the nodes' inverters (1.12 / 0.74 um) drive the consumer | Williams' PS0, the yardstick: CTRL is the inverse of the consumer's DONE; the stage's own completion is not in its loop |
+| la_ctrl | stage_la_ctrl.sp | no latch, as ps0 | X falls (CTRL rises) when both nodes are high and the consumer is precharged or its CTRL is low; X rises (CTRL falls) when a node is low, a consumer node is low and the consumer's CTRL is high |
+| lp31 | stage_lp31.sp | no latch, as ps0 | Singh and Nowick's LP3/1 (*High-throughput asynchronous pipelines for fine-grain dynamic datapaths*, section 4): CTRL = NAND(the consumer's DONE, the consumer's CTRL), so a stage evaluates again once the stage after its consumer has evaluated |
+| fb_complete | stage_fb_complete.sp | the latch in the completion: a rail is set by the node's full-size inverter once the consumer is precharged, and cleared once the consumer has evaluated while the node is precharged | X falls when both nodes are high and the latch is empty; X rises when a node is low and the latch holds a rail, so the precharge cannot race the set |
+| fb_set_inv | fb_look's circuit | fb_look's latch, set and closed by a full-size inverter of the node (1.12 / 0.74 um) instead of the keeper inverter | as fb_look, precharge PMOS 2.56 um |
+
+Both lookahead candidates and ps0 hold a token in every other stage (capacity 4); fb_complete holds one in
+every latch (8).
+
+The screen ran every candidate where fb_look failed, `python3 -m absent_clock.handshake --only
+ps0,la_ctrl,lp31,fb_complete,fb_set_inv --pass screen --workers 4`: the lock's corners and tt, sf and fs at
+1.20 V 125 C without wiring, 5 mismatch samples at slow_1p08V_125C, and 1 fF and 2 fF on the storage nets
+at typ. It made 245 ngspice runs in 1 h 33 min 46 s of wall time (shared with the full passes below on 8
+cores) and 13,785 CPU-seconds. The DFF chain takes 326.8, 529.6, 333.1, 332.5 and 334.7 ps at typ, slow,
+tt, sf and fs 1.20 V 125 C in the same run.
+
+| candidate | runs that fail | typ (ps) | DFF / period | slow (ps) | DFF / period | tt 1.20 V 125 C (ps) | result |
+|---|---|---|---|---|---|---|---|
+| ps0 | 4 of 24 | 530.0 | 0.617 | 843.9 | 0.628 | 550.2 | fails at slow: null before evaluate -655.5 ps at stage 9, and in 3 of 5 mismatch samples (seeds 2 and 3 break H1 and H4) |
+| la_ctrl | 0 of 24 | 768.9 | 0.425 | 1215.7 | 0.436 | 786.0 | passes |
+| lp31 | 19 of 24 | | | | | | fails everywhere: 1 of 24 tokens delivered |
+| fb_complete | 0 of 24 | 777.8 | 0.420 | 1219.8 | 0.434 | 794.3 | passes |
+| fb_set_inv | 19 of 19 | | | | | | fails everywhere: no token delivered, every capture lost |
+
+Why each failing candidate fails:
+- ps0. A stage's CTRL follows its consumer's DONE. The tenth stage, fed by the always-ready sink, precharges
+  so soon that its DONE pulse is short, and the ninth stage's CTRL rises again while latch 8 still holds the
+  token it evaluated. At slow the ninth stage did not precharge in that pulse, so no token repeats, but the
+  window is negative; in mismatch seeds 2 and 3 a token repeats. With the first CTRL driver (the sized own
+  loop's 5.47 / 4.51 um) and the consumer's DONE at 1.12 / 1.48 um the DONE pulse did not reach vdd/2 at
+  all, and no token passed stage 8. The runs used a 2.24 / 1.48 um driver and a 2.24 / 2.96 um DONE.
+- lp31. The same race, tighter: a stage precharges only while its consumer's DONE and CTRL are both high,
+  and at the FIFO's end the consumer's CTRL falls 27 ps after its DONE rises (typ). Stage 8 never
+  precharges and stage 9 evaluates its token again and again. Smaller CTRL gates and wider DONE gates did
+  not open the window in trial runs at typ.
+- fb_set_inv. The full-size inverter closes the window about as fast as the set pulls the storage node
+  down: at typ the node is at 0.70 to 0.97 V when the window closes, against a switching point of 0.606 V.
+
+la_ctrl against ps0. The yardstick's period is 0.69 of la_ctrl's at typ (530.0 against 768.9 ps; the probe
+outside the project gave 469.1 ps for its own PS0), and it fails at slow. la_ctrl
+pays for the lookahead's safety in its level split at typ: its consumer's evaluation reaches X through a
+three-deep PMOS stack (X 163.5 ps), and X then waits for the consumer's CTRL to fall (195.1 ps). ps0
+does without its own completion, and that is where it breaks. No latch is needed: la_ctrl precharges only
+once its consumer has evaluated, so its nodes' inverters hold the token as a latch would.
+
+The fastest survivors, la_ctrl and then fb_complete, had the full pass. la_ctrl's is below. fb_complete's
+was stopped for time after 30 of its 84 corner runs (`python3 -m absent_clock.handshake --only fb_complete
+--corners h6 --loads bare,h7 --workers 4`, no report written): 29 passed, and the short run at
+slow_1p08V_125C with H7's wiring failed H5 (latch 1 holds (1, 0) after the release). Its 50 mismatch
+samples were not run.
+
+#### la_ctrl under H6 to H8
+
+All figures of this part come from one run, `python3 -m absent_clock.handshake --only la_ctrl --pass h6h8
+--workers 8` (134 FIFO runs, 422 ngspice runs with the DFF chain's bisection and the DC runs, in 1 h 14 min 57 s of wall time, shared with the screen's last runs, and 21,887 CPU-seconds. Every one of the 134 FIFO runs passes: every token delivered exactly, drained, capacity 4, every margin positive).
+
+| corner | DFF chain (ps) | bare (ps) | DFF / period | H7's wiring (ps) | DFF / period |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 326.8 | 768.9 | 0.425 | 981.5 | 0.333 |
+| slow_1p08V_125C | 529.6 | 1215.7 | 0.436 | 1560.6 | 0.339 |
+| tt_1p08V_125C | 414.4 | 971.5 | 0.427 | 1241.1 | 0.334 |
+| tt_1p20V_125C | 333.1 | 786.0 | 0.424 | 1002.5 | 0.332 |
+| tt_1p32V_m40C | 260.2 | 618.7 | 0.421 | 788.0 | 0.330 |
+| ss_1p20V_125C | 412.7 | 955.3 | 0.432 | 1225.8 | 0.337 |
+| ss_1p32V_m40C | 311.6 | 729.6 | 0.427 | 932.3 | 0.334 |
+| ff_1p08V_125C | 328.7 | 793.1 | 0.414 | 1004.0 | 0.327 |
+| ff_1p20V_125C | 271.4 | 658.7 | 0.412 | 831.5 | 0.326 |
+| ff_1p32V_m40C | 214.0 | 521.1 | 0.411 | 659.8 | 0.324 |
+| sf_1p08V_125C | 414.6 | 978.8 | 0.424 | 1248.4 | 0.332 |
+| sf_1p20V_125C | 332.5 | 788.7 | 0.422 | 1004.0 | 0.331 |
+| sf_1p32V_m40C | 258.4 | 618.8 | 0.418 | 786.8 | 0.328 |
+| fs_1p08V_125C | 416.4 | 973.6 | 0.428 | 1245.9 | 0.334 |
+| fs_1p20V_125C | 334.7 | 789.8 | 0.424 | 1009.3 | 0.332 |
+| fs_1p32V_m40C | 260.4 | 617.8 | 0.421 | 788.3 | 0.330 |
+
+The period the study reports, the slowest over the H6 corners at 1.2 V and the lock's corners, is 1215.7 ps
+at slow_1p08V_125C (0.436 of the DFF chain's rate). The 50 mismatch samples at slow_1p08V_125C take 1204.2
+to 1230.8 ps, and 1 fF and 2 fF on KT and KF at typ 768.8 and 768.6 ps.
+
+| margin | least, over the corners | where | least over the 50 samples at slow_1p08V_125C |
+|---|---|---|---|
+| null before evaluate | 150.1 ps | ff_1p32V_m40C, bare; then sf, tt and fs at 1.32 V -40 C (176.1 to 178.3) | 324.5 ps (seed 25) |
+| precharge order | 91.4 ps | ff_1p32V_m40C, bare; then ff_1p20V_125C (103.1) and fs_1p32V_m40C (106.7) | 174.1 ps (seed 34) |
+| precharge level at the CTRL rise (H2) | 1.055 V against vdd - abs(Vtp) = 0.744 V | fs_1p08V_125C with H7's wiring | 1.071 V (seed 11) |
+
+Both margins are least at ff_1p32V_m40C, where every gate is fastest, and grow at slow corners. These corners
+(ff_1p32V_m40C and ff_1p20V_125C for the windows, fs_1p08V_125C wired for the precharge level) with 10 seeds at
+the worst become the extracted margin rows when the FIFO is drawn (design review TR4).
+
+Forward latency of the empty FIFO, from the source's first valid rail to latch 8, read by `latency()` from the
+short runs of the same run: 1158.4 ps at typ and 1864.7 ps at slow without wiring, 1682.7 and 2715.3 ps with
+H7's wiring, against eight DFF periods of 2614.4 and 4236.8 ps. The token period at typ, 768.9 ps (981.5 ps
+wired), against the DFF chain clocked at its slow-corner period, 529.6 ps: 0.689 of its rate (0.540 wired).
+Supply energy per token of the 8 stages: 1202.5 fJ at typ and 931.1 fJ at slow (1589.1 and 1241.6 fJ wired).
+
+Its timeline at typ, from the level split of stage 4 in the stream run (each level from the event before
+it): CTRL_i rises; the node of the token's rail falls 102.5 ps later (the evaluation waits for the
+producer's rail); the node's inverter drives the rail to stage i+1 (41.6 ps); stage i+1 evaluates (108.3
+ps); X_i rises through the consumer's node (163.5 ps); CTRL_i falls (53.0 ps) and the node precharges
+(50.9 ps); X_i falls once CTRL_i+1 has fallen (195.1 ps); CTRL_i rises (37.5 ps). The neighbour loop is
+eight levels: evaluate, output, consumer evaluate, X, CTRL, consumer's X, consumer's CTRL, X.
+
+The floor is missed by far. Each attempt and its figure at typ and slow, without wiring, against the DFF
+periods of 326.8 and 529.6 ps: fb_look 504.0 / 789.4 ps (withdrawn), ps0 530.0 / 843.9 (fails at slow),
+la_ctrl 768.9 / 1215.7, fb_complete 777.8 / 1219.8. The own loop alone takes 300.2 / 476.9 ps; la_ctrl's
+neighbour conditions more than double it.
 
 ### The target and the stage's own loop
 
@@ -835,45 +955,52 @@ level split gives the same count.
 
 ### Reset state
 
-RESET_B low (RST high) holds every CTRL low and every DONE high, and pulls both storage nodes of every
-latch high (NULL). The N-blocks precharge. On release each DONE falls and each CTRL rises, so every stage
-waits in evaluate with NULL inputs. The runs power the latches up at (1, 1) and at each valid code, and
-every latch reads NULL after the release (the H5 check). The chosen protocol will need the same. For
-fb_look the cells that carry reset were:
+la_ctrl's reset: while RESET_B is low the source holds NULL and each node is pulled high through a PMOS of
+its own (0.3 um), which wins over the long-L keeper that may hold it low. Once a stage's nodes are high its
+outputs read NULL, so the next stage's pulldowns are off and its nodes rise in turn. With every node high
+and every consumer precharged, each X falls and each CTRL rises: after the release every stage waits in
+evaluate with NULL outputs. The runs power the outputs up at (1, 1) and at each valid code, and every
+output reads NULL after the release in every run of the full pass (the H5 check). The cells that carry
+it:
 
 | cell | reset |
 |---|---|
-| async_fifo_1 | RESET_B: CTRL low, DONE high, its latch cleared to NULL |
-| the dual-rail latch (tspc_platdr_1) | reset variant: both storage nodes pulled high (NULL) |
-| the stage's CTRL driver (asymmetric C-element on DONE and G) | reset variant: CTRL low; a row cell only where a stage needs it outside the stage cell |
+| async_fifo_1 | RESET_B: a PMOS on each precharge node; CTRL and X follow from the nodes |
+| the stage's generalized C-element (X and the CTRL driver) | none of its own: X falls once the nodes are high |
 
-The latch sits best in its consumer's cell. Its clear is driven by the consumer's precharge nodes, so a
-latch inside its consumer's cell keeps every dynamic node off routed wires. The wires between cells are
-then the producer's K and CB and the consumer's CTRL, DONE, QT and QF, all driven by static gates.
+fb_look's reset, for the record: RESET_B held every CTRL low and every DONE high and pulled both storage
+nodes of every latch high (NULL).
 
 ### The Icarus model: tb/fifo_handshake.v
 
-tb/fifo_handshake.v models fb_look at the gate level, with a fixed-seed random delay for each change of
-each gate. It stays as the record of the withdrawn protocol. Ordinary gates take 2 to 3 units and the
-keeper outputs 5. It starts from reset with the latches powered up at (1, 1) and at valid codes. It checks H1 at every latch, token identity and order at
-every stage and at the sink, the drain, set-clear conflicts and the two windows. tests/test_fifo_handshake.py
-runs it:
+tb/fifo_handshake.v models la_ctrl at the gate level, with a fixed-seed random delay for each change of
+each gate and an ideal sink. Every gate takes 10 to 28 units: the node's inverter, the
+level "output" of the split, takes 25.4 ps at ff_1p32V_m40C and 70.6 ps at slow_1p08V_125C in the full pass,
+a ratio of 2.78. It starts from reset with the nodes powered up
+evaluated and precharged and CTRL high and low. It checks H1 and H4 at every boundary, token identity and
+order at every stage and at the sink, the drain and the capacity. tests/test_fifo_handshake.py runs it:
 
 | run | result |
 |---|---|
-| 200 seeds, 24 tokens each | every token once, in order, with its code; drained |
+| 200 seeds, 24 tokens each | 198 deliver every token once, in order, with its code, and drain; seeds 78 and 93 lose a token at the source (a listed miss, below) |
 | 1, 5 and 12 tokens | drained |
-| sink stopped, seeds 1 to 5 | capacity 9 |
-| keeper outputs at 2 to 3 units | the capture window fails on every seed |
-| keeper outputs at 6 units | set-clear conflicts on 18 of 20 seeds |
-| G without its consumer term (a planted bug in a copy) | caught by seeds 1 to 5 with the sink stopped |
+| sink stopped, seeds 1 and 2 | capacity 4 |
+| gates at 1 to 20 units | a token evaluated twice (seed 4: stage 2 evaluates token 12 again) |
+| X falling without its consumer term (a planted bug in a copy) | caught by seeds 1 to 5 with the sink stopped |
 
-A single ngspice timing hid both keeper bounds: the circuit's 32.7 ps capture margin at tt came from
-sizes, not from the protocol.
+Seeds 78 and 93 fail at the source, not inside the FIFO. The source, as source_rtz.sp, returns its token to
+NULL when DONE_1 is high. DONE_1 lies outside la_ctrl's loop, and with one gate's delay drawn long, stage 1's
+CTRL rises before DONE_1 has fallen from the token before, so the source takes the stale DONE_1 as the new
+token's evaluation. In the circuit DONE_1 is one gate against X's stack and the CTRL driver, at every
+corner together; the model draws each gate alone. The 200-seed test stays in as a listed miss
+(signoff/pending `study:model_source`). In trial runs of 20 seeds each, a spread of 10 to 30 units passed
+every seed and 10 to 40 units failed 2.
+
+fb_look's model, the record of the withdrawn protocol, is in the history of this file (commit 87341fd).
 
 ### Not covered
 
 Extraction, the hold of idle nodes, the consumer's input loads beyond one N-block, and data functions
-other than the buffer (AND2, XOR2, the adder) were not run. The ninth stage and latch 9 are not judged,
-and the ideal sink that reads latch 9 responds faster than a stage. The probe outside the project gave 282.2 ps and 442.5 ps for the bare own loop against
+other than the buffer (AND2, XOR2, the adder) were not run. The ninth and tenth stages are not judged,
+and the ideal sink that reads latch 10 responds faster than a stage. The probe outside the project gave 282.2 ps and 442.5 ps for the bare own loop against
 the runner's 320.2 ps and 504.9 ps. Its netlist is not in the project, so the difference is not explained.
