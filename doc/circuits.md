@@ -639,8 +639,9 @@ DFF period itself is the target. The runner's report names each failure.
 ### The protocol chosen again
 
 Five candidates were added beside fb_look, each changing what sets the latch and what closes its window,
-or doing without the latch. Their circuits are in benches/prelayout/handshake/, and every one but ps0 and
-fb_set_inv is built on the sized own loop (the stack and CTRL driver widths above, precharge PMOS 2.56 um).
+or doing without the latch. Their circuits are in benches/prelayout/handshake/. la_ctrl and fb_complete are
+built on the sized own loop (the stack and CTRL driver widths above, precharge PMOS 2.56 um); ps0, lp31 and
+fb_set_inv have no stack of their own completion.
 
 | candidate | circuit | what sets and closes | precharge and evaluate |
 |---|---|---|---|
@@ -672,9 +673,10 @@ Why each failing candidate fails:
 - ps0. A stage's CTRL follows its consumer's DONE. The tenth stage, fed by the always-ready sink, precharges
   so soon that its DONE pulse is short, and the ninth stage's CTRL rises again while latch 8 still holds the
   token it evaluated. At slow the ninth stage did not precharge in that pulse, so no token repeats, but the
-  window is negative; in mismatch seeds 2 and 3 a token repeats. With the first CTRL driver (the sized own
-  loop's 5.47 / 4.51 um) and the consumer's DONE at 1.12 / 1.48 um the DONE pulse did not reach vdd/2 at
-  all, and no token passed stage 8. The runs used a 2.24 / 1.48 um driver and a 2.24 / 2.96 um DONE.
+  window is negative; in mismatch seeds 2 and 3 a token repeats. In trial runs at typ with the ninth stage
+  alone and the first CTRL driver (the sized own loop's 5.47 / 4.51 um), the DONE pulse did not reach vdd/2
+  at all, and no token passed stage 8. The runs above used a 2.24 / 1.48 um driver, a 2.24 / 2.96 um DONE and
+  1.68 um precharge PMOS.
 - lp31. The same race, tighter: a stage precharges only while its consumer's DONE and CTRL are both high,
   and at the FIFO's end the consumer's CTRL falls 27 ps after its DONE rises (typ). Stage 8 never
   precharges and stage 9 evaluates its token again and again. Smaller CTRL gates and wider DONE gates did
