@@ -28,8 +28,8 @@ START = @mkdir -p build && echo "== make $@ at $$(date +%T)" && date +%s > build
 TOOK = @echo "== make $@ took $$(( $$(date +%s) - $$(cat build/.start-$@) )) s"
 
 # Build central cells first: a broken central cell stops the build before the rest.
-CENTRAL := async_c2_1
-CELLS := $(CENTRAL) async_c2_2
+CENTRAL := async_c2_1 async_c2n_1
+CELLS := $(CENTRAL) async_c2_2 async_c2r_1
 
 # The synthesiser's test circuits, signed off apart from the library. CASES_MISSED are those it cannot build
 # yet, each a listed miss in signoff/pending: `make cases` tries each for MISSED_TRIES placements and prints
@@ -91,18 +91,23 @@ verilog: char
 	$(PYTHON) -m absent_clock.views.verilog $(CELLS)
 	$(TOOK)
 
-# The datasheets' comparison: a C-element of three kit cells (benches/kit), characterised by the same
-# characteriser on the kit's schematic netlist, its area from the kit's LEF.
+# The datasheets' comparison circuits of kit cells (benches/kit), characterised by the same characteriser on
+# the kit's schematic netlist, their area from the kit's LEF. c2_1_inv, async_c2_1 behind the kit's inverter,
+# also takes async_c2_1's extracted netlist and LEF.
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-kit-char:
+KIT_GATES := kitgate_c2 kitgate_c2n kitgate_c2r c2_1_inv
+kit-char: extract
 	$(START)
 	test -f $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 	mkdir -p build/kit/netlist
-	{ echo "* written by make kit-char: the kit's schematic netlist, then benches/kit/kitgate_c2.sp"; \
-	  echo ".include $(KIT_CELLS)/spice/sg13g2_stdcell.spice"; cat benches/kit/kitgate_c2.sp; } \
-	  > build/kit/netlist/kitgate_c2.spice
-	$(PYTHON) -m absent_clock.char kitgate_c2 --cells-toml benches/kit/cells.toml --extracted build/kit/netlist \
-	  --kit-lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef --library kitgate --out build/kit/lib --build build/kit/char
+	for gate in $(KIT_GATES); do \
+	  { echo "* written by make kit-char: the kit's schematic netlist, async_c2_1's extracted netlist, then benches/kit/$$gate.sp"; \
+	    echo ".include $(KIT_CELLS)/spice/sg13g2_stdcell.spice"; echo ".include $(CURDIR)/build/extracted/async_c2_1.spice"; \
+	    cat benches/kit/$$gate.sp; } > build/kit/netlist/$$gate.spice || exit 1; \
+	done
+	$(PYTHON) -m absent_clock.char $(KIT_GATES) --cells-toml benches/kit/cells.toml --extracted build/kit/netlist \
+	  --kit-lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef build/lef/async_c2_1.lef --library kitgate --out build/kit/lib \
+	  --build build/kit/char
 	$(TOOK)
 
 # From the committed Liberty files, so that a datasheet equals its rebuild; the pictures from build/gds.

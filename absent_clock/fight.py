@@ -87,6 +87,22 @@ def problems(figures: dict[str, float]) -> list[str]:
     return found
 
 
+def dut_lines(cell: str, cells_toml: Path = CELLS / "cells.toml") -> list[str]:
+    """The bench's Xdut line for CELL by its ports in cells.toml: A and B on the bench's inputs, an inverted
+    input B_N on the inverse of B (so that its share of the swing is B's), RESET_B held at VDD."""
+    ports = list(circuit_mod.cell_table(cells_toml, cell)["ports"])
+    nodes = {"A": "A", "B": "B", "B_N": "BN", "RESET_B": "VDD", "Q": "Q", "VDD": "VDD", "VSS": "VSS"}
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise FlowError(f"{cell}: the fight bench has no node for port {unknown[0]}")
+    if not {"A", "Q", "VDD", "VSS"} <= set(ports) or len({"B", "B_N"} & set(ports)) != 1:
+        raise FlowError(f"{cell}: the fight bench takes A, one of B and B_N, Q, VDD and VSS; the cell has {ports}")
+    lines = [f"Xdut {' '.join(nodes[port] for port in ports)} {cell}"]
+    if "B_N" in ports:
+        lines.append("BBN BN 0 V={vdd}-v(B)")
+    return lines
+
+
 def bench_lines(bench_text: str, cell: str | None = None, load: int = 1) -> list[str]:
     """The bench's lines with CELL in its Xdut line and LOAD as the m of its load inverter."""
     lines = bench_text.splitlines()
@@ -99,7 +115,7 @@ def bench_lines(bench_text: str, cell: str | None = None, load: int = 1) -> list
     if words[-1] != BENCH_CELL:
         raise FlowError(f"{BENCH}:{duts[0] + 1}: Xdut instantiates {words[-1]}, not {BENCH_CELL}")
     if cell is not None:
-        lines[duts[0]] = " ".join(words[:-1] + [cell])
+        lines[duts[0]:duts[0] + 1] = dut_lines(cell)
     if load != 1:
         if load < 1:
             raise FlowError(f"load {load}: the bench's load is a count of inv_1-sized inverters, at least 1")
@@ -206,7 +222,9 @@ def device_deck(circuit: Path, corner: str, temp: float, vdd: float = VDD) -> st
     groups = {("stack", "n"): "hsn", ("stack", "p"): "hsp", ("keeper", "n"): "hkn", ("keeper", "p"): "hkp"}
     body = []
     for (role, kind), node in groups.items():
-        devices = [d for d in cell.devices if d.role == role and circuit_mod.MODELS[d.model] == kind]
+        # A reset device in series with the stack (its foot) conducts while the reset is released
+        devices = [d for d in cell.devices if circuit_mod.MODELS[d.model] == kind and (d.role == role or (
+            role == "stack" and d.role == "reset" and x not in (d.drain, d.source)))]
         if not devices:
             raise FlowError(f"{circuit}: no {kind}mos device with role={role}")
         rail, gate = ("0", "vdd") if kind == "n" else ("vdd", "0")

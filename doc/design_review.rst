@@ -55,9 +55,14 @@ The review graded all eleven findings serious.
        valid codes, and check every token's identity (doc/circuits.md, section 4;
        tests/test_handshake.py, tests/test_fifo_handshake.py).
      - open until the FIFO stage: covered before layout; the extracted FIFO bench does not exist
-       (``brief:bench:reset``). The routed control chain (blocks/async_top) resets through a kit NOR2 on
-       each acknowledge, and tb/async_top_tb.v checks every stage low after reset on the structural and the
-       routed netlist.
+       (``brief:bench:reset``). The routed control chain (blocks/async_top) resets from one pin, rst_n,
+       through the library's reset C-element: each stage is an async_c2n_1 whose acknowledge passes an
+       async_c2r_1 forced low by rst_n, so every stage rises to 1 in turn and no kit gate is on the
+       handshake path. tb/async_top_tb.v checks every stage high and every acknowledge low during reset, and
+       no X after the release, on the structural and the routed netlist (tests/test_async_top_tb.py; its
+       planted fault async_top_ack_not_inverted leaves stage 8 at X and must fail the reset check).
+       async_c2r_1's Liberty carries RESET_B in the statetable, its arcs to Q, and its recovery and removal
+       against A and B, which signoff's arcs check simulates again.
    * - DR4
      - The routed block was built before the cells it needs.
      - serious
@@ -108,10 +113,12 @@ The review graded all eleven findings serious.
        grids must still give right, tests/test_char.py: the Liberty writer refuses a missing point, an index
        that does not increase and a NaN; the slowest side state in both orders; arc energy against C V^2
        and against a whole-cycle simulation; leakage against a settled transient; each Verilog specify
-       delay against the Liberty entry it names.
-     - open: on this machine's cores 0 and 1 the two C-elements take 112 s (408 transients, 0.524 s each) and
-       ten cells like them project to 8.9 min against 15 min; ring 1's other cells are not built, so its
-       total is a projection (``brief:bench:char_budget``)
+       delay against the Liberty entry it names. The recovery and removal bisections (8 steps each),
+       tests/test_char_races.py: the race read from the statetable, each judgement just either side of its
+       limit, and the bisection on a stand-in for ngspice whose boundary is known.
+     - open: on this machine's cores 0 and 1 the four C-elements take 231 s (1102 transients, 0.420 s each)
+       and ten cells like them project to 9.6 min against 15 min; ring 1's other cells are not built, so
+       its total is a projection (``brief:bench:char_budget``)
    * - DR10
      - CI had no margin once installs, replay and fault rebuilds were counted.
      - serious

@@ -31,7 +31,10 @@ if [ -z "${PDK_ROOT:-}" ]; then
     exit 2
 fi
 kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-cells="$root/views/verilog/async_c2_1.v $root/views/verilog/async_c2_2.v"
+cells=""
+for cell in async_c2_1 async_c2_2 async_c2n_1 async_c2r_1; do
+    cells="$cells $root/views/verilog/$cell.v"
+done
 for file in "$kit/sg13g2_stdcell.v" "$kit/sg13g2_udp.v" $cells "$netlist" "$bench"; do
     if [ ! -f "$file" ]; then
         echo "run_async_top.sh: $file not found" >&2

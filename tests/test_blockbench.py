@@ -80,7 +80,7 @@ def test_fixture_figures_equal_hand_values(work):
     assert f["threads"] == 8
     assert result["cells_by_master"] == CELLS
     assert f["cells"] == 5 and f["library_cells"] == 2
-    assert result["library_cells_by_master"] == {"async_c2_1": 1, "async_c2_2": 1}
+    assert result["library_cells_by_master"] == {"async_c2_1": 1, "async_c2_2": 1, "async_c2n_1": 0, "async_c2r_1": 0}
     assert result["fill_cells_in_netlist"] == 1
     assert f["fill_cells"] == 874
     assert f["cell_area"] == pytest.approx(area, rel=1e-6)
@@ -430,7 +430,7 @@ def test_block_steps_against_orfs_table(block):
 
 
 def test_the_library_is_the_cells_of_cells_toml(tmp_path):
-    assert blockbench.library_cells() == ("async_c2_1", "async_c2_2")
+    assert blockbench.library_cells() == ("async_c2_1", "async_c2_2", "async_c2n_1", "async_c2r_1")
     path = tmp_path / "cells.toml"
     path.write_text('title = "no table"\n')
     with pytest.raises(FlowError, match=r"cells\.toml: no cell$"):

@@ -100,13 +100,23 @@ def test_the_kit_gate_area_against_a_hand_sum(tmp_path):
     """Two sg13g2_nand2_1 (1.92 x 3.78 um) and one sg13g2_o21ai_1 (2.4 x 3.78 um) by the kit's LEF."""
     netlist = tmp_path / "kitgate_c2.spice"
     netlist.write_text((REPO / "benches" / "kit" / "kitgate_c2.sp").read_text())
-    assert run.area_from_kit_lef(KIT_LEF, netlist, "kitgate_c2") == pytest.approx(2 * 1.92 * 3.78 + 2.4 * 3.78)
+    assert run.area_from_kit_lef([KIT_LEF], netlist, "kitgate_c2") == pytest.approx(2 * 1.92 * 3.78 + 2.4 * 3.78)
     assert datasheet.figures(libread.read(KIT_TYP), "kitgate_c2", ["A", "B"], "Q", "kit")["area"] == \
         pytest.approx(2 * 1.92 * 3.78 + 2.4 * 3.78)
+
+
+def test_the_study_circuit_area_takes_each_cell_from_its_lef(tmp_path):
+    """sg13g2_inv_1 (1.44 x 3.78 um) by the kit's LEF and async_c2_1 (3.84 x 3.78 um) by the project's."""
+    netlist = tmp_path / "c2_1_inv.spice"
+    netlist.write_text((REPO / "benches" / "kit" / "c2_1_inv.sp").read_text())
+    lefs = [KIT_LEF, REPO / "views" / "lef" / "async_c2_1.lef"]
+    assert run.area_from_kit_lef(lefs, netlist, "c2_1_inv") == pytest.approx(1.44 * 3.78 + 3.84 * 3.78)
+    with pytest.raises(FlowError, match="instantiates async_c2_1, which none of"):
+        run.area_from_kit_lef([KIT_LEF], netlist, "c2_1_inv")
 
 
 def test_a_kit_gate_without_its_subcircuit_fails(tmp_path):
     netlist = tmp_path / "other.spice"
     netlist.write_text(".subckt other A Q VDD VSS\n.ends\n")
     with pytest.raises(FlowError, match="no .subckt kitgate_c2"):
-        run.area_from_kit_lef(KIT_LEF, netlist, "kitgate_c2")
+        run.area_from_kit_lef([KIT_LEF], netlist, "kitgate_c2")

@@ -25,18 +25,37 @@ class Arc:
     edge: str                    # the output's edge, "rise" or "fall"
     side: tuple[tuple[str, int], ...]   # the other inputs' values
     start: tuple[int, ...]       # input values that force the output to its starting level
+    level: int                   # the switching input's level before its edge
 
     @property
     def in_edge(self) -> str:
-        return "rise" if self.start_level() == 0 else "fall"
-
-    def start_level(self) -> int:
-        """The switching input's level before its edge."""
-        return 0 if self.edge == "rise" else 1
+        return "rise" if self.level == 0 else "fall"
 
     @property
     def when(self) -> str:
         return "&".join(name if v else f"!{name}" for name, v in self.side) or ""
+
+
+@dataclass(frozen=True)
+class Race:
+    """An asynchronous input's release against a data input's edge, where their order sets the output."""
+    pin: str                     # the asynchronous input, released to the level 1 - active
+    active: int                  # its level that forces the output
+    related: str                 # the data input
+    related_edge: str            # its edge, "rise" or "fall"
+    side: tuple[tuple[str, int], ...]   # the other inputs' values
+    start: tuple[int, ...]       # every input during the reset, before either edge
+    forced: int                  # the output while the reset holds
+    released: int                # the output when the release comes first
+    held: int                    # the output when the data edge comes first
+
+    @property
+    def when(self) -> str:
+        return "&".join(name if v else f"!{name}" for name, v in self.side) or ""
+
+    @property
+    def release_edge(self) -> str:
+        return "rise" if self.active == 0 else "fall"
 
 
 def read_cell(path: Path, name: str) -> Cell:
@@ -77,7 +96,8 @@ def forcing(cell: Cell, level: int) -> tuple[int, ...]:
 
 
 def arcs(cell: Cell) -> list[Arc]:
-    """Every arc: an input's single change that flips the output from a state the cell holds."""
+    """Every arc: an input's single change that flips the output from a state the cell holds, whichever way
+    the input moves (an inverted input's arcs are negative unate)."""
     out = []
     for (vec, q), nxt in sorted(cell.table.items()):
         if nxt != q:
@@ -87,12 +107,48 @@ def arcs(cell: Cell) -> list[Arc]:
             changed[k] = 1 - vec[k]
             if cell.table[(tuple(changed), q)] == 1 - q:
                 edge = "rise" if q == 0 else "fall"
-                if vec[k] != (0 if edge == "rise" else 1):
-                    continue            # an arc whose input moves against the output (not unate) is left out
                 side = tuple((p, vec[i]) for i, p in enumerate(cell.inputs) if i != k)
-                out.append(Arc(pin, edge, side, forcing(cell, q)))
+                out.append(Arc(pin, edge, side, forcing(cell, q), vec[k]))
     if not out:
         raise FlowError(f"{cell.name}: the statetable gives no timing arc")
+    return out
+
+
+def asynchronous(cell: Cell) -> list[tuple[str, int, int]]:
+    """Every (input, level, output) where that input at that level forces the output from any state."""
+    found = []
+    for k, pin in enumerate(cell.inputs):
+        for level in (0, 1):
+            nexts = {nxt for (vec, _q), nxt in cell.table.items() if vec[k] == level}
+            if len(nexts) == 1:
+                found.append((pin, level, nexts.pop()))
+    return found
+
+
+def races(cell: Cell) -> list[Race]:
+    """Every release of an asynchronous input against one data input's edge whose order sets the output."""
+    out = []
+    for pin, active, forced in asynchronous(cell):
+        k = cell.inputs.index(pin)
+        for j, related in enumerate(cell.inputs):
+            if j == k or any(related == other for other, _l, _o in asynchronous(cell)):
+                continue
+            for start in sorted({vec for vec, _q in cell.table if vec[k] == active}):
+                released, held = forced, forced
+                first = list(start)
+                first[k] = 1 - active
+                released = cell.table[(tuple(first), released)]
+                first[j] = 1 - start[j]
+                released = cell.table[(tuple(first), released)]
+                other = list(start)
+                other[j] = 1 - start[j]
+                held = cell.table[(tuple(other), held)]
+                other[k] = 1 - active
+                held = cell.table[(tuple(other), held)]
+                if released != held:
+                    side = tuple((name, start[i]) for i, name in enumerate(cell.inputs) if i not in (j, k))
+                    edge = "rise" if start[j] == 0 else "fall"
+                    out.append(Race(pin, active, related, edge, side, start, forced, released, held))
     return out
 
 

@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from absent_clock import spice
-from absent_clock.char.arcs import Arc, Cell, forcing
+from absent_clock.char.arcs import Arc, Cell, Race, forcing
 from absent_clock.errors import FlowError
 
 # Grids: input slew (20-80%, ns) by load (pF), the kit's index points over the range the blocks use
@@ -20,6 +20,9 @@ SETTLE = 2.5e-9             # after the measured input's ramp
 TMAX = 1e-12                # largest time step
 PIN_SLEW_NS = SLEWS_NS[1]   # input capacitance and input energy are read at this slew
 PIN_LOAD_PF = LOADS_PF[1]
+# Constraints are read at one point: both edges at 50 ps (20-80%) and the grid's lightest load
+RACE_SLEW_NS = 0.05
+RACE_LOAD_PF = LOADS_PF[0]
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -60,7 +63,7 @@ def sources(cell: Cell, arc: Arc, vdd: float) -> list[str]:
     for k, pin in enumerate(cell.inputs):
         first = arc.start[k] * vdd
         if pin == arc.pin:
-            level = arc.start_level() * vdd
+            level = arc.level * vdd
             end = vdd - level
             lines.append(f"v{pin.lower()} n_{pin.lower()} 0 pwl(0 {first:g} {T_SIDE:.4e} {first:g} "
                          f"{T_SIDE + T_EDGE:.4e} {level:g} {T0:.4e} {level:g} "
@@ -142,15 +145,66 @@ def input_energy_deck(cell: Cell, pin: str, vec: tuple[int, ...], q: int, netlis
 
 def leakage_deck(cell: Cell, vec: tuple[int, ...], q: int, netlist: Path, process: str, temp: float,
                  vdd: float) -> str:
-    """The held state (VEC, Q) by an operating point, Q set by .nodeset. Figures: p_leak (W), v_out."""
+    """The held state (VEC, Q) by an operating point, the output held at Q's rail by a source. A .nodeset on
+    the output alone can let a loop of several cells settle in its unstable middle; the source breaks the
+    loop, and its power is counted, since it carries what the cell's own driver would. Figures: p_leak (W,
+    every source's power), i_hold (A, the holding source's current)."""
     ports = subckt_ports(netlist, cell.name)
     node = nodes(cell)
     lines = header(f"char: {cell.name} leakage, inputs {''.join(map(str, vec))}, {cell.output}={q}", netlist,
                    process, temp, vdd)
     lines += [f"v{p.lower()} n_{p.lower()} 0 {vec[i] * vdd:g}" for i, p in enumerate(cell.inputs)]
-    # the power of every source: the supply and each input (a gate leaks into an input held high)
-    power = " + ".join([f"-{vdd:g}*i(vvdd)"] + [f"-{vec[i] * vdd:g}*i(v{p.lower()})" for i, p in enumerate(cell.inputs)])
-    lines += [instance(cell, ports, node), f".nodeset v(n_out)={q * vdd:g}", ".op",
-              ".control", "run", f"let p_leak = {power}", "let v_out = v(n_out)", "print p_leak v_out",
+    # the power of every source: the supply, each input (a gate leaks into an input held high) and the holder
+    power = " + ".join([f"-{vdd:g}*i(vvdd)"] + [f"-{vec[i] * vdd:g}*i(v{p.lower()})" for i, p in enumerate(cell.inputs)]
+                       + [f"-{q * vdd:g}*i(vhold)"])
+    lines += [instance(cell, ports, node), f"vhold n_out 0 {q * vdd:g}", ".op",
+              ".control", "run", f"let p_leak = {power}", "let i_hold = i(vhold)", "print p_leak i_hold",
               ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def race_deck(cell: Cell, race: Race, kind: str, gap: float | None, netlist: Path, process: str, temp: float,
+              vdd: float) -> str:
+    """One race: the reset held from the start, then its release and the data edge, their 50% points GAP
+    apart (s). KIND "recovery" releases first, "removal" moves the data input first; GAP None releases
+    alone. Figures: t_away, the time from the release's 50% point until the output crosses vdd/2 towards
+    the released level (the rest of the run where it never does); q_max and q_min, the output over the
+    run after the first edge; q_end, the output 10 ps before the end."""
+    if kind not in ("recovery", "removal"):
+        raise FlowError(f"race kind {kind!r}: one of recovery, removal")
+    ports = subckt_ports(netlist, cell.name)
+    node = nodes(cell)
+    ramp = RACE_SLEW_NS * 1e-9 / SLEW_SPAN
+    shift = 0.0 if gap is None else gap
+    t_release, t_data = (T0, T0 + shift) if kind == "recovery" else (T0 + shift, T0)
+    if min(t_release, t_data) < T_SIDE + ramp:
+        raise FlowError(f"{cell.name} {kind} of {race.pin} against {race.related}: gap {shift * 1e12:.0f} ps "
+                        f"starts an edge before the reset has settled")
+    stop = max(t_release, t_data) + SETTLE
+    first = t_release if gap is None else min(t_release, t_data)
+    lines = header(f"char: {cell.name} {kind} of {race.pin} against {race.related} {race.related_edge} "
+                   f"when {race.when or '1'}, gap {'none' if gap is None else f'{shift * 1e12:.2f} ps'}",
+                   netlist, process, temp, vdd)
+
+    # Inputs: the reset state from the start, then at most one edge each
+    for k, pin in enumerate(cell.inputs):
+        level = race.start[k] * vdd
+        moves = (pin == race.pin) or (pin == race.related and gap is not None)
+        if not moves:
+            lines.append(f"v{pin.lower()} n_{pin.lower()} 0 {level:g}")
+            continue
+        at = t_release if pin == race.pin else t_data
+        lines.append(f"v{pin.lower()} n_{pin.lower()} 0 pwl(0 {level:g} {at - ramp / 2:.6e} {level:g} "
+                     f"{at + ramp / 2:.6e} {vdd - level:g})")
+
+    # Output: the time spent short of the released level, and its extremes
+    away = "<" if race.released == 1 else ">"
+    lines += [instance(cell, ports, node), f"cload n_out 0 {RACE_LOAD_PF}p",
+              f"bshort n_short 0 v = v(n_out) {away} {vdd / 2:g} ? 1 : 0",
+              f".tran 1p {stop:.4e} 0 {TMAX:.1e}",
+              f".meas tran t_away integ v(n_short) from={t_release:.6e} to={stop:.6e}",
+              f".meas tran q_max max v(n_out) from={first - ramp / 2:.6e} to={stop:.6e}",
+              f".meas tran q_min min v(n_out) from={first - ramp / 2:.6e} to={stop:.6e}",
+              f".meas tran q_end find v(n_out) at={stop - 10e-12:.6e}",
+              ".end"]
     return "\n".join(lines) + "\n"

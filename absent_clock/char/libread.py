@@ -40,6 +40,16 @@ class Group:
             raise FlowError(f"{self.kind} ({', '.join(self.args)}): {name} is {self.attrs[name]!r}, "
                             "not a number") from None
 
+    def scalar(self) -> float:
+        """The one value of a scalar table group."""
+        try:
+            values = [float(v) for row in self.attrs["values"] for v in str(row).split(",")]
+        except (KeyError, TypeError, ValueError) as error:
+            raise FlowError(f"{self.kind} ({', '.join(self.args)}): not a scalar table ({error})") from None
+        if len(values) != 1 or "index_1" in self.attrs:
+            raise FlowError(f"{self.kind} ({', '.join(self.args)}): {len(values)} values, not one scalar")
+        return values[0]
+
     def table(self) -> tuple[list[float], list[float], list[list[float]]]:
         """index_1, index_2 and values of a table group, every row as long as index_2."""
         try:

@@ -10,6 +10,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from absent_clock import loop, spice
@@ -18,6 +19,15 @@ from absent_clock.char import decks, liberty
 from absent_clock.errors import FlowError
 
 ROOT = Path(__file__).resolve().parents[2]
+
+# Recovery and removal: the release's delay may grow by PUSH_OUT, a held output may move by GLITCH of vdd;
+# the gap is searched between GAP_LO and GAP_HI (s) in BISECTION_STEPS halvings
+PUSH_OUT = 0.1
+GLITCH = 0.1
+GAP_LO, GAP_HI = -0.3e-9, 0.9e-9
+BISECTION_STEPS = 8
+# A held state's output holder may carry at most this (A): leakage, where a lost state draws microamperes
+HOLD_CURRENT = 10e-9
 
 
 class Pool:
@@ -51,8 +61,9 @@ def area_from_lef(lef: Path, cell: str) -> float:
     return round(float(m.group(1)) * float(m.group(2)), 4)
 
 
-def area_from_kit_lef(lef: Path, netlist: Path, cell: str) -> float:
-    """The sum of the sizes, in the kit's LEF, of the kit cells that CELL's subcircuit instantiates."""
+def area_from_kit_lef(lefs: list[Path], netlist: Path, cell: str) -> float:
+    """The sum of the sizes of the cells that CELL's subcircuit instantiates, each from the first of LEFS
+    that holds its MACRO."""
     text = netlist.read_text() if netlist.is_file() else ""
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?$(.*?)^\.ends", text, re.S | re.M | re.I)
     if not m:
@@ -60,7 +71,13 @@ def area_from_kit_lef(lef: Path, netlist: Path, cell: str) -> float:
     used = [line.split()[-1] for line in m.group(1).splitlines() if line[:1] in "xX" and line.split()]
     if not used:
         raise FlowError(f"{netlist}: {cell} instantiates no cell")
-    return round(sum(area_from_lef(lef, name) for name in used), 4)
+    total = 0.0
+    for name in used:
+        holding = [lef for lef in lefs if lef.is_file() and re.search(rf"^MACRO {re.escape(name)}\s*$", lef.read_text(), re.M)]
+        if not holding:
+            raise FlowError(f"{netlist}: {cell} instantiates {name}, which none of {[str(lef) for lef in lefs]} holds")
+        total += area_from_lef(holding[0], name)
+    return round(total, 4)
 
 
 def state_when(cell: arcs_mod.Cell, vec: tuple[int, ...], q: int) -> str:
@@ -74,20 +91,23 @@ def figure(figures: dict, name: str, deck: str) -> float:
     return figures[name]
 
 
-def characterise(pool: Pool, cell: arcs_mod.Cell, netlist: Path, area: float, corner: loop.Corner,
-                 jobs: ThreadPoolExecutor) -> dict:
-    """Every figure of one cell at one corner, as liberty.cell_group takes it."""
-    vdd, proc, temp = corner.vdd, corner.process, corner.temp
-    slews, loads = decks.SLEWS_NS, decks.LOADS_PF
+@dataclass(frozen=True)
+class Plan:
+    """What one cell's characterisation will run, all read from its table before any run starts."""
+    cell: arcs_mod.Cell
+    netlist: Path
+    area: float
+    arcs: list
+    held: list
+    pin_state: dict
+    races: list
+
+
+def plan(cell: arcs_mod.Cell, netlist: Path, area: float) -> Plan:
+    """The cell's arcs, leakage states, input-energy states and races; FlowError naming what the
+    characteriser cannot take, before a run is made."""
     arc_list = arcs_mod.arcs(cell)
     held = arcs_mod.held_states(cell)
-    tag = f"{corner.process}_{cell.name}"
-    leak_jobs = {(vec, q): jobs.submit(pool.run, f"{tag}_leak_{''.join(map(str, vec))}{q}",
-                                       decks.leakage_deck(cell, vec, q, netlist, proc, temp, vdd), 0)
-                 for vec, q in held}
-    arc_jobs = [jobs.submit(pool.run, f"{tag}_{a.pin}_{a.edge}",
-                            decks.arc_deck(cell, a, netlist, proc, temp, vdd), len(slews) * len(loads))
-                for a in arc_list]
     pin_state = {}
     for pin in cell.inputs:
         k = cell.inputs.index(pin)
@@ -98,20 +118,90 @@ def characterise(pool: Pool, cell: arcs_mod.Cell, netlist: Path, area: float, co
                 pin_state[pin] = (vec, q)
                 break
         else:
-            raise FlowError(f"{cell.name}: no held state in which {pin} toggles with {cell.output} held")
+            raise FlowError(f"{cell.name}: no held state in which {pin} toggles with {cell.output} held, "
+                            f"so its input energy cannot be measured")
+    races = arcs_mod.races(cell)
+    for race in races:
+        if race.released != 1 - race.forced or race.held != race.forced:
+            raise FlowError(f"{cell.name}: the release of {race.pin} against {race.related} {race.related_edge} "
+                            f"does not end at the level the reset forced or its opposite")
+    decks.instance(cell, decks.subckt_ports(netlist, cell.name), decks.nodes(cell))
+    return Plan(cell, netlist, area, arc_list, held, pin_state, races)
+
+
+def held_leakage(figures: dict, where: str) -> float:
+    """The leakage power (W) of a held state; FlowError when the source holding the output carries more
+    than HOLD_CURRENT, which a state that the cell does not hold by itself would make it do."""
+    i_hold = figure(figures, "i_hold", where)
+    if abs(i_hold) > HOLD_CURRENT:
+        raise FlowError(f"{where}: the cell does not hold the state (the output's holder carries "
+                        f"{i_hold * 1e9:.3g} nA)")
+    return figure(figures, "p_leak", where)
+
+
+def works(kind: str, race: arcs_mod.Race, figures: dict, reference: float, vdd: float, where: str) -> bool:
+    """Whether the order of KIND held: recovery, the output reached the released level, its delay grown by
+    at most PUSH_OUT; removal, the output stayed within GLITCH of the forced level."""
+    end = figure(figures, "q_end", where)
+    if kind == "recovery":
+        reached = abs(end - race.released * vdd) <= 0.1 * vdd
+        return reached and figure(figures, "t_away", where) <= (1 + PUSH_OUT) * reference
+    if race.held == 0:
+        moved = figure(figures, "q_max", where)
+    else:
+        moved = vdd - figure(figures, "q_min", where)
+    return abs(end - race.held * vdd) <= 0.1 * vdd and moved <= GLITCH * vdd
+
+
+def constraint(pool: Pool, cell: arcs_mod.Cell, race: arcs_mod.Race, kind: str, netlist: Path,
+               corner: loop.Corner) -> float:
+    """The least gap (ns) at which KIND's order holds, by bisection between GAP_LO and GAP_HI."""
+    vdd, tag = corner.vdd, f"{corner.process}_{cell.name}_{kind}_{race.related}"
+    where = f"{cell.name} {kind} of {race.pin} against {race.related} {race.related_edge} {corner.name}"
+
+    def run(gap: float | None) -> dict:
+        deck = decks.race_deck(cell, race, kind, gap, netlist, corner.process, corner.temp, vdd)
+        return pool.run(tag, deck, 1)
+
+    reference = figure(run(None), "t_away", where) if kind == "recovery" else 0.0
+    low, high = GAP_LO, GAP_HI
+    if not works(kind, race, run(high), reference, vdd, where):
+        raise FlowError(f"{where}: the order does not hold even {high * 1e12:.0f} ps apart")
+    if works(kind, race, run(low), reference, vdd, where):
+        raise FlowError(f"{where}: the order holds at {low * 1e12:.0f} ps already; the search range is too short")
+    for _ in range(BISECTION_STEPS):
+        middle = (low + high) / 2
+        if works(kind, race, run(middle), reference, vdd, where):
+            high = middle
+        else:
+            low = middle
+    return high * 1e9
+
+
+def characterise(pool: Pool, plan: Plan, corner: loop.Corner, jobs: ThreadPoolExecutor) -> dict:
+    """Every figure of one cell at one corner, as liberty.cell_group takes it."""
+    cell, netlist, area = plan.cell, plan.netlist, plan.area
+    vdd, proc, temp = corner.vdd, corner.process, corner.temp
+    slews, loads = decks.SLEWS_NS, decks.LOADS_PF
+    arc_list, held, pin_state = plan.arcs, plan.held, plan.pin_state
+    tag = f"{corner.process}_{cell.name}"
+    leak_jobs = {(vec, q): jobs.submit(pool.run, f"{tag}_leak_{''.join(map(str, vec))}{q}",
+                                       decks.leakage_deck(cell, vec, q, netlist, proc, temp, vdd), 0)
+                 for vec, q in held}
+    arc_jobs = [jobs.submit(pool.run, f"{tag}_{a.pin}_{a.edge}",
+                            decks.arc_deck(cell, a, netlist, proc, temp, vdd), len(slews) * len(loads))
+                for a in arc_list]
     pin_jobs = {pin: jobs.submit(pool.run, f"{tag}_{pin}_energy",
                                  decks.input_energy_deck(cell, pin, vec, q, netlist, proc, temp, vdd), 1)
                 for pin, (vec, q) in pin_state.items()}
+    race_jobs = [(race, kind, jobs.submit(constraint, pool, cell, race, kind, netlist, corner))
+                 for race in plan.races for kind in ("recovery", "removal")]
 
     # leakage: supply current at each held state, the output where the state says
     leakage = {}
     for (vec, q), job in leak_jobs.items():
-        f = job.result()
-        v_out = figure(f, "v_out", f"{cell.name} leakage")
-        if abs(v_out - q * vdd) > 0.1 * vdd:
-            raise FlowError(f"{cell.name} {corner.name}: state {vec} {cell.output}={q} did not hold "
-                            f"({cell.output} at {v_out:.3f} V)")
-        leakage[state_when(cell, vec, q)] = figure(f, "p_leak", f"{cell.name} leakage") * 1e12   # pW
+        where = f"{cell.name} {corner.name} state {vec} {cell.output}={q}"
+        leakage[state_when(cell, vec, q)] = held_leakage(job.result(), where) * 1e12   # pW
     leak_w = sum(leakage.values()) / len(leakage) * 1e-12
 
     caps: dict[str, dict[str, list[float]]] = {p: {"rise": [], "fall": []} for p in cell.inputs}
@@ -152,9 +242,12 @@ def characterise(pool: Pool, cell: arcs_mod.Cell, netlist: Path, area: float, co
         pins[pin] = {"rise_cap": max(caps[pin]["rise"]), "fall_cap": max(caps[pin]["fall"]),
                      "max_transition": decks.SLEWS_NS[-1], "rise_energy": rise_e, "fall_energy": fall_e,
                      "when": "&".join(n if v else f"!{n}" for n, v in others)}
+    constraints = [{"pin": race.pin, "related": race.related, "kind": kind, "edge": race.release_edge,
+                    "related_edge": race.related_edge, "when": race.when, "value": job.result()}
+                   for race, kind, job in race_jobs]
     return {"name": cell.name, "area": area, "inputs": list(cell.inputs),
             "output": cell.output, "table": cell.table, "leakage": leakage, "pins": pins, "arcs": out_arcs,
-            "max_cap": decks.LOADS_PF[-1]}
+            "constraints": constraints, "max_cap": decks.LOADS_PF[-1]}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -163,7 +256,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--cells-toml", default=str(ROOT / "cells" / "cells.toml"))
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef"), help="folder of CELL.lef, for the area")
-    parser.add_argument("--kit-lef", help="the kit's LEF: the area is the sum of the kit cells each cell instantiates")
+    parser.add_argument("--kit-lef", nargs="+", help="LEF files: the area is the sum of the cells each cell instantiates")
     parser.add_argument("--library", default=liberty.LIBRARY, help="the library's name before the corner's")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "absent_clock.limits.toml"))
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
@@ -183,12 +276,13 @@ def main(argv: list[str] | None = None) -> int:
     start = time.monotonic()
     netlists = {cell.name: Path(args.extracted) / f"{cell.name}.spice" for cell in cells}
     if args.kit_lef:
-        areas = {name: area_from_kit_lef(Path(args.kit_lef), netlist, name) for name, netlist in netlists.items()}
+        areas = {name: area_from_kit_lef([Path(lef) for lef in args.kit_lef], netlist, name)
+                 for name, netlist in netlists.items()}
     else:
         areas = {name: area_from_lef(Path(args.lef) / f"{name}.lef", name) for name in netlists}
+    plans = [plan(cell, netlists[cell.name], areas[cell.name]) for cell in cells]
     with ThreadPoolExecutor(max_workers=64) as jobs:
-        per_corner = {c.name: [jobs.submit(characterise, pool, cell, netlists[cell.name], areas[cell.name], c, jobs)
-                               for cell in cells]
+        per_corner = {c.name: [jobs.submit(characterise, pool, one, c, jobs) for one in plans]
                       for c in corners}
         for c in corners:
             figures = [j.result() for j in per_corner[c.name]]

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -41,28 +42,41 @@ def table_entry(group: str, kind: str, where: str) -> tuple[float, int, int]:
 
 
 def specify(lib: str, cell: arcs_mod.Cell, source: str) -> list[str]:
-    """One conditional path for each arc of the cell, its delay from the typical Liberty."""
+    """One conditional path for each input and condition of the cell's arcs, its rise and fall delays from
+    the typical Liberty; an edge that no arc of that condition makes takes the other edge's delay."""
     text = cell_text(lib, cell.name, source)
-    lines = []
+    paths: dict[tuple[str, str], dict[str, tuple[float, str]]] = {}
     for group in re.findall(r"      timing \(\) \{\n(.*?)\n      \}", text, re.S):
         pin = re.search(r'related_pin : "(\w+)";', group).group(1)
+        kind_m = re.search(r"timing_type : (\w+);", group)
+        if kind_m and kind_m.group(1) != "combinational":
+            continue
         when = re.search(r'when : "([^"]*)";', group)
-        cond = when.group(1).replace("&", " && ") if when else ""
         kind = "cell_rise" if "cell_rise" in group else "cell_fall"
         value, i, j = table_entry(group, kind, f"{source} {cell.name} {pin}")
-        lines.append(f"    // {kind} of {pin}->{cell.output}"
-                     + (f" when {when.group(1)}" if when else "")
-                     + f", index_1[{i}] = {AT_SLEW} ns, index_2[{j}] = {AT_LOAD} pF")
-        head = f"if ({cond}) " if cond else ""
-        lines.append(f"    {head}({pin} => {cell.output}) = ({value:.6g}, {value:.6g});")
-    if not lines:
+        note = (f"    // {kind} of {pin}->{cell.output}" + (f" when {when.group(1)}" if when else "")
+                + f", index_1[{i}] = {AT_SLEW} ns, index_2[{j}] = {AT_LOAD} pF")
+        edges = paths.setdefault((pin, when.group(1) if when else ""), {})
+        if kind in edges:
+            raise FlowError(f"{source}: cell {cell.name} has two {kind} arcs of {pin} when {when.group(1) if when else '1'}")
+        edges[kind] = (value, note)
+    if not paths:
         raise FlowError(f"{source}: cell {cell.name} has no timing group")
+    lines = []
+    for (pin, when), edges in paths.items():
+        rise = edges.get("cell_rise", edges.get("cell_fall"))[0]
+        fall = edges.get("cell_fall", edges.get("cell_rise"))[0]
+        lines += [note for _value, note in edges.values()]
+        head = f"if ({when.replace('&', ' && ')}) " if when else ""
+        lines.append(f"    {head}({pin} => {cell.output}) = ({rise:.6g}, {fall:.6g});")
     return lines
 
 
 def udp(cell: arcs_mod.Cell) -> list[str]:
     """A sequential UDP of the statetable: a settled input vector sets the output, any other holds it; an
-    unknown input gives X unless every value it could take gives the same next state."""
+    unknown input gives X unless every value it could take gives the same next state. Rows with unknown
+    inputs come after the known ones, fewest unknowns first: a vector that forces the output whatever the
+    state (a reset) forces it from an unknown state too, and one that holds only holds a known state."""
     n = len(cell.inputs)
     rows = []
     for vec in sorted({v for v, _q in cell.table}):
@@ -72,18 +86,19 @@ def udp(cell: arcs_mod.Cell) -> list[str]:
             rows.append(f"    {cells} : ? : {a};")
         else:
             rows.append(f"    {cells} : ? : -;")
-    # one unknown input: keep the state where both its values keep it
-    for k in range(n):
-        for vec in sorted({v for v, _q in cell.table}):
-            if vec[k] != 0:
+    for unknown in range(1, n + 1):
+        for shape in itertools.product((0, 1, "x"), repeat=n):
+            if shape.count("x") != unknown:
                 continue
-            other = list(vec)
-            other[k] = 1
+            choices = [(0, 1) if v == "x" else (v,) for v in shape]
+            nexts = {q: {cell.table[(vec, q)] for vec in itertools.product(*choices)} for q in (0, 1)}
+            text = " ".join(map(str, shape))
+            if len(nexts[0] | nexts[1]) == 1:
+                rows.append(f"    {text} : ? : {nexts[0].pop()};")
+                continue
             for q in (0, 1):
-                if cell.table[(vec, q)] == q and cell.table[(tuple(other), q)] == q:
-                    xs = list(map(str, vec))
-                    xs[k] = "x"
-                    rows.append(f"    {' '.join(xs)} : {q} : {q};")
+                if nexts[q] == {q}:
+                    rows.append(f"    {text} : {q} : {q};")
     name = f"{cell.name}_state"
     return [f"primitive {name} ({cell.output}, {', '.join(cell.inputs)});",
             f"  output {cell.output};", f"  reg {cell.output};", f"  input {', '.join(cell.inputs)};",

@@ -8,7 +8,7 @@ export VERILOG_FILES = $(ABSENT_CLOCK_ROOT)/blocks/async_top/async_top.v
 export SDC_FILE      = $(ABSENT_CLOCK_ROOT)/blocks/async_top/async_top.sdc
 
 # Row cells of the library: LEF and GDS from the synthesiser, Liberty from the characteriser
-ABSENT_CLOCK_CELLS = async_c2_1 async_c2_2
+ABSENT_CLOCK_CELLS = async_c2_1 async_c2_2 async_c2n_1 async_c2r_1
 export ADDITIONAL_LEFS = $(foreach c,$(ABSENT_CLOCK_CELLS),$(ABSENT_CLOCK_ROOT)/build/lef/$(c).lef)
 export ADDITIONAL_GDS  = $(foreach c,$(ABSENT_CLOCK_CELLS),$(ABSENT_CLOCK_ROOT)/build/gds/$(c).gds)
 export ADDITIONAL_LIBS = $(ABSENT_CLOCK_ROOT)/build/lib/absent_clock_typ_1p20V_25C.lib

@@ -11,10 +11,10 @@ primitive async_c2_1_state (Q, A, B);
     0 1 : ? : -;
     1 0 : ? : -;
     1 1 : ? : 1;
-    x 0 : 0 : 0;
-    x 1 : 1 : 1;
     0 x : 0 : 0;
     1 x : 1 : 1;
+    x 0 : 0 : 0;
+    x 1 : 1 : 1;
   endtable
 endprimitive
 

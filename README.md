@@ -67,63 +67,78 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 |---|---|---|---|---|---|
 | async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.84 x 3.78 | 14.515 | doc/cells/async_c2_1.md | every check passes |
 | async_c2_2 | the same at 2x: every device but the keeper doubled | 5.28 x 3.78 | 19.958 | doc/cells/async_c2_2.md | every check passes |
+| async_c2n_1 | Q = C(A, !B_N), the paper's basic cell: an input inverter on B_N | 4.32 x 3.78 | 16.33 | doc/cells/async_c2n_1.md | every check passes |
+| async_c2r_1 | Q = C(A, B) while RESET_B is high; RESET_B low forces Q low | 4.32 x 3.78 | 16.33 | doc/cells/async_c2r_1.md | every check passes |
 
 Each cell has a CDL netlist (views/cdl), a LEF (views/lef), a Liberty file for each corner, typ_1p20V_25C and
 slow_1p08V_125C (views/lib, written by `make char` from ngspice runs on the netlist that `signoff extract`
 draws) and a Verilog model with its delays from the typical Liberty (views/verilog). "Every check" is drc,
 lvs, pex, lef, original, abutment, routed, logic, liberty, arcs, rebuilt and the keeper-fight rows of spec.
-Areas: `signoff run signoff/absent_clock.toml` (figures `async_c2_1.area_um2`, `async_c2_2.area_um2`).
+async_c2r_1's Liberty also carries the recovery and removal of RESET_B's release against A and B, which
+signoff's arcs check simulates again. Areas: `signoff run signoff/absent_clock.toml` (figures
+`CELL.area_um2`).
 
-For comparison, a C-element of three kit cells (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, with
-Q = NAND(NAND(A, B), O21AI(A, B, Q)), in benches/kit) takes 23.59 um2 by the kit's LEF. The same
-characteriser runs it on the kit's schematic netlist (`make kit-char`). The table gives the three at
-typ_1p20V_25C, an input slew of 96.6 ps and a 5 fF load, from views/lib and benches/kit/lib as the
-datasheets show them.
+Beside each cell stands the same function built of the kit's cells (benches/kit), its area the sum of the
+kit cells' sizes in the kit's LEF. kitgate_c2 is Q = NAND(NAND(A, B), O21AI(A, B, Q)) of sg13g2_nand2_1,
+sg13g2_o21ai_1 and sg13g2_nand2_1. kitgate_c2n puts sg13g2_inv_1 ahead of it, and kitgate_c2r puts
+sg13g2_and2_1 with RESET_B behind it. The same characteriser runs them on the kit's schematic netlist (`make
+kit-char`). The table gives them at typ_1p20V_25C, an input slew of 96.6 ps and a 5 fF load, from views/lib
+and benches/kit/lib as the datasheets show them. Delay and energy are the greatest of the arcs of each
+output edge.
 
-| | area (um2) | delay, Q rising / falling, worst arc (ps) | energy per Q edge, rising / falling (fJ) | leakage (pW) |
+| | area (um2) | delay, Q rising / falling (ps) | energy per Q edge, rising / falling (fJ) | leakage (pW) |
 |---|---|---|---|---|
 | async_c2_1 | 14.52 | 121.2 / 146.6 | 8.50 / 14.22 | 208.3 |
 | async_c2_2 | 19.96 | 101.1 / 116.0 | 11.24 / 21.58 | 327.3 |
 | kitgate_c2 | 23.59 | 120.9 / 202.8 | 9.44 / 21.82 | 295.4 |
+| async_c2n_1 | 16.33 | 146.5 / 166.9 | 17.05 / 14.20 | 266.3 |
+| kitgate_c2n | 29.03 | 168.3 / 233.7 | 24.40 / 21.80 | 355.5 |
+| async_c2r_1 | 16.33 | 153.2 / 158.7 | 9.54 / 16.36 | 228.0 |
+| kitgate_c2r | 32.66 | 196.6 / 253.6 | 17.14 / 29.01 | 440.2 |
 
 Sizes and the keeper study: doc/circuits.md, section 1.
 
 ## The routed block
 
 blocks/async_top is the block that signoff's `routed` check places, routes and checks: the control of
-Sutherland's two-phase micropipeline (*Asynchronous Processors*, section 3.5), eight stages of Muller
-C-elements. Stages 1 and 8 drive a port and are async_c2_2; stages 2 to 7 are async_c2_1. Each stage's
-acknowledge runs through a kit sg13g2_nor2_1, which inverts it and, with `rst` high, resets the chain to all
-stages low.
+Sutherland's two-phase micropipeline (*Asynchronous Processors*, section 3.5), eight stages
+c[i] = C(c[i-1], !c[i+1]) between two senders and two receivers. Each stage is an async_c2n_1, whose B_N
+input is the stage's inversion. Each acknowledge passes an async_c2r_1 with both data inputs on c[i+1], which
+passes c[i+1] while rst_n is high and gives 0 while it is low, so that every stage follows its request and
+the chain resets to all stages high. An async_c2_1 joins the two senders' requests and an async_c2_2 the two
+receivers' acknowledges. No kit gate is on the handshake path. The cost is one C-element delay (about 120 to
+150 ps at typ) on each acknowledge. The block's header comment gives the reasoning.
 
 | port | direction | meaning |
 |---|---|---|
-| rst | input | high: every stage falls to 0; rin and aout must be low |
-| rin | input | request from the sender, one transition per token |
-| ain | output | acknowledge to the sender (stage 1) |
-| rout | output | request to the receiver (stage 8) |
-| aout | input | acknowledge from the receiver |
+| rst_n | input | low: every stage rises to 1; rin_a, rin_b, aout_a and aout_b must be high |
+| rin_a, rin_b | input | requests of the two senders, one transition each per token |
+| ain | output | acknowledge to both senders (stage 1) |
+| rout | output | request to both receivers (stage 8) |
+| aout_a, aout_b | input | acknowledges of the two receivers |
 
 `make block` runs it through OpenROAD-flow-scripts (platform ihp-sg13g2) with the cells' LEF, GDS and
 Liberty from build/, the kit's fill cells without decap, and OR_SEED 17. The output is under
 build/blocks/async_top. `make block-tb` then runs tb/async_top_tb.v on the structural and on the routed
-netlist: a reset, a fixed-seed sender, and a slow and a fast receiver, with every token checked to arrive
-once and in order. The Verilog models carry the cells' specify delays from the typical Liberty. The kit's
-models carry zero delays, and no SDF of the routed wires is read.
+netlist: a reset, two fixed-seed senders, and slow and fast receivers, with every token checked to arrive
+once and in order and each port checked against its stage at every toggle. The Verilog models carry the
+cells' specify delays from the typical Liberty. The kit's models carry zero delays, and no SDF of the routed
+wires is read. An acknowledge gate's two inputs switch together, and its model takes the delay of whichever
+input's arc Icarus applies (the two differ by about 4 ps); no arc describes both inputs at once.
 
 `make bench-block` (ORFS pinned to cores 0 and 1, NUM_CORES 2) on this machine:
 
 | figure | value |
 |---|---|
-| ORFS wall time | 47 s |
-| peak memory | 575 MiB (detailed routing) |
-| cells | 21: 6 async_c2_1, 2 async_c2_2, 8 sg13g2_nor2_1, 5 sg13g2_buf_1 (port buffers from ORFS) |
-| cell area | 221.4 um2 |
+| ORFS wall time | 44 s |
+| peak memory | 577 MiB (detailed routing) |
+| cells | 25: 1 async_c2_1, 1 async_c2_2, 8 async_c2n_1, 8 async_c2r_1, 7 sg13g2_buf_1 (port buffers from ORFS) |
+| cell area | 346.55 um2 |
 | die, core | 100 x 100 um, 60 x 60 um (3374.8 um2 of rows) |
-| utilisation | 6.6% |
-| wire length | 334 um |
+| utilisation | 10.3% |
+| wire length | 397 um |
 
-The die is set by the platform's power grid, which does not fit a 40 um core. The slow receiver fills all
+The die is set by the platform's power grid, which does not fit a 40 um core. The slow receivers fill all
 eight stages (tb/async_top_tb.v reports the capacity), as two-phase signalling allows.
 
 ## Adding a cell
@@ -132,16 +147,26 @@ eight stages (tb/async_top_tb.v reports the capacity), as two-phase signalling a
    `sg13_lv_nmos` and `sg13_lv_pmos` with `w`, `l` and `ng`, and a role comment on every device
    (`$ role=stack`). The roles are `pulldown`, `pullup`, `precharge`, `foot`, `keeper`, `latch`, `inverter`,
    `stack` and `reset`. Devices of a dual-rail tree carry `rail=T` or `rail=F`, and a true device names its
-   false twin with `pair=NAME`.
-2. Add `[CELL]` to cells/cells.toml: `ports` (input, output or inout for each port), `function`, `drive` and,
-   for a cell with state, a `statetable`.
-3. Add CELL to `CELLS` in the Makefile and to `cells` in signoff/absent_clock.toml.
-4. Run `python3 -m absent_clock.build CELL --store`, which places the cell and writes cells/CELL.place. The
+   false twin with `pair=NAME`. A C-element names its inner node X, which the keeper-fight bench probes.
+2. Add `[CELL]` to cells/cells.toml: `ports` (input, output or inout for each port), `function`, `drive`,
+   `kit` and, for a cell with state, a `statetable` of every input and state combination. The characteriser
+   takes a cell with one output. It reads every arc, leakage state and recovery or removal check from the
+   statetable, and it refuses a cell it cannot measure (an input that cannot toggle alone with the output
+   held, a netlist whose ports the table lacks) with the reason, before any ngspice run.
+3. Write the comparison circuit that `kit` names: benches/kit/NAME.sp of the kit's cells, its entry in
+   benches/kit/cells.toml with `made_of`, and NAME in `KIT_GATES` in the Makefile.
+4. Add CELL to `CELLS` in the Makefile and to `cells` in signoff/absent_clock.toml. A C-element also gets
+   its keeper-fight `[[bench]]` and `[[spec]]` rows there, as async_c2_1 has them.
+5. Run `python3 -m absent_clock.build CELL --store`, which places the cell and writes cells/CELL.place. The
    build loads that placement from then on, so a change to the placer leaves the cell as it is, and a circuit
    changed since fails with the finger that differs. Commit it with the circuit.
-5. Run `make cells views`, then copy build/cdl/CELL.cdl and build/lef/CELL.lef to views/cdl and views/lef and
-   commit them. signoff's `rebuilt` check compares each committed view with the one just built.
-6. Run `make`. The last line must be `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure listed in
+6. Run `make cells views`, then copy build/cdl/CELL.cdl and build/lef/CELL.lef to views/cdl and views/lef.
+   `signoff extract` reads the committed CDL, so this comes before the next step.
+7. Run `make char verilog kit-char`, then copy build/lib/*.lib to views/lib, build/verilog/CELL.v to
+   views/verilog and build/kit/lib/*.lib to benches/kit/lib. `make datasheets` reads those committed files:
+   run it next and copy build/doc/cells/CELL.md to doc/cells. Commit every view. signoff's `rebuilt` check
+   compares each committed view with the one just built.
+8. Run `make`. The last line must be `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure listed in
    signoff/pending.
 
 A circuit that only tests the synthesiser goes to tests/cases/synth with its entry in that folder's
@@ -190,16 +215,18 @@ to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its
   spec rows fight_* and hold_*, doc/circuits.md section 1). It is met. The worst figures are 0.646
   (async_c2_1) and 0.567 (async_c2_2), both at fs 25 C.
 - Characterisation of the ten cells of ring 1 on 2 cores within 15 minutes (architecture section 9):
-  on cores 0 and 1 of this machine, `make bench-char` makes 48 ngspice runs with 408 transients at 0.524 s
-  each, 112 s for both C-elements at both corners. Ten cells like these project to 8.9 min. Ring 1's latches
-  and N-blocks have more arcs than a C-element, and the projection holds only until they are measured.
+  on cores 0 and 1 of this machine, `make bench-char` makes 198 ngspice runs with 1102 transients at 0.420 s
+  each, 231 s for the four C-elements at both corners. async_c2r_1 takes the most: eight arcs and 84 runs
+  of its recovery and removal bisections. Ten cells like these project to 9.6 min. Ring 1's latches and
+  N-blocks have more arcs than a C-element, and the projection holds only until they are measured.
 - The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine, with the
-  placer rather than the stored placements: async_c2_1 0.6 s, async_c2_2 16.7 s (two placements), and the
+  placer rather than the stored placements: async_c2_1 0.5 s, async_c2_2 15.9 s (two placements),
+  async_c2n_1 0.5 s, async_c2r_1 0.6 s, and the
   test circuits case_c2_stack2 15.7 s (two), case_c2_narrow_keeper 0.5 s, case_c2_reset 1.0 s and
   case_th23_hyst 4.8 s. A placement of the 17-device N-blocks takes 7.5 to 9.2 s (case_dcvsl_or2,
   case_dcvsl_and2), of the 20-device XOR2 8.9 s and of the 30-device full adder 27.0 s, each stopped at its
   conflict limit (CP-SAT FEASIBLE). None of them routes.
-- The routed block through ORFS within 6 minutes on 2 cores (architecture section 9): 47 s
+- The routed block through ORFS within 6 minutes on 2 cores (architecture section 9): 44 s
   (`make bench-block`).
 
 ## Listed misses

@@ -4,7 +4,7 @@ The circuits of absent-clock, the choices behind their sizes, and the runs that 
 Plan: the project's architecture, sections 1 and 7a; the stage of *Dynamic CMOS cells for asynchronous
 micropipelines* (CCECE'97), "Basic cell structure" and "Micropipeline integration".
 
-## 1. The C-element: async_c2_1 and async_c2_2
+## 1. The C-elements: async_c2_1, async_c2_2, async_c2n_1 and async_c2r_1
 
 Circuits: cells/async_c2_1.sp and cells/async_c2_2.sp (pins `A B Q VDD VSS`); functions and statetables in
 cells/cells.toml. Bench: benches/fight_c2.sp. The pre-layout runner `python3 -m absent_clock.fight` adds the
@@ -138,7 +138,7 @@ tests/test_fight.py::test_fight_against_a_dc_sweep, which holds the lag between 
 therefore overstates the fight, on the safe side of the bound.
 
 **After extraction.** `signoff run signoff/absent_clock.toml` (spec rows fight_c2_1_skew, fight_c2_1_mismatch,
-hold_c2_1_skew, hold_c2_1_mismatch and the same for async_c2_2): the bench on the netlist that Magic
+hold_c2_1_skew, hold_c2_1_mismatch and the same for async_c2_2, async_c2n_1 and async_c2r_1): the bench on the netlist that Magic
 extracts, at sf and fs, 25 C and 125 C, and in 30 mismatch samples (the kit's mismatch models, signoff's
 fixed seeds) at typ_1p20V_25C.
 
@@ -146,8 +146,11 @@ fixed seeds) at typ_1p20V_25C.
 |---|---|---|---|---|---|
 | async_c2_1 | 0.646 (fs 25 C) | 0.478 to 0.646 | 0.612 | 0.590 to 0.612 | 0.9988 (fs 125 C) |
 | async_c2_2 | 0.567 (fs 25 C) | 0.450 to 0.567 | 0.537 | 0.518 to 0.537 | 0.9978 (fs 125 C) |
+| async_c2n_1 | 0.618 (fs 25 C) | 0.554 to 0.618 | 0.589 | 0.566 to 0.589 | 0.9988 (fs 125 C) |
+| async_c2r_1 | 0.650 (fs 25 C) | 0.491 to 0.650 | 0.620 | 0.598 to 0.620 | 0.9989 (fs 125 C) |
 
-Extraction moved the worst fight by less than 0.002 (0.646 and 0.567 against 0.646 and 0.565 before layout):
+Extraction moved the worst fight by less than 0.003 (0.646, 0.567, 0.618 and 0.650 against 0.646, 0.565,
+0.620 and 0.649 before layout):
 the cells' wiring is short. Mismatch at typ spreads the worst fight over about 0.02, and no sample comes
 within 0.08 of the bound. The least hold is over both the skewed corners and the samples.
 
@@ -185,6 +188,78 @@ minimum-length device is velocity-saturated and the 0.78u one far less. A long-L
 W/L says, so its margin is read from the simulation, never from W/L.
 
 The bench probes X as v(xdut.X): after extraction that net must keep its name (a label on X in the layout).
+
+### async_c2n_1: the inverted input
+
+The paper's basic cell takes one input inverted: Q = C(A, !B_N) (cells/async_c2n_1.sp, pins
+`A B_N Q VDD VSS`). The inversion can sit in the stack or in front of it. In a static stack it cannot sit in
+the stack: X must fall when A is high and B_N low, which needs a PMOS in the NMOS pull-down (or an NMOS in
+the PMOS pull-up), passing a level one threshold short of the rail. So B_N drives an input inverter, and the
+choice left is where to draw it: inside the cell, or as the kit's sg13g2_inv_1 in front of async_c2_1.
+
+async_c2n_1 draws it inside, at the kit's inv_1 sizes (1.12u and 0.74u), so that B_N loads its driver as A
+does. The inverter adds one poly column, 4.32 um against async_c2_1's 3.84 um. The table compares the cell
+with async_c2_1 behind the kit's inverter (c2_1_inv, benches/kit/c2_1_inv.sp: the kit's schematic inverter
+and async_c2_1's extracted netlist, the area from both LEFs) and with kitgate_c2n (the kit's inverter ahead
+of kitgate_c2, section 1's kit-gate C-element). The figures are at typ_1p20V_25C, an input slew of 96.6 ps
+and a load of 5 fF, the worst arc of each output edge. Runs: `make char` (views/lib) and `make kit-char`
+(benches/kit/lib).
+
+| circuit | area (um2) | delay, Q rise / fall (ps) | energy, Q rise / fall (fJ) | leakage (pW) | B_N capacitance (fF) |
+|---|---|---|---|---|---|
+| async_c2n_1 | 16.33 | 146.5 / 166.9 | 17.05 / 13.53 | 266.3 | 3.23 |
+| async_c2_1 and sg13g2_inv_1 | 19.96 | 144.7 / 165.5 | 17.34 / 12.72 | 268.4 | 3.75 |
+| kitgate_c2n | 29.03 | 168.3 / 233.7 | 24.40 / 18.09 | 355.5 | 3.75 |
+| async_c2_1 (B not inverted) | 14.52 | 121.2 / 146.6 | 8.50 / 14.03 | 208.3 | 3.02 (B) |
+
+The worst arcs are B_N to Q, each through the inverter. Drawing the inverter inside saves 3.63 um2 (18%)
+against the kit's inverter as a cell of its own, which brings its own rails, well ties and cell margins. It
+costs 1.8 ps on Q rise and 1.4 ps on Q fall (1.2%), the extracted wiring of the inner net B against the
+schematic netlist's none. At slow_1p08V_125C the delays are 217.9 / 246.9 ps against 215.4 / 245.1 ps.
+Energy and leakage agree within 6%.
+
+Keeper fight before layout, B_N driven by the inverse of the bench's B (`python3 -m absent_clock.fight --cell
+async_c2n_1`): worst 0.620 at fs 25 C, the same X-rising fight as async_c2_1's, hold 0.998 or more. After
+extraction the worst is 0.618 (the table under "The keeper fight").
+
+### async_c2r_1: the reset
+
+Q = C(A, B) while RESET_B is high (cells/async_c2r_1.sp, pins `A B RESET_B Q VDD VSS`). RESET_B low must
+force Q low whatever A and B do. Two devices on the inner node do it. XMN6 cuts the NMOS stack at its foot,
+so A = B = 1 cannot pull X down, and XMP6 pulls X up, so Q falls through the output inverter. The keeper then
+agrees with the reset (Q low turns its PMOS on). Forcing Q alone, with an NMOS on Q, would fight the output
+inverter's PMOS while X is low, and would leave X to be flipped through the keeper.
+
+The foot makes the NMOS stack three high, so X falls (Q rises) later than in async_c2_1. The stack keeps
+async_c2_1's widths, because a wider stack would load A and B more. The worst Q rise is 153.2 ps against
+121.2 ps, and Q fall is 158.7 ps against 146.6 ps (typ, 96.6 ps, 5 fF). The area is 16.33 um2 (4.32 x
+3.78 um) against kitgate_c2r's 32.66 um2 (kitgate_c2 with the kit's sg13g2_and2_1 on its output, benches/kit/
+kitgate_c2r.sp), whose worst delays are 196.6 / 253.6 ps.
+
+The Liberty carries RESET_B in the statetable, its arcs to Q (a fall from each state that holds Q high, and
+the rise that the release gives with A and B both high), and the check a flow needs on the release. Where
+RESET_B rises while A or B falls with the other input high, their order sets Q: a release first lets Q rise
+and then hold, and the data edge first leaves Q low. The characteriser finds these races in the statetable
+and writes a recovery and a removal check of RESET_B against each falling data input. Recovery is the least
+time from the release to the data edge at which Q's delay from the release grows by at most 10%. Removal is
+the least time from the data edge to the release at which Q moves by at most 10% of vdd. Each is a
+bisection of 8 steps over -300 to 900 ps (4.7 ps a step), with 50 ps edges and a 1 fF load, and each limit
+is rounded towards the side where the order holds.
+
+| corner | recovery, A / B (ps) | removal, A / B (ps) | kitgate_c2r recovery / removal, A (ps) |
+|---|---|---|---|
+| typ_1p20V_25C | 112.5 / 117.2 | -84.4 / -84.4 | 32.8 / 9.4 |
+| slow_1p08V_125C | 164.1 / 164.1 | -121.9 / -121.9 | 56.2 / 9.4 |
+
+A negative removal lets the release come that much before the data edge. The window in which Q is not
+defined is narrow (84.4 to 112.5 ps after the release, at typ), because the release and the data edge race
+on one node: X, through the three-high stack. signoff's arcs check simulates each check again at the
+stated value and 30% short of it (`signoff run`).
+
+Keeper fight before layout, RESET_B held high (`python3 -m absent_clock.fight --cell async_c2r_1`): worst
+0.649 at fs 25 C, hold 0.998 or more. The reset devices are in the circuit, off. After extraction the worst
+is 0.650 (the table under "The keeper fight"), the closest of the four C-elements to the bound 0.7. Its
+X-rising fight is async_c2_1's, with the reset PMOS's drain added to X.
 
 ## 2. The loop budget
 
