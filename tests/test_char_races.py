@@ -262,3 +262,23 @@ def test_a_held_state_whose_holder_carries_past_ten_nanoamperes_fails(i_hold, ho
 def test_a_leakage_run_without_its_holder_current_fails():
     with pytest.raises(FlowError, match="no figure i_hold"):
         run.held_leakage({"p_leak": 2e-10}, "test")
+
+
+ODD_RESET = """
+[case_odd]
+function = "a reset whose release after a data edge leaves the output high"
+drive = 1
+ports = { D = "input", R = "input", Q = "output", VDD = "inout", VSS = "inout" }
+
+[case_odd.statetable]
+columns = ["D", "R", "Q", "Q+"]
+rows = [[0, 0, 0, 0], [0, 0, 1, 0], [0, 1, 0, 1], [0, 1, 1, 1],
+        [1, 0, 0, 0], [1, 0, 1, 0], [1, 1, 0, 1], [1, 1, 1, 0]]
+"""
+
+
+def test_a_race_that_ends_off_the_forced_level_is_refused_in_the_plan(tmp_path):
+    cell = table_cell(tmp_path, ODD_RESET, "case_odd")
+    assert [(r.related, r.released, r.held) for r in arcs.races(cell)] == [("D", 0, 1)]
+    with pytest.raises(FlowError, match="does not end at the level the reset forced"):
+        run.plan(cell, tmp_path / "case_odd.spice", 1.0)

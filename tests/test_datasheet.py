@@ -120,3 +120,33 @@ def test_a_kit_gate_without_its_subcircuit_fails(tmp_path):
     netlist.write_text(".subckt other A Q VDD VSS\n.ends\n")
     with pytest.raises(FlowError, match="no .subckt kitgate_c2"):
         run.area_from_kit_lef([KIT_LEF], netlist, "kitgate_c2")
+
+
+def test_the_recovery_and_removal_shown_are_the_liberty_scalars():
+    lib = libread.read(REPO / "views" / "lib" / "absent_clock_typ_1p20V_25C.lib")
+    checks = datasheet.figures(lib, "async_c2r_1", ["A", "B", "RESET_B"], "Q", "typ")["checks"]
+    text = (REPO / "views" / "lib" / "absent_clock_typ_1p20V_25C.lib").read_text().split("cell (async_c2r_1)")[1]
+    for kind in ("recovery_falling", "removal_falling"):
+        for related, when in (("A", "B"), ("B", "A")):
+            m = re.search(rf'related_pin : "{related}";\s*timing_type : {kind};\s*when : "{when}";.*?values \("([-\d.e]+)"\)',
+                          text, re.S)
+            assert checks[("RESET_B", kind, related, when)] == float(m.group(1))
+    assert checks[("RESET_B", "recovery_falling", "A", "B")] > 0 > checks[("RESET_B", "removal_falling", "A", "B")]
+
+
+def test_a_repeated_check_is_refused(tmp_path):
+    text = (REPO / "views" / "lib" / "absent_clock_typ_1p20V_25C.lib").read_text()
+    group = re.search(r'      timing \(\) \{\n        related_pin : "A";\n        timing_type : recovery_falling;.*?\n      \}\n',
+                      text, re.S).group(0)
+    lib = libread.parse(text.replace(group, group + group, 1), "test")
+    with pytest.raises(FlowError, match="two recovery_falling checks of RESET_B against A"):
+        datasheet.figures(lib, "async_c2r_1", ["A", "B", "RESET_B"], "Q", "typ")
+
+
+@pytest.mark.parametrize("body, message", [('values ("1, 2");', "2 values, not one scalar"),
+                                           ('values ("x");', "not a scalar table"),
+                                           ('index_1 ("1"); values ("1");', "1 values, not one scalar")])
+def test_a_scalar_that_is_not_one_number_fails(body, message):
+    group = libread.parse(f"rise_constraint (scalar) {{ {body} }}", "test")
+    with pytest.raises(FlowError, match=message):
+        group.scalar()

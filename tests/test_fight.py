@@ -260,3 +260,39 @@ def test_fight_against_a_dc_sweep(tmp_path):
     rising = (fight.VDD - spice.run(dc_fight_deck("fall", "0", "fs"), tmp_path / "xr")["vin"]) / fight.VDD
     assert 0.0 <= transient["fight_xf_a"] - falling <= 0.08
     assert 0.0 <= transient["fight_xr_a"] - rising <= 0.08
+
+
+# --- the other C-elements on the same bench ----------------------------------------------------------------
+
+def test_the_inverted_input_is_driven_by_the_inverse_of_b():
+    deck = fight.bench_deck(BENCH, fight.CELLS / "async_c2n_1.sp", "tt", 25, cell="async_c2n_1").splitlines()
+    assert "Xdut A BN Q VDD VSS async_c2n_1" in deck
+    assert "BBN BN 0 V={vdd}-v(B)" in deck
+
+
+def test_the_reset_is_held_released():
+    deck = fight.bench_deck(BENCH, fight.CELLS / "async_c2r_1.sp", "tt", 25, cell="async_c2r_1").splitlines()
+    assert "Xdut A B VDD Q VDD VSS async_c2r_1" in deck
+
+
+@pytest.mark.parametrize("ports, message", [
+    ('{ A = "input", B = "input", C = "input", Q = "output", VDD = "inout", VSS = "inout" }', "no node for port C"),
+    ('{ A = "input", Q = "output", VDD = "inout", VSS = "inout" }', "takes A, one of B and B_N"),
+    ('{ A = "input", B = "input", B_N = "input", Q = "output", VDD = "inout", VSS = "inout" }',
+     "takes A, one of B and B_N")])
+def test_a_cell_the_bench_cannot_drive_fails(tmp_path, ports, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(f"[odd]\nports = {ports}\n")
+    with pytest.raises(FlowError, match=message):
+        fight.dut_lines("odd", path)
+
+
+def test_the_reset_foot_is_in_the_nmos_stack(tmp_path):
+    """async_c2r_1's three-high NMOS stack, the foot on: its current against the two-high stack of
+    async_c2_1 at the same widths is about two thirds (three devices in series against two)."""
+    three = fight.currents(fight.CELLS / "async_c2r_1.sp", "tt", 25, tmp_path / "c2r")
+    two = fight.currents(CELL, "tt", 25, tmp_path / "c2")
+    assert 0.55 < three["i_stack_n"] / two["i_stack_n"] < 0.8
+    assert three["i_stack_p"] == pytest.approx(two["i_stack_p"], rel=1e-6)
+    deck = fight.device_deck(fight.CELLS / "async_c2r_1.sp", "tt", 25)
+    assert "Xhsn_XMN6 hsn_n2 vdd 0 0 sg13_lv_nmos" in deck and "XMP6" not in deck

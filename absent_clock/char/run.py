@@ -108,6 +108,11 @@ def plan(cell: arcs_mod.Cell, netlist: Path, area: float) -> Plan:
     characteriser cannot take, before a run is made."""
     arc_list = arcs_mod.arcs(cell)
     held = arcs_mod.held_states(cell)
+    races = arcs_mod.races(cell)
+    for race in races:
+        if race.released != 1 - race.forced or race.held != race.forced:
+            raise FlowError(f"{cell.name}: the release of {race.pin} against {race.related} {race.related_edge} "
+                            f"does not end at the level the reset forced or its opposite")
     pin_state = {}
     for pin in cell.inputs:
         k = cell.inputs.index(pin)
@@ -120,11 +125,6 @@ def plan(cell: arcs_mod.Cell, netlist: Path, area: float) -> Plan:
         else:
             raise FlowError(f"{cell.name}: no held state in which {pin} toggles with {cell.output} held, "
                             f"so its input energy cannot be measured")
-    races = arcs_mod.races(cell)
-    for race in races:
-        if race.released != 1 - race.forced or race.held != race.forced:
-            raise FlowError(f"{cell.name}: the release of {race.pin} against {race.related} {race.related_edge} "
-                            f"does not end at the level the reset forced or its opposite")
     decks.instance(cell, decks.subckt_ports(netlist, cell.name), decks.nodes(cell))
     return Plan(cell, netlist, area, arc_list, held, pin_state, races)
 
