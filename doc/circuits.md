@@ -214,9 +214,9 @@ and a load of 5 fF, the worst arc of each output edge. Runs: `make char` (views/
 
 The worst arcs are B_N to Q, each through the inverter. Drawing the inverter inside saves 3.63 um2 (18%)
 against the kit's inverter as a cell of its own, which brings its own rails, well ties and cell margins. It
-costs 1.8 ps on Q rise and 1.4 ps on Q fall (1.2%), the extracted wiring of the inner net B against the
-schematic netlist's none. At slow_1p08V_125C the delays are 217.9 / 246.9 ps against 215.4 / 245.1 ps.
-Energy and leakage agree within 6%.
+costs 1.8 ps on Q rise and 1.4 ps on Q fall (1.2%). Note that c2_1_inv has no wiring between its inverter
+and async_c2_1, where async_c2n_1's inner net B is extracted. At slow_1p08V_125C the delays are 217.9 /
+246.9 ps against 215.4 / 245.1 ps. Energy and leakage agree within 7%.
 
 Keeper fight before layout, B_N driven by the inverse of the bench's B (`python3 -m absent_clock.fight --cell
 async_c2n_1`): worst 0.620 at fs 25 C, the same X-rising fight as async_c2_1's, hold 0.998 or more. After
@@ -251,9 +251,8 @@ is rounded towards the side where the order holds.
 | typ_1p20V_25C | 112.5 / 117.2 | -84.4 / -84.4 | 32.8 / 9.4 |
 | slow_1p08V_125C | 164.1 / 164.1 | -121.9 / -121.9 | 56.2 / 9.4 |
 
-A negative removal lets the release come that much before the data edge. The window in which Q is not
-defined is narrow (84.4 to 112.5 ps after the release, at typ), because the release and the data edge race
-on one node: X, through the three-high stack. signoff's arcs check simulates each check again at the
+A negative removal lets the release come that much before the data edge. Q is left undefined only by a
+data edge 84.4 to 112.5 ps after the release (A, at typ). signoff's arcs check simulates each check again at the
 stated value and 30% short of it (`signoff run`).
 
 Keeper fight before layout, RESET_B held high (`python3 -m absent_clock.fight --cell async_c2r_1`): worst
