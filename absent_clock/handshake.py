@@ -1000,6 +1000,21 @@ def captures(cand: Candidate, waves: Waves, ev: Events, vdd: float,
 
 Window = tuple[str, int, int, float, str]
 
+# Margins measured as one window: (start, end, limit) as nets of the producer b, consumer c and rail r, each
+# with its edge, and the window's name
+WINDOWS = {
+    # from the latch's set: its set path closes before the consumer evaluates and clears it
+    "set_before_clear": (("xs{b}.s{r}", "f"), ("xs{b}.k{r}", "f"), ("n{r}{c}", "f"), "set before clear"),
+    # from the latch's set: the evaluated node is precharged before the consumer clears the rail
+    "hold": (("xs{b}.s{r}", "f"), ("n{r}{b}", "r"), ("xs{b}.s{r}", "r"), "hold"),
+    # from the consumer's evaluation: the producer's rail is NULL before the consumer's CTRL rises again
+    "null_before_eval": (("n{r}{c}", "f"), ("q{r}{b}", "f"), ("ctrl{c}", "r"), "null before evaluate"),
+    # from the consumer's evaluation: the producer's CTRL falls before the consumer's does
+    "precharge_order": (("n{r}{c}", "f"), ("ctrl{b}", "f"), ("ctrl{c}", "f"), "precharge order"),
+    # from the consumer's evaluation: its clear is off before the producer's next capture clock
+    "set_after_clear": (("n{r}{c}", "f"), ("cb{c}", "r"), ("cb{b}", "r"), "set after clear"),
+}
+
 
 def margin_windows(cand: Candidate, ev: Events, captured: list[tuple[int, float, str]]) -> list[Window]:
     """(margin, producer, consumer, value, where) of every window of each relative-timing margin the
@@ -1019,27 +1034,9 @@ def margin_windows(cand: Candidate, ev: Events, captured: list[tuple[int, float,
                            "fb_nodes": (f"n{r}{c}", "r")}.get(cand.lever_of or cand.name, (f"cb{c}", "r"))
                     emptied = (f"xs{b}.s{r}", "r") if cand.storage == "s" else (f"q{r}{b}", "f")
                     values = window_margins(ev, (f"n{r}{c}", "f"), emptied, cut, "clear")
-                elif name == "set_before_clear":
-                    # from the latch's set: its set path closes before the consumer evaluates and clears it
-                    values = window_margins(ev, (f"xs{b}.s{r}", "f"), (f"xs{b}.k{r}", "f"), (f"n{r}{c}", "f"),
-                                            "set before clear")
-                elif name == "hold":
-                    # from the latch's set: the evaluated node is precharged before the consumer clears the rail
-                    values = window_margins(ev, (f"xs{b}.s{r}", "f"), (f"n{r}{b}", "r"), (f"xs{b}.s{r}", "r"),
-                                            "hold")
-                elif name == "null_before_eval":
-                    # from the consumer's evaluation: the producer's rail is NULL before the consumer's
-                    # CTRL rises again
-                    values = window_margins(ev, (f"n{r}{c}", "f"), (f"q{r}{b}", "f"), (f"ctrl{c}", "r"),
-                                            "null before evaluate")
-                elif name == "precharge_order":
-                    # from the consumer's evaluation: the producer's CTRL falls before the consumer's does
-                    values = window_margins(ev, (f"n{r}{c}", "f"), (f"ctrl{b}", "f"), (f"ctrl{c}", "f"),
-                                            "precharge order")
-                elif name == "set_after_clear":
-                    # from the consumer's evaluation: its clear is off before the producer's next capture clock
-                    values = window_margins(ev, (f"n{r}{c}", "f"), (f"cb{c}", "r"), (f"cb{b}", "r"),
-                                            "set after clear")
+                elif name in WINDOWS:
+                    *ends, label = WINDOWS[name]
+                    values = window_margins(ev, *[(net.format(b=b, c=c, r=r), edge) for net, edge in ends], label)
                 else:
                     raise FlowError(f"{cand.name}: unknown margin {name!r}")
                 out += [(name, b, c, value, where) for value, where in values]

@@ -127,24 +127,26 @@ def asynchronous(cell: Cell) -> list[tuple[str, int, int]]:
 
 def races(cell: Cell) -> list[Race]:
     """Every release of an asynchronous input against one data input's edge whose order sets the output."""
+
+    def flipped(vec: tuple[int, ...], *at: int) -> tuple[int, ...]:
+        return tuple(1 - v if i in at else v for i, v in enumerate(vec))
+
+    def after(q: int, *vectors: tuple[int, ...]) -> int:
+        for vec in vectors:
+            q = cell.table[(vec, q)]
+        return q
+
+    controls = asynchronous(cell)
     out = []
-    for pin, active, forced in asynchronous(cell):
+    for pin, active, forced in controls:
         k = cell.inputs.index(pin)
         for j, related in enumerate(cell.inputs):
-            if j == k or any(related == other for other, _l, _o in asynchronous(cell)):
+            if j == k or any(related == other for other, _l, _o in controls):
                 continue
             for start in sorted({vec for vec, _q in cell.table if vec[k] == active}):
-                released, held = forced, forced
-                first = list(start)
-                first[k] = 1 - active
-                released = cell.table[(tuple(first), released)]
-                first[j] = 1 - start[j]
-                released = cell.table[(tuple(first), released)]
-                other = list(start)
-                other[j] = 1 - start[j]
-                held = cell.table[(tuple(other), held)]
-                other[k] = 1 - active
-                held = cell.table[(tuple(other), held)]
+                both = flipped(start, j, k)
+                released = after(forced, flipped(start, k), both)
+                held = after(forced, flipped(start, j), both)
                 if released != held:
                     side = tuple((name, start[i]) for i, name in enumerate(cell.inputs) if i not in (j, k))
                     edge = "rise" if start[j] == 0 else "fall"
