@@ -5,8 +5,9 @@
 #                   cases through the drawn checks; prints signoff/pending and the main run's verdict last
 #   make datasheets build/doc/cells/CELL.md and a picture of its layout, from the committed views; signoff
 #                   compares each with doc/cells/CELL.md
-#   make bench-synth  seconds per cell for place, route and Magic, and the CP-SAT status and bound (the
-#                   placer, not the stored placements)
+#   make bench-synth  seconds per cell for place, route and Magic, the CP-SAT status and bound, the router's
+#                   rounds and spread (the placer, not the stored placements)
+#   make router-picture  doc/router_case_dcvsl_or2.png, the README's picture of a routed N-block
 #   make bench-char   characterisation transients, their cost and the projection for ring 1 on 2 cores
 #   make block      async_top through OpenROAD-flow-scripts (blocks/async_top), then its testbench on the
 #                   structural and the routed netlist
@@ -34,14 +35,14 @@ CELLS := $(CENTRAL) async_c2_2 async_c2r_1
 # The synthesiser's test circuits, signed off apart from the library. CASES_MISSED are those it cannot build
 # yet, each a listed miss in signoff/pending: `make cases` tries each for MISSED_TRIES placements and prints
 # the refusal, and fails once one builds, so that it moves to CASES.
-CASES := case_c2_stack2 case_c2_narrow_keeper case_c2_reset case_th23_hyst
-CASES_MISSED := case_dcvsl_or2 case_dcvsl_and2 case_dcvsl_xor2 case_dcvsl_fa
+CASES := case_c2_stack2 case_c2_narrow_keeper case_c2_reset case_th23_hyst case_dcvsl_or2 case_dcvsl_and2
+CASES_MISSED := case_dcvsl_xor2 case_dcvsl_fa
 MISSED_TRIES := 1
 CASES_DIR := tests/cases/synth
 CASES_CONFIG := signoff/cases.toml
 
 .PHONY: all test unit tech cells views extract char verilog kit-char datasheets block block-tb signoff cases \
-	signoff-cases pending bench-synth bench-char bench-block penalty clean
+	signoff-cases pending bench-synth bench-char bench-block penalty router-picture clean
 
 all: signoff pending
 
@@ -206,6 +207,12 @@ bench-synth:
 	    --tries 3 --report build/cases/bench-synth/$$cell.jsonl || echo "bench-synth: $$cell: a listed miss"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make: bench-synth: refused:$$failed" >&2; exit 1; fi
+
+# The README's picture of a routed N-block, from the test circuit's GDS that `make cases` draws. Commit the
+# PNG after running it.
+router-picture: cases
+	$(PYTHON) -m absent_clock.views.picture build/cases/gds/case_dcvsl_or2.gds doc/router_case_dcvsl_or2.png \
+	  --size 1000x420
 
 # Printed, not a timed test: transients, the cost of one, and the total on two workers, with the projection
 # for the ten cells of ring 1 (budget 15 min).

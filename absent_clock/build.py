@@ -63,7 +63,8 @@ def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cel
             lay = route.route(pl, circ, table, tmpl, areas)
         except route.RouteError as error:
             raise FlowError(f"{store}: the router refuses the stored placement: {error}") from None
-        print(f"{cell}: placement stored in {store}: routed, tracks {lay.tracks}", flush=True)
+        print(f"{cell}: placement stored in {store}: routed in {lay.routing['rounds']} rounds, "
+              f"spread {lay.routing['spread_nm']} nm a junction", flush=True)
         return circ, pl, lay, 0, {"read": t_read, "place": b - a, "route": time.perf_counter() - b}
 
     nodes = junction.precharge_nodes(circ)
@@ -88,12 +89,13 @@ def synthesise(cell: str, root: Path, rules_path: Path, template_path: Path, cel
             refused.append(pl)
             continue
         t_route += time.perf_counter() - b
-        print(f"{attempt}: routed, tracks {lay.tracks}", flush=True)
+        print(f"{attempt}: routed in {lay.routing['rounds']} rounds, spread {lay.routing['spread_nm']} nm a "
+              f"junction", flush=True)
         if placement == "store":
             stored.write(pl, store, f"python3 -m absent_clock.build {cell} --store")
             print(f"{cell}: wrote {store}", flush=True)
         return circ, pl, lay, attempt_no, {"read": t_read, "place": t_place, "route": t_route}
-    raise FlowError(f"{cell}: none of {tries} placements routes in the channel")
+    raise FlowError(f"{cell}: none of {tries} placements routes")
 
 
 def draw(cell: str, root: Path, circ, lay, build: Path | None = None, table: Path | None = None) -> dict:
@@ -157,7 +159,7 @@ def main(argv=None) -> int:
             row = {"cell": cell, "width_um": lay.width / 1000, "height_um": lay.height / 1000,
                    "area_um2": round(lay.width * lay.height / 1e6, 4), "placements_tried": tries,
                    "cp_sat_status": pl.status, "objective": pl.objective, "bound": pl.bound,
-                   "euler_trails": pl.euler_trails, "diffusion_breaks": pl.breaks, "tracks": lay.tracks,
+                   "euler_trails": pl.euler_trails, "diffusion_breaks": pl.breaks, "routing": lay.routing,
                    "seconds": {k: round(v, 3) for k, v in secs.items()}}
             nodes = junction.precharge_nodes(circ)
             if nodes:

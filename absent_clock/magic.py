@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -18,6 +19,12 @@ PAINT_ORDER = ("nwell", "ndiff", "pdiff", "psd", "nsd", "nmos", "pmos", "poly",
                "ndc", "pdc", "pc", "psc", "nsc", "m1", "m2", "via1")
 PSD_GDS = (14, 0)      # the kit's pSD layer, as the template names it
 VIA1_GDS = (19, 0)     # the kit's Via1 layer
+
+# Fail a run on each line Magic prints on stderr but one note. Magic prints its errors there and its other
+# lines on stdout, and goes on with the script after most errors ("Unrecognized layer: nosuchlayer", "Box
+# must be present", a usage message). The note is what `load` prints for a cell without a .mag file before
+# it creates the cell. The indented lines below an error list its choices.
+NEW_CELL_NOTE = (re.compile(r"Cell \S+ couldn't be read"), "No such file or directory")
 
 
 def um(v: int) -> str:
@@ -79,6 +86,24 @@ def tcl(lay: Layout, out: dict[str, Path], directions: dict[str, str]) -> str:
     return "\n".join(lines)
 
 
+def error_lines(stderr: str) -> list[str]:
+    """Magic's error lines in its stderr: each line but a new cell's note and the choices listed below an
+    error."""
+    errors, listing, k = [], False, 0
+    lines = stderr.splitlines()
+    while k < len(lines):
+        line = lines[k]
+        if NEW_CELL_NOTE[0].fullmatch(line) and lines[k + 1:k + 2] == [NEW_CELL_NOTE[1]]:
+            listing = False
+            k += 2
+            continue
+        if line.strip() and not (listing and line[0].isspace()):
+            errors.append(line)
+            listing = True
+        k += 1
+    return errors
+
+
 def run_magic(script: Path, cwd: Path, outputs: list[Path], magic: str = "magic") -> str:
     exe = shutil.which(magic)
     if exe is None:
@@ -93,6 +118,11 @@ def run_magic(script: Path, cwd: Path, outputs: list[Path], magic: str = "magic"
     (cwd / (script.stem + ".magic.txt")).write_text(log)
     if proc.returncode != 0:
         raise FlowError(f"{script}: magic exited with {proc.returncode}:\n{log[-2000:]}")
+    errors = error_lines(proc.stderr)
+    if errors:
+        more = "".join(f"\n{line}" for line in errors[1:10])
+        raise FlowError(f"{script}: magic reported an error: {errors[0]}" +
+                        (f"\nits other error lines:{more}" if more else ""))
     t0 = script.stat().st_mtime_ns
     for p in outputs:
         if not p.is_file():

@@ -12,7 +12,7 @@ from absent_clock import circuit as circuit_mod
 from absent_clock.errors import FlowError
 
 # One CP-SAT worker, a fixed seed and a limit on conflicts (a count, never seconds): a rerun gives the same
-# placement. The objective is the cell width, then the channel's track count, then the wire length.
+# placement. The objective is the channel's density, then the cell width, then the wire length.
 
 SUPPLIES = ("VDD", "VSS")
 SEED = 1
@@ -21,6 +21,7 @@ MAX_CONFLICTS = 200_000
 # a cell on two cores (make bench-synth)
 LARGE = 16
 LARGE_CONFLICTS = 20_000
+TRACK_NM = 10 ** 5
 
 
 @dataclasses.dataclass(frozen=True)
@@ -387,9 +388,9 @@ def place(circuit, rules: dict, max_conflicts: int | None = None, exclude: list[
                     m.AddHint(flip[k], 0 if u.s == a else 1)
                 j += 1
 
-    BIG_W = 10 ** 6
-    BIG_T = 10 ** 3
-    m.Minimize(width * BIG_W + density * BIG_T + wirelength)
+    # channel density ranked ahead of width: each track costs TRACK_NM of width; then wire length
+    BIG_W = 10 ** 4
+    m.Minimize((width + TRACK_NM * density) * BIG_W + wirelength)
     # no LP relaxation: with it a conflict took about nine times longer on case_dcvsl_or2 (1.15 ms against
     # 0.13 ms), and async_c2_2 proved its best in 16.7 s against 6.9 s without it
     solver = cp_model.CpSolver()

@@ -5,18 +5,22 @@ from __future__ import annotations
 import dataclasses
 from collections import defaultdict
 
+from absent_clock import pathfinder
 from absent_clock.errors import FlowError
+from absent_clock.pathfinder import Grid, Resource, Shape
 from absent_clock.place import Placement, SUPPLIES
 
-# Poly gates run vertically, and Metal1 carries the contacts, the channel's wires, the pins and the rails.
-# Every spacing, width, enclosure and extension comes from the rule table, and every row value from the
-# template. Where the channel's Metal1 tracks cannot hold the nets without a crossing, a net may run on
-# Metal2 (over its row, or over the channel) and land on Via1s. The LEF lists a pin's own Metal2 in its pin
-# and other nets' Metal2 as OBS, and every pin keeps a place for the block router's Via1 (pin_access).
+# A grid router with negotiated congestion. Metal1 nodes stand at every gate column and contact slot on rows
+# at the Metal1 pitch over the whole cell height, and the rows are set so that the diffusion contacts fall
+# on them. A poly contact may stand on any row its column leaves legal, beside its gate where a neighbour's
+# gate is near. Nodes closer than a legal spacing deny each other (absent_clock.pathfinder). Every spacing,
+# width, enclosure and extension comes from the rule table, and every row value from the template.
+
+WIDEN_TRIES = 8           # widenings of a placement that cannot be routed (a count)
 
 
 class RouteError(FlowError):
-    """The channel cannot hold this placement's wires: the placer is asked for another."""
+    """The grid cannot hold this placement's wires: the placer is asked for another."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -93,9 +97,10 @@ class Frame:
             psd_over=over["psd", "tie"],
         )
 
-    # rows: NMOS Activ sits on n_base, PMOS Activ hangs from p_top
+    # rows: NMOS Activ sits on n_bottom, PMOS Activ hangs from p_top
     @property
     def n_base(self):
+        """The lowest NMOS Activ edge the ptap and its pSD band allow."""
         r = self.r
         return max(self.ptap[1] + r["Act_b"], self.psd_tie[1] + r["pSD_j"])
 
@@ -115,9 +120,39 @@ class Frame:
         return max(self.nwell_y[0] + r["NW_c"], self.psd_pmos[0] + r["pSD_i"], self.psd_pmos[0] + r["pSD_c"])
 
     @property
+    def pitch(self) -> int:
+        """Metal1 pitch of least wires. Where contacts stack closer than Cnt.b allows on it, their conflict
+        sets keep them a row apart."""
+        return self.r["M1_a"] + self.r["M1_b"]
+
+    @property
+    def contact_inset(self) -> int:
+        """A contact's centre from the Activ edge it is packed against."""
+        return self.r["Cnt_c"] + half_up(self.r["Cnt_a"])
+
+    @property
+    def rows(self) -> list[int]:
+        """Metal1 rows, lowest first: up from the NMOS row's lowest contact and down from the PMOS row's
+        highest, at the Metal1 pitch, so that the contacts of both rows stand on rows. The two sets meet
+        in the channel, where a row of each may stand closer than the pitch."""
+        r = self.r
+        half = half_up(r["M1_a"])
+        low, top = self.n_bottom + self.contact_inset, self.p_top - self.contact_inset
+        if low - half - r["M1_e"] < self.rail_vss[1] or top + half + r["M1_e"] > self.rail_vdd[0]:
+            raise FlowError(f"a Metal1 row at {low} or {top} nm is within M1.e of a rail")
+        lower = list(range(low, self.n_top_max + 1, self.pitch))
+        upper = [y for y in range(top, lower[-1], -self.pitch) if y > lower[-1]]
+        return lower + upper[::-1]
+
+    @property
+    def n_bottom(self) -> int:
+        """The NMOS Activ edge."""
+        return self.n_base
+
+    @property
     def finger_limits(self) -> dict[str, int]:
         """The widest finger each row holds, in nm."""
-        return {"n": self.n_top_max - self.n_base, "p": self.p_top - self.p_bot_min}
+        return {"n": self.n_top_max - self.n_bottom, "p": self.p_top - self.p_bot_min}
 
     @property
     def edge(self):
@@ -155,14 +190,14 @@ def grid_up(v: int, grid: int = 5) -> int:
     return -(-v // grid) * grid
 
 
-@dataclasses.dataclass
-class Terminal:
-    net: str
-    row: str          # 'p', 'n' or 'g' (a gate's poly contact)
-    coord: int        # order along the cell: junction slots and gate columns
-    junction: int = -1
-    slot: str = ""    # 'L', 'M', 'R' within a junction
-    column: int = -1  # gate column
+
+
+def isqrt_up(area_nm2: int) -> int:
+    """Side in nm of the least square of an area given in nm^2."""
+    s = int(area_nm2 ** 0.5)
+    while s * s < area_nm2:
+        s += 1
+    return s
 
 
 @dataclasses.dataclass
@@ -179,6 +214,7 @@ class Region:
     right_w: int | None   # width of the gate on its right (None: the Activ ends here)
 
 
+
 @dataclasses.dataclass
 class Layout:
     cell: str
@@ -187,17 +223,9 @@ class Layout:
     rects: list[Rect]
     labels: list[tuple[str, Rect]]     # (port name, Metal1 rect that carries it)
     ports: list[str]
-    tracks: dict[str, int]
+    routing: dict                      # rounds, widening and the resources each net took
     frame: Frame
     extent: int = 0                    # right edge of the drawing before rounding up to the site
-
-
-def coord(junction: int, slot: str) -> int:
-    return 5 * junction + {"L": 1, "M": 2, "R": 3}[slot]
-
-
-def gate_coord(column: int) -> int:
-    return 5 * column + 4
 
 
 def topology(pl: Placement, ports):
@@ -240,212 +268,177 @@ def topology(pl: Placement, ports):
     return regions, internal
 
 
-MAX_ASSIGNMENTS = 64
-MAX_NODES = 200_000
 
-
-def gate_groups(pl: Placement) -> list[list[int]]:
-    """Runs of adjacent gate columns on one net: a poly bar in the channel joins each run, one contact serves it."""
-    groups = []
-    for j, c in enumerate(pl.columns):
-        if groups and pl.columns[groups[-1][-1]].gate == c.gate and groups[-1][-1] == j - 1:
-            groups[-1].append(j)
-        else:
-            groups.append([j])
-    return groups
-
-
-def pc_columns(pl: Placement, regions) -> dict[str, tuple[list[int], list[list[int]]]]:
-    """For each gate net: the columns that carry its poly contacts (one a group) and its groups.
-
-    A group's contact goes to the column nearest the mean place of the net's other terminals (the leftmost of
-    equals), so that its wire need not pass the group."""
-    out = {}
-    groups = gate_groups(pl)
-    for net in sorted({c.gate for c in pl.columns}):
-        mine = [g for g in groups if pl.columns[g[0]].gate == net]
-        chosen = []
-        for g in mine:
-            others = [coord(reg.junction, reg.slot) for reg in regions if reg.contact and reg.net == net]
-            others += [gate_coord(h[len(h) // 2]) for h in mine if h is not g]
-            if others:
-                target = sum(others) / len(others)
-                j = min(g, key=lambda k: (abs(gate_coord(k) - target), k))
-            else:
-                j = g[(len(g) - 1) // 2]
-            chosen.append(j)
-        out[net] = (chosen, mine)
-    return out
-
+# ---- columns ---------------------------------------------------------------------------------------------
 
 @dataclasses.dataclass
-class Routing:
-    """One way to wire the channel: each channel net's track and layer, and the nets on a row's Metal2."""
+class Columns:
+    """Where the gate columns and the contact slots stand, in nm."""
 
-    track: dict[str, int]        # channel net -> track (0 lowest)
-    layer: dict[str, str]        # channel net -> "m1" or "m2"
-    row_nets: dict[str, str]     # net -> "p" or "n": wired on Metal2 along that row, off the channel
+    cx: list[int]                      # centre of each gate column
+    half: list[dict[str, int]]         # half the gate length of each row's finger
+    line: list[int]                    # half width of the poly line that joins a column's fingers
+    widest: list[int]                  # half the column's longest gate
+    slot: dict[tuple[int, str], int]   # (junction, slot) -> contact centre
+    right: int                         # right end of the drawing
+    width: int
 
-    @property
-    def metal2(self) -> int:
-        return sum(1 for v in self.layer.values() if v == "m2") + len(self.row_nets)
+
+def to_gate(r: dict, reg: Region, side: str) -> int:
+    """Least space from a region's contact to the gate on SIDE: Cnt.f, or the jog of an Activ that widens
+    beside a narrower finger (Gat.d, then Cnt.c)."""
+    w_gate = reg.left_w if side == "left" else reg.right_w
+    d = r["Cnt_f"]
+    if w_gate is not None and reg.height > w_gate:
+        d = max(d, r["Gat_d"] + r["Cnt_c"])
+    return d
 
 
-def channel_terminals(pl: Placement, regions):
-    """Each net's terminals in the channel: its contacted regions and the poly contacts of its gates."""
-    terms = defaultdict(list)
+def place_columns(pl: Placement, regions: list[Region], fr: Frame, extra: dict[int, int]) -> Columns:
+    """Left to right: each junction's contact slots, then the next gate, each at its least distance. EXTRA
+    adds space left of a column."""
+    r = fr.r
+    cols = pl.columns
+    n = len(cols)
+    cut = r["Cnt_a"]
+    hc = half_up(cut)
+    half = [{row: c.unit(row).l // 2 for row in ("p", "n") if c.unit(row)} for c in cols]
+    widest = [max(h.values()) for h in half]
+    line = [min(h.values()) for h in half]
+    at = defaultdict(list)
     for reg in regions:
-        if reg.contact and reg.net not in SUPPLIES:
-            terms[reg.net].append(Terminal(reg.net, reg.row, coord(reg.junction, reg.slot), reg.junction, reg.slot))
-    for net, (col, _group) in pc_columns(pl, regions).items():
-        for j in col:
-            terms[net].append(Terminal(net, "g", gate_coord(j), column=j))
-    return terms
-
-
-def assign_tracks(pl: Placement, regions, ports, ntracks: int, limit: int = MAX_ASSIGNMENTS, metal2: bool = False,
-                  m2_apart: int = 2, m2_tracks: set[int] | None = None, m2_gate_tracks: set[int] | None = None,
-                  max_nodes: int = MAX_NODES):
-    """Wire each channel net so that no Metal1 wire crosses another net's strip, contact or via.
-
-    With metal2 False every net takes a Metal1 track. With metal2 True a net may instead take a Metal2 wire
-    on a track (it then crosses Metal1 freely, and lands by Via1 on its terminals), or, when all its
-    terminals are contacts in one row, that row's Metal2 wire (one net a row). Two Metal2 wires in the
-    channel keep m2_apart tracks apart, and a Via1 landing, taller than a Metal1 wire, also blocks the tracks
-    beside it. m2_tracks are the tracks a Metal2 wire may take, m2_gate_tracks those where a poly contact
-    can hold a Via1 landing. Yields up to `limit` routings in a fixed order, those with the fewest Metal2
-    wires first; the caller keeps the narrowest cell. The search stops at max_nodes steps (a count)."""
-    terms = channel_terminals(pl, regions)
-    # a net whose only terminals are one contact in each row at the same place joins them by a straight strip
-    through = {}
-    need = {}
-    for net, ts in terms.items():
-        by_coord = defaultdict(set)
-        for term in ts:
-            if term.row in ("p", "n"):
-                by_coord[term.coord].add(term.row)
-        throughs = [c for c, rows in by_coord.items() if rows == {"p", "n"}]
-        for c in throughs:
-            through[net, c] = True
-        singles = [term for term in ts if term.row in ("p", "n") and term.coord not in throughs]
-        gates_ = [term for term in ts if term.row == "g"]
-        places = len(throughs) + len(singles) + len(gates_)
-        if places >= 2 or gates_:
-            need[net] = ts
-        elif places == 1 and not throughs and net not in ports:
-            raise RouteError(f"{pl.cell}: net {net} has a single contact and nothing else")
-    nets = sorted(need, key=lambda k: (min(term.coord for term in need[k]), k))
-    spans = {k: (min(term.coord for term in need[k]), max(term.coord for term in need[k])) for k in nets}
-    one_row = {}
-    for k in nets:
-        rows = {term.row for term in need[k]}
-        if len(rows) == 1 and rows <= {"p", "n"} and not any(through.get((k, term.coord)) for term in need[k]):
-            one_row[k] = rows.pop()
-
-    def options(net):
-        out = [("m1", tr) for tr in range(ntracks)]
-        if metal2:
-            if net in one_row:
-                out.append(("row", one_row[net]))
-            allowed = m2_tracks if m2_tracks is not None else set(range(ntracks))
-            if any(term.row == "g" for term in need[net]):
-                allowed = allowed & (m2_gate_tracks if m2_gate_tracks is not None else allowed)
-            out += [("m2", tr) for tr in range(ntracks) if tr in allowed]
-        return out
-
-    def blocks(other: str, t_other: int, term: Terminal, track: int) -> bool:
-        """Does a terminal of net `other` (on track t_other) block a Metal1 wire on `track` at term.coord?"""
-        if layer_of[other] == "m2" and abs(track - t_other) <= 1:
-            return True                     # its Via1 landing is taller than a track
-        if term.row == "g":
-            return track == t_other
-        if through.get((other, term.coord)):
-            return True
-        if term.row == "p":
-            return track >= t_other
-        return track <= t_other
-
-    def vertical_ok(net):
-        # at one place, a PMOS strip must come down onto a track above the NMOS strip's (two above, when
-        # either lands a Via1)
-        mine = [(term.coord, term.row) for term in need[net] if term.row in ("p", "n")
-                and not through.get((net, term.coord))]
-        for c, row in mine:
-            for other in track_of:
-                if other == net:
-                    continue
-                for term in need[other]:
-                    if term.coord != c or term.row in ("g", row) or through.get((other, c)):
-                        continue
-                    top, bot = (net, other) if row == "p" else (other, net)
-                    gap = 2 if "m2" in (layer_of[top], layer_of[bot]) else 1
-                    if track_of[top] - track_of[bot] < gap:
-                        return False
-        return True
-
-    def consistent(net):
-        tr, ly = track_of[net], layer_of[net]
-        lo, hi = spans[net]
-        for other, to in track_of.items():
-            if other == net:
+        at[reg.junction].append(reg)
+    cx = [0] * n
+    slot = {}
+    last_end = {}
+    for j in range(n + 1):
+        # contact slots in order
+        for s in ("L", "M", "R"):
+            regs = [g for g in at[j] if g.slot == s and g.contact]
+            if not regs:
                 continue
-            lo2 = layer_of[other]
-            if ly == "m2" and lo2 == "m2" and abs(tr - to) < m2_apart:
-                return False
-            # a Metal1 wire must not pass the other's terminals, and the other's Metal1 wire not ours
-            for a, ta, b, tb in ((net, tr, other, to), (other, to, net, tr)):
-                if layer_of[a] != "m1":
-                    continue
-                alo, ahi = spans[a]
-                if alo == ahi:
-                    continue
-                for term in need[b]:
-                    if alo < term.coord < ahi and blocks(b, tb, term, ta):
-                        return False
-            # two Metal1 wires on one track may not overlap
-            if ly == "m1" and lo2 == "m1" and to == tr:
-                olo, ohi = spans[other]
-                if not (hi < olo or ohi < lo):
-                    return False
-        return vertical_ok(net)
+            lo = fr.edge + r["Cnt_c"] + hc
+            for g in regs:
+                if g.left_w is not None:
+                    lo = max(lo, cx[j - 1] + half[j - 1][g.row] + to_gate(r, g, "left") + hc)
+                elif g.row in last_end:
+                    lo = max(lo, last_end[g.row] + r["Act_b"] + r["Cnt_c"] + hc)
+            x = grid_up(lo)
+            slot[j, s] = x
+            for g in regs:
+                if g.right_w is None:
+                    last_end[g.row] = x - hc + cut + r["Cnt_c"]
+        if j == n:
+            break
 
-    track_of: dict[str, int] = {}
-    layer_of: dict[str, str] = {}
-    row_nets: dict[str, str] = {}
-    found: list[Routing] = []
-    steps = [0]
-
-    def search(i):
-        steps[0] += 1
-        if len(found) >= limit or steps[0] > max_nodes:
-            return
-        if i == len(nets):
-            found.append(Routing(dict(track_of), dict(layer_of), dict(row_nets)))
-            return
-        net = nets[i]
-        for ly, where in options(net):
-            if ly == "row":
-                if where in row_nets.values():
-                    continue
-                row_nets[net] = where
-                search(i + 1)
-                del row_nets[net]
+        # the next gate
+        lo = fr.edge + widest[j]
+        if j > 0:
+            lo = max(lo, cx[j - 1] + widest[j - 1] + r["Gat_b"] + widest[j])
+        for g in at[j]:
+            if g.right_w is None:
                 continue
-            track_of[net], layer_of[net] = where, ly
-            if consistent(net):
-                search(i + 1)
-            del track_of[net], layer_of[net]
+            if g.contact:
+                lo = max(lo, slot[j, g.slot] - hc + cut + to_gate(r, g, "right") + half[j][g.row])
+            elif g.left_w is None:
+                raise FlowError(f"{pl.cell}: an uncontacted region that starts the Activ")
+        cx[j] = grid_up(lo + extra.get(j, 0))
 
-    search(0)
-    if not found:
-        raise RouteError(f"{pl.cell}: {len(nets)} channel nets do not fit {ntracks} tracks without a crossing"
-                         + (", with Metal2 wires as well" if metal2 else "")
-                         + (f" (search stopped at {max_nodes} steps)" if steps[0] > max_nodes else ""))
-    # a pin net on Metal2 keeps only its Metal1 outside the vias as pin: such routings come last
-    found.sort(key=lambda ro: (sum(1 for k in ro.layer if ro.layer[k] == "m2" and k in ports)
-                               + sum(1 for k in ro.row_nets if k in ports), ro.metal2))
-    return found, need, through
+        # pull a starting Activ's contact up to its gate, which may stand columns further right
+        starts = [g for g in at[j] if g.slot == "R" and g.contact]
+        if starts:
+            near = min(cx[j] - half[j][g.row] - to_gate(r, g, "right") - cut + hc for g in starts)
+            slot[j, "R"] = max(slot[j, "R"], near // 5 * 5)
+    right = max(last_end.values()) + fr.edge
+    return Columns(cx, half, line, widest, slot, right, grid_up(right, fr.site))
 
+
+# ---- devices ---------------------------------------------------------------------------------------------
+
+FET = {"n": "nmos", "p": "pmos"}
+DIFF = {"n": "ndiff", "p": "pdiff"}
+DCON = {"n": "ndc", "p": "pdc"}
+
+
+def activ_y(fr: Frame, row: str, h: int) -> tuple[int, int]:
+    return (fr.n_bottom, fr.n_bottom + h) if row == "n" else (fr.p_top - h, fr.p_top)
+
+
+def devices(pl: Placement, regions: list[Region], geo: Columns, fr: Frame):
+    """The transistors: channels, gate poly and source/drain Activ. Returns the rectangles, each column's
+    gate (channels and poly), and each contacted region's Activ box at full height."""
+    r = fr.r
+    cut = r["Cnt_a"]
+    hc = half_up(cut)
+    rects: list[Rect] = []
+    poly: dict[int, list[Rect]] = {}
+    boxes: dict[tuple[str, int, str], tuple[int, int, int, int]] = {}
+
+    # channels and gate poly
+    for j, c in enumerate(pl.columns):
+        x = geo.cx[j]
+        mine = []
+        for row in ("p", "n"):
+            u = c.unit(row)
+            if u is None:
+                continue
+            h = u.l // 2
+            a0, a1 = activ_y(fr, row, u.w)
+            mine.append(Rect(FET[row], x - h, a0, x + h, a1, u.gate))
+            mine.append(Rect("poly", x - h, a0 - r["Gat_c"], x + h, a0, u.gate))
+            mine.append(Rect("poly", x - h, a1, x + h, a1 + r["Gat_c"], u.gate))
+        if c.p is not None and c.n is not None:
+            hl = geo.line[j]
+            mine.append(Rect("poly", x - hl, fr.n_bottom + c.n.w, x + hl, fr.p_top - c.p.w, c.gate))
+        poly[j] = mine
+        rects.extend(mine)
+
+    # source/drain Activ, narrow beside a narrower finger for Gat.d
+    for reg in regions:
+        j = reg.junction
+        left = geo.cx[j - 1] + geo.half[j - 1][reg.row] if reg.left_w is not None else None
+        right = geo.cx[j] - geo.half[j][reg.row] if reg.right_w is not None else None
+        if reg.contact:
+            sx = geo.slot[j, reg.slot]
+            x0 = left if left is not None else sx - hc - r["Cnt_c"]
+            x1 = right if right is not None else sx - hc + cut + r["Cnt_c"]
+            xa, xb = x0, x1
+            if reg.left_w is not None and reg.left_w < reg.height:
+                y0, y1 = activ_y(fr, reg.row, reg.left_w)
+                rects.append(Rect(DIFF[reg.row], x0, y0, x0 + r["Gat_d"], y1, reg.net))
+                xa = x0 + r["Gat_d"]
+            if reg.right_w is not None and reg.right_w < reg.height:
+                y0, y1 = activ_y(fr, reg.row, reg.right_w)
+                rects.append(Rect(DIFF[reg.row], x1 - r["Gat_d"], y0, x1, y1, reg.net))
+                xb = x1 - r["Gat_d"]
+            y0, y1 = activ_y(fr, reg.row, reg.height)
+            rects.append(Rect(DIFF[reg.row], xa, y0, xb, y1, reg.net))
+            boxes[reg.row, j, reg.slot] = (xa, y0, xb, y1)
+        else:
+            mid = grid_up((left + right) // 2)
+            for part0, part1, w in ((left, mid, reg.left_w), (mid, right, reg.right_w)):
+                y0, y1 = activ_y(fr, reg.row, w)
+                rects.append(Rect(DIFF[reg.row], part0, y0, part1, y1, reg.net))
+    return rects, poly, boxes
+
+
+def rails_and_ties(fr: Frame, width: int) -> list[Rect]:
+    rects = [Rect("m1", 0, fr.rail_vss[0], width, fr.rail_vss[1], "VSS"),
+             Rect("m1", 0, fr.rail_vdd[0], width, fr.rail_vdd[1], "VDD"),
+             Rect("psd", 0, fr.ptap[0], width, fr.ptap[1], "VSS"),
+             Rect("nsd", 0, fr.ntap[0], width, fr.ntap[1], "VDD")]
+    tc = fr.tie_cut
+    for k in range((width - fr.tie_x0 - tc) // fr.tie_pitch + 1):
+        tx = fr.tie_x0 + k * fr.tie_pitch
+        ymid_p = (fr.ptap[0] + fr.ptap[1]) // 2
+        ymid_n = (fr.ntap[0] + fr.ntap[1]) // 2
+        rects.append(Rect("psc", tx, ymid_p - tc // 2, tx + tc, ymid_p - tc // 2 + tc, "VSS"))
+        rects.append(Rect("nsc", tx, ymid_n - tc // 2, tx + tc, ymid_n - tc // 2 + tc, "VDD"))
+    rects.append(Rect("nwell", -fr.nwell_over, fr.nwell_y[0], width + fr.nwell_over, fr.nwell_y[1], "VDD"))
+    return rects
+
+
+# ---- the routing graph -----------------------------------------------------------------------------------
 
 def pad_sizes(r: dict) -> tuple[int, int]:
     """Poly pad around a poly contact, and a pin's square Metal1 pad (Metal1's least area, room for a Via1)."""
@@ -455,89 +448,662 @@ def pad_sizes(r: dict) -> tuple[int, int]:
     return ppad, grid_up(pin_pad, 10)
 
 
-def contact_rows(r: dict, row: str, a0: int, a1: int) -> list[int]:
-    """Lower edges of the contact cuts of a source/drain region spanning a0..a1, packed against the rail
-    side of the row (NMOS from the bottom, PMOS from the top) so that the channel keeps the most room."""
-    cut, step = r["Cnt_a"], r["Cnt_a"] + r["Cnt_b"]
-    h = a1 - a0
-    ncut = (h - 2 * r["Cnt_c"] - cut) // step + 1
-    if ncut < 1:
-        raise FlowError(f"a {row.upper()}MOS contact region of {h} nm holds no contact (needs {cut + 2 * r['Cnt_c']})")
-    if row == "n":
-        return [a0 + r["Cnt_c"] + k * step for k in range(ncut)]
-    return [a1 - r["Cnt_c"] - cut - k * step for k in reversed(range(ncut))]
+def box(layer: str, x0: int, y0: int, x1: int, y1: int) -> Shape:
+    return Shape(layer, x0, y0, x1, y1)
+
+
+def gap_to(shape: Shape, rect: Rect) -> float:
+    return pathfinder.gap(shape, Shape(shape.layer, rect.x0, rect.y0, rect.x1, rect.y1))
+
+
+@dataclasses.dataclass
+class Net:
+    """A routing graph and what the cell asks of it."""
+
+    grid: Grid
+    terminals: dict[str, list[frozenset]]
+    xs: list[int]
+    rows: list[int]
+    cuts: dict[tuple[str, int, str], list[tuple]]     # region -> its cut resources, lowest first
+    sites: dict[int, list[tuple]]                     # column -> its poly contact resources
+    bars: dict[int, list[tuple]]                      # column j -> bars to column j + 1
+
+
+class GridBuilder:
+    """The routing graph's resources, one kind at a time, from the rule table and the drawn devices."""
+
+    def __init__(self, pl: Placement, geo: Columns, fr: Frame, dev: list[Rect], poly: dict[int, list[Rect]]):
+        r = self.r = fr.r
+        self.pl, self.cols, self.geo, self.fr = pl, pl.columns, geo, fr
+        self.cut, self.hc = r["Cnt_a"], half_up(r["Cnt_a"])
+        self.hw, self.end = half_up(r["M1_a"]), r["M1_c1"]
+        self.ppad = pad_sizes(r)[0]
+        self.hp = half_up(self.ppad)
+        self.width = geo.width
+        self.xs = sorted(set(geo.cx) | set(geo.slot.values()))
+        self.rows = fr.rows
+        self.activ = [q for q in dev if q.layer in ("ndiff", "pdiff", "nmos", "pmos")]
+        space = {"m1": r["M1_b"], "poly": r["Gat_b"], "cont": r["Cnt_b"], "pcont": r["Cnt_b"], "m2": r["Mn_b"],
+                 "via1": r["V1_b"]}
+        cross = {("cont", "pcont"): r["Cnt_b"], ("poly", "cont"): r["Cnt_f"]}
+        self.grid = Grid(space, cross, separate=("poly", "cont", "pcont"), aligned=("m1",))
+
+        # rails, kept M1.e from other Metal1, and each column's gate poly
+        width = self.width
+        self.grid.fix("VSS", box("m1", -width, fr.rail_vss[0], 2 * width, fr.rail_vss[1]), r["M1_e"])
+        self.grid.fix("VDD", box("m1", -width, fr.rail_vdd[0], 2 * width, fr.rail_vdd[1]), r["M1_e"])
+        for rects in poly.values():
+            for q in rects:
+                self.grid.fix(q.net, box("poly", q.x0, q.y0, q.x1, q.y1))
+
+        # the kit's Via1 with its Metal1 and Metal2 enclosures, either way round
+        self.hv = half_up(r["V1_a"])
+        self.tile = r["V1_a"] + 2 * r["M2_c"]
+        self.h2 = half_up(r["Mn_a"])
+        self.ways = (("v", (r["V1_c"], r["V1_c1"], r["M2_c"], r["M2_c1"])),
+                     ("h", (r["V1_c1"], r["V1_c"], r["M2_c1"], r["M2_c"])))
+
+    # ---- shapes ----
+
+    def inside(self, shape: Shape, margin: int) -> bool:
+        return shape.x0 >= margin and shape.x1 <= self.width - margin
+
+    def clear_of_activ(self, shapes: list[Shape]) -> bool:
+        r = self.r
+        for s in shapes:
+            need = r["Cnt_e"] if s.layer == "pcont" else r["Gat_d"] if s.layer == "poly" else None
+            if need is not None and any(gap_to(s, q) < need for q in self.activ):
+                return False
+        return True
+
+    def metal_over(self, x: int, y: int, way: str) -> Shape:
+        """Metal1 over a cut centred at (x, y), its endcaps (M1.c1) left and right or above and below."""
+        hc, cut = self.hc, self.cut
+        ex, ey = (self.end, 0) if way == "h" else (0, self.end)
+        return box("m1", x - hc - ex, y - hc - ey, x - hc + cut + ex, y - hc + cut + ey)
+
+    def poly_line(self, j: int) -> Shape:
+        x, hl = self.geo.cx[j], self.geo.line[j]
+        return box("poly", x - hl, 0, x + hl, self.fr.height)
+
+    def jogs(self, j: int) -> list[int]:
+        """Offsets of a poly contact from its column: none, its pad flush with the line's edge, twice that,
+        and as far as a neighbouring gate allows, each way, while the pad still meets the line."""
+        geo, r, hp = self.geo, self.r, self.hp
+        hl = geo.line[j]
+        flush = hp - hl
+        if flush <= 0:
+            return [0]
+        out = {0}
+        most = hp + hl - half_up(r["Gat_a"])
+        for side in (-1, 1):
+            k = j + side
+            far = most
+            if 0 <= k < len(self.cols):
+                far = min(far, abs(geo.cx[j] - geo.cx[k]) - geo.widest[k] - r["Gat_b"] - hp)
+            for d in (flush, 2 * flush, far):
+                if 0 < d <= most:
+                    out.add(side * (d // 5 * 5))
+        return sorted(out, key=lambda d: (abs(d), d))
+
+    def extension(self, j: int, lo: int, hi: int) -> list[Shape]:
+        """Poly from a one-row column's finger to a pad or bar spanning lo..hi in y."""
+        c, x, hl, r, fr = self.cols[j], self.geo.cx[j], self.geo.line[j], self.r, self.fr
+        if c.p is not None and c.n is not None:
+            return []
+        if c.n is not None:
+            top = fr.n_bottom + c.n.w + r["Gat_c"]
+            return [box("poly", x - hl, top, x + hl, hi)] if hi > top else []
+        bottom = fr.p_top - c.p.w - r["Gat_c"]
+        return [box("poly", x - hl, lo, x + hl, bottom)] if lo < bottom else []
+
+    def via_shapes(self, x: int, y: int, ex: int, ey: int, mx: int, my: int) -> tuple[Shape, Shape]:
+        hv, h2 = self.hv, self.h2
+        m1 = box("m1", x - hv - ex, y - hv - ey, x + hv + ex, y + hv + ey)
+        hx2, hy2 = max(hv + mx, h2), max(hv + my, h2)
+        return m1, box("m2", x - hx2, y - hy2, x + hx2, y + hy2)
+
+    def landing(self, x: int, y: int, ex: int, ey: int, mx: int, my: int) -> tuple[Shape, Shape]:
+        """A pin's landing: the Via1's Metal1, drawn long enough along its endcaps for Metal1's least
+        area, so that a pin of a lone poly contact needs nothing more."""
+        least = self.r["M1_d"]
+        m1, m2 = self.via_shapes(x, y, ex, ey, mx, my)
+        w, h = m1.x1 - m1.x0, m1.y1 - m1.y0
+        if ey > ex:
+            grow = max(0, half_up(grid_up(-(-least // w), 10) - h))
+            m1 = box("m1", m1.x0, m1.y0 - grow, m1.x1, m1.y1 + grow)
+        else:
+            grow = max(0, half_up(grid_up(-(-least // h), 10) - w))
+            m1 = box("m1", m1.x0 - grow, m1.y0, m1.x1 + grow, m1.y1)
+        return m1, m2
+
+    # ---- resources ----
+
+    def metal1(self) -> None:
+        """Metal1 nodes, and wires between neighbours of a row and of a column."""
+        grid, xs, rows, hw, pitch = self.grid, self.xs, self.rows, self.hw, self.fr.pitch
+        for i, x in enumerate(xs):
+            for k, y in enumerate(rows):
+                s = box("m1", x - hw, y - hw, x + hw, y + hw)
+                if self.inside(s, half_up(self.r["M1_b"])):
+                    grid.add(Resource(("m1", i, k), (s,), 0.1))
+        for i, x in enumerate(xs):
+            for k, y in enumerate(rows):
+                if ("m1", i, k) not in grid.res:
+                    continue
+                if i + 1 < len(xs) and ("m1", i + 1, k) in grid.res:
+                    key = ("hw", i, k)
+                    grid.add(Resource(key, (box("m1", x - hw, y - hw, xs[i + 1] + hw, y + hw),),
+                                      (xs[i + 1] - x) / pitch))
+                    grid.link(("m1", i, k), key)
+                    grid.link(key, ("m1", i + 1, k))
+                if k + 1 < len(rows) and ("m1", i, k + 1) in grid.res:
+                    key = ("vw", i, k)
+                    grid.add(Resource(key, (box("m1", x - hw, y - hw, x + hw, rows[k + 1] + hw),),
+                                      (rows[k + 1] - y) / pitch))
+                    grid.link(("m1", i, k), key)
+                    grid.link(key, ("m1", i, k + 1))
+
+    def rails(self) -> None:
+        """A stub from the outer row to its rail at every x."""
+        grid, fr, hw, rows = self.grid, self.fr, self.hw, self.rows
+        for net, k, (y0, y1) in (("VSS", 0, fr.rail_vss), ("VDD", len(rows) - 1, fr.rail_vdd)):
+            grid.add(Resource(("rail", net), base=0.0))
+            for i, x in enumerate(self.xs):
+                if ("m1", i, k) not in grid.res:
+                    continue
+                y = rows[k]
+                s = box("m1", x - hw, y1, x + hw, y + hw) if net == "VSS" else box("m1", x - hw, y - hw, x + hw, y0)
+                grid.add(Resource(("stub", i, net), (s,), abs(y - (y1 if net == "VSS" else y0)) / fr.pitch))
+                grid.link(("m1", i, k), ("stub", i, net))
+                grid.link(("stub", i, net), ("rail", net))
+
+    def cuts(self, regions: list[Region], boxes: dict) -> dict:
+        """A cut on each row that a contacted region's Activ encloses, each way round."""
+        grid, r, hc, cut = self.grid, self.r, self.hc, self.cut
+        out = {}
+        for reg in regions:
+            if not reg.contact:
+                continue
+            key_r = ("diff", reg.row, reg.junction, reg.slot)
+            grid.add(Resource(key_r, virtual=True, base=0.0))
+            x = self.geo.slot[reg.junction, reg.slot]
+            i = self.xs.index(x)
+            _bx0, by0, _bx1, by1 = boxes[reg.row, reg.junction, reg.slot]
+            mine = []
+            for k, y in enumerate(self.rows):
+                c0, c1 = y - hc, y - hc + cut
+                if c0 - r["Cnt_c"] < by0 or c1 + r["Cnt_c"] > by1 or ("m1", i, k) not in grid.res:
+                    continue
+                for way in ("h", "v"):
+                    key = ("cut", reg.row, reg.junction, reg.slot, k, way)
+                    grid.add(Resource(key, (box("cont", x - hc, c0, x - hc + cut, c1), self.metal_over(x, y, way)),
+                                      0.3))
+                    grid.link(key, ("m1", i, k))
+                    grid.link(key, key_r)
+                    mine.append(key)
+            if not mine:
+                raise FlowError(f"{self.pl.cell}: the {reg.row.upper()}MOS region of {reg.net} at junction "
+                                f"{reg.junction} holds no contact on a Metal1 row")
+            out[reg.row, reg.junction, reg.slot] = mine
+        return out
+
+    def sites(self) -> dict:
+        """Poly contacts of each column on every row it leaves legal, beside the gate where a neighbour's
+        gate is near."""
+        grid, r, hc, hp, cut, ppad = self.grid, self.r, self.hc, self.hp, self.cut, self.ppad
+        out = defaultdict(list)
+        for j in range(len(self.cols)):
+            grid.add(Resource(("gate", j), virtual=True, base=0.0))
+            for k, y in enumerate(self.rows):
+                for dx in self.jogs(j):
+                    for way in ("h", "v"):
+                        sx = self.geo.cx[j] + dx
+                        pad = box("poly", sx - hp, y - hp, sx - hp + ppad, y - hp + ppad)
+                        shapes = [pad] + self.extension(j, pad.y0, pad.y1)
+                        shapes += [box("pcont", sx - hc, y - hc, sx - hc + cut, y - hc + cut),
+                                   self.metal_over(sx, y, way)]
+                        if not (self.inside(pad, half_up(r["Gat_b"])) and self.inside(shapes[-1], half_up(r["M1_b"]))
+                                and self.clear_of_activ(shapes) and pathfinder.gap(pad, self.poly_line(j)) == 0):
+                            continue
+                        key = ("site", j, k, dx, way)
+                        grid.add(Resource(key, tuple(shapes), 2.0))
+                        grid.link(key, ("gate", j))
+                        for i in range(len(self.xs)):
+                            node = ("m1", i, k)
+                            if node in grid.res and pathfinder.gap(grid.res[node].shapes[0], shapes[-1]) == 0:
+                                grid.link(key, node)
+                        out[j].append(key)
+        return dict(out)
+
+    def bars(self) -> dict:
+        """Poly bars between neighbouring columns of one gate."""
+        grid, r, geo, cols = self.grid, self.r, self.geo, self.cols
+        out = defaultdict(list)
+        hb = half_up(r["Gat_a"])
+        for j in range(len(cols) - 1):
+            if cols[j].gate != cols[j + 1].gate:
+                continue
+            for k, y in enumerate(self.rows):
+                bar = box("poly", geo.cx[j] - geo.line[j], y - hb, geo.cx[j + 1] + geo.line[j + 1],
+                          y - hb + r["Gat_a"])
+                shapes = [bar] + self.extension(j, bar.y0, bar.y1) + self.extension(j + 1, bar.y0, bar.y1)
+                if not self.clear_of_activ(shapes):
+                    continue
+                key = ("bar", j, k)
+                grid.add(Resource(key, tuple(shapes), 0.5, bridge=True))
+                grid.link(("gate", j), key)
+                grid.link(key, ("gate", j + 1))
+                out[j].append(key)
+        return dict(out)
+
+    def landings(self, sites: dict) -> list[tuple]:
+        """Pin landings on every Metal1 node, and over every poly contact, where an input pin often has no
+        other Metal1."""
+        grid, m1_margin = self.grid, half_up(self.r["M1_b"])
+        out = []
+        for i, x in enumerate(self.xs):
+            for k, y in enumerate(self.rows):
+                if ("m1", i, k) not in grid.res:
+                    continue
+                for way, enclosure in self.ways:
+                    m1, m2 = self.landing(x, y, *enclosure)
+                    if self.inside(m1, m1_margin) and self.inside(m2, 0):
+                        key = ("land", i, k, way)
+                        grid.add(Resource(key, (m1, m2), 0.5))
+                        grid.link(key, ("m1", i, k))
+                        out.append(key)
+        for j, keys in sites.items():
+            for site in keys:
+                _s, _j, k, dx, site_way = site
+                for way, enclosure in self.ways:
+                    m1, m2 = self.landing(self.geo.cx[j] + dx, self.rows[k], *enclosure)
+                    if self.inside(m1, m1_margin) and self.inside(m2, 0):
+                        key = ("sland", j, k, dx, site_way, way)
+                        grid.add(Resource(key, (m1, m2), 0.5))
+                        grid.link(key, site)
+                        out.append(key)
+        return out
+
+    def metal2(self) -> None:
+        """Metal2, vertical only and dear, on Via1 with its Metal2 endcaps along the wire."""
+        grid, r, h2, tile, rows = self.grid, self.r, self.h2, self.tile, self.rows
+        for i, x in enumerate(self.xs):
+            for k, y in enumerate(rows):
+                node = box("m2", x - h2, y - h2, x + h2, y + h2)
+                if ("m1", i, k) not in grid.res or not self.inside(node, half_up(r["Mn_b"])):
+                    continue
+                grid.add(Resource(("m2", i, k), (node,), 0.5))
+                for way, (ex, ey, mx, _my) in self.ways:
+                    m1, m2 = self.via_shapes(x, y, ex, ey, mx, r["M2_c1"])
+                    if not self.inside(m1, half_up(r["M1_b"])):
+                        continue
+                    cut = box("via1", x - half_up(tile), y - half_up(tile), x - half_up(tile) + tile,
+                              y - half_up(tile) + tile)
+                    key = ("via", i, k, way)
+                    grid.add(Resource(key, (cut, m1, m2), 4.0))
+                    grid.link(("m1", i, k), key)
+                    grid.link(key, ("m2", i, k))
+                if k > 0 and ("m2", i, k - 1) in grid.res:
+                    key = ("m2w", i, k - 1)
+                    grid.add(Resource(key, (box("m2", x - h2, rows[k - 1] - h2, x + h2, y + h2),),
+                                      2.0 * (y - rows[k - 1]) / self.fr.pitch))
+                    grid.link(("m2", i, k - 1), key)
+                    grid.link(key, ("m2", i, k))
+
+
+def build_grid(pl: Placement, regions: list[Region], geo: Columns, fr: Frame,
+               ports: list[str], dev: list[Rect], poly: dict[int, list[Rect]], boxes: dict) -> Net:
+    b = GridBuilder(pl, geo, fr, dev, poly)
+    b.metal1()
+    b.rails()
+    cuts = b.cuts(regions, boxes)
+    sites = b.sites()
+    bars = b.bars()
+    lands = b.landings(sites)
+    b.metal2()
+
+    # terminals: each contacted region, each gate column, the rails, and a landing for each pin
+    terminals = defaultdict(list)
+    for reg in regions:
+        if reg.contact:
+            terminals[reg.net].append(frozenset({("diff", reg.row, reg.junction, reg.slot)}))
+    for j, c in enumerate(pl.columns):
+        terminals[c.gate].append(frozenset({("gate", j)}))
+    for net in SUPPLIES:
+        if terminals.get(net):
+            terminals[net].append(frozenset({("rail", net)}))
+    for p in ports:
+        if p not in SUPPLIES:
+            terminals[p].append(frozenset(lands))
+    return Net(b.grid, dict(terminals), b.xs, b.rows, cuts, sites, bars)
+
+
+# ---- routing ---------------------------------------------------------------------------------------------
+
+def lonely_columns(pl: Placement, net: Net) -> list[int]:
+    """Columns whose gate reaches no usable poly contact, through bars to neighbours of its gate or not."""
+    g = net.grid
+    gate = [c.gate for c in pl.columns]
+    out = []
+    for j in range(len(gate)):
+        seen, todo, found = {j}, [j], False
+        while todo and not found:
+            k = todo.pop()
+            found = any(g.usable(s, gate[k]) for s in net.sites.get(k, []))
+            for a, b in ((k - 1, k), (k, k + 1)):
+                if 0 <= a and b < len(gate) and any(g.usable(s, gate[k]) for s in net.bars.get(a, [])):
+                    for m in (a, b):
+                        if m not in seen:
+                            seen.add(m)
+                            todo.append(m)
+        if not found:
+            out.append(j)
+    return out
+
+
+def add_cuts(net: Net, state: pathfinder.Routed, regions: list[Region]) -> None:
+    """More cuts on each routed region where they fit: on its own Metal1, or one row from it."""
+    owner = {(reg.row, reg.junction, reg.slot): reg.net for reg in regions}
+    g = net.grid
+    changed = True
+    while changed:
+        changed = False
+        for place, keys in sorted(net.cuts.items()):
+            name = owner[place]
+            mine = set(state.used.get(name, ()))
+            if not mine & set(keys):
+                continue
+            i = g.adj[keys[0]][0][1]
+            taken = {key[4] for key in keys if key in mine}
+            for key in keys:
+                k = key[4]
+                if k in taken:
+                    continue
+                node = ("m1", i, k)
+                need = [key]
+                if node not in mine:
+                    below, above = ("m1", i, k - 1), ("m1", i, k + 1)
+                    if below in mine and ("vw", i, k - 1) in g.res:
+                        need = [("vw", i, k - 1), node, key]
+                    elif above in mine and ("vw", i, k) in g.res:
+                        need = [("vw", i, k), node, key]
+                    else:
+                        continue
+                if all(state.free(q, name) for q in need):
+                    state.claim(name, need)
+                    mine.update(need)
+                    taken.add(k)
+                    changed = True
+
+
+def metal_pieces(rects: list[Rect], layer: str):
+    """The merged LAYER of some rectangles, as KLayout polygons."""
+    import klayout.db as kdb
+
+    reg = kdb.Region()
+    for q in rects:
+        if q.layer == layer:
+            reg.insert(kdb.Box(q.x0, q.y0, q.x1, q.y1))
+    reg.merge()
+    return list(reg.each())
+
+
+def grow_to_area(net: Net, state: pathfinder.Routed, fr: Frame) -> None:
+    """Grow each net's Metal1 or Metal2 piece under its least area (M1.d, M2.d) by free nodes beside it,
+    one wire at a time."""
+    g = net.grid
+    for layer, least, wires in (("m1", fr.r["M1_d"], ("hw", "vw")), ("m2", fr.r["M2_d"], ("m2w",))):
+        for name in sorted(state.used):
+            for _ in range(len(g.res)):
+                pieces = metal_pieces(drawn(g, state.used[name], name), layer)
+                small = [p for p in pieces if p.area() < least]
+                if not small:
+                    break
+                if not grow_once(g, state, name, small, layer, wires):
+                    inner = [k for k in state.used[name] if any(
+                        s.layer == layer and small[0].bbox().contains(_centre(s)) for s in g.res[k].shapes)]
+                    raise pathfinder.RoutingError(
+                        f"net {name}: a {layer} piece of {small[0].area()} nm2, under its least area "
+                        f"({least} nm2), has no free node beside it", [((name, name), k, k) for k in inner])
+
+
+def grow_once(g: Grid, state: pathfinder.Routed, name: str, small: list, layer: str, wires: tuple) -> bool:
+    """Claim one free node of LAYER beside a small piece, by a wire or touching it; False if none is free."""
+    mine = set(state.used[name])
+    for piece in small:
+        inner = [k for k in state.used[name] if any(
+            s.layer == layer and piece.bbox().contains(_centre(s)) for s in g.res[k].shapes)]
+        for k in sorted(inner):
+            for step in g.adj[k]:
+                if step in mine:
+                    continue
+                if step[0] == layer:
+                    need = [step]
+                elif step[0] in wires:
+                    need = [step, next(n for n in g.adj[step] if n != k)]
+                else:
+                    continue
+                if not (set(need) & mine) and all(state.free(q, name) for q in need):
+                    state.claim(name, need)
+                    return True
+    return False
+
+
+def _centre(s: Shape):
+    import klayout.db as kdb
+
+    return kdb.Point((s.x0 + s.x1) // 2, (s.y0 + s.y1) // 2)
+
+
+def drawn(g: Grid, keys, name: str) -> list[Rect]:
+    """The rectangles of some resources, in Magic's layers. A landing's Metal2 is a reservation only."""
+    out = []
+    for key in keys:
+        for s in g.res[key].shapes:
+            if key[0] in ("land", "sland") and s.layer == "m2":
+                continue
+            layer = {"m1": "m1", "poly": "poly", "pcont": "pc", "m2": "m2", "via1": "via1"}.get(s.layer)
+            if s.layer == "cont":
+                layer = DCON[key[1]]
+            out.append(Rect(layer, s.x0, s.y0, s.x1, s.y1, name))
+    return out
+
+
+def fill_notches(rects: list[Rect], space: int) -> list[Rect]:
+    """Metal1 that joins a net's own facing shapes where they stand closer than SPACE: the rectangle
+    between the parts of the two edges that face each other. Shapes that meet only corner to corner are
+    left (the router keeps a net from them)."""
+    import klayout.db as kdb
+
+    by_net = defaultdict(kdb.Region)
+    for q in rects:
+        if q.layer == "m1":
+            by_net[q.net].insert(kdb.Box(q.x0, q.y0, q.x1, q.y1))
+    out = []
+    for name in sorted(by_net):
+        reg = by_net[name]
+        for _ in range(3):
+            reg.merge()
+            added = []
+            for ep in reg.space_check(space).each():
+                a, b = ep.first, ep.second
+                if a.dy() == 0 and b.dy() == 0:
+                    x0 = max(min(a.x1, a.x2), min(b.x1, b.x2))
+                    x1 = min(max(a.x1, a.x2), max(b.x1, b.x2))
+                    y0, y1 = sorted((a.y1, b.y1))
+                elif a.dx() == 0 and b.dx() == 0:
+                    y0 = max(min(a.y1, a.y2), min(b.y1, b.y2))
+                    y1 = min(max(a.y1, a.y2), max(b.y1, b.y2))
+                    x0, x1 = sorted((a.x1, b.x1))
+                else:
+                    continue
+                if x1 > x0 and y1 > y0:
+                    added.append(Rect("m1", x0, y0, x1, y1, name))
+            if not added:
+                break
+            out += added
+            for q in added:
+                reg.insert(kdb.Box(q.x0, q.y0, q.x1, q.y1))
+    return out
+
+
+# ---- the drawing's own checks ----------------------------------------------------------------------------
+
+KIND = {"m1": "m1", "poly": "poly", "nmos": "poly", "pmos": "poly", "ndc": "cut", "pdc": "cut", "pc": "cut",
+        "psc": "cut", "nsc": "cut", "ndiff": "diff", "pdiff": "diff", "psd": "diff", "nsd": "diff", "m2": "m2",
+        "via1": "via1"}
+JOINS = {("m1", "m1"), ("poly", "poly"), ("diff", "diff"), ("m2", "m2"), ("via1", "via1"), ("cut", "m1"),
+         ("cut", "diff"), ("cut", "poly"), ("via1", "m1"), ("via1", "m2")}
+
+
+def check_drawing(cell: str, rects: list[Rect], r: dict) -> None:
+    """Fail on a short, an open, or two nets' shapes closer than their layer's spacing. The router's
+    conflict sets should make each of these impossible: a failure here is the router's fault, and the placer
+    is asked for another placement."""
+    space = {"m1": r["M1_b"], "poly": r["Gat_b"], "cut": r["Cnt_b"], "m2": r["Mn_b"], "via1": r["V1_b"]}
+    shapes = [(KIND[q.layer], q) for q in rects if q.layer in KIND]
+    shapes.sort(key=lambda t: t[1].x0)
+    parent = list(range(len(shapes)))
+
+    def find(a):
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    reach = max(space.values())
+    problems = []
+    for a in range(len(shapes)):
+        ka, qa = shapes[a]
+        for b in range(a + 1, len(shapes)):
+            kb, qb = shapes[b]
+            if qb.x0 > qa.x1 + reach:
+                break
+            d = pathfinder.gap(Shape(ka, qa.x0, qa.y0, qa.x1, qa.y1), Shape(kb, qb.x0, qb.y0, qb.x1, qb.y1))
+            joined = (ka, kb) in JOINS or (kb, ka) in JOINS
+            if d == 0 and joined:
+                if qa.net != qb.net:
+                    problems.append(f"short: {qa.net} {qa.layer} and {qb.net} {qb.layer} touch at "
+                                    f"({qa.x0}, {qa.y0})..({qa.x1}, {qa.y1})")
+                else:
+                    parent[find(a)] = find(b)
+            elif ka == kb and ka in space and d < space[ka] and (qa.net != qb.net or (ka == "cut" and d > 0)):
+                problems.append(f"{qa.net} {qa.layer} and {qb.net} {qb.layer} {d:.0f} nm apart (under "
+                                f"{space[ka]} nm) near ({qb.x0}, {qb.y0})")
+    parts = defaultdict(set)
+    for a, (_k, q) in enumerate(shapes):
+        parts[q.net].add(find(a))
+    for name in sorted(parts):
+        if len(parts[name]) > 1:
+            problems.append(f"open: net {name} is in {len(parts[name])} pieces")
+    if problems:
+        raise RouteError(f"{cell}: the drawing fails the router's own checks: " + "; ".join(problems[:6])
+                         + (f" (and {len(problems) - 6} more)" if len(problems) > 6 else ""))
+
+
+# ---- the cell --------------------------------------------------------------------------------------------
+
+def regions_of(pl: Placement, ports: list[str], fr: Frame) -> list[Region]:
+    """The placement's source/drain regions, a contacted one lower than a contact's landing widened to it;
+    fails where a finger does not fit its row."""
+    r = fr.r
+    regions, _internal = topology(pl, ports)
+    land = r["Cnt_a"] + 2 * r["Cnt_c"]
+    for reg in regions:
+        if reg.contact and reg.height < land:
+            reg.height = land
+    for row, limit in fr.finger_limits.items():
+        widest = max([reg.height for reg in regions if reg.row == row]
+                     + [c.unit(row).w for c in pl.columns if c.unit(row) is not None], default=0)
+        if widest > limit:
+            raise FlowError(f"{pl.cell}: a {row.upper()}MOS finger of {widest} nm does not fit its row (at most "
+                            f"{limit} nm): split it into more fingers (ng)")
+    return regions
+
+
+def grid_of(pl: Placement, regions: list[Region], fr: Frame, ports: list[str], extra: dict[int, int]):
+    """Columns, device shapes and the routing graph, its conflicts built, for the spacing EXTRA."""
+    geo = place_columns(pl, regions, fr, extra)
+    dev, poly, boxes = devices(pl, regions, geo, fr)
+    net = build_grid(pl, regions, geo, fr, ports, dev, poly, boxes)
+    net.grid.build()
+    return geo, dev, net
+
+
+def order_of(net: Net) -> list[str]:
+    """Nets to route, those of most terminals first."""
+    return sorted((n for n, ts in net.terminals.items() if len(ts) >= 2), key=lambda n: (-len(net.terminals[n]), n))
 
 
 def route(pl: Placement, circuit, rules: dict, template: dict, areas: set[str] = frozenset()) -> Layout:
     fr = Frame.build(rules, template, areas)
     r = fr.r
     ports = list(circuit.ports)
-    cols = pl.columns
-    regions, internal = topology(pl, ports)
+    regions = regions_of(pl, ports, fr)
 
-    # widen a contacted region that is lower than a contact with its Activ enclosure; the Activ steps back
-    # to the finger's width Gat_d from the gate
-    land = r["Cnt_a"] + 2 * r["Cnt_c"]
-    for reg in regions:
-        if reg.contact and reg.height < land:
-            reg.height = land
-    wn = max([c.n.w for c in cols if c.n] + [g.height for g in regions if g.row == "n"], default=0)
-    wp = max([c.p.w for c in cols if c.p] + [g.height for g in regions if g.row == "p"], default=0)
-    n_base, p_top = fr.n_base, fr.p_top
-    n_top, p_bot = n_base + wn, p_top - wp
-    if n_top > fr.n_top_max:
-        raise FlowError(f"{pl.cell}: an NMOS finger of {wn} nm does not fit under the PMOS band "
-                        f"(at most {fr.n_top_max - n_base} nm): split it into more fingers (ng)")
-    if p_bot < fr.p_bot_min:
-        raise FlowError(f"{pl.cell}: a PMOS finger of {wp} nm does not fit in the NWell band "
-                        f"(at most {p_top - fr.p_bot_min} nm): split it into more fingers (ng)")
-    cut = r["Cnt_a"]
-    # tracks: poly-contact cuts keep Cnt_e from Activ; pads of two tracks clear each other by Gat_b; a pad
-    # or wire on a track keeps M1_b from the contact strips of the rows
-    ppad, pin_pad = pad_sizes(r)
-    pins = [p for p in ports if p not in SUPPLIES]
-    stripped = {reg.net for reg in regions if reg.contact}
-    pad_hy = half_up(pin_pad) if any(p not in stripped for p in pins) else half_up(cut)
-    n_strip = max((contact_rows(r, "n", n_base, n_base + reg.height)[-1] + cut + r["M1_c1"]
-                   for reg in regions if reg.contact and reg.row == "n"), default=n_base)
-    p_strip = min((contact_rows(r, "p", p_top - reg.height, p_top)[0] - r["M1_c1"]
-                   for reg in regions if reg.contact and reg.row == "p"), default=p_top)
-    t_lo = max(n_top + r["Cnt_e"] + half_up(cut), n_strip + r["M1_b"] + pad_hy)
-    t_hi = min(p_bot - r["Cnt_e"] - half_up(cut), p_strip - r["M1_b"] - pad_hy)
-    pitch = max(cut + 2 * r["Cnt_d"] + r["Gat_b"], r["M1_a"] + r["M1_b"])
-    if t_hi < t_lo:
-        raise FlowError(f"{pl.cell}: no room for a poly contact between the rows ({p_bot - n_top} nm)")
-    ntracks = (t_hi - t_lo) // pitch + 1
-    spare = (t_hi - t_lo) - (ntracks - 1) * pitch
-    base = t_lo + (spare // 2) // 5 * 5
-    track_y = [base + k * pitch for k in range(ntracks)]
-
-    # Metal2: one wire along each row (over its landing contacts) and the channel tracks far enough from both
-    # rows' wires for Metal2 spacing; a poly contact takes a Via1 only where a pin-sized pad fits
-    row_y = {"n": n_base + half_up(land), "p": p_top - half_up(land)}
-    m2_gap = r["Mn_a"] + r["Mn_b"]
-    m2_tracks = {k for k, y in enumerate(track_y) if y - row_y["n"] >= m2_gap and row_y["p"] - y >= m2_gap}
-    m2_gate_tracks = {k for k, y in enumerate(track_y)
-                      if y - half_up(pin_pad) - r["M1_b"] >= n_strip and y + half_up(pin_pad) + r["M1_b"] <= p_strip}
-    m2_apart = 1 if pitch >= m2_gap else 2
-    try:
-        found, need, through = assign_tracks(pl, regions, ports, ntracks)
-    except RouteError:
-        found, need, through = assign_tracks(pl, regions, ports, ntracks, metal2=True, m2_apart=m2_apart,
-                                             m2_tracks=m2_tracks, m2_gate_tracks=m2_gate_tracks)
-    best, blocked = None, []
-    for routing in found:
-        lay = _draw(pl, circuit, fr, regions, need, through, routing, track_y, n_base, p_top, row_y)
-        shut = [p for p in ports if p not in SUPPLIES and pin_access(lay, r, p) is None]
-        if shut:
-            blocked.append(shut)
+    # widen beside a gate that has no legal poly contact; spread every junction while nets still conflict
+    ppad, _ = pad_sizes(r)
+    spread = grid_up(fr.pitch // 4)
+    lonely_fix: dict[int, int] = {}
+    failed = []
+    level = 0
+    for _ in range(WIDEN_TRIES + 1):
+        extra = {j: level * spread for j in range(1, len(pl.columns))}
+        for j, v in lonely_fix.items():
+            extra[j] = extra.get(j, 0) + v
+        geo, dev, net = grid_of(pl, regions, fr, ports, extra)
+        lonely = lonely_columns(pl, net)
+        if lonely:
+            j = lonely[0]
+            side = j if j > 0 else j + 1
+            lonely_fix[side] = lonely_fix.get(side, 0) + max(5, grid_up(half_up(ppad) - geo.line[j]))
+            failed.append(f"columns {lonely} have no legal poly contact")
             continue
-        if best is None or (lay.width, lay.extent) < (best.width, best.extent):
-            best = lay
-    if best is None:
-        raise RouteError(f"{pl.cell}: in each of {len(found)} routings a pin has no place for a Via1 from "
-                         f"above (first: {', '.join(blocked[0])}): another net's Metal2 covers it")
-    return best
+        try:
+            state = net.grid.route(net.terminals, order_of(net))
+            add_cuts(net, state, regions)
+            grow_to_area(net, state, fr)
+            break
+        except pathfinder.RoutingError as error:
+            failed.append(str(error))
+            if not error.clashes:
+                raise RouteError(f"{pl.cell}: {error}") from None
+            level += 1
+    else:
+        raise RouteError(f"{pl.cell}: after {WIDEN_TRIES} widenings {failed[-1]}")
+    routing = {"rounds": state.rounds, "spread_nm": level * spread, "widened_nm": sum(extra.values()),
+               "resources": {name: len(keys) for name, keys in sorted(state.used.items())}}
+    return draw(pl, ports, fr, geo, dev, net, state, routing)
+
+
+def draw(pl: Placement, ports: list[str], fr: Frame, geo: Columns, dev: list[Rect], net: Net,
+         state: pathfinder.Routed, routing: dict) -> Layout:
+    """The routed cell's rectangles and pin labels, each net's own near shapes joined, checked."""
+    r = fr.r
+    rects = dev + rails_and_ties(fr, geo.width)
+    for name in sorted(state.used):
+        rects += drawn(net.grid, state.used[name], name)
+    rects += fill_notches(rects, r["M1_b"])
+    check_drawing(pl.cell, rects, r)
+
+    # a label on each pin's landing, and on the rails
+    labels = []
+    for p in ports:
+        if p in SUPPLIES:
+            y0, y1 = fr.rail_vss if p == "VSS" else fr.rail_vdd
+            labels.append((p, Rect("m1", 0, y0, geo.width, y1, p)))
+            continue
+        landing = [k for k in state.used.get(p, []) if k[0] in ("land", "sland")]
+        if not landing:
+            raise RouteError(f"{pl.cell}: pin {p} has no landing")
+        s = net.grid.res[landing[0]].shapes[0]
+        labels.append((p, Rect("m1", s.x0, s.y0, s.x1, s.y1, p)))
+    lay = Layout(pl.cell, geo.width, fr.height, rects, labels, ports, routing, fr, geo.right)
+    shut = [p for p in ports if p not in SUPPLIES and pin_access(lay, r, p) is None]
+    if shut:
+        raise RouteError(f"{pl.cell}: pins {', '.join(shut)} have no place for a Via1 from above")
+    return lay
 
 
 ACCESS_STEP = 5   # nm: the grid on which pin_access looks for a Via1
@@ -549,7 +1115,8 @@ def pin_access(lay: Layout, r: dict, pin: str) -> tuple[int, int] | None:
     The place is the lowest, then leftmost, centre on a 5 nm grid where a Via1 cut with its Metal1
     enclosure (V1.c on two opposite sides, V1.c1 on the others) lies inside one of the pin's Metal1
     rectangles, and its Metal2 landing (M2.c and M2.c1 the same way, at least Mn.a wide) keeps Mn.b from
-    every other net's Metal2 and Via1 and stays inside the cell. The pin's own Metal2 may overlap it."""
+    every other net's Metal2 and Via1, corner to corner as the deck measures it, and stays inside the cell.
+    The pin's own Metal2 may overlap it."""
     v1 = r["V1_a"]
     h = half_up(v1)
     m1 = [q for q in lay.rects if q.layer == "m1" and q.net == pin]
@@ -572,418 +1139,12 @@ def pin_access(lay: Layout, r: dict, pin: str) -> tuple[int, int] | None:
                 while x + h + ex <= q.x1:
                     land = (x - hx2, y - hy2, x + hx2, y + hy2)
                     inside = land[0] >= 0 and land[2] <= lay.width and land[1] >= 0 and land[3] <= lay.height
-                    if inside and not any(o.x0 < land[2] + space and land[0] - space < o.x1
-                                          and o.y0 < land[3] + space and land[1] - space < o.y1 for o in others):
+                    landing = Shape("m2", *land)
+                    if inside and not any(pathfinder.gap(landing, Shape("m2", o.x0, o.y0, o.x1, o.y1)) < space
+                                          for o in others):
                         return x, y
                     x += ACCESS_STEP
                 y += ACCESS_STEP
     return None
 
 
-def _draw(pl, circuit, fr, regions, need, through, routing, track_y, n_base, p_top, row_y) -> Layout:
-    r = fr.r
-    ports = list(circuit.ports)
-    cols = pl.columns
-    ntracks = len(track_y)
-    cut = r["Cnt_a"]
-    pins = [p for p in ports if p not in SUPPLIES]
-    m1w = r["M1_a"]
-    endcap = r["M1_c1"]
-    ppad, pin_pad = pad_sizes(r)
-
-    # a pin whose only Metal1 is over its poly contacts gets square pads; other nets a wire's end
-    stripped = {reg.net for reg in regions if reg.contact}
-    assign = routing.track
-    on_m2 = {net for net, ly in routing.layer.items() if ly == "m2"}
-    vias = on_m2 | set(routing.row_nets)
-    padded = {p for p in pins if p not in stripped} | on_m2
-
-    def pc_half(net):
-        return half_up(pin_pad) if net in padded else half_up(cut) + endcap
-
-    def pc_half_y(net):
-        return half_up(pin_pad) if net in padded else half_up(cut)
-
-    strip_half = half_up(cut)  # Metal1 over a contact column: as wide as the cut (M1.c is zero)
-    pin_strip_half = max(strip_half, half_up(r["V1_a"] + 2 * r["V1_c"]))
-
-    def s_half(net):
-        return pin_strip_half if net in pins or net in vias else strip_half
-
-    # vertical extent of each region's strip
-    def strip_span(reg):
-        """y0, y1 of the strip over a region's contacts, and which channel tracks it covers."""
-        h = reg.height
-        if reg.row == "n":
-            a0, a1 = n_base, n_base + h
-        else:
-            a0, a1 = p_top - h, p_top
-        cuts = contact_rows(r, reg.row, a0, a1)
-        y0, y1 = cuts[0] - endcap, cuts[-1] + cut + endcap
-        net = reg.net
-        c = coord(reg.junction, reg.slot)
-        if net == "VSS":
-            y0 = fr.rail_vss[0]
-        elif net == "VDD":
-            y1 = fr.rail_vdd[1]
-        elif through.get((net, c)) and net not in assign:
-            # the net's only terminals: one contact in each row here; its strip joins them across the channel
-            if reg.row == "n":
-                y1 = max(y1, p_top - max(g.height for g in regions if g.row == "p" and g.net == net
-                                         and coord(g.junction, g.slot) == c) + r["Cnt_c"])
-            else:
-                y0 = min(y0, n_base + max(g.height for g in regions if g.row == "n" and g.net == net
-                                          and coord(g.junction, g.slot) == c) - r["Cnt_c"])
-        elif net in assign:
-            if through.get((net, c)):
-                if reg.row == "n":
-                    y1 = max(y1, track_y[-1] + half_up(m1w))
-                else:
-                    y0 = min(y0, track_y[0] - half_up(m1w))
-            else:
-                t = track_y[assign[net]]
-                if reg.row == "n":
-                    y1 = max(y1, t + half_up(m1w))
-                else:
-                    y0 = min(y0, t - half_up(m1w))
-        return a0, a1, cuts, y0, y1
-
-    # ---- x positions: walk the columns left to right -------------------------------------------------
-    # each element has a left edge; gaps come from the rules between neighbours that can interact
-    n = len(cols)
-    gate_x = [0] * n          # left edge of each gate's poly over Activ
-    gate_l = [max(u.l for u in (c.p, c.n) if u) for c in cols]
-    contact_x = {}            # (row, junction, slot) -> left edge of the contact column
-    act_end = {}              # (row, junction, slot) -> (x0, x1) of the region's Activ
-    regs = defaultdict(list)
-    for reg in regions:
-        regs[reg.junction].append(reg)
-
-    pcmap = pc_columns(pl, regions)
-    has_pc = {j for net, (chosen, _) in pcmap.items() for j in chosen}
-
-    def gate_pc(j):
-        net = cols[j].gate
-        return net, assign[net]
-
-    # a pad beside a tight junction (shared Activ, no contact: the gates sit Gat_b apart) moves off it, so
-    # that it stands out of its gate line on the other side only
-    def tight(j):
-        here_ = [g for g in regions if g.junction == j]
-        return 0 < j < len(cols) and bool(here_) and not any(g.contact for g in here_)
-
-    off = []
-    for j in range(len(cols)):
-        pr0 = max(0, half_up(ppad) - max(u.l for u in (cols[j].p, cols[j].n) if u) // 2)
-        tl, tr = tight(j), tight(j + 1)
-        off.append(-pr0 if tr and not tl else pr0 if tl and not tr else 0)
-
-    def strip_tracks(reg):
-        """Tracks a region's strip passes (as indices), for spacing against poly-contact pads."""
-        c = coord(reg.junction, reg.slot)
-        if reg.contact and through.get((reg.net, c)) and reg.net not in assign:
-            return set(range(ntracks))
-        if not reg.contact or reg.net in SUPPLIES or reg.net not in assign:
-            return set()
-        if through.get((reg.net, c)):
-            return set(range(ntracks))
-        t = assign[reg.net]
-        if reg.net in on_m2:
-            # the Via1 landing stands over the tracks beside its own
-            return set(range(max(0, t - 1), ntracks)) if reg.row == "p" else set(range(0, min(ntracks, t + 2)))
-        return set(range(t, ntracks)) if reg.row == "p" else set(range(0, t + 1))
-
-    def min_gate_to_contact(reg, gate_j, side):
-        """Least space from gate gate_j's poly edge to a contact of reg (side: the gate is 'left'/'right')."""
-        w_gate = reg.left_w if side == "left" else reg.right_w
-        d = r["Cnt_f"]
-        if w_gate is not None and reg.height > w_gate:
-            d = max(d, r["Gat_d"] + r["Cnt_c"])          # the Activ widens beside the gate: a jog
-        # a poly contact of another net on a track this strip passes
-        net_g, tg = gate_pc(gate_j)
-        if gate_j in has_pc and net_g != reg.net and tg in strip_tracks(reg):
-            toward = off[gate_j] if side == "left" else -off[gate_j]
-            d = max(d, r["M1_b"] + pc_half(net_g) + toward - half_up(gate_l[gate_j])
-                    + (s_half(reg.net) - half_up(cut)))
-        return d
-
-    x = fr.edge
-    for j in range(n + 1):
-        here = regs[j]
-        prev_gate_right = gate_x[j - 1] + gate_l[j - 1] if j > 0 else None
-        # place contacts L, M, R in order; each row's Activ constraints, and Metal1 between strips
-        placed = []   # (slot, row, x0 of contact)
-        start = x if j == 0 else prev_gate_right
-        for slot in ("L", "M", "R"):
-            cands = [g for g in here if g.slot == slot]
-            if not cands:
-                continue
-            xs = []
-            for reg in cands:
-                if j == 0 or reg.left_w is None and j > 0 and prev_gate_right is not None and slot != "L":
-                    pass
-                lo = start
-                if reg.left_w is not None:          # a gate on the left of this region in its row
-                    lo = prev_gate_right + (min_gate_to_contact(reg, j - 1, "left") if reg.contact else 0)
-                else:
-                    # the Activ starts here: after the previous Activ in this row, and clear of the gate
-                    prev = [v for (rw, jj, s), v in act_end.items() if rw == reg.row]
-                    a_start = max([e[1] + r["Act_b"] for e in prev] + [fr.edge if j == 0 else prev_gate_right + r["Gat_d"]])
-                    lo = a_start + r["Cnt_c"]
-                # Metal1 clearance from contacts already placed at this junction (other nets)
-                for (s2, row2, x2, net2) in placed:
-                    if net2 != reg.net:
-                        lo = max(lo, x2 + cut + s_half(net2) - half_up(cut) + r["M1_b"] + s_half(reg.net) - half_up(cut))
-                    elif row2 == reg.row:
-                        lo = max(lo, x2 + cut + r["Cnt_b"])
-                xs.append((reg, grid_up(lo)))
-            xslot = max(v for _, v in xs)
-            for reg, _ in xs:
-                contact_x[reg.row, j, slot] = xslot
-                placed.append((slot, reg.row, xslot, reg.net))
-                # Activ extent of the region
-                a0 = None if reg.left_w is not None else xslot - r["Cnt_c"]
-                a1 = None if reg.right_w is not None else xslot + cut + r["Cnt_c"]
-                act_end[reg.row, j, slot] = (a0, a1 if a1 is not None else xslot + cut + r["Cnt_c"])
-        # non-contacted shared regions only need the poly space
-        if j == n:
-            ends = [v[1] for v in act_end.values() if v[1] is not None]
-            right = max(ends) + fr.edge
-            break
-        # the next gate
-        lo = prev_gate_right + r["Gat_b"] if j > 0 else fr.edge
-        for reg in here:
-            if reg.right_w is None:
-                continue
-            if reg.contact:
-                lo = max(lo, contact_x[reg.row, j, reg.slot] + cut + min_gate_to_contact(reg, j, "right"))
-            else:
-                lo = max(lo, (prev_gate_right if j > 0 else 0) + r["Gat_b"])
-            if reg.left_w is None and not reg.contact:
-                raise FlowError(f"{pl.cell}: an uncontacted region that starts the Activ")
-        for reg in here:
-            if reg.left_w is None and reg.right_w is not None and not reg.contact:
-                pass
-        for (s2, row2, x2, net2) in placed:
-            # a pad on the next gate's track near a strip of another net that passes it
-            pass
-        if j > 0:
-            # poly-contact pads of the previous and the next gate on one track
-            # poly pads stand out of their gate lines; a pad keeps Gat_b from the neighbouring line, and two
-            # pads on one track keep it from each other (their Metal1 pads, smaller, then clear M1_b)
-            na, ta = gate_pc(j - 1)
-            nb, tb = gate_pc(j)
-            if na != nb:
-                pr = max(0, half_up(ppad) + off[j - 1] - half_up(gate_l[j - 1]))
-                pl_ = max(0, half_up(ppad) - off[j] - half_up(gate_l[j]))
-                need_gap = r["Gat_b"] + (pr + pl_ if ta == tb else max(pr, pl_))
-                if ta == tb and (j - 1) in has_pc and j in has_pc:
-                    mr = max(0, pc_half(na) + off[j - 1] - half_up(gate_l[j - 1]))
-                    ml = max(0, pc_half(nb) - off[j] - half_up(gate_l[j]))
-                    need_gap = max(need_gap, r["M1_b"] + mr + ml)
-                lo = max(lo, prev_gate_right + need_gap)
-        gate_x[j] = grid_up(lo)
-        # a region whose right side has no gate has its Activ end recorded; one with a left gate starts there
-    width = grid_up(right, fr.site)
-    if width % fr.site:
-        width = (width // fr.site + 1) * fr.site
-
-    # ---- shapes --------------------------------------------------------------------------------------
-    rects: list[Rect] = []
-    diff = {"n": "ndiff", "p": "pdiff"}
-    dcon = {"n": "ndc", "p": "pdc"}
-    fet = {"n": "nmos", "p": "pmos"}
-
-    def activ_y(row, h):
-        return (n_base, n_base + h) if row == "n" else (p_top - h, p_top)
-
-    # transistor channels and gate poly
-    pcs = []
-    for j, c in enumerate(cols):
-        l = gate_l[j]
-        x0 = gate_x[j]
-        cx = x0 + l // 2
-        ylo, yhi = None, None
-        for row in ("p", "n"):
-            u = c.unit(row)
-            if u is None:
-                continue
-            ux0 = cx - u.l // 2
-            a0, a1 = activ_y(row, u.w)
-            rects.append(Rect(fet[row], ux0, a0, ux0 + u.l, a1, u.gate))
-            lo_, hi_ = a0 - r["Gat_c"], a1 + r["Gat_c"]
-            rects.append(Rect("poly", ux0, lo_, ux0 + u.l, a0, u.gate))
-            rects.append(Rect("poly", ux0, a1, ux0 + u.l, hi_, u.gate))
-            ylo = lo_ if ylo is None else min(ylo, lo_)
-            yhi = hi_ if yhi is None else max(yhi, hi_)
-        net, t = gate_pc(j)
-        ty = track_y[t]
-        half_l = min(u.l for u in (c.p, c.n) if u) // 2
-        # poly from each device to the pad
-        py0, py1 = ty - half_up(ppad), ty + half_up(ppad)
-        if c.n is not None:
-            rects.append(Rect("poly", cx - half_l, n_base + c.n.w, cx - half_l + 2 * half_l, max(py1, n_base + c.n.w + 5), net))
-        if c.p is not None:
-            rects.append(Rect("poly", cx - half_l, min(py0, p_top - c.p.w - 5), cx - half_l + 2 * half_l, p_top - c.p.w, net))
-        px = cx + off[j]
-        rects.append(Rect("poly", px - half_up(ppad), py0, px - half_up(ppad) + ppad, py1, net))
-        if j in has_pc:
-            rects.append(Rect("pc", px - half_up(cut), ty - half_up(cut), px - half_up(cut) + cut,
-                              ty - half_up(cut) + cut, net))
-            pcs.append((j, net, px, ty))
-        if j > 0 and cols[j - 1].gate == net:
-            # the poly bar of a run of gates on one net
-            pcx = gate_x[j - 1] + gate_l[j - 1] // 2
-            rects.append(Rect("poly", pcx, py0, cx, py1, net))
-
-    # source/drain Activ, contacts and strips
-    strips = []
-    for reg in regions:
-        j = reg.junction
-        left_edge = gate_x[j - 1] + gate_l[j - 1] if reg.left_w is not None else None
-        right_edge = gate_x[j] if reg.right_w is not None else None
-        key = (reg.row, j, reg.slot)
-        if reg.contact:
-            cx0 = contact_x[key]
-            x0 = left_edge if left_edge is not None else cx0 - r["Cnt_c"]
-            x1 = right_edge if right_edge is not None else cx0 + cut + r["Cnt_c"]
-        else:
-            x0, x1 = left_edge, right_edge
-        full0, full1 = activ_y(reg.row, reg.height)
-        # narrow parts beside a narrower gate (a jog Gat_d away from the poly)
-        xa, xb = x0, x1
-        if reg.contact:
-            if reg.left_w is not None and reg.left_w < reg.height:
-                y0_, y1_ = activ_y(reg.row, reg.left_w)
-                rects.append(Rect(diff[reg.row], x0, y0_, x0 + r["Gat_d"], y1_, reg.net))
-                xa = x0 + r["Gat_d"]
-            if reg.right_w is not None and reg.right_w < reg.height:
-                y0_, y1_ = activ_y(reg.row, reg.right_w)
-                rects.append(Rect(diff[reg.row], x1 - r["Gat_d"], y0_, x1, y1_, reg.net))
-                xb = x1 - r["Gat_d"]
-            rects.append(Rect(diff[reg.row], xa, full0, xb, full1, reg.net))
-            a0, a1, cuts, y0, y1 = strip_span(reg)
-            for cy in cuts:
-                rects.append(Rect(dcon[reg.row], cx0, cy, cx0 + cut, cy + cut, reg.net))
-            sh = s_half(reg.net)
-            sx0 = cx0 + half_up(cut) - sh
-            strips.append(Rect("m1", sx0, y0, sx0 + 2 * sh, y1, reg.net))
-        else:
-            mid = grid_up((x0 + x1) // 2)
-            for part_x0, part_x1, w_ in ((x0, mid, reg.left_w), (mid, x1, reg.right_w)):
-                y0_, y1_ = activ_y(reg.row, w_)
-                rects.append(Rect(diff[reg.row], part_x0, y0_, part_x1, y1_, reg.net))
-    rects.extend(strips)
-
-    # channel wires: Metal1 on the track, or Metal2 on the track with a Via1 on each terminal
-    wires = []
-    v1 = r["V1_a"]
-    landing_x, landing_y = v1 + 2 * r["V1_c"], v1 + 2 * r["V1_c1"]
-    m2w = max(r["Mn_a"], v1 + 2 * r["M2_c"])
-    m2_end = half_up(v1) + r["M2_c1"]
-    m2_len = -(-r["M2_d"] // m2w)
-
-    # Magic draws the Via1 cut inside its via1 tile with a border: paint the tile as the cut with Metal2's
-    # enclosure of it
-    tile = v1 + 2 * r["M2_c"]
-
-    def via(x, y, net):
-        """A Via1 cut with its Metal1 landing, centred at (x, y)."""
-        wires.append(Rect("via1", x - half_up(tile), y - half_up(tile), x - half_up(tile) + tile,
-                          y - half_up(tile) + tile, net))
-        wires.append(Rect("m1", x - half_up(landing_x), y - half_up(landing_y), x - half_up(landing_x) + landing_x,
-                          y - half_up(landing_y) + landing_y, net))
-
-    def metal2(xs, y, net):
-        x0, x1 = min(xs) - m2_end, max(xs) + m2_end
-        if x1 - x0 < m2_len:
-            grow = m2_len - (x1 - x0)
-            x0, x1 = x0 - grow // 2, x1 + grow - grow // 2
-        wires.append(Rect("m2", x0, y - half_up(m2w), x1, y - half_up(m2w) + m2w, net))
-
-    for net in assign:
-        ts = need[net]
-        t = track_y[assign[net]]
-        xs, centres = [], []
-        for term in ts:
-            if term.row == "g":
-                cxg = gate_x[term.column] + gate_l[term.column] // 2 + off[term.column]
-                xs.append((cxg - pc_half(net), cxg + pc_half(net)))
-                centres.append(cxg)
-            else:
-                cx0 = contact_x[term.row, term.junction, term.slot]
-                sh = s_half(net)
-                xs.append((cx0 + half_up(cut) - sh, cx0 + half_up(cut) + sh))
-                centres.append(cx0 + half_up(cut))
-        if net in on_m2:
-            for cx in centres:
-                via(cx, t, net)
-            metal2(centres, t, net)
-            continue
-        x0 = min(a for a, _ in xs)
-        x1 = max(b for _, b in xs)
-        hy = half_up(m1w)
-        wires.append(Rect("m1", x0, t - hy, x1, t + hy, net))
-    # a net of one row's contacts: Metal2 along the row, a Via1 on each of its contacts
-    for net, row in routing.row_nets.items():
-        centres = [contact_x[term.row, term.junction, term.slot] + half_up(cut) for term in need[net]]
-        for cx in centres:
-            via(cx, row_y[row], net)
-        metal2(centres, row_y[row], net)
-    rects.extend(wires)
-    # pads over poly contacts
-    labels = []
-    for j, net, cx, ty in pcs:
-        hx, hy = pc_half(net), pc_half_y(net)
-        pad = Rect("m1", cx - hx, ty - hy, cx + hx, ty + hy, net)
-        rects.append(pad)
-
-    # rails and ties
-    rects.append(Rect("m1", 0, fr.rail_vss[0], width, fr.rail_vss[1], "VSS"))
-    rects.append(Rect("m1", 0, fr.rail_vdd[0], width, fr.rail_vdd[1], "VDD"))
-    rects.append(Rect("psd", 0, fr.ptap[0], width, fr.ptap[1], "VSS"))
-    rects.append(Rect("nsd", 0, fr.ntap[0], width, fr.ntap[1], "VDD"))
-    tc = fr.tie_cut
-    for k in range((width - fr.tie_x0 - tc) // fr.tie_pitch + 1):
-        tx = fr.tie_x0 + k * fr.tie_pitch
-        ymid_p = (fr.ptap[0] + fr.ptap[1]) // 2
-        ymid_n = (fr.ntap[0] + fr.ntap[1]) // 2
-        rects.append(Rect("psc", tx, ymid_p - tc // 2, tx + tc, ymid_p - tc // 2 + tc, "VSS"))
-        rects.append(Rect("nsc", tx, ymid_n - tc // 2, tx + tc, ymid_n - tc // 2 + tc, "VDD"))
-    rects.append(Rect("nwell", -fr.nwell_over, fr.nwell_y[0], width + fr.nwell_over, fr.nwell_y[1], "VDD"))
-
-    # a label on each port's Metal1: the largest Metal1 rectangle of the net
-    for p in ports:
-        if p == "VSS":
-            labels.append((p, Rect("m1", 0, fr.rail_vss[0], width, fr.rail_vss[1], p)))
-            continue
-        if p == "VDD":
-            labels.append((p, Rect("m1", 0, fr.rail_vdd[0], width, fr.rail_vdd[1], p)))
-            continue
-        mine = [q for q in rects if q.layer == "m1" and q.net == p]
-        if not mine:
-            raise FlowError(f"{pl.cell}: port {p} has no Metal1 to carry its pin")
-        # the pin is the label's Metal1 outside any via tile, which Magic paints in its place
-        cuts = [q for q in rects if q.layer == "via1" and q.net == p]
-
-        def free_area(q):
-            area = (q.x1 - q.x0) * (q.y1 - q.y0)
-            for v in cuts:
-                w, h = min(q.x1, v.x1) - max(q.x0, v.x0), min(q.y1, v.y1) - max(q.y0, v.y0)
-                if w > 0 and h > 0:
-                    area -= w * h
-            return area
-        best = max(mine, key=lambda q: (free_area(q), -q.x0, -q.y0))
-        labels.append((p, best))
-    tracks = {net: assign[net] for net in assign}
-    tracks.update({net: f"metal2 over the {row.upper()}MOS row" for net, row in routing.row_nets.items()})
-    tracks.update({net: f"{assign[net]} on metal2" for net in on_m2})
-    return Layout(pl.cell, width, fr.height, rects, labels, ports, tracks, fr, right)
-
-
-def isqrt_up(area_nm2: int) -> int:
-    """Side in nm of the least square of an area given in nm^2."""
-    s = int(area_nm2 ** 0.5)
-    while s * s < area_nm2:
-        s += 1
-    return s

@@ -30,7 +30,7 @@ NEEDED: tuple[str, ...] = (
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "CntB_a1",
     "pSD_a", "pSD_b", "pSD_c", "pSD_d", "pSD_e", "pSD_f", "pSD_g", "pSD_i", "pSD_j",
-    "M1_a", "M1_b", "M1_c1", "M1_d",
+    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e",
     "V1_a", "V1_b", "V1_c", "V1_c1",
     "Mn_a", "Mn_b", "M2_c", "M2_c1", "M2_d",
 )

@@ -269,15 +269,24 @@ The review graded TR1 to TR4 serious and TR5 medium.
    * - TR1
      - Grid nodes lie closer than a legal spacing, so two nets on neighbouring nodes break M1.b.
      - serious
-     - Each grid node carries a conflict set from the rule table, and using one is overuse.
-     - Router tests and signoff drc on the N-block cases.
-     - not yet applicable: the grid router is not built (``cases:drc:case_dcvsl_*``)
+     - Each resource of the grid router (node, wire, cut, poly contact, pin landing, via) carries its shapes,
+       and two resources whose shapes come closer than the rule table's spacing (M1.b, M1.e beside the rails,
+       Gat.b, Cnt.b, Mn.b, V1.b) conflict; using one near another net's is overuse, priced each round. The
+       drawing only joins a net's own facing shapes, and the router checks it for shorts, opens and spacings
+       between nets.
+     - tests/test_pathfinder.py (179 nm against 180 nm, both ways and on a diagonal; fixed shapes; a shared
+       node that fails naming both nets); tests/test_route.py::test_a_gate_node_and_the_contact_beside_it_deny_each_other,
+       ::test_widths_and_spaces_keep_the_rule_table, ::test_two_nets_metal1_just_inside_and_at_m1_b; signoff
+       drc on the four C-elements, the six test circuits that route and the routed block (``make test``).
+     - open: drc passes on every cell drawn; case_dcvsl_xor2 and case_dcvsl_fa are not drawn
+       (``cases:drc:case_dcvsl_xor2``, ``cases:drc:case_dcvsl_fa``)
    * - TR2
      - A hard channel-density bound of 6 leaves case_dcvsl_fa without a placement.
      - serious
-     - Density is a cost ranked ahead of width, not a bound.
-     - ``make bench-synth`` row for case_dcvsl_fa, placed and routed.
-     - not yet applicable: the grid router is not built (``cases:drc:case_dcvsl_*``)
+     - Density is a cost ranked ahead of width, not a bound: a track costs more than any cell's width.
+     - tests/test_place.py::test_channel_density_ranks_ahead_of_width; ``make bench-synth``: case_dcvsl_fa is
+       placed (CP-SAT FEASIBLE, 11 tracks).
+     - open: the full adder is placed but not routed (``cases:drc:case_dcvsl_fa``)
    * - TR3
      - With H7's wiring no protocol of this family reaches the floor at the study's sizes: the stage's own
        loop takes 384.6 ps at tt and 609.9 ps at ss wired, above the DFF period before any neighbour

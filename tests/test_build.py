@@ -60,7 +60,7 @@ def test_two_roots_give_identical_bytes(two_builds, out):
     assert (a / out).read_bytes() == (b / out).read_bytes()
 
 
-def test_two_roots_give_the_same_placement_and_tracks(two_builds):
+def test_two_roots_give_the_same_placement_and_routing(two_builds):
     (_, ra), (_, rb) = two_builds
     ra.pop("seconds")
     rb.pop("seconds")

@@ -106,11 +106,11 @@ def test_the_kit_gate_area_against_a_hand_sum(tmp_path):
 
 
 def test_the_study_circuit_area_takes_each_cell_from_its_lef(tmp_path):
-    """sg13g2_inv_1 (1.44 x 3.78 um) by the kit's LEF and async_c2_1 (3.84 x 3.78 um) by the project's."""
+    """sg13g2_inv_1 (1.44 x 3.78 um) by the kit's LEF and async_c2_1 (3.36 x 3.78 um) by the project's."""
     netlist = tmp_path / "c2_1_inv.spice"
     netlist.write_text((REPO / "benches" / "kit" / "c2_1_inv.sp").read_text())
     lefs = [KIT_LEF, REPO / "views" / "lef" / "async_c2_1.lef"]
-    assert run.area_from_kit_lef(lefs, netlist, "c2_1_inv") == pytest.approx(1.44 * 3.78 + 3.84 * 3.78)
+    assert run.area_from_kit_lef(lefs, netlist, "c2_1_inv") == pytest.approx(1.44 * 3.78 + 3.36 * 3.78)
     with pytest.raises(FlowError, match="instantiates async_c2_1, which none of"):
         run.area_from_kit_lef([KIT_LEF], netlist, "c2_1_inv")
 

@@ -2,12 +2,17 @@
 project's architecture, section 4, "Output"). Every run is in tmp_path; build/ is not touched."""
 
 import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from absent_clock import magic
 from absent_clock.errors import FlowError
 
+REPO = Path(__file__).resolve().parents[1]
 WRITE = "set f [open {out} w]\nputs $f ok\nclose $f\n"
 
 
@@ -72,6 +77,57 @@ def test_an_output_not_written_fails_and_a_stale_copy_does_not_count(tmp_path):
 def test_an_output_older_than_the_script_fails(tmp_path):
     script, out = probe(tmp_path, WRITE + "file mtime {out} 0\nquit -noprompt\n")
     fails(script, tmp_path, out, r"probe\.tcl: .*out\.txt is older than the script")
+
+
+# --- Magic's error lines -------------------------------------------------------------------------------
+
+PAINTED = "load probe_cell\nbox 0um 0um 1um 1um\npaint m1\nlabel A c m1\nport make 1\n"
+
+
+@pytest.mark.parametrize("line,error", [
+    ("paint nosuchlayer", r"Unrecognized layer: nosuchlayer"),
+    ("label B c nosuchlayer", r"Unknown layer: nosuchlayer"),
+    ("box 0um 0um zz 1um", r"Coordinate value cannot be parsed:  assuming 0"),
+    ("port class nosuchclass", r"Usage:  port class <type>, where <type> is one of:"),
+    ("nosuchcommand", r'Error parsing ".*probe\.tcl": invalid command name "nosuchcommand"'),
+], ids=["paint", "label", "box", "port", "command"])
+def test_a_script_line_magic_refuses_fails_naming_the_error(tmp_path, line, error):
+    script, out = probe(tmp_path, PAINTED + line + "\n" + WRITE + "quit -noprompt\n")
+    message = fails(script, tmp_path, out, rf"probe\.tcl: magic reported an error: {error}$")
+    print(f"{line}: {message}")
+
+
+def test_a_good_script_passes_with_the_new_cell_note(tmp_path):
+    script, out = probe(tmp_path, PAINTED + WRITE + "quit -noprompt\n")
+    log = magic.run_magic(script, tmp_path, [out])
+    assert "Cell probe_cell couldn't be read\nNo such file or directory\n" in log
+
+
+@pytest.mark.parametrize("stderr,errors", [
+    ("Cell async_c2_1 couldn't be read\nNo such file or directory\n", []),
+    ("", []),
+    ("Cell c couldn't be read\nPermission denied\n", ["Cell c couldn't be read", "Permission denied"]),
+    ("Unrecognized layer: nosuchlayer\n    $\n    errors\n", ["Unrecognized layer: nosuchlayer"]),
+    ("    errors\n", ["    errors"]),
+], ids=["new_cell_note", "empty", "unreadable_cell", "listed_choices", "indented_alone"])
+def test_error_lines_pass_only_the_new_cell_note(stderr, errors):
+    assert magic.error_lines(stderr) == errors
+
+
+def test_a_real_cells_build_passes(tmp_path):
+    cell = "async_c2_1"
+    (tmp_path / "cells").mkdir()
+    for name in ("cells.toml", f"{cell}.sp"):
+        shutil.copy(REPO / "cells" / name, tmp_path / "cells" / name)
+    env = dict(os.environ, PYTHONPATH=str(REPO))
+    run = subprocess.run([sys.executable, "-m", "absent_clock.build", cell, "--root", str(tmp_path),
+                          "--rules", str(REPO / "tech" / "sg13g2_rules.json"),
+                          "--template", str(REPO / "tech" / "template.toml")],
+                         cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    log = (tmp_path / "build" / "mag" / f"{cell}.magic.txt").read_text()
+    assert f"Cell {cell} couldn't be read" in log and "Generating LEF output" in log
+    print(f"{cell}: built, its Magic log of {len(log.splitlines())} lines passed")
 
 
 

@@ -29,6 +29,7 @@ def key(pl):
 # keeper X-VDD, 7 fingers a row. Degrees: VDD 5, p1 4, X 3, Q 2. Two odd nets (VDD, X): one trail, no break;
 # the NMOS row likewise.
 # tests/cases/place/inv3.sp: a star of three fingers on VDD (VSS): four odd nets, two trails, one break.
+# These are the fewest breaks; the placer ranks channel density ahead of width and may break more.
 HAND = [
     (REPO / "cells" / "async_c2_1.sp", {"p": 4, "n": 4}, 1),
     (REPO / "cells" / "async_c2_2.sp", {"p": 7, "n": 7}, 1),
@@ -50,7 +51,17 @@ def test_euler_trails_and_breaks_equal_the_hand_count(path, fingers, trails):
     pl = place.place(c, TABLE)
     assert pl.status == "OPTIMAL"
     assert pl.euler_trails == {"p": trails, "n": trails}
-    assert pl.breaks == {"p": trails - 1, "n": trails - 1}
+    # the placer may break a row's diffusion for a lower channel density, never have fewer breaks
+    assert all(pl.breaks[row] >= trails - 1 for row in ("p", "n"))
+
+
+def test_channel_density_ranks_ahead_of_width():
+    # the objective prices a track at TRACK_NM of width; async_c2_1's widest placement, every finger in a
+    # column of its own behind a diffusion break (0.89 um) and at the keeper's 0.78 um length, is under it
+    c = circuit.read(REPO / "cells" / "async_c2_1.sp")
+    pl = place.place(c, TABLE)
+    assert pl.objective == (pl.cost["width_nm"] + place.TRACK_NM * pl.cost["tracks"]) * 10 ** 4 + pl.cost["wirelength"]
+    assert 8 * (890 + 780) < place.TRACK_NM
 
 
 def test_placement_is_the_same_twice():

@@ -1,10 +1,11 @@
 """Stored placements: written, read back, and refused when the circuit has changed since."""
 
+import shutil
 from pathlib import Path
 
 import pytest
 
-from absent_clock import build, circuit, stored
+from absent_clock import build, circuit, pathfinder, route, stored
 from absent_clock.errors import FlowError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -91,17 +92,17 @@ def test_a_rebuild_from_the_stored_placement_equals_the_committed_lef(tmp_path):
     assert (tmp_path / "lef" / "async_c2_1.lef").read_bytes() == (REPO / "views" / "lef" / "async_c2_1.lef").read_bytes()
 
 
-def test_a_stored_placement_the_router_refuses_stops_the_build(tmp_path):
-    # the keeper's column first: every routing covers a pin with another net's Metal2
-    circ, path = copy_cell(tmp_path)
-    text = path.read_text().splitlines()
-    keeper = text.pop(6)
-    text.insert(4, keeper)
-    path.write_text("\n".join(text) + "\n")
-    (tmp_path / "cells.toml").write_text((CELLS / "cells.toml").read_text())
-    with pytest.raises(FlowError, match=r"async_c2_1\.place: the router refuses the stored placement: .*a pin "
-                                        r"has no place for a Via1"):
-        build.synthesise("async_c2_1", REPO, RULES, TEMPLATE, cells=tmp_path)
+def test_a_stored_placement_the_router_refuses_stops_the_build(tmp_path, monkeypatch):
+    # with no widening and two rounds the router cannot wire case_dcvsl_or2's stored placement
+    monkeypatch.setattr(route, "WIDEN_TRIES", 0)
+    monkeypatch.setattr(pathfinder.Grid.route, "__defaults__", (2, pathfinder.PATIENCE))
+    cases = REPO / "tests" / "cases"
+    for name in ("case_dcvsl_or2.sp", "cells.toml"):
+        shutil.copy(cases / "synth" / name, tmp_path / name)
+    shutil.copy(cases / "route" / "case_dcvsl_or2.place", tmp_path / "case_dcvsl_or2.place")
+    with pytest.raises(FlowError, match=r"case_dcvsl_or2\.place: the router refuses the stored placement: "
+                                        r"case_dcvsl_or2: after 0 widenings nets .* still conflict"):
+        build.synthesise("case_dcvsl_or2", REPO, RULES, TEMPLATE, cells=tmp_path)
 
 
 def test_tries_below_one_is_refused(capsys):
@@ -110,8 +111,10 @@ def test_tries_below_one_is_refused(capsys):
     assert "--tries 0: at least one placement" in capsys.readouterr().err
 
 
-def test_the_last_of_too_few_tries_names_the_count():
-    # case_c2_stack2's first placement leaves pin B no place for a Via1 (make bench-synth), and one try is all
-    with pytest.raises(FlowError, match=r"case_c2_stack2: none of 1 placements routes in the channel$"):
-        build.synthesise("case_c2_stack2", REPO, RULES, TEMPLATE, cells=REPO / "tests" / "cases" / "synth",
+def test_the_last_of_too_few_tries_names_the_count(monkeypatch):
+    # the router as above refuses case_dcvsl_or2's first placement, and one try is all
+    monkeypatch.setattr(route, "WIDEN_TRIES", 0)
+    monkeypatch.setattr(pathfinder.Grid.route, "__defaults__", (2, pathfinder.PATIENCE))
+    with pytest.raises(FlowError, match=r"case_dcvsl_or2: none of 1 placements routes$"):
+        build.synthesise("case_dcvsl_or2", REPO, RULES, TEMPLATE, cells=REPO / "tests" / "cases" / "synth",
                          placement="fresh", tries=1)

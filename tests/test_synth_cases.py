@@ -3,6 +3,9 @@
 from __future__ import annotations
 
 import itertools
+import re
+import shutil
+import subprocess
 import tomllib
 from collections import deque
 from pathlib import Path
@@ -12,6 +15,7 @@ import pytest
 from absent_clock import circuit, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "synth"
+FAULTS = Path(__file__).resolve().parent / "faults"
 TABLE = tomllib.loads((CASES / "cells.toml").read_text(encoding="utf-8"))
 NAMES = sorted(name for name in TABLE if "statetable" in TABLE[name])
 BLOCKS = sorted(name for name in TABLE if "evaluate" in TABLE[name])
@@ -103,9 +107,10 @@ def pwl(values: list[int]) -> str:
     return "PWL(" + " ".join(points) + ")"
 
 
-def header(cell: str, title: str) -> tuple[list[str], list[str]]:
-    """The cell's ports, and a deck's first lines: title, models, the circuit and the supply."""
-    path = CASES / f"{cell}.sp"
+def header(cell: str, title: str, path: Path | None = None) -> tuple[list[str], list[str]]:
+    """The cell's ports, and a deck's first lines: title, models, the circuit (PATH, or the case's own) and
+    the supply."""
+    path = CASES / f"{cell}.sp" if path is None else path
     lines = [f"{cell}: {title}", ".temp 25", spice.models("tt").rstrip("\n"), f".include {path}",
              f"VDD vdd 0 {VDD:g}"]
     return circuit.read(path).ports, lines
@@ -146,9 +151,11 @@ def test_statetable_walk(cell, tmp_path):
 
 # --- Dual-rail N-blocks ----------------------------------------------------------------------------------
 
-def evaluate_deck(cell: str, inputs: list[str], outputs: list[str], codes: list[tuple[int, ...]]) -> str:
-    """Each code in turn: precharge with CTRL low and every rail low, then the code's rails and CTRL high."""
-    ports, lines = header(cell, f"evaluate every input code, {len(codes)} cycles of {2 * PHASE_PS} ps")
+def evaluate_deck(cell: str, inputs: list[str], outputs: list[str], codes: list[tuple[int, ...]],
+                  path: Path | None = None) -> str:
+    """Each code in turn: precharge with CTRL low and every rail low, then the code's rails and CTRL high.
+    Every output is read at the end of each phase."""
+    ports, lines = header(cell, f"evaluate every input code, {len(codes)} cycles of {2 * PHASE_PS} ps", path)
     phases = [value for code in codes for value in (0, 1)]
     lines.append(f"VCTRL ctrl 0 {pwl(phases)}")
     for i, name in enumerate(inputs):
@@ -160,28 +167,82 @@ def evaluate_deck(cell: str, inputs: list[str], outputs: list[str], codes: list[
         lines.append(f"C{out} {out.lower()} 0 {LOAD}")
     lines.append(f".tran 5p {len(codes) * 2 * PHASE_PS}p")
     for k in range(len(codes)):
-        at = (2 * k + 2) * PHASE_PS - EDGE_PS
+        precharged = (2 * k + 1) * PHASE_PS - EDGE_PS
+        evaluated = (2 * k + 2) * PHASE_PS - EDGE_PS
         for out in outputs:
-            lines.append(f".meas tran {out.lower()}_{k} find v({out.lower()}) at={at}p")
+            lines.append(f".meas tran pre_{out.lower()}_{k} find v({out.lower()}) at={precharged}p")
+            lines.append(f".meas tran {out.lower()}_{k} find v({out.lower()}) at={evaluated}p")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("cell", BLOCKS)
-def test_n_block_evaluates_every_code(cell, tmp_path):
+def evaluate_table(cell: str) -> tuple[list[str], list[str], list[int], list[list[int]]]:
+    """The inputs, outputs, precharge levels and rows of CELL's evaluate table, checked for every code."""
     entry = TABLE[cell]["evaluate"]
     inputs, outputs = entry["inputs"], entry["outputs"]
+    assert "precharge" in entry, f"{cell}: the evaluate table gives no precharge levels"
+    precharge = entry["precharge"]
+    assert len(precharge) == len(outputs) and set(precharge) <= {0, 1}, \
+        f"{cell}: precharge {precharge} is not one level 0 or 1 per output of {outputs}"
     codes = [tuple(row[:len(inputs)]) for row in entry["rows"]]
     assert sorted(codes) == sorted(itertools.product((0, 1), repeat=len(inputs))), f"{cell}: codes missing"
-    print(f"{cell}: {len(codes)} codes")
-    figures = spice.run(evaluate_deck(cell, inputs, outputs, codes), tmp_path / "run")
+    assert all(len(row) == len(inputs) + len(outputs) for row in entry["rows"]), f"{cell}: a row's length"
+    return inputs, outputs, precharge, entry["rows"]
 
-    # Read every output at the end of each evaluation
-    wrong = []
-    for k, row in enumerate(entry["rows"]):
-        for out, want in zip(outputs, row[len(inputs):]):
-            level = figures[f"{out.lower()}_{k}"] / VDD
-            seen = 1 if level > 0.9 else 0 if level < 0.1 else None
-            if seen != want:
-                wrong.append(f"code {row[:len(inputs)]}: {out} wants {want}, at {level:.2f} vdd")
-    assert not wrong, f"{cell}:\n" + "\n".join(wrong)
+
+def evaluate_misses(cell: str, folder: Path, path: Path | None = None) -> list[str]:
+    """Each output that misses its level at the end of a precharge or an evaluation of CELL's table, run on
+    the circuit at PATH (the case's own by default)."""
+    inputs, outputs, precharge, rows = evaluate_table(cell)
+    codes = [tuple(row[:len(inputs)]) for row in rows]
+    print(f"{cell}: {len(codes)} codes, {len(outputs)} outputs read after each phase")
+    figures = spice.run(evaluate_deck(cell, inputs, outputs, codes, path), folder)
+
+    # Read every output at the end of each phase
+    misses = []
+    for k, row in enumerate(rows):
+        code = row[:len(inputs)]
+        phases = (("precharge", "pre_", precharge), ("evaluation", "", row[len(inputs):]))
+        for phase, prefix, wants in phases:
+            for out, want in zip(outputs, wants):
+                level = figures[f"{prefix}{out.lower()}_{k}"] / VDD
+                seen = 1 if level > 0.9 else 0 if level < 0.1 else None
+                if seen != want:
+                    misses.append(f"code {code}: {out} wants {want} at the end of {phase}, "
+                                  f"at {level:.2f} vdd")
+    return misses
+
+
+@pytest.mark.parametrize("cell", BLOCKS)
+def test_n_block_evaluates_every_code(cell, tmp_path):
+    misses = evaluate_misses(cell, tmp_path / "run")
+    assert not misses, f"{cell}:\n" + "\n".join(misses)
+
+
+def plant(name: str, cell: str, tmp_path: Path) -> Path:
+    """Apply a deliberate bug to a copy of CELL's circuit and return the copy."""
+    fault = FAULTS / name
+    assert fault.read_text().startswith("deliberate test bug")
+    folder = tmp_path / "tests" / "cases" / "synth"
+    folder.mkdir(parents=True)
+    faulty = folder / f"{cell}.sp"
+    shutil.copy(CASES / f"{cell}.sp", faulty)
+    subprocess.run(["patch", "-p1", "--batch", "-d", str(tmp_path), "-i", str(fault)],
+                   check=True, capture_output=True, text=True)
+    assert faulty.read_text() != (CASES / f"{cell}.sp").read_text()
+    print(f"{cell}: planted {name}")
+    return faulty
+
+
+def test_done_stuck_high_is_caught(tmp_path):
+    faulty = plant("or2_done_stuck.patch", "case_dcvsl_or2", tmp_path)
+    misses = evaluate_misses("case_dcvsl_or2", tmp_path / "run", faulty)
+    print("\n".join(misses))
+
+    # Check every miss is DONE high in a precharge
+    codes = len(TABLE["case_dcvsl_or2"]["evaluate"]["rows"])
+    high = [line for line in misses if (found := re.fullmatch(
+        r"code \[[01, ]+\]: DONE wants 0 at the end of precharge, at (\d+\.\d+) vdd", line))
+        and float(found[1]) > 0.9]
+    assert high == misses and len(high) == codes, "\n".join(misses)
+    print(f"case_dcvsl_or2: DONE high at the end of {len(high)} of {codes} precharges")

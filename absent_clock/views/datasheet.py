@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ from absent_clock import circuit as circuit_mod
 from absent_clock.char import arcs as arcs_mod
 from absent_clock.char import libread
 from absent_clock.errors import FlowError
+from absent_clock.views import picture as picture_mod
 
 USAGE = """\
     python3 -m absent_clock.views.datasheet CELL... [--out build/doc/cells] [--pictures]
@@ -224,19 +224,7 @@ def text(name: str, entry: dict, size: tuple[float, float], ours: dict[str, dict
 
 def picture(gds: Path, png: Path, lyp: Path) -> None:
     """A PNG of the cell's layout in the kit's layer colours."""
-    import klayout.lay as lay
-
-    for path in (gds, lyp):
-        if not path.is_file():
-            raise FlowError(f"{path}: missing")
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(lyp))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(png), PICTURE_PX, PICTURE_PX)
-    if not png.is_file():
-        raise FlowError(f"{png}: KLayout wrote no picture")
+    picture_mod.draw(gds, png, lyp, PICTURE_PX, PICTURE_PX)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -270,9 +258,7 @@ def main(argv: list[str] | None = None) -> int:
         (out / f"{name}.md").write_text(text(name, entry, size, ours, kit, kit_name, made_of))
         print(f"datasheet: wrote {out / (name + '.md')}")
         if args.pictures:
-            if not os.environ.get("PDK_ROOT"):
-                raise FlowError("PDK_ROOT is not set: the kit's layer colours are under it")
-            lyp = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+            lyp = picture_mod.kit_colours()
             picture(ROOT / "build" / "gds" / f"{name}.gds", out / f"{name}.png", lyp)
             print(f"datasheet: wrote {out / (name + '.png')}")
     return 0

@@ -27,13 +27,13 @@ module async_c2_1 (A, B, Q);
 
   specify
     // cell_rise of A->Q when B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (B) (A => Q) = (0.114925, 0.114925);
+    if (B) (A => Q) = (0.111771, 0.111771);
     // cell_fall of B->Q when !A, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!A) (B => Q) = (0.146618, 0.146618);
+    if (!A) (B => Q) = (0.142148, 0.142148);
     // cell_rise of B->Q when A, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (A) (B => Q) = (0.121227, 0.121227);
+    if (A) (B => Q) = (0.117864, 0.117864);
     // cell_fall of A->Q when !B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!B) (A => Q) = (0.139817, 0.139817);
+    if (!B) (A => Q) = (0.135629, 0.135629);
   endspecify
 endmodule
 `endcelldefine

@@ -27,13 +27,13 @@ module async_c2_2 (A, B, Q);
 
   specify
     // cell_rise of A->Q when B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (B) (A => Q) = (0.0970452, 0.0970452);
+    if (B) (A => Q) = (0.0956072, 0.0956072);
     // cell_fall of B->Q when !A, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!A) (B => Q) = (0.116027, 0.116027);
+    if (!A) (B => Q) = (0.114972, 0.114972);
     // cell_rise of B->Q when A, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (A) (B => Q) = (0.101104, 0.101104);
+    if (A) (B => Q) = (0.100065, 0.100065);
     // cell_fall of A->Q when !B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!B) (A => Q) = (0.111619, 0.111619);
+    if (!B) (A => Q) = (0.110986, 0.110986);
   endspecify
 endmodule
 `endcelldefine

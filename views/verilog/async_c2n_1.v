@@ -27,13 +27,13 @@ module async_c2n_1 (A, B_N, Q);
 
   specify
     // cell_rise of A->Q when !B_N, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!B_N) (A => Q) = (0.115715, 0.115715);
+    if (!B_N) (A => Q) = (0.11314, 0.11314);
     // cell_fall of B_N->Q when !A, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!A) (B_N => Q) = (0.166899, 0.166899);
+    if (!A) (B_N => Q) = (0.163654, 0.163654);
     // cell_rise of B_N->Q when A, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (A) (B_N => Q) = (0.146518, 0.146518);
+    if (A) (B_N => Q) = (0.144104, 0.144104);
     // cell_fall of A->Q when B_N, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (B_N) (A => Q) = (0.140239, 0.140239);
+    if (B_N) (A => Q) = (0.136983, 0.136983);
   endspecify
 endmodule
 `endcelldefine

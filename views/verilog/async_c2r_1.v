@@ -41,20 +41,20 @@ module async_c2r_1 (A, B, RESET_B, Q);
 
   specify
     // cell_rise of A->Q when B&RESET_B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (B && RESET_B) (A => Q) = (0.147995, 0.147995);
+    if (B && RESET_B) (A => Q) = (0.14205, 0.14205);
     // cell_fall of B->Q when !A&RESET_B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!A && RESET_B) (B => Q) = (0.158734, 0.158734);
+    if (!A && RESET_B) (B => Q) = (0.152557, 0.152557);
     // cell_fall of RESET_B->Q when !A&B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!A && B) (RESET_B => Q) = (0.115599, 0.115599);
+    if (!A && B) (RESET_B => Q) = (0.112303, 0.112303);
     // cell_rise of B->Q when A&RESET_B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (A && RESET_B) (B => Q) = (0.153214, 0.153214);
+    if (A && RESET_B) (B => Q) = (0.146969, 0.146969);
     // cell_fall of A->Q when !B&RESET_B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (!B && RESET_B) (A => Q) = (0.151887, 0.151887);
+    if (!B && RESET_B) (A => Q) = (0.14599, 0.14599);
     // cell_fall of RESET_B->Q when A&!B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (A && !B) (RESET_B => Q) = (0.115638, 0.115638);
+    if (A && !B) (RESET_B => Q) = (0.112319, 0.112319);
     // cell_rise of RESET_B->Q when A&B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
     // cell_fall of RESET_B->Q when A&B, index_1[1] = 0.0966 ns, index_2[1] = 0.005 pF
-    if (A && B) (RESET_B => Q) = (0.150285, 0.120576);
+    if (A && B) (RESET_B => Q) = (0.144502, 0.117259);
   endspecify
 endmodule
 `endcelldefine

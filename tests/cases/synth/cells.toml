@@ -115,6 +115,8 @@ ports = { A_T = "input", A_F = "input", B_T = "input", B_F = "input", C_T = "inp
 # each code's outputs after CTRL rises on it; inputs as bits, the rails follow
 inputs = ["A", "B"]
 outputs = ["Y_T", "Y_F", "DONE"]
+# each output's level at the end of a precharge: the inverted outputs and DONE low
+precharge = [0, 0, 0]
 rows = [
   [0, 0, 0, 1, 1],
   [0, 1, 1, 0, 1],
@@ -126,6 +128,8 @@ rows = [
 # each code's outputs after CTRL rises on it; inputs as bits, the rails follow
 inputs = ["A", "B"]
 outputs = ["Y_T", "Y_F", "DONE"]
+# each output's level at the end of a precharge: the inverted outputs and DONE low
+precharge = [0, 0, 0]
 rows = [
   [0, 0, 0, 1, 1],
   [0, 1, 0, 1, 1],
@@ -137,6 +141,8 @@ rows = [
 # each code's outputs after CTRL rises on it; inputs as bits, the rails follow
 inputs = ["A", "B"]
 outputs = ["Y_T", "Y_F", "DONE"]
+# each output's level at the end of a precharge: the inverted outputs and DONE low
+precharge = [0, 0, 0]
 rows = [
   [0, 0, 0, 1, 1],
   [0, 1, 1, 0, 1],
@@ -148,6 +154,8 @@ rows = [
 # each code's precharge nodes after CTRL rises on it: the rail that evaluates falls
 inputs = ["A", "B", "C"]
 outputs = ["S_T", "S_F", "CO_T", "CO_F"]
+# each output's level at the end of a precharge: the precharge nodes high
+precharge = [1, 1, 1, 1]
 rows = [
   [0, 0, 0, 1, 0, 1, 0],
   [0, 0, 1, 0, 1, 1, 0],

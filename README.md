@@ -2,8 +2,8 @@
 
 An open library of self-timed pipeline cells for the IHP SG13G2 process (`ihp-sg13g2` under `$PDK_ROOT`):
 Muller C-elements, dual-rail DCVSL N-blocks with completion, TSPC P-latches and a FIFO stage. The layouts
-are drawn by the project's own Python layout synthesiser (networkx and OR-Tools CP-SAT placement; poly and
-Metal1 routing, with Metal2 where Metal1 cannot hold a cell's nets; Magic for GDS and LEF), the views are
+are drawn by the project's own Python layout synthesiser (OR-Tools CP-SAT placement; a grid router with
+negotiated congestion on poly, Metal1 and vertical Metal2; Magic for GDS and LEF), the views are
 written from the circuits, and the library is signed off by the machine's `signoff` command. The stage study is doc/circuits.md, and the design review record
 is doc/design_review.rst.
 
@@ -57,7 +57,7 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 - Magic 8.3, netgen, ngspice 45 (with the kit's OSDI models), KLayout, Icarus Verilog (iverilog, vvp).
 - OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME` (default /opt/orfs/flow), and the
   OpenROAD and Yosys that it runs.
-- Python 3.11 with networkx 3.6.1, ortools 9.15.6755, klayout 0.30.12 and, for the tests, pytest 9.2.0
+- Python 3.11 with networkx 3.6.1, numpy 2.4.6, ortools 9.15.6755, klayout 0.30.12 and, for the tests, pytest 9.2.0
   (pyproject.toml pins them; each is served by PyPI as named, so no substitute is used).
 - GNU make.
 
@@ -65,10 +65,10 @@ that failed is listed in signoff/pending with its reason; `make test` and CI acc
 
 | cell | function | size (um) | area (um2) | datasheet | state |
 |---|---|---|---|---|---|
-| async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.84 x 3.78 | 14.515 | doc/cells/async_c2_1.md | every check passes |
-| async_c2_2 | the same at 2x: every device but the keeper doubled | 5.28 x 3.78 | 19.958 | doc/cells/async_c2_2.md | every check passes |
-| async_c2n_1 | Q = C(A, !B_N), the paper's basic cell: an input inverter on B_N | 4.32 x 3.78 | 16.33 | doc/cells/async_c2n_1.md | every check passes |
-| async_c2r_1 | Q = C(A, B) while RESET_B is high; RESET_B low forces Q low | 4.32 x 3.78 | 16.33 | doc/cells/async_c2r_1.md | every check passes |
+| async_c2_1 | Q = C(A, B), weak-feedback C-element, long-L keeper | 3.36 x 3.78 | 12.701 | doc/cells/async_c2_1.md | every check passes |
+| async_c2_2 | the same at 2x: every device but the keeper doubled | 4.80 x 3.78 | 18.144 | doc/cells/async_c2_2.md | every check passes |
+| async_c2n_1 | Q = C(A, !B_N), the paper's basic cell: an input inverter on B_N | 3.84 x 3.78 | 14.515 | doc/cells/async_c2n_1.md | every check passes |
+| async_c2r_1 | Q = C(A, B) while RESET_B is high; RESET_B low forces Q low | 3.84 x 3.78 | 14.515 | doc/cells/async_c2r_1.md | every check passes |
 
 Each cell has a CDL netlist (views/cdl), a LEF (views/lef), a Liberty file for each corner, typ_1p20V_25C and
 slow_1p08V_125C (views/lib, written by `make char` from ngspice runs on the netlist that `signoff extract`
@@ -88,12 +88,12 @@ output edge.
 
 | | area (um2) | delay, Q rising / falling (ps) | energy per Q edge, rising / falling (fJ) | leakage (pW) |
 |---|---|---|---|---|
-| async_c2_1 | 14.52 | 121.2 / 146.6 | 8.50 / 14.22 | 208.3 |
-| async_c2_2 | 19.96 | 101.1 / 116.0 | 11.24 / 21.58 | 327.3 |
+| async_c2_1 | 12.70 | 117.9 / 142.1 | 8.11 / 13.81 | 208.3 |
+| async_c2_2 | 18.14 | 100.1 / 115.0 | 11.44 / 21.07 | 327.3 |
 | kitgate_c2 | 23.59 | 120.9 / 202.8 | 9.44 / 21.82 | 295.4 |
-| async_c2n_1 | 16.33 | 146.5 / 166.9 | 17.05 / 14.20 | 266.3 |
+| async_c2n_1 | 14.52 | 144.1 / 163.7 | 16.67 / 13.85 | 266.3 |
 | kitgate_c2n | 29.03 | 168.3 / 233.7 | 24.40 / 21.80 | 355.5 |
-| async_c2r_1 | 16.33 | 153.2 / 158.7 | 9.54 / 16.36 | 228.0 |
+| async_c2r_1 | 14.52 | 147.0 / 152.6 | 8.95 / 15.86 | 228.0 |
 | kitgate_c2r | 32.66 | 196.6 / 253.6 | 17.14 / 29.01 | 440.2 |
 
 Sizes and the keeper study: doc/circuits.md, section 1.
@@ -173,31 +173,61 @@ A circuit that only tests the synthesiser goes to tests/cases/synth with its ent
 cells.toml, `CASES` in the Makefile and signoff/cases.toml. One that the synthesiser cannot build yet goes
 to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its refusal.
 
-## The synthesiser's limits
+## The synthesiser
 
-- Two rows only: one PMOS row under VDD and one NMOS row over VSS, at the kit's 3.78 um height.
-- A finger must fit its row: 0.96 um of NMOS and 1.24 um of PMOS at the kit's height. A device whose fingers
-  are wider is folded into the fewest fingers that fit, as equal as the 5 nm grid allows, the circuit's w
-  their total. The circuit's own `ng` stands where its fingers fit.
-- Twins named with `pair=` are placed as mirror images about the middle of the cell, each one's left net the
-  rail swap of the other's right net. Each placement prints the zero-bias junction capacitance at tt of
-  every precharge node, from the kit's PSP junction parameters and the placement's diffusion, and a routed
-  cell's report adds the figure from its drawn diffusion.
-- The channel between the rows holds two Metal1 tracks at the kit's height. Where they cannot hold a cell's
-  nets without a crossing, a net whose contacts all lie in one row runs on Metal2 along that row, and a
-  channel net may run on Metal2 over the others' strips. In the LEF a pin holds its own Metal2 and Via1, and
-  other nets' Metal2 and Via1 are OBS. A cell that neither way can wire is refused with the reason, and the
-  placer is asked for another column order, up to 20.
-- Every pin keeps a place for the block router's Via1: a cut with the kit's Metal1 enclosure inside the
-  pin's Metal1, whose Metal2 landing keeps Mn.b from other nets' Metal2. A routing that leaves a pin without
-  one is passed over. Where every routing of a placement does, the placement is refused and the next asked
-  for.
+The synthesiser draws a cell in two rows, one PMOS row under VDD and one NMOS row over VSS, at the kit's
+3.78 um height (`python3 -m absent_clock.build CELL`). The placer orders the gate columns, and the router
+wires them.
+
+Placement is a CP-SAT model (OR-Tools) of the column order and each finger's orientation. It shares
+diffusion between neighbouring fingers where their nets meet, and ranks the channel density (the most nets
+that span one junction) ahead of the cell width: a track costs more than any cell's width. It runs one
+worker without an LP relaxation, stopped at 200,000 conflicts up to 16 fingers and at 20,000 above, so a
+rerun gives the same placement. Past 16 fingers it seldom proves its best. A library cell keeps its
+placement in cells/CELL.place, so a change to the placer leaves the cell as it is.
+
+The router is a grid router with negotiated congestion (PathFinder). Its graph holds these resources:
+
+- Metal1 nodes at every gate column and contact slot, on rows at the Metal1 pitch (M1.a + M1.b) over the
+  whole cell height, and the wires between neighbours. The rows run up from the NMOS row's lowest contact
+  and down from the PMOS row's highest, so that both rows' contacts stand on a row.
+- A cut on each row that a source/drain region encloses (`Cnt.c`), with its Metal1 endcaps either way.
+- A poly contact on every row where its column leaves it legal (`Cnt.e` to Activ, `Gat.d` and `Gat.b` to the
+  neighbours), on the gate or beside it where a neighbouring gate is near, and poly bars between two
+  columns of one gate.
+- A landing for each pin: the kit's Via1 with its Metal1 (0.21 x 0.29 um, drawn long enough for Metal1's
+  least area) and its Metal2.
+- Metal2, vertical only and dear, on Via1.
+
+Every resource carries its shapes, and two resources conflict where shapes on one layer come closer than
+the rule table's spacing (M1.b, and M1.e beside the rails), so nodes closer than a legal spacing deny each
+other. Each round rips up and routes every net again, by shortest paths from terminal to terminal, and a
+resource near another net's costs more each round and more again after each round it was in conflict.
+Where nets still conflict after 100 rounds, or after 30 rounds without fewer conflicts, every junction is
+widened by 85 nm and the cell routed again, up to eight times. A cell that still conflicts is refused
+naming the nets and resources, and the placer is asked for another placement, up to 20. After routing,
+more cuts go where they fit, a Metal1 or Metal2 piece under its least area grows by free nodes, and a net's
+own facing shapes closer than M1.b are joined. The router then checks its drawing for shorts, opens and
+spacings between nets before Magic draws it. Every width, spacing, enclosure and extension comes from the
+rule table, so a table change moves the drawing.
+
+![case_dcvsl_or2, a dual-rail OR2 N-block, as the grid router draws it](doc/router_case_dcvsl_or2.png)
+
+case_dcvsl_or2, a footed dual-rail OR2 N-block with keepers and NAND completion (tests/cases/synth), as
+`make router-picture` draws it from build/cases/gds (the picture is generated and committed).
+
+Limits:
+
+- A finger must fit its row: 0.96 um of NMOS and 1.24 um of PMOS. A device whose fingers are wider is
+  folded into the fewest fingers that fit, as equal as the 5 nm grid allows, the circuit's w their total.
+- Twins named with `pair=` are placed as mirror images about the middle of the cell. Each placement prints
+  the zero-bias junction capacitance at tt of every precharge node, and a routed cell's report adds the
+  figure from its drawn diffusion. The placer does not balance the nodes of unpaired trees.
 - A contact beside a finger narrower than a contact's landing (Cnt_a + 2 Cnt_c, 0.30 um) lands on Activ
   widened around it.
-- Placement is one CP-SAT worker without an LP relaxation, stopped at 200,000 conflicts up to 16 fingers and
-  at 20,000 above. Past 16 fingers it seldom proves its best.
-- The channel cannot wire a dual-rail N-block. The four N-block test circuits (tests/cases/synth,
-  case_dcvsl_*) need 11 to 19 channel nets in 2 or 3 tracks, and every placement is refused.
+- In the LEF a pin holds its own Metal2 and Via1, and other nets' Metal2 and Via1 are OBS.
+- The router does not reach case_dcvsl_xor2 and case_dcvsl_fa: their nets still conflict after every
+  widening (`make cases` prints the refusal).
 
 ## Targets
 
@@ -208,12 +238,14 @@ to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its
   (every process corner at 1.08 V 125 C, 1.20 V 125 C and 1.32 V -40 C and the two Liberty corners, 50
   mismatch samples, H7's wiring), at a pre-layout token period of at most the DFF period over 1 + p without
   wiring (322.2 ps at tt and 513.4 ps at ss) and at most the DFF period with wiring. p, the extraction
-  penalty, is async_c2_1's extracted delay over its circuit's on the worst arc: 1.42% at tt and 3.15% at ss
-  (`make penalty`). `python3 -m absent_clock.handshake`, doc/circuits.md section 4.
+  penalty, is async_c2_1's extracted delay over its circuit's on the worst arc, measured on the layout of
+  the channel router as 1.42% at tt and 3.15% at ss. The grid router's layout gives -1.39% and -0.58% (the
+  extracted cell is the faster, `make penalty`). The study keeps the earlier p, the harder target.
+  `python3 -m absent_clock.handshake`, doc/circuits.md section 4.
 - The keeper fight: the last input flips the C-element's inner node before it has travelled 0.7 of its
   swing, on the extracted cells at sf and fs (25 C and 125 C) and in 30 mismatch samples at typ (signoff
-  spec rows fight_* and hold_*, doc/circuits.md section 1). It is met. The worst figures are 0.646
-  (async_c2_1) and 0.567 (async_c2_2), both at fs 25 C.
+  spec rows fight_* and hold_*, doc/circuits.md section 1). It is met. The worst figures are 0.648
+  (async_c2r_1) and 0.567 (async_c2_2), both at fs 25 C.
 - Characterisation of the ten cells of ring 1 on 2 cores within 15 minutes (architecture section 9):
   on cores 0 and 1 of this machine, `make bench-char` makes 198 ngspice runs with 1102 transients at 0.420 s
   each, 231 s for the four C-elements at both corners. async_c2r_1 takes the most: eight arcs and 84 runs
@@ -243,11 +275,13 @@ to `CASES_MISSED` instead, with rows in signoff/pending; `make cases` prints its
   (`study:model_source`).
 - The kit-gate comparison runs on the kit's schematic netlist, which has no wiring between its three cells,
   while ours is extracted: the comparison favours the kit's figures by that wiring.
-- The dual-rail N-block test circuits (case_dcvsl_or2, _and2, _xor2 and _fa) have no layout: the channel
-  cannot hold their 11 to 19 nets. They evaluate every input code in ngspice before layout
-  (tests/test_synth_cases.py).
+- Two of the four dual-rail N-block test circuits have no layout: the grid router does not reach
+  case_dcvsl_xor2 (20 devices) and case_dcvsl_fa (30), whose nets still conflict after every widening.
+  case_dcvsl_or2 and case_dcvsl_and2 pass the drawn checks (`make signoff-cases`). All four evaluate and
+  precharge correctly in ngspice before layout (tests/test_synth_cases.py).
 - The placer reports the precharge nodes' junction capacitance but does not yet balance the nodes of
-  unpaired trees: 2.0% apart in the OR2 and AND2, 53.6% in the full adder as first placed.
+  unpaired trees. As drawn, X_F holds 59.0% more than X_T in case_dcvsl_or2 and 209.1% more in
+  case_dcvsl_and2 (`make bench-synth`).
 - The block's testbench runs the routed netlist with the cells' Liberty delays and the kit's zero-delay
   models. No SDF of the routed wires is read, and the handshake replay against ngspice is not built.
 - Everything else on signoff/pending: a `brief:` row for each cell, block, bench and fault of the plan not

@@ -51,13 +51,10 @@ async_c2_2 is faster than async_c2_1 on both edges at every load run. The last c
 async_c2_2, which kept async_c2_1's stack and doubled only its inverter, as the kit's and2_2 doubles only
 and2_1's output stage. That cell was slower than async_c2_1 at one load, because the unchanged series PMOS
 pair had to charge twice the inverter's gate. It was drawn while the synthesiser could not route the
-doubled stack. The router now wires p1 and n1 on Metal2 along their rows, and X and A on Metal2 in the
-channel (build/synth.jsonl, `tracks`), and the cell passes every drawn check. The synthesiser refuses its
-first placement, whose every routing runs X's Metal2 over pin B's only pad and leaves the block router no
-place for a Via1 there. The second keeps B on Metal1 and routes in the block (`make cells`, `make block`).
-Its area is 19.958 um2
-(5.28 x 3.78 um) against 16.33 um2 for the inverter-only 2x and 14.515 um2 for async_c2_1
-(`signoff run signoff/absent_clock.toml`, figures `async_c2_2.area_um2`, `async_c2_1.area_um2`).
+doubled stack. The grid router wires the doubled stack on Metal1 alone, from the stored placement. Its
+area is 18.144 um2 (4.80 x 3.78 um) against 12.701 um2 for async_c2_1 (`signoff run
+signoff/absent_clock.toml`, figures `async_c2_2.area_um2`, `async_c2_1.area_um2`). The channel router drew
+the same placements at 5.28 um and 3.84 um, and the inverter-only 2x at 16.33 um2.
 
 Runs of the loads:
 
@@ -144,13 +141,13 @@ fixed seeds) at typ_1p20V_25C.
 
 | cell | worst fight at sf, fs (corner) | range | worst fight in 30 samples at typ | range | least hold |
 |---|---|---|---|---|---|
-| async_c2_1 | 0.646 (fs 25 C) | 0.478 to 0.646 | 0.612 | 0.590 to 0.612 | 0.9988 (fs 125 C) |
-| async_c2_2 | 0.567 (fs 25 C) | 0.450 to 0.567 | 0.537 | 0.518 to 0.537 | 0.9978 (fs 125 C) |
-| async_c2n_1 | 0.618 (fs 25 C) | 0.554 to 0.618 | 0.589 | 0.566 to 0.589 | 0.9988 (fs 125 C) |
-| async_c2r_1 | 0.650 (fs 25 C) | 0.491 to 0.650 | 0.620 | 0.598 to 0.620 | 0.9989 (fs 125 C) |
+| async_c2_1 | 0.645 (fs 25 C) | 0.476 to 0.645 | 0.615 | 0.589 to 0.615 | 0.9988 (fs 125 C) |
+| async_c2_2 | 0.567 (fs 25 C) | 0.450 to 0.567 | 0.538 | 0.522 to 0.538 | 0.9979 (fs 125 C) |
+| async_c2n_1 | 0.618 (fs 25 C) | 0.554 to 0.618 | 0.594 | 0.568 to 0.594 | 0.9988 (fs 125 C) |
+| async_c2r_1 | 0.648 (fs 25 C) | 0.488 to 0.648 | 0.617 | 0.590 to 0.617 | 0.9988 (fs 125 C) |
 
-Extraction moved the worst fight by less than 0.003 (0.646, 0.567, 0.618 and 0.650 against 0.646, 0.565,
-0.620 and 0.649 before layout):
+The cells are the grid router's. Extraction moved the worst fight by less than 0.003 (0.645, 0.567, 0.618 and
+0.648 against 0.646, 0.565, 0.620 and 0.649 before layout):
 the cells' wiring is short. Mismatch at typ spreads the worst fight over about 0.02, and no sample comes
 within 0.08 of the bound. The least hold is over both the skewed corners and the samples.
 
@@ -198,7 +195,7 @@ the PMOS pull-up), passing a level one threshold short of the rail. So B_N drive
 choice left is where to draw it: inside the cell, or as the kit's sg13g2_inv_1 in front of async_c2_1.
 
 async_c2n_1 draws it inside, at the kit's inv_1 sizes (1.12u and 0.74u), so that B_N loads its driver as A
-does. The inverter adds one poly column, 4.32 um against async_c2_1's 3.84 um. The table compares the cell
+does. The inverter adds one poly column, 3.84 um against async_c2_1's 3.36 um. The table compares the cell
 with async_c2_1 behind the kit's inverter (c2_1_inv, benches/kit/c2_1_inv.sp: the kit's schematic inverter
 and async_c2_1's extracted netlist, the area from both LEFs) and with kitgate_c2n (the kit's inverter ahead
 of kitgate_c2, section 1's kit-gate C-element). The figures are at typ_1p20V_25C, an input slew of 96.6 ps
@@ -207,16 +204,16 @@ and a load of 5 fF, the worst arc of each output edge. Runs: `make char` (views/
 
 | circuit | area (um2) | delay, Q rise / fall (ps) | energy, Q rise / fall (fJ) | leakage (pW) | B_N capacitance (fF) |
 |---|---|---|---|---|---|
-| async_c2n_1 | 16.33 | 146.5 / 166.9 | 17.05 / 13.53 | 266.3 | 3.23 |
-| async_c2_1 and sg13g2_inv_1 | 19.96 | 144.7 / 165.5 | 17.34 / 12.72 | 268.4 | 3.75 |
+| async_c2n_1 | 14.52 | 144.1 / 163.7 | 16.67 / 13.85 | 266.3 | 3.16 |
+| async_c2_1 and sg13g2_inv_1 | 18.14 | 141.2 / 160.8 | 16.85 / 13.82 | 268.4 | 3.75 |
 | kitgate_c2n | 29.03 | 168.3 / 233.7 | 24.40 / 18.09 | 355.5 | 3.75 |
-| async_c2_1 (B not inverted) | 14.52 | 121.2 / 146.6 | 8.50 / 14.03 | 208.3 | 3.02 (B) |
+| async_c2_1 (B not inverted) | 12.70 | 117.9 / 142.1 | 8.11 / 13.81 | 208.3 | 2.96 (B) |
 
-The worst arcs are B_N to Q, each through the inverter. Drawing the inverter inside saves 3.63 um2 (18%)
+The worst arcs are B_N to Q, each through the inverter. Drawing the inverter inside saves 3.63 um2 (20%)
 against the kit's inverter as a cell of its own, which brings its own rails, well ties and cell margins. It
-costs 1.8 ps on Q rise and 1.4 ps on Q fall (1.2%). Note that c2_1_inv has no wiring between its inverter
-and async_c2_1, where async_c2n_1's inner net B is extracted. At slow_1p08V_125C the delays are 217.9 /
-246.9 ps against 215.4 / 245.1 ps. Energy and leakage agree within 7%.
+costs 2.9 ps on each Q edge (2.0% and 1.8%). Note that c2_1_inv has no wiring between its inverter and
+async_c2_1, where async_c2n_1's inner net B is extracted. At slow_1p08V_125C the delays are 212.8 / 240.4 ps
+against 208.8 / 236.4 ps. Energy and leakage agree within 2%.
 
 Keeper fight before layout, B_N driven by the inverse of the bench's B (`python3 -m absent_clock.fight --cell
 async_c2n_1`): worst 0.620 at fs 25 C, the same X-rising fight as async_c2_1's, hold 0.998 or more. After
@@ -231,8 +228,8 @@ agrees with the reset (Q low turns its PMOS on). Forcing Q alone, with an NMOS o
 inverter's PMOS while X is low, and would leave X to be flipped through the keeper.
 
 The foot makes the NMOS stack three high, so X falls (Q rises) later than in async_c2_1. The stack keeps
-async_c2_1's widths, because a wider stack would load A and B more. The worst Q rise is 153.2 ps against
-121.2 ps, and Q fall is 158.7 ps against 146.6 ps (typ, 96.6 ps, 5 fF). The area is 16.33 um2 (4.32 x
+async_c2_1's widths, because a wider stack would load A and B more. The worst Q rise is 147.0 ps against
+117.9 ps, and Q fall is 152.6 ps against 142.1 ps (typ, 96.6 ps, 5 fF). The area is 14.515 um2 (3.84 x
 3.78 um) against kitgate_c2r's 32.66 um2 (kitgate_c2 with the kit's sg13g2_and2_1 on its output, benches/kit/
 kitgate_c2r.sp), whose worst delays are 196.6 / 253.6 ps.
 

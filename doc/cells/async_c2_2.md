@@ -23,13 +23,13 @@ Q = C(A,B), drive 2. Pins: A (input), B (input), Q (output), VDD (supply), VSS (
 
 | figure | corner | async_c2_2 | kitgate_c2 |
 |---|---|---|---|
-| A capacitance, rise / fall (fF) | typ_1p20V_25C | 5.67 / 5.50 | 6.79 / 5.99 |
-| A capacitance, rise / fall (fF) | slow_1p08V_125C | 5.39 / 5.20 | 6.33 / 5.57 |
-| B capacitance, rise / fall (fF) | typ_1p20V_25C | 5.98 / 5.63 | 6.64 / 6.30 |
-| B capacitance, rise / fall (fF) | slow_1p08V_125C | 5.61 / 5.18 | 6.21 / 5.66 |
-| area (um2) | | 19.96 (5.28 x 3.78) | 23.59 |
+| A capacitance, rise / fall (fF) | typ_1p20V_25C | 5.66 / 5.63 | 6.79 / 5.99 |
+| A capacitance, rise / fall (fF) | slow_1p08V_125C | 5.37 / 5.32 | 6.33 / 5.57 |
+| B capacitance, rise / fall (fF) | typ_1p20V_25C | 5.85 / 5.51 | 6.64 / 6.30 |
+| B capacitance, rise / fall (fF) | slow_1p08V_125C | 5.48 / 5.09 | 6.21 / 5.66 |
+| area (um2) | | 18.14 (4.80 x 3.78) | 23.59 |
 | leakage, mean of the held states (pW) | typ_1p20V_25C | 327.3 | 295.4 |
-| leakage, mean of the held states (pW) | slow_1p08V_125C | 1349.8 | 1317.7 |
+| leakage, mean of the held states (pW) | slow_1p08V_125C | 1349.7 | 1317.7 |
 
 ## Delay, output slew and internal energy
 
@@ -37,19 +37,19 @@ At an input slew of 96.6 ps (20-80%) and loads of 5.00 and 23.40 fF, each arc wi
 
 | corner | arc | when | load (fF) | delay async_c2_2 / kitgate_c2 (ps) | slew async_c2_2 / kitgate_c2 (ps) | energy async_c2_2 / kitgate_c2 (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A -> Q rise | B | 5.00 | 97.0 / 117.6 | 28.6 / 49.7 | 9.10 / 9.22 |
-| typ_1p20V_25C | A -> Q rise | B | 23.40 | 125.1 / 170.5 | 63.7 / 125.8 | 9.72 / 9.33 |
-| typ_1p20V_25C | B -> Q fall | !A | 5.00 | 116.0 / 194.9 | 29.4 / 65.6 | 20.79 / 19.16 |
-| typ_1p20V_25C | B -> Q fall | !A | 23.40 | 143.0 / 276.0 | 56.0 / 161.7 | 21.88 / 19.82 |
-| typ_1p20V_25C | B -> Q rise | A | 5.00 | 101.1 / 120.9 | 28.6 / 49.5 | 11.24 / 9.44 |
-| typ_1p20V_25C | B -> Q rise | A | 23.40 | 129.2 / 173.8 | 63.7 / 125.8 | 11.89 / 9.54 |
-| typ_1p20V_25C | A -> Q fall | !B | 5.00 | 111.6 / 202.8 | 29.4 / 65.6 | 21.58 / 21.82 |
-| typ_1p20V_25C | A -> Q fall | !B | 23.40 | 138.5 / 284.0 | 56.0 / 161.7 | 22.63 / 22.50 |
-| slow_1p08V_125C | A -> Q rise | B | 5.00 | 139.6 / 167.7 | 43.6 / 75.1 | 7.42 / 7.61 |
-| slow_1p08V_125C | A -> Q rise | B | 23.40 | 183.5 / 250.3 | 98.2 / 193.2 | 7.91 / 7.65 |
-| slow_1p08V_125C | B -> Q fall | !A | 5.00 | 162.6 / 288.8 | 45.6 / 105.4 | 16.27 / 15.16 |
-| slow_1p08V_125C | B -> Q fall | !A | 23.40 | 206.0 / 422.0 | 89.5 / 264.9 | 17.09 / 15.65 |
-| slow_1p08V_125C | B -> Q rise | A | 5.00 | 141.7 / 176.1 | 43.6 / 75.0 | 9.02 / 7.81 |
-| slow_1p08V_125C | B -> Q rise | A | 23.40 | 185.7 / 258.7 | 98.2 / 193.2 | 9.55 / 7.85 |
-| slow_1p08V_125C | A -> Q fall | !B | 5.00 | 160.4 / 303.6 | 45.6 / 105.4 | 16.86 / 17.15 |
-| slow_1p08V_125C | A -> Q fall | !B | 23.40 | 203.6 / 436.9 | 89.5 / 264.9 | 17.62 / 17.65 |
+| typ_1p20V_25C | A -> Q rise | B | 5.00 | 95.6 / 117.6 | 28.0 / 49.7 | 9.15 / 9.22 |
+| typ_1p20V_25C | A -> Q rise | B | 23.40 | 123.8 / 170.5 | 63.1 / 125.8 | 9.82 / 9.33 |
+| typ_1p20V_25C | B -> Q fall | !A | 5.00 | 115.0 / 194.9 | 29.0 / 65.6 | 20.04 / 19.16 |
+| typ_1p20V_25C | B -> Q fall | !A | 23.40 | 142.1 / 276.0 | 55.7 / 161.7 | 21.18 / 19.82 |
+| typ_1p20V_25C | B -> Q rise | A | 5.00 | 100.1 / 120.9 | 27.9 / 49.5 | 11.44 / 9.44 |
+| typ_1p20V_25C | B -> Q rise | A | 23.40 | 128.3 / 173.8 | 63.1 / 125.8 | 12.14 / 9.54 |
+| typ_1p20V_25C | A -> Q fall | !B | 5.00 | 111.0 / 202.8 | 29.1 / 65.6 | 21.07 / 21.82 |
+| typ_1p20V_25C | A -> Q fall | !B | 23.40 | 138.1 / 284.0 | 55.7 / 161.7 | 22.17 / 22.50 |
+| slow_1p08V_125C | A -> Q rise | B | 5.00 | 137.2 / 167.7 | 42.5 / 75.1 | 7.42 / 7.61 |
+| slow_1p08V_125C | A -> Q rise | B | 23.40 | 181.3 / 250.3 | 97.2 / 193.2 | 7.95 / 7.65 |
+| slow_1p08V_125C | B -> Q fall | !A | 5.00 | 160.5 / 288.8 | 44.9 / 105.4 | 15.59 / 15.16 |
+| slow_1p08V_125C | B -> Q fall | !A | 23.40 | 204.2 / 422.0 | 88.9 / 264.9 | 16.46 / 15.65 |
+| slow_1p08V_125C | B -> Q rise | A | 5.00 | 139.8 / 176.1 | 42.5 / 75.0 | 9.14 / 7.81 |
+| slow_1p08V_125C | B -> Q rise | A | 23.40 | 184.1 / 258.7 | 97.2 / 193.2 | 9.71 / 7.85 |
+| slow_1p08V_125C | A -> Q fall | !B | 5.00 | 158.9 / 303.6 | 44.9 / 105.4 | 16.39 / 17.15 |
+| slow_1p08V_125C | A -> Q fall | !B | 23.40 | 202.5 / 436.9 | 88.9 / 264.9 | 17.20 / 17.65 |

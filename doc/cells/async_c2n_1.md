@@ -23,13 +23,13 @@ Q = C(A,!B_N), drive 1. Pins: A (input), B_N (input), Q (output), VDD (supply), 
 
 | figure | corner | async_c2n_1 | kitgate_c2n |
 |---|---|---|---|
-| A capacitance, rise / fall (fF) | typ_1p20V_25C | 2.57 / 2.56 | 6.85 / 6.86 |
-| A capacitance, rise / fall (fF) | slow_1p08V_125C | 2.45 / 2.42 | 6.38 / 6.47 |
-| B_N capacitance, rise / fall (fF) | typ_1p20V_25C | 3.23 / 3.23 | 3.75 / 3.74 |
-| B_N capacitance, rise / fall (fF) | slow_1p08V_125C | 3.11 / 3.11 | 3.54 / 3.47 |
-| area (um2) | | 16.33 (4.32 x 3.78) | 29.03 |
+| A capacitance, rise / fall (fF) | typ_1p20V_25C | 2.61 / 2.60 | 6.85 / 6.86 |
+| A capacitance, rise / fall (fF) | slow_1p08V_125C | 2.49 / 2.47 | 6.38 / 6.47 |
+| B_N capacitance, rise / fall (fF) | typ_1p20V_25C | 3.16 / 3.16 | 3.75 / 3.74 |
+| B_N capacitance, rise / fall (fF) | slow_1p08V_125C | 3.04 / 3.04 | 3.54 / 3.47 |
+| area (um2) | | 14.52 (3.84 x 3.78) | 29.03 |
 | leakage, mean of the held states (pW) | typ_1p20V_25C | 266.3 | 355.5 |
-| leakage, mean of the held states (pW) | slow_1p08V_125C | 1074.3 | 1621.9 |
+| leakage, mean of the held states (pW) | slow_1p08V_125C | 1074.2 | 1621.9 |
 
 ## Delay, output slew and internal energy
 
@@ -37,19 +37,19 @@ At an input slew of 96.6 ps (20-80%) and loads of 5.00 and 23.40 fF, each arc wi
 
 | corner | arc | when | load (fF) | delay async_c2n_1 / kitgate_c2n (ps) | slew async_c2n_1 / kitgate_c2n (ps) | energy async_c2n_1 / kitgate_c2n (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A -> Q rise | !B_N | 5.00 | 115.7 / 117.7 | 47.8 / 49.8 | 8.87 / 10.49 |
-| typ_1p20V_25C | A -> Q rise | !B_N | 23.40 | 169.7 / 170.7 | 120.1 / 125.9 | 9.43 / 10.60 |
-| typ_1p20V_25C | B_N -> Q fall | !A | 5.00 | 166.9 / 233.7 | 47.9 / 65.7 | 13.53 / 18.09 |
-| typ_1p20V_25C | B_N -> Q fall | !A | 23.40 | 218.4 / 315.0 | 103.2 / 161.8 | 14.86 / 18.79 |
-| typ_1p20V_25C | B_N -> Q rise | A | 5.00 | 146.5 / 168.3 | 47.8 / 49.6 | 17.05 / 24.40 |
-| typ_1p20V_25C | B_N -> Q rise | A | 23.40 | 200.7 / 221.2 | 120.1 / 125.9 | 17.66 / 24.46 |
-| typ_1p20V_25C | A -> Q fall | B_N | 5.00 | 140.2 / 204.0 | 48.0 / 65.7 | 14.20 / 21.80 |
-| typ_1p20V_25C | A -> Q fall | B_N | 23.40 | 191.8 / 285.2 | 103.1 / 161.8 | 15.54 / 22.48 |
-| slow_1p08V_125C | A -> Q rise | !B_N | 5.00 | 169.9 / 168.1 | 73.4 / 75.3 | 7.11 / 8.62 |
-| slow_1p08V_125C | A -> Q rise | !B_N | 23.40 | 254.2 / 250.8 | 185.2 / 193.2 | 7.51 / 8.67 |
-| slow_1p08V_125C | B_N -> Q fall | !A | 5.00 | 246.9 / 348.5 | 74.6 / 105.5 | 10.67 / 14.45 |
-| slow_1p08V_125C | B_N -> Q fall | !A | 23.40 | 329.4 / 481.9 | 165.3 / 265.0 | 11.58 / 14.96 |
-| slow_1p08V_125C | B_N -> Q rise | A | 5.00 | 217.9 / 245.4 | 73.5 / 75.2 | 13.53 / 19.30 |
-| slow_1p08V_125C | B_N -> Q rise | A | 23.40 | 302.5 / 328.1 | 185.3 / 193.2 | 13.96 / 19.33 |
-| slow_1p08V_125C | A -> Q fall | B_N | 5.00 | 203.5 / 305.7 | 74.6 / 105.6 | 10.97 / 17.13 |
-| slow_1p08V_125C | A -> Q fall | B_N | 23.40 | 286.0 / 439.0 | 165.2 / 265.0 | 11.88 / 17.63 |
+| typ_1p20V_25C | A -> Q rise | !B_N | 5.00 | 113.1 / 117.7 | 47.0 / 49.8 | 8.39 / 10.49 |
+| typ_1p20V_25C | A -> Q rise | !B_N | 23.40 | 167.2 / 170.7 | 119.3 / 125.9 | 8.97 / 10.60 |
+| typ_1p20V_25C | B_N -> Q fall | !A | 5.00 | 163.7 / 233.7 | 47.2 / 65.7 | 13.27 / 18.09 |
+| typ_1p20V_25C | B_N -> Q fall | !A | 23.40 | 214.9 / 315.0 | 102.5 / 161.8 | 14.59 / 18.79 |
+| typ_1p20V_25C | B_N -> Q rise | A | 5.00 | 144.1 / 168.3 | 46.9 / 49.6 | 16.67 / 24.40 |
+| typ_1p20V_25C | B_N -> Q rise | A | 23.40 | 198.3 / 221.2 | 119.4 / 125.9 | 17.29 / 24.46 |
+| typ_1p20V_25C | A -> Q fall | B_N | 5.00 | 137.0 / 204.0 | 47.2 / 65.7 | 13.85 / 21.80 |
+| typ_1p20V_25C | A -> Q fall | B_N | 23.40 | 188.3 / 285.2 | 102.4 / 161.8 | 15.19 / 22.48 |
+| slow_1p08V_125C | A -> Q rise | !B_N | 5.00 | 164.9 / 168.1 | 71.9 / 75.3 | 6.67 / 8.62 |
+| slow_1p08V_125C | A -> Q rise | !B_N | 23.40 | 249.2 / 250.8 | 183.8 / 193.2 | 7.07 / 8.67 |
+| slow_1p08V_125C | B_N -> Q fall | !A | 5.00 | 240.4 / 348.5 | 73.1 / 105.5 | 10.38 / 14.45 |
+| slow_1p08V_125C | B_N -> Q fall | !A | 23.40 | 322.5 / 481.9 | 164.0 / 265.0 | 11.29 / 14.96 |
+| slow_1p08V_125C | B_N -> Q rise | A | 5.00 | 212.8 / 245.4 | 71.9 / 75.2 | 13.15 / 19.30 |
+| slow_1p08V_125C | B_N -> Q rise | A | 23.40 | 297.4 / 328.1 | 183.9 / 193.2 | 13.59 / 19.33 |
+| slow_1p08V_125C | A -> Q fall | B_N | 5.00 | 197.3 / 305.7 | 73.0 / 105.6 | 10.63 / 17.13 |
+| slow_1p08V_125C | A -> Q fall | B_N | 23.40 | 279.4 / 439.0 | 163.8 / 265.0 | 11.54 / 17.63 |

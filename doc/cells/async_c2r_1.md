@@ -31,15 +31,15 @@ Q = RESET_B&C(A,B), drive 1. Pins: A (input), B (input), RESET_B (input), Q (out
 
 | figure | corner | async_c2r_1 | kitgate_c2r |
 |---|---|---|---|
-| A capacitance, rise / fall (fF) | typ_1p20V_25C | 2.60 / 2.62 | 6.82 / 5.97 |
-| A capacitance, rise / fall (fF) | slow_1p08V_125C | 2.40 / 2.47 | 6.31 / 5.57 |
-| B capacitance, rise / fall (fF) | typ_1p20V_25C | 3.00 / 2.90 | 6.68 / 6.28 |
-| B capacitance, rise / fall (fF) | slow_1p08V_125C | 2.59 / 2.58 | 6.20 / 5.64 |
-| RESET_B capacitance, rise / fall (fF) | typ_1p20V_25C | 2.90 / 2.90 | 2.85 / 2.82 |
-| RESET_B capacitance, rise / fall (fF) | slow_1p08V_125C | 2.64 / 2.72 | 2.62 / 2.62 |
-| area (um2) | | 16.33 (4.32 x 3.78) | 32.66 |
+| A capacitance, rise / fall (fF) | typ_1p20V_25C | 2.53 / 2.55 | 6.82 / 5.97 |
+| A capacitance, rise / fall (fF) | slow_1p08V_125C | 2.34 / 2.41 | 6.31 / 5.57 |
+| B capacitance, rise / fall (fF) | typ_1p20V_25C | 2.90 / 2.81 | 6.68 / 6.28 |
+| B capacitance, rise / fall (fF) | slow_1p08V_125C | 2.55 / 2.53 | 6.20 / 5.64 |
+| RESET_B capacitance, rise / fall (fF) | typ_1p20V_25C | 2.85 / 2.84 | 2.85 / 2.82 |
+| RESET_B capacitance, rise / fall (fF) | slow_1p08V_125C | 2.61 / 2.67 | 2.62 / 2.62 |
+| area (um2) | | 14.52 (3.84 x 3.78) | 32.66 |
 | leakage, mean of the held states (pW) | typ_1p20V_25C | 228.0 | 440.2 |
-| leakage, mean of the held states (pW) | slow_1p08V_125C | 953.3 | 1940.6 |
+| leakage, mean of the held states (pW) | slow_1p08V_125C | 953.2 | 1940.6 |
 
 ## Delay, output slew and internal energy
 
@@ -47,38 +47,38 @@ At an input slew of 96.6 ps (20-80%) and loads of 5.00 and 23.40 fF, each arc wi
 
 | corner | arc | when | load (fF) | delay async_c2r_1 / kitgate_c2r (ps) | slew async_c2r_1 / kitgate_c2r (ps) | energy async_c2r_1 / kitgate_c2r (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A -> Q rise | B&RESET_B | 5.00 | 148.0 / 193.4 | 54.4 / 46.4 | 8.51 / 16.97 |
-| typ_1p20V_25C | A -> Q rise | B&RESET_B | 23.40 | 205.1 / 246.5 | 124.9 / 121.3 | 9.12 / 17.09 |
-| typ_1p20V_25C | B -> Q fall | !A&RESET_B | 5.00 | 158.7 / 245.8 | 49.9 / 34.1 | 14.93 / 26.38 |
-| typ_1p20V_25C | B -> Q fall | !A&RESET_B | 23.40 | 212.0 / 289.2 | 104.8 / 86.8 | 16.34 / 26.89 |
-| typ_1p20V_25C | RESET_B -> Q fall | !A&B | 5.00 | 115.6 / 112.7 | 38.3 / 36.0 | 14.76 / 22.56 |
-| typ_1p20V_25C | RESET_B -> Q fall | !A&B | 23.40 | 161.2 / 155.7 | 92.7 / 90.1 | 15.94 / 22.57 |
-| typ_1p20V_25C | B -> Q rise | A&RESET_B | 5.00 | 153.2 / 196.6 | 54.4 / 46.4 | 9.54 / 17.14 |
-| typ_1p20V_25C | B -> Q rise | A&RESET_B | 23.40 | 210.4 / 249.6 | 124.9 / 121.3 | 10.18 / 17.26 |
-| typ_1p20V_25C | A -> Q fall | !B&RESET_B | 5.00 | 151.9 / 253.6 | 49.9 / 34.1 | 15.09 / 29.01 |
-| typ_1p20V_25C | A -> Q fall | !B&RESET_B | 23.40 | 205.1 / 297.0 | 104.8 / 86.8 | 16.47 / 29.52 |
-| typ_1p20V_25C | RESET_B -> Q fall | A&!B | 5.00 | 115.6 / 112.7 | 39.4 / 36.0 | 14.67 / 24.51 |
-| typ_1p20V_25C | RESET_B -> Q fall | A&!B | 23.40 | 161.7 / 155.7 | 93.1 / 90.0 | 15.88 / 24.52 |
-| typ_1p20V_25C | RESET_B -> Q rise | A&B | 5.00 | 150.3 / 121.8 | 54.4 / 46.5 | 8.65 / 13.10 |
-| typ_1p20V_25C | RESET_B -> Q rise | A&B | 23.40 | 207.4 / 174.8 | 124.9 / 121.3 | 9.27 / 13.21 |
-| typ_1p20V_25C | RESET_B -> Q fall | A&B | 5.00 | 120.6 / 112.8 | 38.8 / 35.9 | 16.36 / 15.26 |
-| typ_1p20V_25C | RESET_B -> Q fall | A&B | 23.40 | 166.5 / 155.7 | 93.2 / 90.0 | 17.55 / 15.39 |
-| slow_1p08V_125C | A -> Q rise | B&RESET_B | 5.00 | 225.8 / 290.0 | 84.2 / 70.5 | 6.94 / 13.75 |
-| slow_1p08V_125C | A -> Q rise | B&RESET_B | 23.40 | 315.2 / 373.0 | 192.9 / 185.4 | 7.40 / 13.83 |
-| slow_1p08V_125C | B -> Q fall | !A&RESET_B | 5.00 | 229.2 / 369.0 | 77.7 / 54.8 | 11.60 / 20.81 |
-| slow_1p08V_125C | B -> Q fall | !A&RESET_B | 23.40 | 314.3 / 440.8 | 167.6 / 142.7 | 12.58 / 21.17 |
-| slow_1p08V_125C | RESET_B -> Q fall | !A&B | 5.00 | 160.4 / 156.4 | 60.6 / 57.2 | 11.44 / 17.89 |
-| slow_1p08V_125C | RESET_B -> Q fall | !A&B | 23.40 | 235.0 / 227.5 | 150.9 / 147.5 | 12.25 / 17.87 |
-| slow_1p08V_125C | B -> Q rise | A&RESET_B | 5.00 | 231.1 / 298.3 | 84.3 / 70.5 | 7.72 / 13.92 |
-| slow_1p08V_125C | B -> Q rise | A&RESET_B | 23.40 | 320.7 / 381.2 | 193.0 / 185.4 | 8.21 / 14.00 |
-| slow_1p08V_125C | A -> Q fall | !B&RESET_B | 5.00 | 222.6 / 383.7 | 77.7 / 54.8 | 11.67 / 22.79 |
-| slow_1p08V_125C | A -> Q fall | !B&RESET_B | 23.40 | 307.6 / 455.4 | 167.5 / 142.7 | 12.63 / 23.15 |
-| slow_1p08V_125C | RESET_B -> Q fall | A&!B | 5.00 | 161.0 / 156.4 | 62.1 / 57.2 | 11.34 / 19.37 |
-| slow_1p08V_125C | RESET_B -> Q fall | A&!B | 23.40 | 236.1 / 227.5 | 151.3 / 147.5 | 12.15 / 19.36 |
-| slow_1p08V_125C | RESET_B -> Q rise | A&B | 5.00 | 229.7 / 178.1 | 84.2 / 70.5 | 7.05 / 10.50 |
-| slow_1p08V_125C | RESET_B -> Q rise | A&B | 23.40 | 319.1 / 261.0 | 193.0 / 185.4 | 7.50 / 10.57 |
-| slow_1p08V_125C | RESET_B -> Q fall | A&B | 5.00 | 167.5 / 156.6 | 61.4 / 57.0 | 12.69 / 12.11 |
-| slow_1p08V_125C | RESET_B -> Q fall | A&B | 23.40 | 242.6 / 227.5 | 151.7 / 147.5 | 13.50 / 12.18 |
+| typ_1p20V_25C | A -> Q rise | B&RESET_B | 5.00 | 142.1 / 193.4 | 53.0 / 46.4 | 7.92 / 16.97 |
+| typ_1p20V_25C | A -> Q rise | B&RESET_B | 23.40 | 198.8 / 246.5 | 123.8 / 121.3 | 8.54 / 17.09 |
+| typ_1p20V_25C | B -> Q fall | !A&RESET_B | 5.00 | 152.6 / 245.8 | 48.6 / 34.1 | 14.40 / 26.38 |
+| typ_1p20V_25C | B -> Q fall | !A&RESET_B | 23.40 | 205.2 / 289.2 | 103.6 / 86.8 | 15.80 / 26.89 |
+| typ_1p20V_25C | RESET_B -> Q fall | !A&B | 5.00 | 112.3 / 112.7 | 37.4 / 36.0 | 14.28 / 22.56 |
+| typ_1p20V_25C | RESET_B -> Q fall | !A&B | 23.40 | 157.8 / 155.7 | 92.0 / 90.1 | 15.47 / 22.57 |
+| typ_1p20V_25C | B -> Q rise | A&RESET_B | 5.00 | 147.0 / 196.6 | 53.0 / 46.4 | 8.95 / 17.14 |
+| typ_1p20V_25C | B -> Q rise | A&RESET_B | 23.40 | 203.9 / 249.6 | 123.8 / 121.3 | 9.59 / 17.26 |
+| typ_1p20V_25C | A -> Q fall | !B&RESET_B | 5.00 | 146.0 / 253.6 | 48.6 / 34.1 | 14.58 / 29.01 |
+| typ_1p20V_25C | A -> Q fall | !B&RESET_B | 23.40 | 198.6 / 297.0 | 103.6 / 86.8 | 15.96 / 29.52 |
+| typ_1p20V_25C | RESET_B -> Q fall | A&!B | 5.00 | 112.3 / 112.7 | 38.6 / 36.0 | 14.20 / 24.51 |
+| typ_1p20V_25C | RESET_B -> Q fall | A&!B | 23.40 | 158.3 / 155.7 | 92.4 / 90.0 | 15.41 / 24.52 |
+| typ_1p20V_25C | RESET_B -> Q rise | A&B | 5.00 | 144.5 / 121.8 | 53.0 / 46.5 | 8.09 / 13.10 |
+| typ_1p20V_25C | RESET_B -> Q rise | A&B | 23.40 | 201.3 / 174.8 | 123.8 / 121.3 | 8.71 / 13.21 |
+| typ_1p20V_25C | RESET_B -> Q fall | A&B | 5.00 | 117.3 / 112.8 | 37.9 / 35.9 | 15.86 / 15.26 |
+| typ_1p20V_25C | RESET_B -> Q fall | A&B | 23.40 | 163.1 / 155.7 | 92.5 / 90.0 | 17.05 / 15.39 |
+| slow_1p08V_125C | A -> Q rise | B&RESET_B | 5.00 | 214.2 / 290.0 | 81.7 / 70.5 | 6.40 / 13.75 |
+| slow_1p08V_125C | A -> Q rise | B&RESET_B | 23.40 | 303.0 / 373.0 | 191.0 / 185.4 | 6.85 / 13.83 |
+| slow_1p08V_125C | B -> Q fall | !A&RESET_B | 5.00 | 218.0 / 369.0 | 75.3 / 54.8 | 11.11 / 20.81 |
+| slow_1p08V_125C | B -> Q fall | !A&RESET_B | 23.40 | 302.2 / 440.8 | 165.5 / 142.7 | 12.08 / 21.17 |
+| slow_1p08V_125C | RESET_B -> Q fall | !A&B | 5.00 | 154.8 / 156.4 | 59.1 / 57.2 | 11.00 / 17.89 |
+| slow_1p08V_125C | RESET_B -> Q fall | !A&B | 23.40 | 229.1 / 227.5 | 149.7 / 147.5 | 11.81 / 17.87 |
+| slow_1p08V_125C | B -> Q rise | A&RESET_B | 5.00 | 219.1 / 298.3 | 81.7 / 70.5 | 7.18 / 13.92 |
+| slow_1p08V_125C | B -> Q rise | A&RESET_B | 23.40 | 308.2 / 381.2 | 191.0 / 185.4 | 7.67 / 14.00 |
+| slow_1p08V_125C | A -> Q fall | !B&RESET_B | 5.00 | 212.1 / 383.7 | 75.3 / 54.8 | 11.21 / 22.79 |
+| slow_1p08V_125C | A -> Q fall | !B&RESET_B | 23.40 | 296.1 / 455.4 | 165.5 / 142.7 | 12.15 / 23.15 |
+| slow_1p08V_125C | RESET_B -> Q fall | A&!B | 5.00 | 155.4 / 156.4 | 60.5 / 57.2 | 10.90 / 19.37 |
+| slow_1p08V_125C | RESET_B -> Q fall | A&!B | 23.40 | 230.2 / 227.5 | 150.0 / 147.5 | 11.71 / 19.36 |
+| slow_1p08V_125C | RESET_B -> Q rise | A&B | 5.00 | 218.9 / 178.1 | 81.7 / 70.5 | 6.53 / 10.50 |
+| slow_1p08V_125C | RESET_B -> Q rise | A&B | 23.40 | 307.7 / 261.0 | 191.0 / 185.4 | 6.98 / 10.57 |
+| slow_1p08V_125C | RESET_B -> Q fall | A&B | 5.00 | 161.7 / 156.6 | 59.9 / 57.0 | 12.22 / 12.11 |
+| slow_1p08V_125C | RESET_B -> Q fall | A&B | 23.40 | 236.6 / 227.5 | 150.4 / 147.5 | 13.03 / 12.18 |
 
 ## Recovery and removal
 
@@ -86,11 +86,11 @@ The release of an asynchronous input against a data input's edge, where their or
 
 | corner | check | pin | against | when | async_c2r_1 (ps) | kitgate_c2r (ps) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | recovery_falling | RESET_B | A | B | 112.5 | 32.8 |
-| typ_1p20V_25C | removal_falling | RESET_B | A | B | -84.4 | 9.4 |
-| typ_1p20V_25C | recovery_falling | RESET_B | B | A | 117.2 | 32.8 |
+| typ_1p20V_25C | recovery_falling | RESET_B | A | B | 107.8 | 32.8 |
+| typ_1p20V_25C | removal_falling | RESET_B | A | B | -79.7 | 9.4 |
+| typ_1p20V_25C | recovery_falling | RESET_B | B | A | 112.5 | 32.8 |
 | typ_1p20V_25C | removal_falling | RESET_B | B | A | -84.4 | 14.1 |
-| slow_1p08V_125C | recovery_falling | RESET_B | A | B | 164.1 | 56.2 |
-| slow_1p08V_125C | removal_falling | RESET_B | A | B | -121.9 | 9.4 |
-| slow_1p08V_125C | recovery_falling | RESET_B | B | A | 164.1 | 56.2 |
-| slow_1p08V_125C | removal_falling | RESET_B | B | A | -121.9 | 18.8 |
+| slow_1p08V_125C | recovery_falling | RESET_B | A | B | 159.4 | 56.2 |
+| slow_1p08V_125C | removal_falling | RESET_B | A | B | -112.5 | 9.4 |
+| slow_1p08V_125C | recovery_falling | RESET_B | B | A | 154.7 | 56.2 |
+| slow_1p08V_125C | removal_falling | RESET_B | B | A | -117.2 | 18.8 |
