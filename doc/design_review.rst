@@ -285,7 +285,7 @@ The review graded TR1 to TR4 serious and TR5 medium.
      - serious
      - Density is a cost ranked ahead of width, not a bound: a track costs more than any cell's width.
      - tests/test_place.py::test_channel_density_ranks_ahead_of_width; ``make bench-synth``: case_dcvsl_fa is
-       placed (CP-SAT FEASIBLE, 11 tracks).
+       placed (CP-SAT FEASIBLE at its conflict limit, channel density 10).
      - open: the full adder is placed but not routed (``cases:drc:case_dcvsl_fa``)
    * - TR3
      - With H7's wiring no protocol of this family reaches the floor at the study's sizes: the stage's own

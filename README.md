@@ -251,13 +251,29 @@ Limits:
   each, 231 s for the four C-elements at both corners. async_c2r_1 takes the most: eight arcs and 84 runs
   of its recovery and removal bisections. Ten cells like these project to 9.6 min. Ring 1's latches and
   N-blocks have more arcs than a C-element, and the projection holds only until they are measured.
-- The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine, with the
-  placer rather than the stored placements: async_c2_1 0.5 s, async_c2_2 15.9 s (two placements),
-  async_c2n_1 0.5 s, async_c2r_1 0.6 s, and the
-  test circuits case_c2_stack2 15.7 s (two), case_c2_narrow_keeper 0.5 s, case_c2_reset 1.0 s and
-  case_th23_hyst 4.8 s. A placement of the 17-device N-blocks takes 7.5 to 9.2 s (case_dcvsl_or2,
-  case_dcvsl_and2), of the 20-device XOR2 8.9 s and of the 30-device full adder 27.0 s, each stopped at its
-  conflict limit (CP-SAT FEASIBLE). None of them routes.
+- The synthesiser: under 30 s a cell on 2 cores. `make bench-synth` on cores 0 and 1 of this machine, while
+  other runs shared it, with the placer rather than the stored placements, each cell in one placement
+  (CP-SAT OPTIMAL up to 16 fingers):
+
+  | circuit | fingers | width (um) | router rounds | seconds (place, route, Magic) | channel router's width (um) |
+  |---|---|---|---|---|---|
+  | async_c2_1 | 8 | 3.84 | 7 | 0.65 | 3.84 |
+  | async_c2_2 | 14 | 6.24 | 2 | 4.04 | 5.28 |
+  | async_c2n_1 | 10 | 4.32 | 9 | 0.99 | 4.32 |
+  | async_c2r_1 | 10 | 4.32 | 13 | 0.94 | 4.32 |
+  | case_c2_stack2 | 14 | 6.24 | 2 | 4.81 | 5.28 |
+  | case_c2_narrow_keeper | 7 | 3.84 | 8 | 0.87 | 3.84 |
+  | case_c2_reset | 10 | 4.32 | 13 | 1.09 | 4.32 |
+  | case_th23_hyst | 12 | 6.72 | 25 | 2.26 | 5.76 |
+  | case_dcvsl_or2 | 17 | 7.20 | 9 | 7.86 | none |
+  | case_dcvsl_and2 | 17 | 11.52 | 32, after 3 widenings of 85 nm a junction | 16.53 | none |
+
+  The placer ranks channel density ahead of width, so a fresh placement of async_c2_2 is wider than its
+  stored one, which the library keeps (4.80 um). case_dcvsl_xor2 (19 fingers) and case_dcvsl_fa (30) are
+  placed (CP-SAT FEASIBLE at the conflict limit, 6 and 10 tracks) but refused after every widening: in CI
+  `make cases` spends 357 s on the two, one placement each. The nearest kit cells are 2.40 um
+  (sg13g2_and2_1) and 3.84 um (sg13g2_xor2_1) wide: a dual-rail N-block carries both rails, its
+  precharge, keepers and completion.
 - The routed block through ORFS within 6 minutes on 2 cores (architecture section 9): 44 s
   (`make bench-block`).
 
@@ -276,7 +292,7 @@ Limits:
 - The kit-gate comparison runs on the kit's schematic netlist, which has no wiring between its three cells,
   while ours is extracted: the comparison favours the kit's figures by that wiring.
 - Two of the four dual-rail N-block test circuits have no layout: the grid router does not reach
-  case_dcvsl_xor2 (20 devices) and case_dcvsl_fa (30), whose nets still conflict after every widening.
+  case_dcvsl_xor2 (19 devices) and case_dcvsl_fa (30), whose nets still conflict after every widening.
   case_dcvsl_or2 and case_dcvsl_and2 pass the drawn checks (`make signoff-cases`). All four evaluate and
   precharge correctly in ngspice before layout (tests/test_synth_cases.py).
 - The placer reports the precharge nodes' junction capacitance but does not yet balance the nodes of
