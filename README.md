@@ -296,7 +296,7 @@ Limits:
   case_dcvsl_or2 and case_dcvsl_and2 pass the drawn checks (`make signoff-cases`). All four evaluate and
   precharge correctly in ngspice before layout (tests/test_synth_cases.py).
 - The placer reports the precharge nodes' junction capacitance but does not yet balance the nodes of
-  unpaired trees. As drawn, X_F holds 59.0% more than X_T in case_dcvsl_or2 and 209.1% more in
+  unpaired trees. As drawn, X_F holds 12.9% more than X_T in case_dcvsl_or2 and 39.0% more in
   case_dcvsl_and2 (`make bench-synth`).
 - The block's testbench runs the routed netlist with the cells' Liberty delays and the kit's zero-delay
   models. No SDF of the routed wires is read, and the handshake replay against ngspice is not built.
