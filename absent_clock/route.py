@@ -814,7 +814,7 @@ def add_cuts(net: Net, state: pathfinder.Routed, regions: list[Region]) -> None:
             mine = set(state.used.get(name, ()))
             if not mine & set(keys):
                 continue
-            i = g.adj[keys[0]][0][1]
+            i = next(n for n in g.adj[keys[0]] if n[0] == "m1")[1]
             taken = {key[4] for key in keys if key in mine}
             for key in keys:
                 k = key[4]
@@ -862,7 +862,7 @@ def grow_to_area(net: Net, state: pathfinder.Routed, fr: Frame) -> None:
                     break
                 if not grow_once(g, state, name, small, layer, wires):
                     inner = [k for k in state.used[name] if any(
-                        s.layer == layer and small[0].bbox().contains(_centre(s)) for s in g.res[k].shapes)]
+                        s.layer == layer and small[0].inside(_centre(s)) for s in g.res[k].shapes)]
                     raise pathfinder.RoutingError(
                         f"net {name}: a {layer} piece of {small[0].area()} nm2, under its least area "
                         f"({least} nm2), has no free node beside it", [((name, name), k, k) for k in inner])
@@ -873,7 +873,7 @@ def grow_once(g: Grid, state: pathfinder.Routed, name: str, small: list, layer: 
     mine = set(state.used[name])
     for piece in small:
         inner = [k for k in state.used[name] if any(
-            s.layer == layer and piece.bbox().contains(_centre(s)) for s in g.res[k].shapes)]
+            s.layer == layer and piece.inside(_centre(s)) for s in g.res[k].shapes)]
         for k in sorted(inner):
             for step in g.adj[k]:
                 if step in mine:
